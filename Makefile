@@ -1,0 +1,44 @@
+PYTHON ?= .venv/bin/python
+KLAYOUT ?= klayout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+CELLS := hoybq_ota
+NETLISTS := $(CELLS:%=cells/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all netlists gds lef check test signoff lock clean
+
+all: netlists gds lef
+
+netlists: $(NETLISTS)
+
+cells/%.spice: cells/%.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/design.py
+	$(PYTHON) -m hoybq.netlist $*
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/*.py design/sizing.toml
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd out=$@ -r layout/$*.py
+
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	@mkdir -p build/lef
+	$(KLAYOUT) -zz -rd gds=$< -rd out=$@ -r layout/lef.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/hoybq.toml
+
+check: all test signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
