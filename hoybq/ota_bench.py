@@ -1,0 +1,208 @@
+"""Open-loop gain, stability, swing and slew of the unit OTA."""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+from hoybq import measure, spice
+
+CELL = "hoybq_ota"
+IBIAS = 0.5e-6
+GAIN_LOAD = 10e-12
+SLEW_LOAD = 20e-12
+STEP = 1.0
+SWING_FLOOR_DB = 60.0
+SWING_POINTS = 71
+BRANCHES = {"left": ("nl", "fl"), "right": ("OUT", "fr")}
+
+# Unity feedback that is closed only at DC, so the operating point is set and the gain at 0.1 Hz is open-loop.
+LOOP = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib vdd ib {ibias}
+Vcm cm 0 {vcm} ac 1
+X1 cm inn out ib vdd vss hoybq_ota
+Lfb out shift 1e13
+Vshift shift inn 0
+Cfb inn 0 1
+Cl out 0 {load}
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def _subckt_lines(netlist):
+    lines = netlist.splitlines()
+    start = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"netlist holds {len(start)} definitions of {CELL}")
+    return lines, start[0]
+
+
+def probe_branches(netlist):
+    """Netlist copy with a 0 V source in series with the source of each folding-branch NMOS cascode."""
+    lines, start = _subckt_lines(netlist)
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = {side: 0 for side in BRANCHES}
+    out = []
+    inside = False
+    for line in joined:
+        if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I):
+            inside = True
+        elif re.match(r"\s*\.ends\b", line, re.I) and inside:
+            for side, (_, source) in BRANCHES.items():
+                if found[side]:
+                    out.append(f"Vprobe_{side} probe_{side} {source} 0")
+            inside = False
+        elif inside and re.match(r"\s*[XxMm]", line):
+            tokens = line.split()
+            model = next((k for k, token in enumerate(tokens) if token.lower().startswith("sg13_hv_nmos")), None)
+            if model is not None and model >= 5:
+                drain, gate, source = tokens[model - 4:model - 1]
+                for side, (branch_drain, branch_source) in BRANCHES.items():
+                    if drain == branch_drain and source == branch_source:
+                        tokens[model - 2] = f"probe_{side}"
+                        found[side] += 1
+                line = " ".join(tokens)
+        out.append(line)
+    missing = [side for side, count in found.items() if count == 0]
+    if missing:
+        raise BenchError(f"no folding-branch cascode found for {', '.join(missing)} side")
+    return "\n".join(out) + "\n"
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice wrote no data")
+    rows = path.read_text().splitlines()
+    if len(rows) < 3:
+        raise BenchError(f"{path}: too few rows")
+    try:
+        data = numpy.array([[float(x) for x in row.split()] for row in rows[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable row ({error})") from error
+    if data.ndim != 2 or data.shape[1] != count:
+        raise BenchError(f"{path}: expected {count} columns")
+    return data.T
+
+
+def gain_deck(header, netlist, vdd):
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
+    control = """
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 0.1 1e9
+let gain = vdb(out)
+let phase = 180/pi*cph(v(out))
+wrdata gain.txt gain phase
+.endc
+"""
+    return f"* {CELL} open-loop gain\n{header}\n{netlist}\n{body}{control}.end\n"
+
+
+def swing_deck(header, netlist, vdd):
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
+    lines = [".control"]
+    for shift in numpy.linspace(-(vdd / 2 - 0.05), vdd / 2 - 0.05, SWING_POINTS):
+        lines += [f"alter vshift dc={shift:.6f}", "op", "print v(out)", "ac lin 1 0.1 0.1",
+                  "print vdb(out)", "destroy all"]
+    lines.append(".endc")
+    return f"* {CELL} swing\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
+
+
+def slew_deck(header, netlist, vdd):
+    low, high = vdd / 2 - STEP / 2, vdd / 2 + STEP / 2
+    return f"""* {CELL} slew into {SLEW_LOAD * 1e12:g} pF
+{header}
+{probe_branches(netlist)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib vdd ib {IBIAS}
+Vin in 0 pulse({low} {high} 20u 10n 10n 60u 140u)
+X1 in out out ib vdd vss hoybq_ota
+Cl out 0 {SLEW_LOAD}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 140u 0 20n
+let ileft = v.x1.vprobe_left#branch
+let iright = v.x1.vprobe_right#branch
+wrdata slew.txt v(out) ileft iright
+.endc
+.end
+"""
+
+
+def parse_swing(output):
+    levels = [float(m) for m in re.findall(r"^v\(out\)\s*=\s*(\S+)", output, re.M)]
+    gains = [float(m) for m in re.findall(r"^vdb\(out\)\s*=\s*(\S+)", output, re.M)]
+    if len(levels) != SWING_POINTS or len(gains) != SWING_POINTS:
+        raise BenchError(f"swing sweep gave {len(levels)} levels and {len(gains)} gains, expected {SWING_POINTS}")
+    return numpy.array(levels), numpy.array(gains)
+
+
+def run(header, netlist, vdd, folder):
+    folder = pathlib.Path(folder)
+    results = {}
+
+    spice.run(gain_deck(header, netlist, vdd), folder, "gain")
+    frequency, gain, phase = read_columns(folder / "gain.txt", 3)
+    results["dc_gain_db"] = measure.low_frequency_gain(frequency, gain)
+    results["ugf_hz"], results["phase_margin_deg"] = measure.unity_gain(frequency, gain, phase)
+
+    output = spice.run(swing_deck(header, netlist, vdd), folder, "swing")
+    levels, gains = parse_swing(output)
+    results["swing_low_v"], results["swing_high_v"] = measure.swing(levels, gains, vdd / 2, SWING_FLOOR_DB)
+
+    spice.run(slew_deck(header, netlist, vdd), folder, "slew")
+    time, out, left, right = read_columns(folder / "slew.txt", 4)
+    results["slew_rise_v_per_us"] = measure.slew_rate(time, out, 20e-6, 80e-6, rising=True) * 1e-6
+    results["slew_fall_v_per_us"] = measure.slew_rate(time, out, 80e-6, 140e-6, rising=False) * 1e-6
+    rising = measure.lowest_while_moving(time, out, (left, right), 20e-6, 80e-6)
+    falling = measure.lowest_while_moving(time, out, (left, right), 80e-6, 140e-6)
+    results["fold_min_ua"] = min(rising, falling) * 1e6
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/ota.py")
+    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits file")
+    parser.add_argument("--netlist", default=f"cells/{CELL}.spice")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            corner = spice.corners()[args.corner]
+            header = spice.corner_header(corner)
+            vdd = float(corner["vdd"])
+            netlist = pathlib.Path(args.netlist).read_text()
+            folder = args.dir or f"build/bench/ota/{args.corner}"
+        else:
+            header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            folder = os.environ["SIGNOFF_DIR"]
+        results = run(header, netlist, vdd, folder)
+    except (KeyError, OSError, BenchError, measure.MeasureError, spice.SimulationError) as error:
+        print(f"ota bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
