@@ -206,3 +206,40 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# Hand calculation from the operating point
+HAND_DEVICES = {"in_p": "pmos", "sink_r": "nmos", "ncas_r": "nmos", "pcas_r": "pmos", "mir_r": "pmos"}
+
+
+def op_deck(header, netlist, vdd):
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
+    prints = []
+    for name, kind in HAND_DEVICES.items():
+        for quantity in ("gm", "gmb", "gds"):
+            prints.append(f"print @n.x1.x{name}.nsg13_hv_{kind}[{quantity}]")
+    control = "\n.control\nop\n" + "\n".join(prints) + "\n.endc\n"
+    return f"* {CELL} operating point\n{header}\n{netlist}\n{body}{control}.end\n"
+
+
+def parse_op(output):
+    values = {}
+    for match in re.finditer(r"^@n\.x1\.x(\w+)\.nsg13_hv_\w+\[(\w+)\]\s*=\s*(\S+)", output, re.M):
+        values.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
+    for name in HAND_DEVICES:
+        if set(values.get(name, {})) != {"gm", "gmb", "gds"}:
+            raise BenchError(f"operating point of {name} is incomplete")
+    return values
+
+
+def hand_gain_db(op):
+    """gm of the input device times the output resistance of the two cascodes in parallel."""
+    def cascode(device, below):
+        ro = 1.0 / op[device]["gds"]
+        return (1.0 + (op[device]["gm"] + op[device]["gmb"]) * ro) * below + ro
+
+    below_down = 1.0 / (op["sink_r"]["gds"] + op["in_p"]["gds"])
+    down = cascode("ncas_r", below_down)
+    up = cascode("pcas_r", 1.0 / op["mir_r"]["gds"])
+    rout = up * down / (up + down)
+    return measure.db(op["in_p"]["gm"] * rout)

@@ -1,0 +1,155 @@
+import numpy
+import pytest
+
+from hoybq import measure
+from hoybq.measure import MeasureError
+
+
+def single_pole(dc_db=80.0, pole=10.0, second=None):
+    frequency = numpy.logspace(-1, 8, 400)
+    gain = 10 ** (dc_db / 20) / (1 + 1j * frequency / pole)
+    if second:
+        gain = gain / (1 + 1j * frequency / second)
+    return frequency, 20 * numpy.log10(abs(gain)), numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+
+
+# gain and stability
+def test_low_frequency_gain_takes_lowest_frequency_in_either_order():
+    assert measure.low_frequency_gain([0.1, 1.0, 10.0], [80.0, 79.0, 60.0]) == 80.0
+    assert measure.low_frequency_gain([10.0, 1.0, 0.1], [60.0, 79.0, 80.0]) == 80.0
+
+
+def test_unity_gain_of_single_pole_matches_gain_bandwidth():
+    frequency, gain, phase = single_pole(80.0, 10.0)
+    ugf, margin = measure.unity_gain(frequency, gain, phase)
+    assert ugf == pytest.approx(1e5, rel=0.01)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_second_pole_at_ugf_gives_about_45_degrees():
+    frequency, gain, phase = single_pole(80.0, 10.0, second=1e5)
+    ugf, margin = measure.unity_gain(frequency, gain, phase)
+    assert 45.0 < margin < 55.0
+    assert ugf < 1e5
+
+
+def test_unity_gain_fails_without_crossing_or_on_garbage():
+    frequency, gain, phase = single_pole(80.0, 10.0)
+    with pytest.raises(MeasureError):
+        measure.unity_gain(frequency[:50], gain[:50], phase[:50])
+    with pytest.raises(MeasureError):
+        measure.unity_gain(frequency, gain - 100.0, phase)
+    with pytest.raises(MeasureError):
+        measure.unity_gain(frequency[::-1], gain[::-1], phase[::-1])
+    broken = gain.copy()
+    broken[3] = numpy.nan
+    with pytest.raises(MeasureError):
+        measure.unity_gain(frequency, broken, phase)
+    with pytest.raises(MeasureError):
+        measure.unity_gain(frequency, gain[:-1], phase)
+
+
+# swing
+LEVELS = numpy.linspace(0.1, 2.9, 29)
+
+
+def gain_curve(low_edge, high_edge, floor=60.0):
+    """A dome that crosses the floor exactly at the two edges."""
+    centre = (low_edge + high_edge) / 2
+    half = (high_edge - low_edge) / 2
+    return floor + 20.0 * (1.0 - ((LEVELS - centre) / half) ** 2)
+
+
+def test_swing_finds_both_edges():
+    low, high = measure.swing(LEVELS, gain_curve(0.4, 2.6), 1.5, 60.0)
+    assert low == pytest.approx(0.4, abs=0.02)
+    assert high == pytest.approx(2.6, abs=0.02)
+
+
+def test_swing_point_just_below_floor_is_outside():
+    gains = numpy.full(LEVELS.shape, 80.0)
+    gains[LEVELS < 0.45] = 59.99
+    gains[LEVELS > 2.55] = 59.99
+    low, high = measure.swing(LEVELS, gains, 1.5, 60.0)
+    assert 0.4 < low <= 0.5
+    assert 2.5 <= high < 2.6
+
+
+def test_swing_does_not_depend_on_sweep_order():
+    gains = gain_curve(0.3, 2.7)
+    forward = measure.swing(LEVELS, gains, 1.5, 60.0)
+    backward = measure.swing(LEVELS[::-1], gains[::-1], 1.5, 60.0)
+    assert forward == pytest.approx(backward)
+
+
+def test_swing_takes_the_region_around_the_reference():
+    gains = gain_curve(0.3, 2.7)
+    gains[LEVELS < 0.8] = 50.0
+    gains[LEVELS < 0.35] = 70.0
+    low, _ = measure.swing(LEVELS, gains, 1.5, 60.0)
+    assert low > 0.7
+
+
+def test_swing_fails_when_undecided():
+    flat = numpy.full(LEVELS.shape, 80.0)
+    with pytest.raises(MeasureError):
+        measure.swing(LEVELS, flat, 1.5, 60.0)
+    with pytest.raises(MeasureError):
+        measure.swing(LEVELS, flat - 30.0, 1.5, 60.0)
+    with pytest.raises(MeasureError):
+        measure.swing(LEVELS, gain_curve(0.4, 2.6), 3.5, 60.0)
+    with pytest.raises(MeasureError):
+        measure.swing([], [], 1.5, 60.0)
+
+
+# slew and branch current
+def ramp(rate, rising=True, start=1.0, step=1.0):
+    time = numpy.linspace(0, 40e-6, 4001)
+    moved = numpy.clip((time - 5e-6) * rate, 0, step)
+    voltage = start + moved if rising else start + step - moved
+    return time, voltage
+
+
+def test_slew_rate_of_a_ramp_in_both_senses():
+    time, voltage = ramp(0.1e6)
+    assert measure.slew_rate(time, voltage, 0, 40e-6, rising=True) == pytest.approx(0.1e6, rel=1e-3)
+    time, voltage = ramp(0.2e6, rising=False)
+    assert measure.slew_rate(time, voltage, 0, 40e-6, rising=False) == pytest.approx(0.2e6, rel=1e-3)
+
+
+def test_slew_rate_refuses_the_wrong_edge_and_short_windows():
+    time, voltage = ramp(0.1e6)
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, voltage, 0, 40e-6, rising=False)
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, voltage, 0, 1e-8, rising=True)
+    with pytest.raises(MeasureError):
+        measure.slew_rate(time, numpy.full(time.shape, 1.0), 0, 40e-6, rising=True)
+
+
+def test_lowest_current_picks_the_least_branch_in_either_order():
+    time, voltage = ramp(0.1e6)
+    left = numpy.full(time.shape, 1.5e-6)
+    right = numpy.full(time.shape, 1.5e-6)
+    moving = (voltage > 1.2) & (voltage < 1.8)
+    left[moving] = 0.5e-6
+    right[moving] = 0.4e-6
+    assert measure.lowest_while_moving(time, voltage, (left, right), 0, 40e-6) == pytest.approx(0.4e-6)
+    assert measure.lowest_while_moving(time, voltage, (right, left), 0, 40e-6) == pytest.approx(0.4e-6)
+
+
+def test_lowest_current_ignores_glitches_before_the_edge_moves():
+    time, voltage = ramp(0.1e6)
+    current = numpy.full(time.shape, 0.5e-6)
+    current[10] = -0.2e-6
+    assert measure.lowest_while_moving(time, voltage, (current,), 0, 40e-6) == pytest.approx(0.5e-6)
+
+
+def test_lowest_current_fails_on_missing_input():
+    time, voltage = ramp(0.1e6)
+    with pytest.raises(MeasureError):
+        measure.lowest_while_moving(time, voltage, (), 0, 40e-6)
+    with pytest.raises(MeasureError):
+        measure.lowest_while_moving(time, voltage, (numpy.ones(5),), 0, 40e-6)
+    with pytest.raises(MeasureError):
+        measure.lowest_while_moving(time, numpy.ones(time.shape), (numpy.ones(time.shape),), 0, 40e-6)

@@ -1,0 +1,47 @@
+import pytest
+
+from conftest import needs_ngspice
+from hoybq import spice
+from hoybq.spice import SimulationError
+
+
+def test_figures_take_names_and_numbers_only():
+    text = "gain = 80.5\nnote = n/a\nugf_hz = 3.5e+05\n  pm=  -1.5e1 \ngain = 81\n"
+    assert spice.figures(text) == {"gain": 81.0, "ugf_hz": 3.5e5, "pm": -15.0}
+
+
+def test_header_follows_the_corner():
+    corner = spice.corners()["slow_cold"]
+    header = spice.corner_header(corner)
+    assert "cornerMOShv.lib mos_ss" in header
+    assert "cornerRES.lib res_wcs" in header
+    assert ".temp 0" in header
+    with pytest.raises(SimulationError):
+        spice.corner_header(dict(corner, process="nokit"))
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        spice.corner_header(spice.corners()["tt"])
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    needs_ngspice()
+    with pytest.raises(SimulationError):
+        spice.run("* broken\nR1 a 0 1k\nX1 a b nosuchcell\n.op\n.end\n", tmp_path)
+
+
+def test_a_failed_measure_fails(tmp_path):
+    needs_ngspice()
+    deck = "* measure\nV1 a 0 pulse(0 1 0 1u 1u 5u 10u)\nR1 a 0 1k\n.tran 0.1u 10u\n" \
+           ".meas tran late when v(a)=5\n.end\n"
+    with pytest.raises(SimulationError):
+        spice.run(deck, tmp_path)
+
+
+def test_a_good_deck_gives_its_figures(tmp_path):
+    needs_ngspice()
+    deck = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = spice.run(deck, tmp_path)
+    assert "v(b) = 1" in output.replace("1.000000e+00", "1")

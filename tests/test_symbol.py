@@ -1,0 +1,39 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from hoybq import design, netlist
+
+SYMBOLS = design.ROOT / "cells" / "symbols"
+
+
+def xschem_netlist(schematic, folder):
+    executable = shutil.which("xschem")
+    if executable is None:
+        pytest.fail("xschem is not on PATH")
+    devices = pathlib.Path(executable).resolve().parent.parent / "share/xschem/xschem_library/devices"
+    home = folder / "home"
+    # xschem exits without a netlist when HOME has no .xschem
+    (home / ".xschem").mkdir(parents=True)
+    result = subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "-l", str(folder / "xschem.log"),
+         "--tcl", f"set XSCHEM_LIBRARY_PATH {SYMBOLS}:{devices}; set undo_type memory",
+         "-o", str(folder), "--netlist_filename", "tb.spice", str(schematic)],
+        env={"HOME": str(home), "PATH": "/usr/bin:/bin:" + str(pathlib.Path(executable).parent)},
+        capture_output=True, text=True)
+    log = (folder / "xschem.log").read_text() if (folder / "xschem.log").exists() else ""
+    assert result.returncode == 0, log
+    return (folder / "tb.spice").read_text()
+
+
+def test_symbol_pins_follow_the_subcircuit(cases, tmp_path):
+    text = xschem_netlist(cases / "ota_symbol_tb.sch", tmp_path)
+    assert "IS MISSING" not in text
+    instance = re.search(r"^x1 (.*) hoybq_ota$", text, re.M)
+    assert instance, text
+    cell = netlist.render("hoybq_ota", design.ROOT / "design/sizing.toml", design.ROOT / "cells")
+    ports = re.search(r"^\.subckt hoybq_ota (.*)$", cell, re.M).group(1).split()
+    assert instance.group(1).split() == [port.lower() for port in ports]
