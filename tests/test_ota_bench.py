@@ -87,3 +87,23 @@ def test_simulated_gain_agrees_with_gm_ro(tmp_path):
     # 3 dB is well inside the 6 dB that a factor of 2 in gm or ro would give
     assert simulated == pytest.approx(ota_bench.hand_gain_db(op), abs=3.0)
     assert numpy.isfinite(simulated)
+
+
+def test_bench_fails_outside_signoff_without_a_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert ota_bench.main([]) == 1
+    assert "ota bench failed" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_netlist_without_the_cell(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.corner_header(spice.corners()["tt"]))
+    broken = tmp_path / "cells.spice"
+    broken.write_text("* no cell\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(broken))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert ota_bench.main([]) == 1
+    assert "failed" in capsys.readouterr().err

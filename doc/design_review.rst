@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The plan was reviewed twice before any block was built. The first review gave the findings R1 to R10, which were fixed in the plan. The second review gave the cases C1 to C5, found by reading the plan and the specification. This table keeps the state of each one in the project: the failing case in short, its severity, what we do about it, and the test or run that covers it. Where that test does not exist yet, the row says so and names the step of the order of work that adds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The kit's DRC deck limits the total MIM area of a chip to 174,800 um² (MIM.gR), and a uniform unit capacitor needs more than 600 pF for the noise row.
+     - high
+     - Total MIM area, dummies included, is a hard constraint of the capacitance allocation, which scales each integrator by sqrt(n_i/a_i) and picks the section order and damping types for least noise.
+     - Not built yet. The allocation test that refuses more than 174,800 um² and signoff drc on the first biquad array come with the capacitance allocation (order of work, step 3) and the first biquad (step 4).
+   * - R2
+     - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
+     - high
+     - One unit OTA (hoybq_ota), placed N times in parallel at each position. The unit is built. N per position comes from the capacitance allocation.
+     - Not built yet. The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
+   * - R3
+     - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
+     - high
+     - The unit OTA folds 1.25 times its tail current (2.5 uA against 2 uA) and draws 6.5 uA with its share of the bias, so the 140 uA of OTA current buys 21 units. The bias spread is held to ±15 % by the CTAT leg.
+     - The ota bench prints both slew rates into 20 pF and the lowest folding-branch current while slewing (fold_min_ua), at every corner in signoff. The supply bench comes with the whole filter (step 5).
+   * - R4
+     - The noise margin was spent at fast_hot, and trnoise ignores the seed, so a met noise row could fail at random.
+     - high
+     - Noise target 115 uVrms at fast_hot, with kT/C sources as seeded trrandom sources. See also C5 below, which carries this further.
+     - Not built yet. The twenty repeated noise runs and the single-integrator kT/C check come with the noise bench (step 5).
+   * - R5
+     - CI time did not close on two cores.
+     - medium
+     - Transients start from a saved operating point, lengths are counted in periods, and `.ci/run` prints the time of each stage. The per-period cost is measured, first on one OTA in an SC integrator (see the OTA design notes).
+     - `.ci/run` prints the stage times. The run on two cores with `taskset -c 0,1` is repeated as the filter grows.
+   * - R6
+     - Parallel Optuna runs with a fixed seed gave different optima.
+     - medium
+     - Ask and tell in fixed batches, told back in trial order, with the result committed.
+     - Not built yet. The repeat test on two workers comes with the Optuna sizing (step 6). The first sizing is hand-written.
+   * - R7
+     - At 40 % duty the short phase leaves too few time constants after slewing.
+     - medium
+     - The CLK duty cycle is 45 to 55 %, and settling is budgeted at 45 %.
+     - Not built yet. tones at 45 % and 55 % duty come with the whole filter (step 5), see also C4.
+   * - R8
+     - The slowest settling is at a crossing that was not a CI corner or a sizing constraint.
+     - medium
+     - Every crossing is a constraint of the device sizing and is run once outside CI.
+     - Not built yet. The crossings run comes at step 8. The hand-sized OTA was simulated at the three CI corners only.
+   * - R9
+     - Tolerance centring would find no failing sample, because capacitor mismatch alone barely moves the response.
+     - medium
+     - Samples are judged against the mask narrowed by the transistor-level error budget, and an empty failing set is an error. C3 shows that this narrowing leaves no window at 1300 Hz, so the budget must change with it.
+     - Not built yet. The unit test with no failing samples comes with the centring (step 7).
+   * - R10
+     - Choosing the damping type by a Q threshold picks badly, and the F-type high-pass alone holds 69 of 113 units.
+     - low
+     - The damping type of each section is chosen by noise and area in the capacitance allocation.
+     - Not built yet. The mapping test both ways and Table 4 as a fixture come with the capacitor mapping (step 3).
+
+Second review
+-------------
+
+Each case below holds for the plan as written. None of the blocks that it concerns is built yet, so none could be simulated. Each is listed in `signoff/pending` as a `miss:` row and is built into the block that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - case
+     - what the block must do
+   * - C1
+     - Nothing holds the input for a whole period, but the Fleischer-Laker K(z) assumes a held input. A capacitor that samples IN half a period late turns 1 - z^-2 into 1 - z^-1.5, which is 2.45 dB low at 1300 Hz (2 sin(0.75 x) against 2 sin(x), x = 2π·1300 Hz·T, by hand). A staircase input hides this.
+     - A full-period sample-and-hold before the first section, with its noise, settling and current in the budgets. tones and the ideal-switch deck are driven with continuous sines.
+   * - C2
+     - No bench powers the macro up. The bias bench is an .op and the filter transients start from a saved operating point, so a start-up device that is too weak or turns off too early passes every row.
+     - bias.error_pct is also taken at the end of a transient that ramps VDD from 0 V with every node discharged, with a fast and a slow ramp, at every corner. One whole-filter run starts the same way.
+   * - C3
+     - At 1300 Hz the mask is 0.40 dB wide, so no response has more than 0.20 dB of margin. Narrowing it by the 0.2 dB passband budget on each side leaves no window, so centring finds no passing sample. A filter can also meet every row and still leave the mask by 0.19 dB of circuit error.
+     - Circuit error, hold droop and mismatch share one design budget below the margin that the coefficients reach, and the blocks are sized to it. Centring narrows the mask only by the errors it does not sample, and an empty passing set is an error.
+   * - C4
+     - The tones bench names no level, load, source resistance or duty cycle, so it can pass with small tones and no load while a full-level signal into 5 pF at 45 % duty makes the OTAs slew past the settling budget.
+     - tones runs at the full allowed level (0.25 Vrms) with 1 kOhm at IN, 5 pF on OUT, 10 pF on VCM, and at 45 % and 55 % duty. The last OTA is sized with the 5 pF in its load. The unit OTA slews at 0.1 V/us into 20 pF (see the OTA design notes), so N per position must be set with slewing in the settling time.
+   * - C5
+     - The binding noise row is read from a short random record, partly from trnoise, which ignores the seed. A filter with 165 uVrms of true noise reads below 150 uVrms in about one draw in four.
+     - The OTA noise is driven from seeded sequences too, and the reading is corrected for the draw by passing the same sequences through the linear noise model, or the record's error is added to the printed figure.
