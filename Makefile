@@ -19,7 +19,7 @@ build/cells/%.spice: cells/%.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/*.py design/sizing.toml
+build/gds/%.gds: layout/%.py layout/*.py cells/%.spice.j2 design/sizing.toml hoybq/design.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -rd out=$@ -r layout/$*.py
 

@@ -22,8 +22,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_hv_{{ dev.type }} w={{ '%g' % d
 * local bias from the unit current at IBIAS
 {{ m('nref', 'nr', 'IBIAS', 'VSS', 'VSS', ota.device.nref) }}
 {{ m('nrefc', 'IBIAS', 'vcn', 'nr', 'VSS', ota.device.nrefcascode) }}
-{{ m('nleg', 'nlg', 'IBIAS', 'VSS', 'VSS', ota.device.nref) }}
-{{ m('nlegc', 'vbp', 'vcn', 'nlg', 'VSS', ota.device.nrefcascode) }}
+{{ m('nleg', 'vbp', 'IBIAS', 'VSS', 'VSS', ota.device.nref) }}
 {{ m('pdio', 'vbp', 'vbp', 'VDD', 'VDD', ota.device.pdiode) }}
 {{ m('pleg', 'vcn', 'vbp', 'VDD', 'VDD', ota.device.phalf) }}
 {{ m('ncb', 'vcn', 'vcn', 'VSS', 'VSS', ota.device.ncbias) }}

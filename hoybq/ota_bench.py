@@ -68,10 +68,12 @@ def probe_branches(netlist):
             tokens = line.split()
             model = next((k for k, token in enumerate(tokens) if token.lower().startswith("sg13_hv_nmos")), None)
             if model is not None and model >= 5:
-                drain, gate, source = tokens[model - 4:model - 1]
+                # an extraction may give drain and source either way round
+                ends = (model - 4, model - 2)
                 for side, (branch_drain, branch_source) in BRANCHES.items():
-                    if drain == branch_drain and source == branch_source:
-                        tokens[model - 2] = f"probe_{side}"
+                    nets = [tokens[k] for k in ends]
+                    if sorted(nets) == sorted((branch_drain, branch_source)):
+                        tokens[ends[nets.index(branch_source)]] = f"probe_{side}"
                         found[side] += 1
                 line = " ".join(tokens)
         out.append(line)
@@ -243,3 +245,24 @@ def hand_gain_db(op):
     up = cascode("pcas_r", 1.0 / op["mir_r"]["gds"])
     rout = up * down / (up + down)
     return measure.db(op["in_p"]["gm"] * rout)
+
+
+def start_deck(header, netlist, vdd, ramp):
+    """Supply ramped from 0 V with every node discharged, then held."""
+    return f"""* {CELL} start from zero
+{header}
+{netlist}
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vss vss 0 0
+Ib vdd ib {IBIAS}
+Vcm cm 0 pwl(0 0 {ramp} {vdd / 2})
+X1 cm out out ib vdd vss hoybq_ota
+Cl out 0 {GAIN_LOAD}
+.control
+tran 100n {ramp + 200e-6} uic
+meas tran vcn find v(x1.vcn) at={ramp + 200e-6}
+meas tran vout find v(out) at={ramp + 200e-6}
+meas tran idd find i(vdd) at={ramp + 200e-6}
+.endc
+.end
+"""

@@ -12,6 +12,8 @@ def test_probe_moves_every_finger_of_both_cascodes(cases):
     lines = text.splitlines()
     assert sum("probe_left" in line and line.startswith("X") for line in lines) == 2
     assert sum("probe_right" in line and line.startswith("X") for line in lines) == 2
+    assert "X2 probe_right vcn OUT VSS sg13_hv_nmos w=4u l=2u" in lines
+    assert "X3 OUT vcn probe_right VSS sg13_hv_nmos w=4u l=2u" in lines
     assert "Vprobe_left probe_left fl 0" in lines
     assert "Vprobe_right probe_right fr 0" in lines
     assert lines.index("Vprobe_right probe_right fr 0") < lines.index(".ends")
@@ -107,3 +109,17 @@ def test_bench_fails_on_a_netlist_without_the_cell(tmp_path, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert ota_bench.main([]) == 1
     assert "failed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ramp", [1e-6, 1e-3])
+def test_bias_leaves_the_zero_state(tmp_path, ramp):
+    needs_ngspice()
+    corner = spice.corners()["slow_cold"]
+    text = netlist.render("hoybq_ota", design.ROOT / "design/sizing.toml", design.ROOT / "cells")
+    vdd = float(corner["vdd"])
+    output = spice.run(ota_bench.start_deck(spice.corner_header(corner), text, vdd, ramp), tmp_path, "start")
+    values = spice.figures(output)
+    assert values["vout"] == pytest.approx(vdd / 2, abs=0.01)
+    assert 0.5 < values["vcn"] < 1.5
+    # the unit draws about 6.5 uA when it runs
+    assert 5e-6 < -values["idd"] < 8e-6
