@@ -117,5 +117,28 @@ def lowest_while_moving(time, voltage, currents, start, stop):
     return float(min(current[inside][moving].min() for current in currents))
 
 
+def at_frequency(frequency, density, target):
+    """Density at one frequency, interpolated on log scales."""
+    frequency, density = _arrays(frequency, density)
+    if numpy.any(numpy.diff(frequency) <= 0) or numpy.any(frequency <= 0) or numpy.any(density <= 0):
+        raise MeasureError("spectrum is not rising in frequency or not positive")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the spectrum")
+    return float(10 ** numpy.interp(numpy.log10(target), numpy.log10(frequency), numpy.log10(density)))
+
+
+def band_rms(frequency, density, band):
+    """Root of the integrated squared density over the band, trapezoids on the sampled points plus the edges."""
+    low, high = band
+    if not low < high:
+        raise MeasureError("band edges are out of order")
+    frequency, density = _arrays(frequency, density)
+    at_low, at_high = at_frequency(frequency, density, low), at_frequency(frequency, density, high)
+    inside = (frequency > low) & (frequency < high)
+    points = numpy.concatenate(([low], frequency[inside], [high]))
+    values = numpy.concatenate(([at_low], density[inside], [at_high]))
+    return float(numpy.sqrt(numpy.trapezoid(values ** 2, points)))
+
+
 def db(value):
     return 20.0 * math.log10(value)

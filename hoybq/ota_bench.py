@@ -16,6 +16,7 @@ SLEW_LOAD = 20e-12
 STEP = 1.0
 SWING_FLOOR_DB = 60.0
 SWING_POINTS = 71
+NOISE_BAND = (300.0, 3400.0)
 BRANCHES = {"left": ("nl", "fl"), "right": ("OUT", "fr")}
 
 # Unity feedback that is closed only at DC, so the operating point is set and the gain at 0.1 Hz is open-loop.
@@ -148,6 +149,20 @@ wrdata slew.txt v(out) ileft iright
 """
 
 
+def noise_deck(header, netlist, vdd):
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
+    control = """
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out) Vcm dec 20 10 100k
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+"""
+    return f"* {CELL} input noise\n{header}\n{netlist}\n{body}{control}.end\n"
+
+
 def parse_swing(output):
     levels = [float(m) for m in re.findall(r"^v\(out\)\s*=\s*(\S+)", output, re.M)]
     gains = [float(m) for m in re.findall(r"^vdb\(out\)\s*=\s*(\S+)", output, re.M)]
@@ -169,6 +184,11 @@ def run(header, netlist, vdd, folder):
     levels, gains = parse_swing(output)
     results["swing_low_v"], results["swing_high_v"] = measure.swing(levels, gains, vdd / 2, SWING_FLOOR_DB)
 
+    spice.run(noise_deck(header, netlist, vdd), folder, "noise")
+    frequency, density = read_columns(folder / "noise.txt", 2)
+    results["noise_1khz_nv"] = measure.at_frequency(frequency, density, 1e3) * 1e9
+    results["noise_inband_uv"] = measure.band_rms(frequency, density, NOISE_BAND) * 1e6
+
     spice.run(slew_deck(header, netlist, vdd), folder, "slew")
     time, out, left, right = read_columns(folder / "slew.txt", 4)
     results["slew_rise_v_per_us"] = measure.slew_rate(time, out, 20e-6, 80e-6, rising=True) * 1e-6
@@ -179,25 +199,45 @@ def run(header, netlist, vdd, folder):
     return results
 
 
+def hand_check(header, netlist, vdd, folder):
+    op = parse_op(spice.run(op_deck(header, netlist, vdd), folder, "op"))
+    spice.run(gain_deck(header, netlist, vdd), folder, "gain")
+    frequency, gain, _ = read_columns(pathlib.Path(folder) / "gain.txt", 3)
+    return {"hand_gain_db": hand_gain_db(op), "dc_gain_db": measure.low_frequency_gain(frequency, gain)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/ota.py")
     parser.add_argument("--corner", help="run outside sign-off at this corner of the limits file")
+    parser.add_argument("--process", help="run outside sign-off at these conditions, with --temp and --vdd")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--hand", action="store_true", help="print the gm*ro hand calculation beside the gain")
     parser.add_argument("--netlist", default=f"cells/{CELL}.spice")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
     try:
-        if args.corner:
-            corner = spice.corners()[args.corner]
+        if args.corner or args.process:
+            if args.process:
+                if args.temp is None or args.vdd is None:
+                    parser.error("--process needs --temp and --vdd")
+                corner = {"name": f"{args.process}_{args.temp:g}C_{args.vdd:g}V", "process": args.process,
+                          "temp": args.temp, "vdd": args.vdd}
+            else:
+                corner = spice.corners()[args.corner]
             header = spice.corner_header(corner)
             vdd = float(corner["vdd"])
             netlist = pathlib.Path(args.netlist).read_text()
-            folder = args.dir or f"build/bench/ota/{args.corner}"
+            folder = args.dir or f"build/bench/ota/{corner['name']}"
         else:
             header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             vdd = float(os.environ["SIGNOFF_VDD"])
             folder = os.environ["SIGNOFF_DIR"]
-        results = run(header, netlist, vdd, folder)
+        if args.hand:
+            results = hand_check(header, netlist, vdd, folder)
+        else:
+            results = run(header, netlist, vdd, folder)
     except (KeyError, OSError, BenchError, measure.MeasureError, spice.SimulationError) as error:
         print(f"ota bench failed: {error}", file=sys.stderr)
         return 1

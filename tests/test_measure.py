@@ -153,3 +153,34 @@ def test_lowest_current_fails_on_missing_input():
         measure.lowest_while_moving(time, voltage, (numpy.ones(5),), 0, 40e-6)
     with pytest.raises(MeasureError):
         measure.lowest_while_moving(time, numpy.ones(time.shape), (numpy.ones(time.shape),), 0, 40e-6)
+
+
+# noise
+def flicker(corner_hz=2000.0, white=50e-9):
+    frequency = numpy.logspace(1, 5, 81)
+    return frequency, white * numpy.sqrt(1 + corner_hz / frequency)
+
+
+def test_band_rms_of_white_plus_flicker_matches_the_integral():
+    frequency, density = flicker()
+    expected = 50e-9 * numpy.sqrt((3400 - 300) + 2000 * numpy.log(3400 / 300))
+    assert measure.band_rms(frequency, density, (300.0, 3400.0)) == pytest.approx(expected, rel=0.01)
+
+
+def test_density_at_a_frequency():
+    frequency, density = flicker()
+    assert measure.at_frequency(frequency, density, 1000.0) == pytest.approx(50e-9 * numpy.sqrt(3), rel=0.01)
+
+
+def test_noise_fails_outside_or_on_garbage():
+    frequency, density = flicker()
+    with pytest.raises(MeasureError):
+        measure.at_frequency(frequency, density, 9.99)
+    with pytest.raises(MeasureError):
+        measure.band_rms(frequency, density, (300.0, 100001.0))
+    with pytest.raises(MeasureError):
+        measure.band_rms(frequency, density, (3400.0, 300.0))
+    with pytest.raises(MeasureError):
+        measure.band_rms(frequency, -density, (300.0, 3400.0))
+    with pytest.raises(MeasureError):
+        measure.band_rms(frequency[::-1], density, (300.0, 3400.0))
