@@ -28,7 +28,7 @@ First review
    * - R3
      - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
      - high
-     - The unit OTA folds 1.25 times its tail current (2.5 uA against 2 uA) and draws 6.5 uA with its share of the bias, so the 140 uA of OTA current buys 21 units. The bias spread is held to ±15 % by the CTAT leg.
+     - The unit OTA folds 1.2 times its tail current (2.50 uA against 2.07 uA at tt) and draws 6.5 uA with its share of the bias, so the 140 uA of OTA current buys 21 units. The bias spread is held to ±15 % by the CTAT leg.
      - The ota bench prints both slew rates into 20 pF and the lowest folding-branch current while slewing (fold_min_ua), at every corner in signoff. The supply bench comes with the whole filter (step 5).
    * - R4
      - The noise margin was spent at fast_hot, and trnoise ignores the seed, so a met noise row could fail at random.

@@ -127,7 +127,7 @@ Performance
 
 The ota bench (``benches/ota.py``) closes a unity-feedback loop through 10^13 H with 1 F from INN to ground. The loop sets the operating point at DC and is open above a few uHz, so the gain at 0.1 Hz is the open-loop DC gain. Phase margin and unity-gain frequency come from the same loop with 10 pF on OUT. The swing is taken from 71 such operating points, with a DC shift in the loop that moves OUT while the inputs stay at VCM. It is the output range over which the open-loop gain stays at or above 60 dB, the limit of the ota_gain row. The slew rates are the 20 to 80 % slopes of a 1 V step in unity gain into 20 pF, and the lowest folding-branch current is read from 0 V probes in series with the NMOS cascodes while OUT is between 10 and 90 % of its step.
 
-The table gives the figures of ``signoff run signoff/hoybq.toml`` on the extracted cell (the run of 23 December 2026 on the committed sizing).
+The table gives the figures that the ota bench printed in ``signoff run signoff/hoybq.toml`` on the extracted cell (run of 23 December 2026, on this sizing and layout).
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,14 @@ The table gives the figures of ``signoff run signoff/hoybq.toml`` on the extract
      - 2.945
      - 2.690
      - 3.110
+   * - input noise at 1 kHz (nV/√Hz)
+     - 149
+     - 143
+     - 164
+   * - input noise, 0.3 to 3.4 kHz (uVrms)
+     - 7.5
+     - 7.2
+     - 8.2
    * - slew rising, 20 pF (V/us)
      - 0.102
      - 0.102
@@ -197,7 +205,7 @@ The slew rate of 0.102 V/us matches I_tail/C = 2.07 uA / 20 pF = 0.103 V/us, and
 Noise
 -----
 
-The bench also runs .noise in the same loop and prints the input-referred density at 1 kHz and its rms over 0.3 to 3.4 kHz (NOISEFIGURES). Flicker noise dominates the band. The ngspice noise summary of the schematic at fast_hot (``noise v(out) Vcm dec 10 300 3400 1`` on the bench's loop, run once outside CI) gives the sinks 47 % of the in-band output noise power, the input pair 44 % and the mirror 9 %. Longer sinks and a larger input pair are the levers when the filter's noise budget is set.
+The bench also runs .noise in the same loop and prints the input-referred density at 1 kHz and its rms over 0.3 to 3.4 kHz. At fast_hot these are 164 nV/√Hz and 8.2 uVrms on the extracted cell (table above). Flicker noise dominates the band. The ngspice noise summary of the schematic at fast_hot (``noise v(out) Vcm dec 10 300 3400 1`` on the bench's loop, run once outside CI) gives the sinks 47 % of the in-band output noise power, the input pair 44 % and the mirror 9 %. Longer sinks and a larger input pair are the levers when the filter's noise budget is set.
 
 Simulation cost
 ---------------

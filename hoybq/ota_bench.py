@@ -7,10 +7,9 @@ import sys
 
 import numpy
 
-from hoybq import measure, spice
+from hoybq import design, measure, spice
 
 CELL = "hoybq_ota"
-IBIAS = 0.5e-6
 GAIN_LOAD = 10e-12
 SLEW_LOAD = 20e-12
 STEP = 1.0
@@ -35,6 +34,10 @@ Cl out 0 {load}
 
 class BenchError(Exception):
     pass
+
+
+def unit_current(path=design.ROOT / "design" / "sizing.toml"):
+    return design.require(design.load(path).get("ota", {}), "unit_current", float, f"{path} [ota]")
 
 
 def _subckt_lines(netlist):
@@ -101,29 +104,24 @@ def read_columns(path, count):
     return data.T
 
 
+def loop_deck(title, header, netlist, vdd, control):
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=unit_current(), load=GAIN_LOAD)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"]
+    return f"* {CELL} {title}\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
+
+
 def gain_deck(header, netlist, vdd):
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
-    control = """
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 20 0.1 1e9
-let gain = vdb(out)
-let phase = 180/pi*cph(v(out))
-wrdata gain.txt gain phase
-.endc
-"""
-    return f"* {CELL} open-loop gain\n{header}\n{netlist}\n{body}{control}.end\n"
+    return loop_deck("open-loop gain", header, netlist, vdd, [
+        "ac dec 20 0.1 1e9", "let gain = vdb(out)", "let phase = 180/pi*cph(v(out))",
+        "wrdata gain.txt gain phase"])
 
 
 def swing_deck(header, netlist, vdd):
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
-    lines = [".control"]
+    control = []
     for shift in numpy.linspace(-(vdd / 2 - 0.05), vdd / 2 - 0.05, SWING_POINTS):
-        lines += [f"alter vshift dc={shift:.6f}", "op", "print v(out)", "ac lin 1 0.1 0.1",
-                  "print vdb(out)", "destroy all"]
-    lines.append(".endc")
-    return f"* {CELL} swing\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
+        control += [f"alter vshift dc={shift:.6f}", "op", "print v(out)", "ac lin 1 0.1 0.1",
+                    "print vdb(out)", "destroy all"]
+    return loop_deck("swing", header, netlist, vdd, control)
 
 
 def slew_deck(header, netlist, vdd):
@@ -133,7 +131,7 @@ def slew_deck(header, netlist, vdd):
 {probe_branches(netlist)}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ib vdd ib {IBIAS}
+Ib vdd ib {unit_current()}
 Vin in 0 pulse({low} {high} 20u 10n 10n 60u 140u)
 X1 in out out ib vdd vss hoybq_ota
 Cl out 0 {SLEW_LOAD}
@@ -150,17 +148,8 @@ wrdata slew.txt v(out) ileft iright
 
 
 def noise_deck(header, netlist, vdd):
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
-    control = """
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(out) Vcm dec 20 10 100k
-setplot noise1
-wrdata noise.txt inoise_spectrum
-.endc
-"""
-    return f"* {CELL} input noise\n{header}\n{netlist}\n{body}{control}.end\n"
+    return loop_deck("input noise", header, netlist, vdd, [
+        "noise v(out) Vcm dec 20 10 100k", "setplot noise1", "wrdata noise.txt inoise_spectrum"])
 
 
 def parse_swing(output):
@@ -238,7 +227,7 @@ def main(argv=None):
             results = hand_check(header, netlist, vdd, folder)
         else:
             results = run(header, netlist, vdd, folder)
-    except (KeyError, OSError, BenchError, measure.MeasureError, spice.SimulationError) as error:
+    except (KeyError, OSError, BenchError, design.DesignError, measure.MeasureError, spice.SimulationError) as error:
         print(f"ota bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
@@ -255,13 +244,9 @@ HAND_DEVICES = {"in_p": "pmos", "sink_r": "nmos", "ncas_r": "nmos", "pcas_r": "p
 
 
 def op_deck(header, netlist, vdd):
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=IBIAS, load=GAIN_LOAD)
-    prints = []
-    for name, kind in HAND_DEVICES.items():
-        for quantity in ("gm", "gmb", "gds"):
-            prints.append(f"print @n.x1.x{name}.nsg13_hv_{kind}[{quantity}]")
-    control = "\n.control\nop\n" + "\n".join(prints) + "\n.endc\n"
-    return f"* {CELL} operating point\n{header}\n{netlist}\n{body}{control}.end\n"
+    prints = [f"print @n.x1.x{name}.nsg13_hv_{kind}[{quantity}]"
+              for name, kind in HAND_DEVICES.items() for quantity in ("gm", "gmb", "gds")]
+    return loop_deck("operating point", header, netlist, vdd, ["op", *prints])
 
 
 def parse_op(output):
@@ -294,7 +279,7 @@ def start_deck(header, netlist, vdd, ramp):
 {netlist}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0
-Ib vdd ib {IBIAS}
+Ib vdd ib {unit_current()}
 Vcm cm 0 pwl(0 0 {ramp} {vdd / 2})
 X1 cm out out ib vdd vss hoybq_ota
 Cl out 0 {GAIN_LOAD}

@@ -123,3 +123,11 @@ def test_bias_leaves_the_zero_state(tmp_path, ramp):
     assert 0.5 < values["vcn"] < 1.5
     # the unit draws about 6.5 uA when it runs
     assert 5e-6 < -values["idd"] < 8e-6
+
+
+def test_unit_current_comes_from_the_sizing(tmp_path):
+    assert ota_bench.unit_current() == design.load(design.ROOT / "design/sizing.toml")["ota"]["unit_current"]
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("[ota]\nunit_curent = 0.5e-6\n")
+    with pytest.raises(design.DesignError, match="unit_current"):
+        ota_bench.unit_current(sizing)
