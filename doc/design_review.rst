@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any block was built. The first review gave the findings R1 to R10, which were fixed in the plan. The second review gave the cases C1 to C5, found by reading the plan and the specification. This table keeps the state of each one in the project: the failing case in short, its severity, what we do about it, and the test or run that covers it. Where that test does not exist yet, the row says so and names the step of the order of work that adds it.
+The plan was reviewed twice. The first review, before any design work, gave the findings R1 to R10, which were fixed in the plan. The second review gave the cases C1 to C5, found by reading the plan and the specification without simulating. This table keeps the state of each one in the project: the failing case in short, its severity, what we do about it, and the test or run that covers it. Where that test does not exist yet, the row says so and names the step of the order of work that adds it.
 
 First review
 ------------

@@ -1,4 +1,4 @@
-"""Open-loop gain, stability, swing and slew of the unit OTA."""
+"""Open-loop gain, stability, swing, noise and slew of the unit OTA."""
 import argparse
 import os
 import pathlib
@@ -40,17 +40,16 @@ def unit_current(path=design.ROOT / "design" / "sizing.toml"):
     return design.require(design.load(path).get("ota", {}), "unit_current", float, f"{path} [ota]")
 
 
-def _subckt_lines(netlist):
-    lines = netlist.splitlines()
-    start = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I)]
-    if len(start) != 1:
-        raise BenchError(f"netlist holds {len(start)} definitions of {CELL}")
-    return lines, start[0]
+def _one_definition(lines):
+    count = sum(1 for line in lines if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I))
+    if count != 1:
+        raise BenchError(f"netlist holds {count} definitions of {CELL}")
 
 
 def probe_branches(netlist):
     """Netlist copy with a 0 V source in series with the source of each folding-branch NMOS cascode."""
-    lines, start = _subckt_lines(netlist)
+    lines = netlist.splitlines()
+    _one_definition(lines)
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
