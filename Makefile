@@ -1,33 +1,46 @@
-PYTHON ?= .venv/bin/python
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+
+# signoff runs the benches as python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hoybq_ota
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
+INSTALLED := $(VENV)/installed
 
-.PHONY: all netlists gds lef views check test signoff lock clean
+.PHONY: all venv netlists gds lef views check test signoff lock clean
 
 all: netlists gds lef
 
+venv: $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 netlists: $(NETLISTS)
 
-build/cells/%.spice: cells/%.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/design.py
+build/cells/%.spice: cells/%.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/design.py | $(INSTALLED)
 	$(PYTHON) -m hoybq.netlist --out build/cells $*
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/*.py cells/%.spice.j2 design/sizing.toml hoybq/design.py
+build/gds/%.gds: layout/%.py layout/*.py hoybq/design.py build/cells/%.spice
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -rd out=$@ -r layout/$*.py
+	$(KLAYOUT) -zz -rd out=$@ -rd netlist=build/cells/$*.spice -r layout/$*.py
 
 lef: $(LEFS)
 
-build/lef/%.lef: build/gds/%.gds layout/lef.py
+build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 	@mkdir -p build/lef
-	$(KLAYOUT) -zz -rd gds=$< -rd out=$@ -r layout/lef.py
+	$(KLAYOUT) -zz -rd gds=$< -rd out=$@ -rd cell=$* -rd netlist=build/cells/$*.spice -r layout/lef.py
 
 # committed copies of the generated views, which signoff compares with the built ones
 views: all
@@ -35,14 +48,14 @@ views: all
 	@mkdir -p lef
 	cp $(LEFS) lef/
 
-test:
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/hoybq.toml
 
 # each stage timed, for the CI budget
-check:
+check: | $(INSTALLED)
 	@for stage in all test signoff; do \
 		begin=$$(date +%s); \
 		echo "=== stage $$stage"; \

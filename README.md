@@ -11,11 +11,17 @@ make          # builds every netlist, layout and view from source
 make check    # runs the tests and signoff run signoff/hoybq.toml
 ```
 
-`make check` is the project's test command, and `.ci/run` calls it after installing the Python packages into `.venv`.
+Both commands first make a virtual environment in `.venv` with the packages of `requirements.txt`, so nothing else needs setting up. `make check` is the project's test command, and `.ci/run` calls it.
+
+A bench can also run outside signoff, on a netlist rendered from the current `design/sizing.toml`:
+
+```
+.venv/bin/python benches/ota.py --corner slow_cold
+```
 
 ## Tools
 
-The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PCells draw every device), Magic and Netgen, xschem, Python 3.11 and `signoff`. `signoff` is the project's sign-off: it runs DRC, LVS, extraction, LEF and every specification row over the corners on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of rows not met yet.
+The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PCells draw every device), Magic and Netgen, xschem, Python 3.11 or newer with venv, and `signoff`. `signoff` is the project's sign-off: it runs DRC, LVS, extraction, LEF and every specification row over the corners on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of rows not met yet.
 
 ## Layout of the repository
 
