@@ -1,11 +1,25 @@
+import json
+import os
 import pathlib
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "sizing.toml"
+TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+DEVICE_TYPES = ("nmos", "pmos")
 
 
 class DesignError(Exception):
     pass
+
+
+def shown(path):
+    """A path as the project names it, relative to its root where it lies inside."""
+    path = pathlib.Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
 
 
 def load(path):
@@ -20,7 +34,7 @@ def load(path):
 
 
 def require(table, key, kind, where):
-    if key not in table:
+    if not isinstance(table, dict) or key not in table:
         raise DesignError(f"{where}: missing field '{key}'")
     value = table[key]
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
@@ -30,30 +44,76 @@ def require(table, key, kind, where):
     return value
 
 
-DEVICE_TYPES = ("nmos", "pmos")
+def require_positive(table, key, where):
+    value = require(table, key, float, where)
+    if not value > 0:
+        raise DesignError(f"{where}: field '{key}' must be positive, not {value!r}")
+    return value
 
 
-def devices(sizing, cell="ota"):
+def unit_current(path=SIZING):
+    """The current that the bias tree sources into IBIAS of every OTA copy, in A."""
+    return require_positive(load(path).get("ota"), "unit_current", f"{path} [ota]")
+
+
+_tech = {}
+
+
+def tech_params(key):
+    """The kit's own value of one techParams key, as its PCell library reads it."""
+    if not _tech:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise DesignError(f"PDK_ROOT is not set, so {pathlib.PurePath(TECH).name} cannot be read "
+                              f"for techParams {key}")
+        path = pathlib.Path(root) / TECH
+        if not path.is_file():
+            raise DesignError(f"{path}: no such technology file, so techParams {key} cannot be read")
+        try:
+            table = json.loads(path.read_text())["techParams"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise DesignError(f"{path}: no readable techParams ({type(error).__name__}), "
+                              f"so {key} cannot be read") from None
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: techParams is not a table, so {key} cannot be read")
+        _tech.update(path=path, table=table)
+    if key not in _tech["table"]:
+        raise DesignError(f"{_tech['path']}: techParams has no key {key}")
+    return _tech["table"][key]
+
+
+def kit_minimum(key):
+    """A device limit such as nmosHV_minL ('0.45u'), in um."""
+    value = tech_params(key)
+    try:
+        return float(str(value).removesuffix("u"))
+    except ValueError:
+        raise DesignError(f"{_tech['path']}: techParams {key} is {value!r}, not a length") from None
+
+
+def devices(sizing, cell="ota", path=SIZING):
     """Checked device table of one cell: name -> dict(type, w, l, ng)."""
-    where = f"sizing [{cell}.device]"
-    table = sizing.get(cell, {}).get("device")
+    where = f"{path} [{cell}.device]"
+    table = sizing.get(cell, {}).get("device") if isinstance(sizing.get(cell), dict) else None
     if not isinstance(table, dict) or not table:
         raise DesignError(f"{where}: no devices")
     result = {}
     for name, entry in table.items():
-        here = f"{where}.{name}"
+        here = f"{path} [{cell}.device.{name}]"
         kind = require(entry, "type", str, here)
         if kind not in DEVICE_TYPES:
-            raise DesignError(f"{here}: type must be one of {DEVICE_TYPES}, not {kind!r}")
+            raise DesignError(f"{here}: type must be one of {', '.join(DEVICE_TYPES)}, not {kind!r}")
         width = require(entry, "w", float, here)
         length = require(entry, "l", float, here)
         fingers = require(entry, "ng", int, here)
         if fingers < 1 or width <= 0 or length <= 0:
             raise DesignError(f"{here}: w, l and ng must be positive")
-        minimum_length = 0.45 if kind == "nmos" else 0.40
-        if length < minimum_length:
-            raise DesignError(f"{here}: l = {length} um is below the kit's {minimum_length} um")
-        if width / fingers < 0.3:
-            raise DesignError(f"{here}: finger width {width / fingers:g} um is below 0.3 um")
+        shortest = kit_minimum(f"{kind}HV_minL")
+        if length < shortest:
+            raise DesignError(f"{here}: l = {length:g} um is below the kit's {kind}HV_minL of {shortest:g} um")
+        narrowest = kit_minimum(f"{kind}HV_minW")
+        if width / fingers < narrowest:
+            raise DesignError(f"{here}: finger width {width / fingers:g} um is below the kit's "
+                              f"{kind}HV_minW of {narrowest:g} um")
         result[name] = {"type": kind, "w": width, "l": length, "ng": fingers}
     return result

@@ -4,6 +4,9 @@ import math
 import numpy
 
 
+TURN_BACK = 0.1
+
+
 class MeasureError(Exception):
     pass
 
@@ -34,6 +37,9 @@ def unity_gain(frequency, gain_db, phase_deg):
     crossings = numpy.nonzero(above[:-1] & ~above[1:])[0]
     if len(crossings) == 0:
         raise MeasureError("gain never falls below 0 dB")
+    # a second crossing leaves the loop's stability undecided, so no margin is read
+    if len(crossings) > 1:
+        raise MeasureError(f"gain falls through 0 dB {len(crossings)} times")
     index = crossings[0]
     logf = numpy.log10(frequency[index:index + 2])
     share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
@@ -83,6 +89,10 @@ def slew_rate(time, voltage, start, stop, rising):
     swing_v = last - first
     if rising and swing_v <= 0 or not rising and swing_v >= 0:
         raise MeasureError("edge moves the wrong way")
+    # more than a tenth of the swing beyond either end makes the 20 and 80 % levels meaningless
+    beyond = max(numpy.max((v - last) / swing_v), numpy.max((first - v) / swing_v))
+    if beyond > TURN_BACK:
+        raise MeasureError(f"edge turns back by {100 * beyond:.0f} % of its swing")
     t20 = _first_time(t, v, first + 0.2 * swing_v, rising)
     t80 = _first_time(t, v, first + 0.8 * swing_v, rising)
     if t80 <= t20:
@@ -141,4 +151,6 @@ def band_rms(frequency, density, band):
 
 
 def db(value):
+    if not value > 0:
+        raise MeasureError(f"no decibel value of {value!r}")
     return 20.0 * math.log10(value)

@@ -25,32 +25,62 @@ def pdk_root():
     return pathlib.Path(root)
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "wcs", "bcs")
+
+
 def corners(limits=LIMITS):
     table = design.load(limits)
     result = {}
     for entry in table.get("corner", []):
-        result[entry["name"]] = entry
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise SimulationError(f"{design.shown(limits)}: a [[corner]] has no name")
+        result[entry["name"]] = dict(entry, limits=design.shown(limits))
     if not result:
-        raise SimulationError(f"{limits}: no corners")
+        raise SimulationError(f"{design.shown(limits)}: no corners")
     return result
+
+
+def corner(name, limits=LIMITS):
+    found = corners(limits)
+    if name not in found:
+        raise SimulationError(f"{design.shown(limits)}: no corner {name!r}, known: {', '.join(found)}")
+    return found[name]
+
+
+def number(value, where, field):
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise SimulationError(f"{where}: {field} must be a number, not {value!r}")
+    try:
+        return float(value)
+    except ValueError:
+        raise SimulationError(f"{where}: {field} must be a number, not {value!r}") from None
 
 
 def corner_header(corner):
     """Model and condition lines for one corner, as the sign-off header gives them."""
-    models = pdk_root() / MODELS
+    where = f"{corner.get('limits', 'corner')} corner {corner.get('name')!r}"
     process = corner.get("process", "tt")
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise SimulationError(f"corner {corner.get('name')}: unknown process {process!r}")
-    passive = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
-    res = passive[corner.get("res", "typ")]
-    cap = passive[corner.get("cap", "typ")]
+    if process not in PROCESSES:
+        raise SimulationError(f"{where}: process must be one of {', '.join(PROCESSES)}, not {process!r}")
+    passive = {}
+    for field in ("res", "cap"):
+        passive[field] = corner.get(field, "typ")
+        if passive[field] not in PASSIVES:
+            raise SimulationError(f"{where}: {field} must be one of {', '.join(PASSIVES)}, "
+                                  f"not {passive[field]!r}")
+    temp = number(corner.get("temp"), where, "temp")
+    vdd = number(corner.get("vdd"), where, "vdd")
+    if not vdd > 0:
+        raise SimulationError(f"{where}: vdd must be positive, not {vdd:g}")
+    models = pdk_root() / MODELS
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{res}",
-        f".lib {models}/cornerCAP.lib cap_{cap}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
+        f".lib {models}/cornerRES.lib res_{passive['res']}",
+        f".lib {models}/cornerCAP.lib cap_{passive['cap']}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -56,6 +56,47 @@ def test_wrong_kind_and_sizes_fail(tmp_path):
         design.devices(design.load(write(tmp_path, GOOD.replace("w = 40.0", "w = 2.39"))))
 
 
+def test_nmos_minimum_length_comes_from_the_kit(tmp_path):
+    nmos = GOOD.replace('"pmos"', '"nmos"')
+    with pytest.raises(DesignError, match="nmosHV_minL of 0.45 um"):
+        design.devices(design.load(write(tmp_path, nmos.replace("l = 1.0", "l = 0.449"))))
+    assert design.devices(design.load(write(tmp_path, nmos.replace("l = 1.0", "l = 0.45"))))["input"]["l"] == 0.45
+    assert design.kit_minimum("nmosHV_minW") == 0.3
+
+
+def test_missing_technology_file_is_named(monkeypatch, tmp_path):
+    monkeypatch.setattr(design, "_tech", {})
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(DesignError, match="sg13g2_tech.json: no such technology file"):
+        design.devices(tomllib.loads(GOOD))
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(DesignError, match="PDK_ROOT is not set"):
+        design.kit_minimum("nmosHV_minL")
+
+
+def test_unknown_kit_key_is_named():
+    with pytest.raises(DesignError, match="techParams has no key nokit_minL"):
+        design.kit_minimum("nokit_minL")
+
+
+@pytest.mark.parametrize("value, pattern", [
+    ("0.0", "must be positive, not 0.0"),
+    ("-0.5e-6", "must be positive, not -5e-07"),
+    ('"0.5u"', "must be float, not '0.5u'"),
+    ("true", "must be float, not True"),
+])
+def test_unit_current_must_be_a_positive_number(tmp_path, value, pattern):
+    with pytest.raises(DesignError, match=pattern):
+        design.unit_current(write(tmp_path, GOOD.replace("unit_current = 0.5e-6", f"unit_current = {value}")))
+    assert design.unit_current(write(tmp_path, GOOD)) == 0.5e-6
+
+
+def test_file_is_named_in_every_message(tmp_path):
+    path = write(tmp_path, GOOD.replace("w = 40.0", "w = 2.39"))
+    with pytest.raises(DesignError, match=r"sizing\.toml \[ota\.device\.input\]: finger width"):
+        design.devices(design.load(path), "ota", path)
+
+
 def test_netlist_carries_every_size():
     text = netlist.render("hoybq_ota", design.ROOT / "design/sizing.toml", design.ROOT / "cells")
     sizing = design.load(design.ROOT / "design/sizing.toml")

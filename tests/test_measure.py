@@ -184,3 +184,117 @@ def test_noise_fails_outside_or_on_garbage():
         measure.band_rms(frequency, -density, (300.0, 3400.0))
     with pytest.raises(MeasureError):
         measure.band_rms(frequency[::-1], density, (300.0, 3400.0))
+
+
+# edges of the unity-gain search
+def test_unity_gain_with_lowest_gain_just_above_and_just_below_zero():
+    frequency = numpy.array([1.0, 10.0, 100.0])
+    phase = numpy.array([-90.0, -90.0, -90.0])
+    ugf, _ = measure.unity_gain(frequency, [0.01, -20.0, -40.0], phase)
+    assert 1.0 < ugf < 1.1
+    with pytest.raises(MeasureError, match="below 0 dB at the lowest"):
+        measure.unity_gain(frequency, [-0.01, -20.0, -40.0], phase)
+
+
+def test_unity_gain_refuses_two_crossings():
+    frequency = numpy.logspace(0, 4, 5)
+    gain = numpy.array([20.0, -5.0, 5.0, -10.0, -30.0])
+    with pytest.raises(MeasureError, match="2 times"):
+        measure.unity_gain(frequency, gain, numpy.full(5, -90.0))
+
+
+# edges of the swing search
+def test_swing_reference_just_inside_and_just_outside_the_sweep():
+    gains = gain_curve(0.4, 2.6)
+    # just inside, the reference is judged by the gain there, which lies below the floor at the sweep's end
+    with pytest.raises(MeasureError, match="at the reference level"):
+        measure.swing(LEVELS, gains, 0.1001, 60.0)
+    with pytest.raises(MeasureError, match="at the reference level"):
+        measure.swing(LEVELS, gains, 2.8999, 60.0)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.swing(LEVELS, gains, 0.0999, 60.0)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.swing(LEVELS, gains, 2.9001, 60.0)
+
+
+def test_swing_takes_the_region_around_the_reference_on_the_high_side():
+    gains = gain_curve(0.3, 2.7)
+    gains[LEVELS > 2.2] = 50.0
+    gains[LEVELS > 2.65] = 70.0
+    _, high = measure.swing(LEVELS, gains, 1.5, 60.0)
+    assert high < 2.3
+
+
+def test_swing_refuses_nan_and_unequal_lengths():
+    gains = gain_curve(0.4, 2.6)
+    gains[5] = numpy.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.swing(LEVELS, gains, 1.5, 60.0)
+    with pytest.raises(MeasureError, match="unequal length"):
+        measure.swing(LEVELS, gain_curve(0.4, 2.6)[:-1], 1.5, 60.0)
+
+
+# edges of the slew measurement
+def test_slew_rate_with_exactly_three_and_two_samples_on_the_edge():
+    time = numpy.array([0.0, 1e-6, 2e-6, 3e-6])
+    voltage = numpy.array([1.0, 1.0, 1.5, 2.0])
+    assert measure.slew_rate(time, voltage, 1e-6, 3e-6, rising=True) == pytest.approx(0.5e6)
+    with pytest.raises(MeasureError, match="too few samples"):
+        measure.slew_rate(time, voltage, 2e-6, 3e-6, rising=True)
+
+
+def test_slew_rate_refuses_nan_and_unequal_lengths():
+    time, voltage = ramp(0.1e6)
+    broken = voltage.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.slew_rate(time, broken, 0, 40e-6, rising=True)
+    with pytest.raises(MeasureError, match="unequal length"):
+        measure.slew_rate(time, voltage[:-1], 0, 40e-6, rising=True)
+
+
+def test_slew_rate_refuses_an_edge_that_turns_back():
+    time, voltage = ramp(0.1e6)
+    # up by 1 V, then back down to 0.5 V above the start
+    back = numpy.where(time > 25e-6, numpy.maximum(voltage - (time - 25e-6) * 0.1e6, 1.5), voltage)
+    with pytest.raises(MeasureError, match="turns back"):
+        measure.slew_rate(time, back, 0, 40e-6, rising=True)
+    # an overshoot of 9 % of the swing is still an edge, 11 % is not
+    for share, passes in ((0.09, True), (0.11, False)):
+        bump = voltage + share * numpy.exp(-(((time - 16e-6) / 1e-6) ** 2))
+        if passes:
+            assert measure.slew_rate(time, bump, 0, 40e-6, rising=True) == pytest.approx(0.1e6, rel=0.02)
+        else:
+            with pytest.raises(MeasureError, match="turns back"):
+                measure.slew_rate(time, bump, 0, 40e-6, rising=True)
+
+
+def test_lowest_current_dip_just_inside_and_just_outside_the_window():
+    time, voltage = ramp(0.1e6)
+    # the edge runs from 1.0 to 2.0 V, so the window is 1.1 to 1.9 V
+    for level, counted in ((1.101, True), (1.099, False), (1.899, True), (1.901, False)):
+        current = numpy.full(time.shape, 0.5e-6)
+        current[numpy.argmin(abs(voltage - level))] = 0.1e-6
+        assert abs(voltage[numpy.argmin(abs(voltage - level))] - level) < 1e-4
+        expected = 0.1e-6 if counted else 0.5e-6
+        assert measure.lowest_while_moving(time, voltage, (current,), 0, 40e-6) == pytest.approx(expected)
+
+
+# edges of the noise figures
+def test_density_at_the_high_edge_and_band_at_the_low_edge():
+    frequency, density = flicker()
+    assert measure.at_frequency(frequency, density, 1e5) == pytest.approx(density[-1])
+    expected = 50e-9 * numpy.sqrt((100 - 10) + 2000 * numpy.log(100 / 10))
+    assert measure.band_rms(frequency, density, (10.0, 100.0)) == pytest.approx(expected, rel=0.01)
+    broken = density.copy()
+    broken[40] = numpy.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.band_rms(frequency, broken, (300.0, 3400.0))
+
+
+def test_db_of_zero_or_less_fails():
+    assert measure.db(10.0) == pytest.approx(20.0)
+    with pytest.raises(MeasureError, match="no decibel"):
+        measure.db(0.0)
+    with pytest.raises(MeasureError, match="no decibel"):
+        measure.db(-1.0)

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from conftest import needs_ngspice
+from conftest import needs_ngspice, one_line
 from hoybq import design, measure, netlist, ota_bench, spice
 from hoybq.ota_bench import BenchError
 
@@ -131,3 +131,118 @@ def test_unit_current_comes_from_the_sizing(tmp_path):
     sizing.write_text("[ota]\nunit_curent = 0.5e-6\n")
     with pytest.raises(design.DesignError, match="unit_current"):
         ota_bench.unit_current(sizing)
+
+
+# gaps in the parsers and the hand calculation
+def test_probe_fails_without_the_left_branch(cases):
+    with pytest.raises(BenchError, match="left side"):
+        ota_bench.probe_branches((cases / "ota_no_left_branch.spice").read_text())
+
+
+def test_two_definitions_of_the_cell_fail(cases):
+    with pytest.raises(BenchError, match="2 definitions"):
+        ota_bench.probe_branches((cases / "ota_two_definitions.spice").read_text())
+
+
+def test_read_columns_takes_the_shortest_file_it_accepts(tmp_path):
+    shortest = tmp_path / "shortest.txt"
+    shortest.write_text("frequency gain\n1 2\n3 4\n")
+    assert ota_bench.read_columns(shortest, 2)[0].tolist() == [1, 3]
+    shortest.write_text("frequency gain\n1 2\n")
+    with pytest.raises(BenchError, match="too few rows"):
+        ota_bench.read_columns(shortest, 2)
+
+
+def swing_output(points, value="80"):
+    return "".join(f"v(out) = {0.1 + k * 0.04}\nvdb(out) = {value}\n" for k in range(points))
+
+
+def test_swing_parse_refuses_one_point_too_many_and_a_non_number():
+    with pytest.raises(BenchError, match=f"{ota_bench.SWING_POINTS + 1} levels"):
+        ota_bench.parse_swing(swing_output(ota_bench.SWING_POINTS + 1))
+    garbled = swing_output(ota_bench.SWING_POINTS).replace("vdb(out) = 80", "vdb(out) = 8O", 1)
+    with pytest.raises(BenchError, match="vdb.*not a number"):
+        ota_bench.parse_swing(garbled)
+
+
+def full_op(**changes):
+    text = "".join(f"@n.x1.x{name}.nsg13_hv_{kind}[{quantity}] = 1e-06\n"
+                   for name, kind in ota_bench.HAND_DEVICES.items() for quantity in ("gm", "gmb", "gds"))
+    for key, value in changes.items():
+        text = text.replace(f"{key} = 1e-06", f"{key} = {value}")
+    return text
+
+
+def test_operating_point_refuses_a_non_number():
+    assert ota_bench.parse_op(full_op())["mir_r"]["gds"] == 1e-6
+    with pytest.raises(BenchError, match="ncas_r, gm: not a number"):
+        ota_bench.parse_op(full_op(**{"xncas_r.nsg13_hv_nmos[gm]": "nan1"}))
+
+
+@pytest.mark.parametrize("device, quantity, pattern", [
+    ("ncas_r", "gds", "ncas_r: gds must be positive, not 0.0"),
+    ("mir_r", "gds", "mir_r: gds must be positive, not 0.0"),
+    ("sink_r", "gds", "sink_r: gds must be positive, not 0.0"),
+    ("in_p", "gm", "in_p: gm must be positive, not 0.0"),
+])
+def test_hand_gain_refuses_zero_gm_and_gds(device, quantity, pattern):
+    op = ota_bench.parse_op(full_op())
+    op[device][quantity] = 0.0
+    with pytest.raises(BenchError, match=pattern):
+        ota_bench.hand_gain_db(op)
+
+
+# one line for every bad input at the entry point
+CASES = design.ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("arguments, pattern", [
+    (["--corner", "nosuch"], r"no corner 'nosuch', known: tt, slow_cold, fast_hot"),
+    (["--corner", "bad_res", "--limits", str(CASES / "limits_bad_corners.toml")],
+     r"corner 'bad_res': res must be one of typ, wcs, bcs, not 'nokit'"),
+    (["--corner", "bad_cap", "--limits", str(CASES / "limits_bad_corners.toml")],
+     r"corner 'bad_cap': cap must be one of typ, wcs, bcs, not 'nokit'"),
+    (["--corner", "bad_vdd", "--limits", str(CASES / "limits_bad_corners.toml")],
+     r"corner 'bad_vdd': vdd must be a number, not '3.3V'"),
+    (["--corner", "bad_process", "--limits", str(CASES / "limits_bad_corners.toml")],
+     r"corner 'bad_process': process must be one of tt, ss, ff, sf, fs, not 'nokit'"),
+    (["--process", "ff", "--temp", "85", "--vdd", "3.3V"], r"vdd must be a number, not '3.3V'"),
+    (["--process", "ff", "--temp", "85"], r"--process needs --temp and --vdd"),
+    (["--corner", "tt", "--process", "ff"], r"give --corner or --process, not both"),
+    (["--nosuch"], r"unrecognized arguments: --nosuch"),
+], ids=["unknown corner", "unknown res corner", "unknown cap corner", "vdd with a unit", "unknown process",
+        "vdd with a unit on the command line", "process without vdd", "corner and process", "unknown option"])
+def test_bench_fails_in_one_line(capsys, arguments, pattern):
+    assert ota_bench.main(arguments) == 1
+    one_line(capsys.readouterr().err, r"^ota bench failed: .*" + pattern)
+
+
+@pytest.mark.parametrize("value, pattern", [("0.0", "must be positive, not 0.0"),
+                                            ("-5e-7", "must be positive, not -5e-07"),
+                                            ('"half a microamp"', "must be float, not 'half a microamp'")])
+def test_bench_refuses_a_bad_unit_current(tmp_path, capsys, value, pattern):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text((design.ROOT / "design/sizing.toml").read_text().replace(
+        "unit_current = 0.5e-6", f"unit_current = {value}"))
+    assert ota_bench.main(["--corner", "tt", "--sizing", str(sizing), "--dir", str(tmp_path / "run")]) == 1
+    one_line(capsys.readouterr().err, r"sizing\.toml \[ota\]: field 'unit_current' " + pattern)
+
+
+def test_bench_simulates_the_current_sizing_not_the_committed_netlist(tmp_path, capsys):
+    # a sizing that no longer renders must stop the bench, even though cells/hoybq_ota.spice is intact
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text((design.ROOT / "design/sizing.toml").read_text().replace("[ota.device.tail]", "[ota.device.tail"))
+    assert ota_bench.main(["--corner", "tt", "--sizing", str(sizing), "--dir", str(tmp_path / "run")]) == 1
+    one_line(capsys.readouterr().err, r"^ota bench failed: .*sizing\.toml: .*line")
+    assert not (tmp_path / "run").exists()
+
+
+def test_bench_refuses_a_supply_with_a_unit_under_signoff(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.corner_header(spice.corner("tt")))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(design.ROOT / "cells/hoybq_ota.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert ota_bench.main([]) == 1
+    one_line(capsys.readouterr().err, r"SIGNOFF_VDD must be a number, not '3.3V'")
