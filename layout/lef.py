@@ -1,33 +1,56 @@
-# LEF abstract of the unit OTA: klayout -zz -rd gds=build/gds/hoybq_ota.gds -rd out=build/lef/hoybq_ota.lef -r layout/lef.py
+# LEF abstract of a cell: klayout -zz -rd cell=hoybq_ota -rd gds=build/gds/hoybq_ota.gds
+#   -rd netlist=build/cells/hoybq_ota.spice -rd out=build/lef/hoybq_ota.lef -r layout/lef.py
 #
 # A pin is the whole merged shape of metal under the port's label. Every other piece of metal on
-# Metal1 to Metal4 goes into OBS, so nothing that is drawn is hidden from the router.
+# Metal1 to Metal4 goes into OBS, so nothing that is drawn is hidden from the router. Pins follow
+# the port order of the cell's .subckt line.
 
 import pathlib
+import sys
 
 import pya
 
-CELL = "hoybq_ota"
-METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50)]
-LABEL_DATATYPE = 25
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from errors import LayoutError, reported  # noqa: E402
 
-# schematic port order: direction, use
-PORTS = {
-    "INP": ("INPUT", "SIGNAL"),
-    "INN": ("INPUT", "SIGNAL"),
-    "OUT": ("OUTPUT", "SIGNAL"),
-    "IBIAS": ("INPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
+with reported():
+    import sg13g2
+    import subckt
+
+SUPPLY_PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+# signal directions, which a netlist does not tell
+DIRECTIONS = {
+    "hoybq_ota": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IBIAS": "INPUT"},
 }
 
 
-def rectangles(region):
+def pin_table(cell, netlist):
+    """{port: (direction, use)} in the order of the .subckt line."""
+    circuit = subckt.read(netlist, cell, sg13g2.MODELS)
+    if cell not in DIRECTIONS:
+        raise LayoutError(f"layout/lef.py: no pin directions for cell {cell}")
+    directions = DIRECTIONS[cell]
+    for port in directions:
+        if port not in circuit.ports:
+            raise LayoutError(f"{netlist}: layout/lef.py gives a direction for {port}, which .subckt {cell} does not list")
+    table = {}
+    for port in circuit.ports:
+        if port in SUPPLY_PINS:
+            table[port] = SUPPLY_PINS[port]
+        elif port in directions:
+            table[port] = (directions[port], "SIGNAL")
+        else:
+            raise LayoutError(f"{netlist}: port {port} of .subckt {cell} has no direction in layout/lef.py")
+    return table
+
+
+def rectangles(cell, region):
     """The region as sorted boxes. Every shape here is Manhattan, so the trapezoids are boxes."""
     boxes = []
     for polygon in region.merged().decompose_trapezoids_to_region().each():
         if not polygon.is_box():
-            raise RuntimeError(f"{CELL}: metal shape {polygon} is not Manhattan")
+            raise LayoutError(f"{cell}: metal shape {polygon} is not Manhattan")
         boxes.append(polygon.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -37,70 +60,94 @@ def rect_line(box, origin, dbu):
     return "      RECT " + " ".join(f"{value:.3f}" for value in corners) + " ;"
 
 
-def write(gds, out):
+def read_top(gds, cell):
+    if not pathlib.Path(gds).is_file():
+        raise LayoutError(f"{gds}: no such GDS file")
     layout = pya.Layout()
-    layout.read(gds)
-    top = layout.cell(CELL)
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise LayoutError(f"{gds}: unreadable GDS ({str(error).splitlines()[0]})") from None
+    top = layout.cell(cell)
     if top is None:
-        raise RuntimeError(f"{gds} holds no cell {CELL}")
+        raise LayoutError(f"{gds}: holds no cell {cell}")
+    return layout, top
+
+
+def write(cell, gds, netlist, out):
+    ports = pin_table(cell, netlist)
+    layout, top = read_top(gds, cell)
     dbu = layout.dbu
     bounds = top.bbox()
     origin = bounds.p1
 
     metal = {}
-    for name, number in METALS:
-        region = pya.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+    for name, layer in sg13g2.ROUTING:
+        region = pya.Region(top.begin_shapes_rec(layout.layer(*layer)))
         metal[name] = region.merged()
 
-    pins = {port: {} for port in PORTS}
-    for name, number in METALS:
-        for text in top.shapes(layout.layer(number, LABEL_DATATYPE)).each():
+    pins = {port: {} for port in ports}
+    for name, layer in sg13g2.ROUTING:
+        for text in top.shapes(layout.layer(layer[0], sg13g2.TEXT)).each():
             port = text.text_string
-            if port not in PORTS:
+            if port not in ports:
                 continue
             point = text.text_pos
             probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             shape = metal[name].interacting(probe)
             if shape.is_empty():
-                raise RuntimeError(f"{CELL}: the label {port} lies on no {name}")
+                raise LayoutError(f"{gds}: the label {port} of {cell} lies on no {name}")
             pins[port][name] = pins[port].get(name, pya.Region()) + shape
     if missing := [port for port, found in pins.items() if not found]:
-        raise RuntimeError(f"{CELL}: no label for {', '.join(missing)}")
+        raise LayoutError(f"{gds}: {cell} has no label for {', '.join(missing)}")
 
     lines = [
-        f"# {CELL}: generated by layout/lef.py from the layout of layout/{CELL}.py, do not edit",
+        f"# {cell}: generated by layout/lef.py from the layout of layout/{cell}.py, do not edit",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
-        f"MACRO {CELL}",
+        f"MACRO {cell}",
         "  CLASS BLOCK ;",
-        f"  FOREIGN {CELL} 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
         "  ORIGIN 0 0 ;",
         f"  SIZE {bounds.width() * dbu:.3f} BY {bounds.height() * dbu:.3f} ;",
     ]
-    for port, (direction, use) in PORTS.items():
+    for port, (direction, use) in ports.items():
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
-        for name, _ in METALS:
+        for name, _ in sg13g2.ROUTING:
             if name in pins[port]:
                 lines.append(f"      LAYER {name} ;")
-                lines += [rect_line(box, origin, dbu) for box in rectangles(pins[port][name])]
+                lines += [rect_line(box, origin, dbu) for box in rectangles(cell, pins[port][name])]
         lines += ["    END", f"  END {port}"]
 
     lines.append("  OBS")
-    for name, _ in METALS:
+    for name, _ in sg13g2.ROUTING:
         taken = pya.Region()
         for found in pins.values():
             taken += found.get(name, pya.Region())
         rest = metal[name] - taken
         if not rest.is_empty():
             lines.append(f"    LAYER {name} ;")
-            lines += [rect_line(box, origin, dbu)[2:] for box in rectangles(rest)]
-    lines += ["  END", f"END {CELL}", "", "END LIBRARY", ""]
+            lines += [rect_line(box, origin, dbu)[2:] for box in rectangles(cell, rest)]
+    lines += ["  END", f"END {cell}", "", "END LIBRARY", ""]
 
-    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(out).write_text("\n".join(lines))
-    print(f"{CELL}: LEF written to {out}")
+    try:
+        pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+        pathlib.Path(out).write_text("\n".join(lines))
+    except OSError as error:
+        raise LayoutError(f"{out}: cannot write the LEF ({error.strerror})") from None
+    print(f"{cell}: LEF written to {out}")
 
 
-write(globals().get("gds", f"build/gds/{CELL}.gds"), globals().get("out", f"build/lef/{CELL}.lef"))
+def argument(name, default):
+    value = globals().get(name, default)
+    if value is None:
+        raise LayoutError(f"layout/lef.py: no -rd {name}=...")
+    return value
+
+
+with reported():
+    cell = argument("cell", None)
+    write(cell, argument("gds", f"build/gds/{cell}.gds"), argument("netlist", f"build/cells/{cell}.spice"),
+          argument("out", f"build/lef/{cell}.lef"))
