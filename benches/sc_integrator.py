@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Per-period cost of a transient of the unit OTA in a damped SC integrator, for the CI time budget."""
+"""Per-period cost and phase-end error of a transient of the unit OTA in a damped SC integrator."""
 import argparse
 import pathlib
 import resource
@@ -7,87 +7,185 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import spice  # noqa: E402
+import jinja2  # noqa: E402
+
+from hoybq import design, netlist, ota_bench, settling, spice  # noqa: E402
 
 PERIOD = 31.25e-6
 GAP = 0.5e-6
 EDGE = 20e-9
+SKIP = 5
+BEFORE = 10e-9
+
+# reltol 1e-3 is the ngspice default. The accurate setting takes maxstep 750 ns, because 1 us leaves the
+# phase ends just over 0.01 % of the step off the reference.
+SETTINGS = {
+    "default": {"reltol": 1e-3, "maxstep": 200e-9, "tstep": 50e-9},
+    "accurate": {"reltol": 1e-5, "maxstep": 750e-9, "tstep": 50e-9},
+}
+REFERENCE = {"reltol": 1e-6, "maxstep": 20e-9, "tstep": 20e-9}
 
 DECK = """* hoybq_ota in a damped SC integrator
 {header}
 {netlist}
+
+* transmission gate
 .subckt gate a b on onb vdd vss
 Xn a on b vss sg13_hv_nmos w=1u l=0.45u ng=1
 Xp a onb b vdd sg13_hv_pmos w=2u l=0.4u ng=1
 .ends gate
+
+* sources
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
-Ib vdd ib 0.5u
+Ib vdd ib {ibias}
 Vin in 0 sin({vcm} 0.3 1k)
+
+* clock phases
 Vp1 p1 0 pulse(0 {vdd} {gap} {edge} {edge} {high} {period})
 Vp1b p1b 0 pulse({vdd} 0 {gap} {edge} {edge} {high} {period})
 Vp2 p2 0 pulse(0 {vdd} {second} {edge} {edge} {high} {period})
 Vp2b p2b 0 pulse({vdd} 0 {second} {edge} {edge} {high} {period})
+
 * sampling capacitor, non-inverting
 Xs1 in sa p1 p1b vdd vss gate
 Xs2 sa cm p2 p2b vdd vss gate
 Xs3 sb cm p1 p1b vdd vss gate
 Xs4 sb inn p2 p2b vdd vss gate
 Xcs sb sa cap_cmim w=25.8u l=25.8u
+
 * damping capacitor, inverting
 Xd1 da cm p1 p1b vdd vss gate
 Xd2 da out p2 p2b vdd vss gate
 Xd3 db cm p1 p1b vdd vss gate
 Xd4 db inn p2 p2b vdd vss gate
 Xcd db da cap_cmim w=18.2u l=18.2u
-* integrating capacitor and OTA
+
+* integrating capacitor
 Xci inn out cap_cmim w=51.6u l=51.6u
+
+* OTA and load
 X1 cm inn out ib vdd vss hoybq_ota
 Cload out 0 2p
+
+* defined start
+* Every capacitor node floats at DC with the switches open at t = 0, so without .ic the operating point
+* falls back to a transient one that depends on the tolerances under test, and its offset takes about
+* 100 periods to decay.
+.ic v(sa)={vcm} v(sb)={vcm} v(da)={vcm} v(db)={vcm} v(inn)={vcm} v(out)={vcm}
+
+* control
+.options reltol={reltol}
 .control
-tran {step} {stop} 0 {maxstep}
-meas tran vout find v(out) at={stop}
+set wr_singlescale
+set wr_vecnames
+* times to 16 digits, because 11 print two steps near a breakpoint as one instant
+set numdgt=15
+tran {tstep} {stop} 0 {maxstep}
+wrdata out.txt v(out)
 .endc
 .end
 """
 
 
-def cpu_seconds(deck, folder):
+class BenchError(Exception):
+    pass
+
+
+def deck(header, cell, vdd, ibias, periods, setting):
+    high = 0.5 * PERIOD - 2 * GAP
+    return DECK.format(header=header, netlist=cell, vdd=vdd, vcm=vdd / 2, ibias=ibias, gap=GAP, edge=EDGE,
+                       high=high, period=PERIOD, second=0.5 * PERIOD + GAP, stop=periods * PERIOD, **setting)
+
+
+def phase_ends(periods):
+    """Instants just before the integrating phase (p2) of each period starts to fall."""
+    fall = 0.5 * PERIOD + GAP + EDGE + (0.5 * PERIOD - 2 * GAP)
+    return [k * PERIOD + fall - BEFORE for k in range(periods)]
+
+
+def run(text, folder):
+    """CPU seconds of one ngspice run, and its time and v(out) columns."""
+    folder = pathlib.Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, folder, "sc_integrator")
+    spice.run(text, folder, "sc_integrator")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    time, out = ota_bench.read_columns(folder / "out.txt", 2)
+    return seconds, time, out
 
 
-def main():
+def chosen_setting(args):
+    setting = dict(SETTINGS[args.setting])
+    for name in ("reltol", "maxstep", "tstep"):
+        value = getattr(args, name)
+        if value is not None:
+            if not value > 0:
+                raise BenchError(f"--{name} must be positive, not {value:g}")
+            setting[name] = value
+    return setting
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/sc_integrator.py")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--netlist", default="build/cells/hoybq_ota.spice")
+    parser.add_argument("--netlist", help="OTA netlist, for example an extracted one; "
+                                          "rendered from design/sizing.toml if not given")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="default")
+    parser.add_argument("--reltol", type=float)
+    parser.add_argument("--maxstep", type=float, help="s")
+    parser.add_argument("--tstep", type=float, help="s")
     parser.add_argument("--periods", type=int, nargs=2, default=(20, 120))
     parser.add_argument("--dir", default="build/bench/sc_integrator")
-    args = parser.parse_args()
-    corner = spice.corners()[args.corner]
-    vdd = float(corner["vdd"])
-    high = 0.5 * PERIOD - 2 * GAP
+    args = parser.parse_args(argv)
     short, long = sorted(args.periods)
     if short < 1 or long <= short:
         parser.error("give two different period counts")
-    cost = {}
+    if long <= SKIP + 1:
+        parser.error(f"the longer run needs more than {SKIP + 1} periods for the phase-end error")
+
     try:
+        table = spice.corners()
+        if args.corner not in table:
+            limits = spice.LIMITS.relative_to(design.ROOT) if spice.LIMITS.is_relative_to(design.ROOT) \
+                else spice.LIMITS
+            raise BenchError(f"unknown corner {args.corner!r}, {limits.as_posix()} knows {', '.join(table)}")
+        corner = table[args.corner]
+        header = spice.corner_header(corner)
+        if args.netlist:
+            cell = pathlib.Path(args.netlist).read_text()
+        else:
+            cell = netlist.render("hoybq_ota", design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+        vdd = float(corner["vdd"])
+        ibias = ota_bench.unit_current()
+        setting = chosen_setting(args)
+        folder = pathlib.Path(args.dir)
+
+        cost = {}
         for periods in (short, long):
-            deck = DECK.format(header=spice.corner_header(corner), netlist=pathlib.Path(args.netlist).read_text(),
-                               vdd=vdd, vcm=vdd / 2, gap=GAP, edge=EDGE, high=high, period=PERIOD,
-                               second=0.5 * PERIOD + GAP, step=50e-9, maxstep=200e-9, stop=periods * PERIOD)
-            cost[periods] = cpu_seconds(deck, pathlib.Path(args.dir) / str(periods))
-    except spice.SimulationError as error:
-        print(f"sc integrator failed: {error}", file=sys.stderr)
+            text = deck(header, cell, vdd, ibias, periods, setting)
+            cost[periods], time, out = run(text, folder / str(periods))
+        _, reference_time, reference_out = run(deck(header, cell, vdd, ibias, long, REFERENCE), folder / "reference")
+
+        instants = phase_ends(long)
+        error, step = settling.phase_end_error(settling.sample(time, out, instants),
+                                               settling.sample(reference_time, reference_out, instants), SKIP)
+    except (OSError, KeyError, BenchError, jinja2.TemplateError, design.DesignError, ota_bench.BenchError,
+            settling.SettlingError, spice.SimulationError) as error:
+        print(f"sc integrator failed: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
 
-    # the difference of two lengths leaves out the operating point and the start-up
+    print(f"reltol = {setting['reltol']:g}")
+    print(f"maxstep_ns = {setting['maxstep'] * 1e9:g}")
+    print(f"tstep_ns = {setting['tstep'] * 1e9:g}")
     print(f"cpu_s_{short} = {cost[short]:.3f}")
     print(f"cpu_s_{long} = {cost[long]:.3f}")
+    # the difference of two lengths leaves out the operating point and the start-up
     print(f"cpu_ms_per_period = {1e3 * (cost[long] - cost[short]) / (long - short):.3f}")
+    print(f"step_mv = {step * 1e3:.4g}")
+    print(f"phase_end_error_uv = {error * 1e6:.4g}")
+    print(f"phase_end_error_pct = {100 * error / step:.4g}")
     return 0
 
 
