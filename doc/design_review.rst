@@ -69,27 +69,39 @@ First review
 Second review
 -------------
 
-Each case below holds for the plan as written. None of the blocks that it concerns is built yet, so none could be simulated. Each is listed in `signoff/pending` as a `miss:` row and is built into the block that it names.
+Each case below holds for the plan as written, checked by hand against the plan. None of the blocks that it concerns is built yet, so none could be simulated. Each is listed in `signoff/pending` as a `miss:` row until the block that it names is built and the case is run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 55
+   :widths: 5 30 8 30 27
 
    * - #
-     - case
-     - what the block must do
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
    * - C1
      - Nothing holds the input for a whole period, but the Fleischer-Laker K(z) assumes a held input. A capacitor that samples IN half a period late turns 1 - z^-2 into 1 - z^-1.5, which is 2.45 dB low at 1300 Hz (2 sin(0.75 x) against 2 sin(x), x = 2π·1300 Hz·T, by hand). A staircase input hides this.
-     - A full-period sample-and-hold before the first section, with its noise, settling and current in the budgets. tones and the ideal-switch deck are driven with continuous sines.
+     - high
+     - A full-period sample-and-hold (hoybq_hold) before the first section, with its noise, settling and current in the budgets, or a first section whose every input branch samples IN on the same edge. The capacitor mapping decides which.
+     - Not built yet. tones on the first biquad driven by continuous sines at 830 to 2000 Hz against K(z), and the ideal-switch deck of the mapping test fed with a sine, come with the capacitor mapping (step 3) and the first biquad (step 4).
    * - C2
      - No bench powers the macro up. The bias bench is an .op and the filter transients start from a saved operating point, so a start-up device that is too weak or turns off too early passes every row.
-     - bias.error_pct is also taken at the end of a transient that ramps VDD from 0 V with every node discharged, with a fast and a slow ramp, at every corner. One whole-filter run starts the same way.
+     - high
+     - bias.error_pct is also taken at the end of a transient that ramps VDD from 0 V with every node discharged, once in 1 us and once in 10 ms, at every corner. One whole-filter run starts the same way. The unit OTA's own bias already has no zero-current state (see the OTA design notes).
+     - Partly built. ``test_bias_leaves_the_zero_state`` ramps the unit OTA from 0 V in 1 us and 1 ms at slow_cold on the schematic. The bias bench with both ramps and a planted weak start-up come with the bias cell, and the whole-filter start-up run with the whole macro (step 5).
    * - C3
      - At 1300 Hz the mask is 0.40 dB wide, so no response has more than 0.20 dB of margin. Narrowing it by the 0.2 dB passband budget on each side leaves no window, so centring finds no passing sample. A filter can also meet every row and still leave the mask by 0.19 dB of circuit error.
-     - Circuit error, hold droop and mismatch share one design budget below the margin that the coefficients reach, and the blocks are sized to it. Centring narrows the mask only by the errors it does not sample, and an empty passing set is an error.
+     - high
+     - Finite gain, settling, parasitics, charge injection and mismatch share one design budget of 0.10 dB, below the margin that the coefficients reach. Centring narrows the mask only by the errors it does not sample, and an empty passing set is an error like an empty failing set.
+     - Not built yet. The centring tests with an empty passing set and an empty failing set come with the centring (step 7). The gain error against the budget goes into the datasheet with the tones bench (step 5).
    * - C4
      - The tones bench names no level, load, source resistance or duty cycle, so it can pass with small tones and no load while a full-level signal into 5 pF at 45 % duty makes the OTAs slew past the settling budget.
-     - tones runs at the full allowed level (0.25 Vrms) with 1 kOhm at IN, 5 pF on OUT, 10 pF on VCM, and at 45 % and 55 % duty. The last OTA is sized with the 5 pF in its load. The unit OTA slews at 0.1 V/us into 20 pF (see the OTA design notes), so N per position must be set with slewing in the settling time.
+     - high
+     - tones runs at the full allowed level (0.25 Vrms) with 1 kOhm at IN, 5 pF on OUT, 10 pF on VCM, and at 45 % and 55 % duty, and prints the worst. The last OTA is sized with the 5 pF in its load. N per position is set with slewing in the settling time, from the unit's measured 0.10 V/us into 20 pF.
+     - Not built yet. The ota bench prints both slew rates at every corner. The settling bench per position comes with the first biquad (step 4) and tones in signoff with the whole macro (step 5).
    * - C5
      - The binding noise row is read from a short random record, partly from trnoise, which ignores the seed. A filter with 165 uVrms of true noise reads below 150 uVrms in about one draw in four.
-     - The OTA noise is driven from seeded sequences too, and the reading is corrected for the draw by passing the same sequences through the linear noise model, or the record's error is added to the printed figure.
+     - high
+     - Every noise source is a seeded sequence (kT/C per phase from trrandom, OTA white and 1/f noise from a seeded PWL), and the reading is corrected for the draw by passing the same sequences through the linear noise model.
+     - Not built yet. The noise bench repeated with two seeds on one netlist (corrected figures within 3 %) and the single-integrator kT/C hand calculation come with the noise bench (step 5).
