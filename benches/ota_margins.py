@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Fold ratio, saturation margins and phase margin into small loads of the unit OTA, outside sign-off."""
-import argparse
 import math
 import pathlib
 import re
@@ -8,9 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import jinja2  # noqa: E402
-
-from hoybq import design, measure, netlist, ota_bench, spice  # noqa: E402
+from hoybq import cli, design, measure, netlist, ota_bench, spice  # noqa: E402
 from hoybq.ota_bench import read_columns  # noqa: E402
 
 CELL = "hoybq_ota"
@@ -181,31 +178,25 @@ def run_op(header, cell, vdd, ibias, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/ota_margins.py")
+    parser = cli.Parser(prog="benches/ota_margins.py")
     parser.add_argument("--corner", action="append", help="corner of the limits file, repeatable; all if not given")
     parser.add_argument("--netlist", help="OTA netlist, rendered from design/sizing.toml if not given")
     parser.add_argument("--stability-only", action="store_true",
                         help="skip the operating point, which needs the device names of the schematic")
     parser.add_argument("--dir", default="build/bench/ota_margins")
-    args = parser.parse_args(argv)
     try:
-        table = spice.corners()
-        names = args.corner or list(table)
-        unknown = [name for name in names if name not in table]
-        if unknown:
-            limits = spice.LIMITS.relative_to(design.ROOT) if spice.LIMITS.is_relative_to(design.ROOT) \
-                else spice.LIMITS
-            raise MarginError(f"unknown corner {unknown[0]!r}, {limits.as_posix()} knows {', '.join(table)}")
+        args = parser.parse_args(argv)
+        names = args.corner or list(spice.corners())
+        table = {name: spice.corner(name) for name in names}
         if args.netlist:
             cell = pathlib.Path(args.netlist).read_text()
         else:
             cell = netlist.render(CELL, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
         results = {name: run_corner(table[name], cell, pathlib.Path(args.dir) / name, not args.stability_only)
                    for name in names}
-    except (OSError, KeyError, MarginError, jinja2.TemplateError, design.DesignError, measure.MeasureError,
+    except (cli.UsageError, OSError, MarginError, design.DesignError, measure.MeasureError,
             ota_bench.BenchError, spice.SimulationError) as error:
-        print(f"ota margins failed: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+        return cli.fail("ota margins failed", error)
     for corner, figures in results.items():
         for name, value in figures.items():
             print(f"{corner}.{name} = {value:.6g}")

@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Per-period cost and phase-end error of a transient of the unit OTA in a damped SC integrator."""
-import argparse
 import pathlib
 import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import jinja2  # noqa: E402
-
-from hoybq import design, netlist, ota_bench, settling, spice  # noqa: E402
+from hoybq import cli, design, netlist, ota_bench, settling, spice  # noqa: E402
 
 PERIOD = 31.25e-6
 GAP = 0.5e-6
@@ -128,7 +125,7 @@ def chosen_setting(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/sc_integrator.py")
+    parser = cli.Parser(prog="benches/sc_integrator.py")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlist", help="OTA netlist, for example an extracted one; "
                                           "rendered from design/sizing.toml if not given")
@@ -138,20 +135,14 @@ def main(argv=None):
     parser.add_argument("--tstep", type=float, help="s")
     parser.add_argument("--periods", type=int, nargs=2, default=(20, 120))
     parser.add_argument("--dir", default="build/bench/sc_integrator")
-    args = parser.parse_args(argv)
-    short, long = sorted(args.periods)
-    if short < 1 or long <= short:
-        parser.error("give two different period counts")
-    if long <= SKIP + 1:
-        parser.error(f"the longer run needs more than {SKIP + 1} periods for the phase-end error")
-
     try:
-        table = spice.corners()
-        if args.corner not in table:
-            limits = spice.LIMITS.relative_to(design.ROOT) if spice.LIMITS.is_relative_to(design.ROOT) \
-                else spice.LIMITS
-            raise BenchError(f"unknown corner {args.corner!r}, {limits.as_posix()} knows {', '.join(table)}")
-        corner = table[args.corner]
+        args = parser.parse_args(argv)
+        short, long = sorted(args.periods)
+        if short < 1 or long <= short:
+            raise BenchError("give two different period counts")
+        if long <= SKIP + 1:
+            raise BenchError(f"the longer run needs more than {SKIP + 1} periods for the phase-end error")
+        corner = spice.corner(args.corner)
         header = spice.corner_header(corner)
         if args.netlist:
             cell = pathlib.Path(args.netlist).read_text()
@@ -171,10 +162,9 @@ def main(argv=None):
         instants = phase_ends(long)
         error, step = settling.phase_end_error(settling.sample(time, out, instants),
                                                settling.sample(reference_time, reference_out, instants), SKIP)
-    except (OSError, KeyError, BenchError, jinja2.TemplateError, design.DesignError, ota_bench.BenchError,
+    except (cli.UsageError, OSError, BenchError, design.DesignError, ota_bench.BenchError,
             settling.SettlingError, spice.SimulationError) as error:
-        print(f"sc integrator failed: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
+        return cli.fail("sc integrator failed", error)
 
     print(f"reltol = {setting['reltol']:g}")
     print(f"maxstep_ns = {setting['maxstep'] * 1e9:g}")
