@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import re
 import shutil
@@ -27,3 +28,11 @@ def one_line(text, pattern):
     assert len(lines) == 1, text
     assert "Traceback" not in text
     assert re.search(pattern, lines[0]), lines[0]
+
+
+def load_bench(name):
+    """A script under benches/ as a module, for its functions."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

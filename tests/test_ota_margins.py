@@ -1,21 +1,13 @@
-import importlib.util
 import math
 
 import numpy
 import pytest
 
-from conftest import ROOT, needs_ngspice
+from conftest import load_bench, needs_ngspice
 from hoybq import design, measure, netlist, ota_bench, spice
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("ota_margins", ROOT / "benches" / "ota_margins.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("ota_margins")
 MarginError = bench.MarginError
 
 

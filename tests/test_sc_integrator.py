@@ -1,21 +1,12 @@
-import importlib.util
-
 import numpy
 import pytest
 
-from conftest import ROOT
+from conftest import load_bench
 from hoybq import settling
 from hoybq.settling import SettlingError
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("sc_integrator", ROOT / "benches" / "sc_integrator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("sc_integrator")
 
 
 # sampling
