@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # signoff runs the benches as python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := hoybq_ota
+CELLS := hoybq_ota hoybq_bias
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 DEVICE_TYPES = ("nmos", "pmos")
+RESISTOR_TYPES = ("rppd",)
 
 
 class DesignError(Exception):
@@ -92,28 +93,59 @@ def kit_minimum(key):
 
 
 def devices(sizing, cell="ota", path=SIZING):
-    """Checked device table of one cell: name -> dict(type, w, l, ng)."""
-    where = f"{path} [{cell}.device]"
-    table = sizing.get(cell, {}).get("device") if isinstance(sizing.get(cell), dict) else None
+    """Checked device table of one cell: name -> dict(type, w, l, ng) for a transistor of [cell.device],
+    dict(type, w, l, b) for a resistor of [cell.resistor]."""
+    section = sizing.get(cell) if isinstance(sizing.get(cell), dict) else {}
+    table = section.get("device")
     if not isinstance(table, dict) or not table:
-        raise DesignError(f"{where}: no devices")
+        raise DesignError(f"{path} [{cell}.device]: no devices")
+    resistors = section.get("resistor", {})
+    if not isinstance(resistors, dict):
+        raise DesignError(f"{path} [{cell}.resistor]: must be a table of resistors")
     result = {}
     for name, entry in table.items():
-        here = f"{path} [{cell}.device.{name}]"
-        kind = require(entry, "type", str, here)
-        if kind not in DEVICE_TYPES:
-            raise DesignError(f"{here}: type must be one of {', '.join(DEVICE_TYPES)}, not {kind!r}")
-        width = require(entry, "w", float, here)
-        length = require(entry, "l", float, here)
-        fingers = require(entry, "ng", int, here)
-        if fingers < 1 or width <= 0 or length <= 0:
-            raise DesignError(f"{here}: w, l and ng must be positive")
-        shortest = kit_minimum(f"{kind}HV_minL")
-        if length < shortest:
-            raise DesignError(f"{here}: l = {length:g} um is below the kit's {kind}HV_minL of {shortest:g} um")
-        narrowest = kit_minimum(f"{kind}HV_minW")
-        if width / fingers < narrowest:
-            raise DesignError(f"{here}: finger width {width / fingers:g} um is below the kit's "
-                              f"{kind}HV_minW of {narrowest:g} um")
-        result[name] = {"type": kind, "w": width, "l": length, "ng": fingers}
+        result[name] = transistor(entry, f"{path} [{cell}.device.{name}]")
+    for name, entry in resistors.items():
+        here = f"{path} [{cell}.resistor.{name}]"
+        if name in result:
+            raise DesignError(f"{here}: the name is also a device of [{cell}.device]")
+        result[name] = resistor(entry, here)
     return result
+
+
+def transistor(entry, here):
+    kind = require(entry, "type", str, here)
+    if kind not in DEVICE_TYPES:
+        raise DesignError(f"{here}: type must be one of {', '.join(DEVICE_TYPES)}, not {kind!r}")
+    width = require(entry, "w", float, here)
+    length = require(entry, "l", float, here)
+    fingers = require(entry, "ng", int, here)
+    if fingers < 1 or width <= 0 or length <= 0:
+        raise DesignError(f"{here}: w, l and ng must be positive")
+    shortest = kit_minimum(f"{kind}HV_minL")
+    if length < shortest:
+        raise DesignError(f"{here}: l = {length:g} um is below the kit's {kind}HV_minL of {shortest:g} um")
+    narrowest = kit_minimum(f"{kind}HV_minW")
+    if width / fingers < narrowest:
+        raise DesignError(f"{here}: finger width {width / fingers:g} um is below the kit's "
+                          f"{kind}HV_minW of {narrowest:g} um")
+    return {"type": kind, "w": width, "l": length, "ng": fingers}
+
+
+def resistor(entry, here):
+    kind = require(entry, "type", str, here)
+    if kind not in RESISTOR_TYPES:
+        raise DesignError(f"{here}: type must be one of {', '.join(RESISTOR_TYPES)}, not {kind!r}")
+    width = require(entry, "w", float, here)
+    length = require(entry, "l", float, here)
+    bends = require(entry, "b", int, here)
+    if width <= 0 or length <= 0 or bends < 0:
+        raise DesignError(f"{here}: w and l must be positive and b at least 0")
+    for field, value in (("W", width), ("L", length)):
+        if value < kit_minimum(f"{kind}_min{field}"):
+            raise DesignError(f"{here}: {field.lower()} = {value:g} um is below the kit's {kind}_min{field} "
+                              f"of {kit_minimum(f'{kind}_min{field}'):g} um")
+    most = int(tech_params(f"{kind}_maxB"))
+    if bends > most:
+        raise DesignError(f"{here}: b = {bends} is above the kit's {kind}_maxB of {most}")
+    return {"type": kind, "w": width, "l": length, "b": bends}

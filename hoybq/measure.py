@@ -154,3 +154,22 @@ def db(value):
     if not value > 0:
         raise MeasureError(f"no decibel value of {value!r}")
     return 20.0 * math.log10(value)
+
+
+def relative_error(value, nominal):
+    """(value - nominal) / nominal, for a positive nominal and a finite value."""
+    if not nominal > 0 or not math.isfinite(nominal):
+        raise MeasureError(f"nominal must be positive, not {nominal!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"value {value!r} is not finite")
+    return (value - nominal) / nominal
+
+
+def first_rise(time, values, level):
+    """Time at which values first reach level from below, interpolated; the waveform must start below it."""
+    time, values = _arrays(time, values)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time is not rising")
+    if values[0] >= level:
+        raise MeasureError(f"waveform starts at {values[0]:.4g}, already at or above {level:.4g}")
+    return _first_time(time, values, level, rising=True)

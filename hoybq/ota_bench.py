@@ -7,6 +7,8 @@ import sys
 import numpy
 
 from hoybq import cli, design, measure, spice
+from hoybq.bench import BenchError, read_columns
+from hoybq import bench
 from hoybq import netlist as hoybq_netlist
 
 CELL = "hoybq_ota"
@@ -37,10 +39,6 @@ Lfb out shift 1e13
 Vshift shift inn 0
 Cfb inn 0 1
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 def unit_current(path=design.SIZING):
@@ -91,23 +89,6 @@ def probe_branches(netlist):
     if missing:
         raise BenchError(f"no folding-branch cascode found for {', '.join(missing)} side")
     return "\n".join(out) + "\n"
-
-
-def read_columns(path, count):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: ngspice wrote no data")
-    rows = path.read_text().splitlines()
-    if len(rows) < 3:
-        raise BenchError(f"{path}: too few rows")
-    try:
-        data = numpy.array([[float(x) for x in row.split()] for row in rows[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable row ({error})") from error
-    if data.ndim != 2 or data.shape[1] != count:
-        raise BenchError(f"{path}: expected {count} columns")
-    return data.T
 
 
 def loop_deck(title, header, netlist, vdd, control, sizing=design.SIZING):
@@ -284,51 +265,13 @@ def hand_check(header, netlist, vdd, folder, sizing=design.SIZING):
     return {"hand_gain_db": hand_gain_db(op), "dc_gain_db": measure.low_frequency_gain(frequency, gain)}
 
 
-def signoff_setting(name):
-    if name not in os.environ:
-        raise BenchError(f"{name} is not set, so run under signoff or give --corner or --process")
-    return os.environ[name]
-
-
-def conditions(args):
-    """Header, netlist, supply and run folder, from signoff or from the command line."""
-    if args.corner or args.process:
-        if args.corner and args.process:
-            raise cli.UsageError("benches/ota.py: give --corner or --process, not both")
-        if args.process:
-            if args.temp is None or args.vdd is None:
-                raise cli.UsageError("benches/ota.py: --process needs --temp and --vdd")
-            corner = {"name": f"{args.process}_{args.temp}C_{args.vdd}V", "process": args.process,
-                      "temp": args.temp, "vdd": args.vdd, "limits": "command line"}
-        else:
-            corner = spice.corner(args.corner, args.limits)
-        header = spice.corner_header(corner)
-        vdd = spice.number(corner["vdd"], "corner", "vdd")
-        if args.netlist:
-            netlist = pathlib.Path(args.netlist).read_text()
-        else:
-            netlist = hoybq_netlist.render(CELL, args.sizing)
-        return header, netlist, vdd, args.dir or f"build/bench/ota/{corner['name']}"
-    header = pathlib.Path(signoff_setting("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
-    vdd = spice.number(signoff_setting("SIGNOFF_VDD"), "signoff", "SIGNOFF_VDD")
-    return header, netlist, vdd, signoff_setting("SIGNOFF_DIR")
-
-
 def main(argv=None):
     parser = cli.Parser(prog="benches/ota.py")
-    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
-    parser.add_argument("--process", help="run outside signoff at these conditions, with --temp and --vdd")
-    parser.add_argument("--temp")
-    parser.add_argument("--vdd")
-    parser.add_argument("--limits", default=spice.LIMITS)
-    parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the netlist from")
-    parser.add_argument("--netlist", help="a netlist to simulate in place of one rendered from the sizing")
+    bench.add_condition_arguments(parser)
     parser.add_argument("--hand", action="store_true", help="print the gm*ro hand calculation beside the gain")
-    parser.add_argument("--dir", default=None)
     try:
         args = parser.parse_args(argv)
-        header, netlist, vdd, folder = conditions(args)
+        header, netlist, vdd, folder = bench.conditions(args, CELL, "ota")
         if args.hand:
             results = hand_check(header, netlist, vdd, folder, args.sizing)
         else:

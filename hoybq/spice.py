@@ -57,8 +57,9 @@ def number(value, where, field):
         raise SimulationError(f"{where}: {field} must be a number, not {value!r}") from None
 
 
-def corner_header(corner):
-    """Model and condition lines for one corner, as the sign-off header gives them."""
+def corner_header(corner, seed=None):
+    """Model and condition lines for one corner, as the sign-off header gives them. A seed (1 or more)
+    loads the kit's mismatch sections and draws that sample."""
     where = f"{corner.get('limits', 'corner')} corner {corner.get('name')!r}"
     process = corner.get("process", "tt")
     if process not in PROCESSES:
@@ -73,15 +74,20 @@ def corner_header(corner):
     vdd = number(corner.get("vdd"), where, "vdd")
     if not vdd > 0:
         raise SimulationError(f"{where}: vdd must be positive, not {vdd:g}")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SimulationError(f"{where}: a mismatch seed must be a whole number of at least 1, not {seed!r}")
     models = pdk_root() / MODELS
+    end = "" if seed is None else "_mismatch"
     lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{passive['res']}",
-        f".lib {models}/cornerCAP.lib cap_{passive['cap']}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{end}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{end}",
+        f".lib {models}/cornerRES.lib res_{passive['res']}{end}",
+        f".lib {models}/cornerCAP.lib cap_{passive['cap']}{end}",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 
