@@ -45,6 +45,7 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 # committed copies of the generated views, which signoff compares with the built ones
 views: all
 	cp $(NETLISTS) cells/
+	$(PYTHON) -m hoybq.symbol
 	@mkdir -p lef
 	cp $(LEFS) lef/
 

@@ -10,8 +10,11 @@ CELL = "hoybq_bias"
 SLOW_RAMP = 10e-3
 FAST_RAMP = 1e-6
 SETTLE = 2e-3  # after the end of a ramp, before the outputs are read
-START_LIMIT = 5e-3  # the start-up run lasts this long
+HOLD = 1e-3  # from the zero-current state, before the outputs are read
+START_RUN = 20e-6
+START_STEP = 20e-9
 START_LEVEL = 0.9
+ZERO_STATE = {"x": "vdd", "y": 0, "s": 0, "z": 0, "b": 0, "a": 0, "p": "vdd", "pr": "vdd", "pc": "vdd", "np": 0}
 
 # OTA-side load of each output: the diode of the OTA's IBIAS input, through a 0 V ammeter
 LOAD = "Vm{name} {port} l{name} 0\nXl{name} l{name} l{name} vss vss sg13_hv_nmos w={w:g}u l={l:g}u ng={ng}"
@@ -54,7 +57,7 @@ def currents(outputs):
 
 def op_deck(header, netlist, vdd, sizing=design.SIZING):
     outputs, text = circuit(header, netlist, f"Vdd vdd 0 {vdd}", sizing)
-    prints = [f"print {currents(outputs)}", "print i(vdd)", "print @n.x1.xkick.nsg13_hv_pmos[ids]"]
+    prints = [f"print {currents(outputs)}", "print i(vdd)"]
     return outputs, f"* {CELL} operating point\n{text}.control\nop\n" + "\n".join(prints) + "\n.endc\n.end\n"
 
 
@@ -63,21 +66,34 @@ def ramp_deck(header, netlist, vdd, ramp, sizing=design.SIZING):
     outputs, text = circuit(header, netlist, f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd})", sizing)
     end = ramp + SETTLE
     step = min(ramp / 50, 10e-6)
-    lines = [f"tran {step:g} {end:g} 0 {max(step, 1e-6):g} uic"]
+    # the core snaps on within nanoseconds somewhere on a slow ramp, which trapezoidal steps of 10 us
+    # can miss with 'timestep too small' (seed 5 at slow_cold, 0 C); gear takes it
+    lines = ["option method=gear", f"tran {step:g} {end:g} 0 {max(step, 1e-6):g} uic"]
     # the mean over the last tenth: a value interpolated at the very end of a run is off by up to 0.5 %
     window = f"from={end - SETTLE / 10:g} to={end:g}"
     lines += [f"meas tran end_{port.lower()} avg i(vm{port.lower()}) {window}" for port in outputs]
     return outputs, f"* {CELL} supply ramp of {ramp:g} s\n{text}.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def start_deck(header, netlist, vdd, sizing=design.SIZING):
-    """VDD held, the core forced into its zero-current state: PMOS gates at VDD, NMOS gates at 0 V."""
+def zero_deck(header, netlist, vdd, length, step, control, sizing=design.SIZING):
+    """VDD held and the core forced into its zero-current state: PMOS gates at VDD, NMOS gates at 0 V."""
     outputs, text = circuit(header, netlist, f"Vdd vdd 0 {vdd}", sizing)
-    nodes = {"x": vdd, "y": 0, "s": 0, "z": 0, "b": 0, "a": 0, "p": vdd, "pr": vdd, "pc": vdd, "np": 0}
-    initial = ".ic " + " ".join(f"v(x1.{node})={value:g}" for node, value in nodes.items())
-    lines = [f"tran 1u {START_LIMIT:g} 0 1u uic", f"wrdata start.txt {currents(outputs)}"]
+    levels = {node: vdd if value == "vdd" else value for node, value in ZERO_STATE.items()}
+    initial = ".ic " + " ".join(f"v(x1.{node})={value:g}" for node, value in levels.items())
+    lines = ["option method=gear", f"tran {step:g} {length:g} 0 {step:g} uic", *control(outputs)]
     return outputs, f"* {CELL} start from zero current\n{text}{initial}\n.control\nset wr_singlescale\n" \
         + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def held_deck(header, netlist, vdd, sizing=design.SIZING):
+    window = f"from={HOLD * 0.9:g} to={HOLD:g}"
+    return zero_deck(header, netlist, vdd, HOLD, 1e-6, lambda outputs: [
+        f"meas tran end_{port.lower()} avg i(vm{port.lower()}) {window}" for port in outputs], sizing)
+
+
+def start_deck(header, netlist, vdd, sizing=design.SIZING):
+    return zero_deck(header, netlist, vdd, START_RUN, START_STEP, lambda outputs: [
+        f"wrdata start.txt {currents(outputs)}"], sizing)
 
 
 def parse_prints(output, names):
@@ -104,38 +120,56 @@ def run(header, netlist, vdd, folder, sizing=design.SIZING):
     outputs, deck = op_deck(header, netlist, vdd, sizing)
     output = spice.run(deck, folder, "op")
     names = [f"i(vm{port.lower()})" for port in outputs]
-    found = parse_prints(output, names + ["i(vdd)", "@n.x1.xkick.nsg13_hv_pmos[ids]"])
+    found = parse_prints(output, names + ["i(vdd)"])
     for port, name in zip(outputs, names):
         results.append((f"op {port}", error_pct(found[name], nominal)))
-    figures = {"supply_ua": -found["i(vdd)"] * 1e6 - len(outputs) * nominal * 1e6,
-               "kick_na": abs(found["@n.x1.xkick.nsg13_hv_pmos[ids]"]) * 1e9}
-    for label, ramp in (("fast", FAST_RAMP), ("slow", SLOW_RAMP)):
-        outputs, deck = ramp_deck(header, netlist, vdd, ramp, sizing)
-        output = spice.run(deck, folder, f"ramp_{label}")
+    drawn = -found["i(vdd)"]
+    figures = {"supply_ua": drawn * 1e6, "core_ua": (drawn - sum(found[name] for name in names)) * 1e6}
+    decks = {"fast ramp": ramp_deck(header, netlist, vdd, FAST_RAMP, sizing),
+             "slow ramp": ramp_deck(header, netlist, vdd, SLOW_RAMP, sizing),
+             "zero state": held_deck(header, netlist, vdd, sizing)}
+    for label, (outputs, deck) in decks.items():
+        output = spice.run(deck, folder, label.replace(" ", "_"))
         found = parse_prints(output, [f"end_{port.lower()}" for port in outputs])
         for port in outputs:
-            results.append((f"{label} ramp {port}", error_pct(found[f"end_{port.lower()}"], nominal)))
+            results.append((f"{label} {port}", error_pct(found[f"end_{port.lower()}"], nominal)))
     return results, figures
 
 
 def start_time(header, netlist, vdd, folder, sizing=design.SIZING):
+    """Time for the slowest output to reach START_LEVEL of the unit current from the zero-current state."""
     nominal = design.unit_current(sizing)
     outputs, deck = start_deck(header, netlist, vdd, sizing)
     spice.run(deck, folder, "start")
     columns = bench.read_columns(f"{folder}/start.txt", 1 + len(outputs))
     time = columns[0]
-    return max(measure.first_rise(time, column, START_LEVEL * nominal) for column in columns[1:])
+    return max(measure.last_rise(time, column, START_LEVEL * nominal) for column in columns[1:])
+
+
+def quiescent(header, netlist, vdd, folder, sizing=design.SIZING):
+    """Currents of the start-up devices at the operating point; devices are named, so schematic only."""
+    _, deck = op_deck(header, netlist, vdd, sizing)
+    probes = [f"@n.x1.x{name}.nsg13_hv_pmos[ids]" for name in ("kick", "sense")]
+    deck = deck.replace("print i(vdd)", "print i(vdd)\n" + "\n".join(f"print {probe}" for probe in probes))
+    found = parse_prints(spice.run(deck, folder, "quiescent"), probes)
+    return {"kick_na": abs(found[probes[0]]) * 1e9, "sense_na": abs(found[probes[1]]) * 1e9}
 
 
 def main(argv=None):
     parser = cli.Parser(prog="benches/bias.py")
     bench.add_condition_arguments(parser)
     parser.add_argument("--start", action="store_true", help="print the start-up time from zero current")
+    parser.add_argument("--quiescent", action="store_true",
+                        help="print the start-up devices' currents once the core runs (schematic only)")
     try:
         args = parser.parse_args(argv)
         header, netlist, vdd, folder = bench.conditions(args, CELL, "bias")
         if args.start:
             print(f"start_us = {start_time(header, netlist, vdd, folder, args.sizing) * 1e6:.6g}")
+            return 0
+        if args.quiescent:
+            for name, value in quiescent(header, netlist, vdd, folder, args.sizing).items():
+                print(f"{name} = {value:.6g}")
             return 0
         results, figures = run(header, netlist, vdd, folder, args.sizing)
     except (cli.UsageError, OSError, BenchError, design.DesignError, measure.MeasureError,

@@ -165,11 +165,15 @@ def relative_error(value, nominal):
     return (value - nominal) / nominal
 
 
-def first_rise(time, values, level):
-    """Time at which values first reach level from below, interpolated; the waveform must start below it."""
+def last_rise(time, values, level):
+    """Time of the last rise through level, after which values stay at or above it; they must end there."""
     time, values = _arrays(time, values)
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("time is not rising")
-    if values[0] >= level:
-        raise MeasureError(f"waveform starts at {values[0]:.4g}, already at or above {level:.4g}")
-    return _first_time(time, values, level, rising=True)
+    below = numpy.nonzero(values < level)[0]
+    if len(below) == 0:
+        raise MeasureError(f"waveform never lies below {level:.4g}, so no rise is seen")
+    k = below[-1] + 1
+    if k == len(values):
+        raise MeasureError(f"waveform ends at {values[-1]:.4g}, below {level:.4g}")
+    return _crossing(time[k - 1], values[k - 1], time[k], values[k], level)

@@ -18,7 +18,8 @@ def render(cell, sizing_path=design.SIZING, template_folder=design.ROOT / "cells
     used = set()
 
     def device(entry, kind):
-        here = f"{sizing_path} [{section}.device.{entry}]"
+        kind_name = "resistor" if kind in design.RESISTOR_TYPES else "device"
+        here = f"{sizing_path} [{section}.{kind_name}.{entry}]"
         if entry not in table:
             raise design.DesignError(f"{here}: missing, but {template_path} draws it")
         if table[entry]["type"] != kind:
@@ -49,7 +50,8 @@ def render(cell, sizing_path=design.SIZING, template_folder=design.ROOT / "cells
     except jinja2.TemplateError as error:
         raise design.DesignError(f"{template_path}: {error}") from None
     if unused := sorted(set(table) - used):
-        raise design.DesignError(f"{sizing_path} [{section}.device.{unused[0]}]: not drawn by {template_path}")
+        kind = "resistor" if table[unused[0]]["type"] in design.RESISTOR_TYPES else "device"
+        raise design.DesignError(f"{sizing_path} [{section}.{kind}.{unused[0]}]: not drawn by {template_path}")
     return text
 
 

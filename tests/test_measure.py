@@ -298,3 +298,34 @@ def test_db_of_zero_or_less_fails():
         measure.db(0.0)
     with pytest.raises(MeasureError, match="no decibel"):
         measure.db(-1.0)
+
+
+# bias tree
+def test_relative_error_is_signed_and_needs_a_positive_nominal():
+    assert measure.relative_error(0.6, 0.5) == pytest.approx(0.2)
+    assert measure.relative_error(0.4, 0.5) == pytest.approx(-0.2)
+    for nominal in (0.0, -0.5, float("inf")):
+        with pytest.raises(MeasureError, match="nominal"):
+            measure.relative_error(0.5, nominal)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.relative_error(float("nan"), 0.5)
+
+
+def test_last_rise_takes_the_rise_after_a_spike():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert measure.last_rise(time, [0.0, 0.0, 1.0, 1.0, 1.0, 1.0], 0.9) == pytest.approx(1.9)
+    assert measure.last_rise(time, [2.0, 0.0, 0.0, 0.0, 0.5, 1.0], 0.9) == pytest.approx(4.8)
+    # a dip after the first rise moves the answer to the second
+    assert measure.last_rise(time, [0.0, 1.0, 0.0, 1.0, 1.0, 1.0], 0.9) == pytest.approx(2.9)
+
+
+def test_last_rise_fails_when_never_below_or_ending_below():
+    time = [0.0, 1.0, 2.0]
+    with pytest.raises(MeasureError, match="never lies below"):
+        measure.last_rise(time, [1.0, 1.0, 1.0], 0.9)
+    with pytest.raises(MeasureError, match="ends at"):
+        measure.last_rise(time, [0.0, 1.0, 0.5], 0.9)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, [0.0, 1.0], 0.9)
+    with pytest.raises(MeasureError, match="not rising"):
+        measure.last_rise([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], 0.9)

@@ -26,7 +26,8 @@ def generate(tmp_path, sizing, capsys, *cells):
 def test_committed_sizing_renders(tmp_path, capsys):
     status, error = generate(tmp_path, SIZING, capsys)
     assert status == 0, error
-    assert (tmp_path / "out" / "hoybq_ota.spice").read_text() == (design.ROOT / "cells/hoybq_ota.spice").read_text()
+    for cell in ("hoybq_ota", "hoybq_bias"):
+        assert (tmp_path / "out" / f"{cell}.spice").read_text() == (design.ROOT / f"cells/{cell}.spice").read_text()
 
 
 @pytest.mark.parametrize("change, pattern", [
@@ -54,7 +55,7 @@ def test_missing_sizing_and_unknown_cell_fail_in_one_line(tmp_path, capsys):
     one_line(error, r"absent\.toml: no such design file")
     status, error = generate(tmp_path, SIZING, capsys, "nokit_ota")
     assert status == 1
-    one_line(error, r"unknown cell 'nokit_ota', known: hoybq_ota")
+    one_line(error, r"unknown cell 'nokit_ota', known: hoybq_bias, hoybq_ota")
 
 
 def test_unknown_option_fails_in_one_line(capsys):
@@ -65,4 +66,39 @@ def test_unknown_option_fails_in_one_line(capsys):
 def test_missing_template_fails(tmp_path, capsys):
     status = netlist.main(["--templates", str(tmp_path), "--out", str(tmp_path / "out")])
     assert status == 1
-    one_line(capsys.readouterr().err, r"hoybq_ota\.spice\.j2: no such template")
+    one_line(capsys.readouterr().err, r"hoybq_bias\.spice\.j2: no such template")
+
+
+def resistor_with(field, value):
+    return lambda text: re.sub(rf"(\[bias\.resistor\.ctat\]\n(?:[^\[\n].*\n)*?){field} = [^\n]*", rf"\g<1>{field} = {value}", text)
+
+
+@pytest.mark.parametrize("change, pattern", [
+    (resistor_with("type", '"rhigh"'), r"\[bias\.resistor\.ctat\]: type must be one of rppd, not 'rhigh'"),
+    (resistor_with("b", "-1"), r"\[bias\.resistor\.ctat\]: w and l must be positive and b at least 0"),
+    (resistor_with("b", "101"), r"\[bias\.resistor\.ctat\]: b = 101 is above the kit's rppd_maxB of 100"),
+    (resistor_with("b", "2.5"), r"\[bias\.resistor\.ctat\]: field 'b' must be int"),
+    (resistor_with("w", "0.4"), r"\[bias\.resistor\.ctat\]: w = 0.4 um is below the kit's rppd_minW of 0.5 um"),
+    (resistor_with("l", "0.45"), r"\[bias\.resistor\.ctat\]: l = 0.45 um is below the kit's rppd_minL of 0.5 um"),
+    (lambda text: text.replace("ota_outputs = 9", "ota_outputs = 0"), r"\[bias\]: field 'ota_outputs' must be at least 1, not 0"),
+    (lambda text: text.replace("ota_outputs = 9", "ota_outputs = 9.0"), r"\[bias\]: field 'ota_outputs' must be int"),
+    (lambda text: text.replace("ota_outputs = 9", ""), r"\[bias\]: missing field 'ota_outputs'"),
+    (lambda text: text.replace("[bias.resistor.ptat]", "[bias.device.ptat]"), r"\[bias\.device\.ptat\]: type must be one of nmos, pmos, not 'rppd'"),
+], ids=["other resistor", "negative bends", "too many bends", "fractional bends", "narrow", "short",
+        "no outputs", "fractional outputs", "outputs missing", "resistor among devices"])
+def test_bad_bias_sizing_fails_in_one_line(tmp_path, capsys, change, pattern):
+    sizing = sizing_with(tmp_path, change)
+    assert sizing.read_text() != SIZING.read_text()
+    status, error = generate(tmp_path, sizing, capsys, "hoybq_bias")
+    assert status == 1
+    one_line(error, pattern)
+    assert not (tmp_path / "out" / "hoybq_bias.spice").exists()
+
+
+def test_output_count_follows_the_sizing(tmp_path, capsys):
+    sizing = sizing_with(tmp_path, lambda text: text.replace("ota_outputs = 9", "ota_outputs = 3"))
+    status, error = generate(tmp_path, sizing, capsys, "hoybq_bias")
+    assert status == 0, error
+    text = (tmp_path / "out" / "hoybq_bias.spice").read_text()
+    assert re.search(r"^\.subckt hoybq_bias IB0 IB1 IB2 IBVCM VDD VSS$", text, re.M)
+    assert len(re.findall(r"^Xpout\d+ ", text, re.M)) == 3
