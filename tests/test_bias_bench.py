@@ -157,5 +157,5 @@ def test_hand_unit_current_agrees_with_the_bench(tmp_path, capsys):
     assert bias_hand.main(["--corner", "tt", "--dir", str(tmp_path)]) == 0
     values = spice.figures(capsys.readouterr().out)
     assert values["hand_unit_ua"] == pytest.approx(values["simulated_unit_ua"], rel=0.06)
-    assert values["hand_ptat_ua"] + values["hand_ctat_ua"] == pytest.approx(values["hand_unit_ua"])
+    assert values["hand_ptat_ua"] + values["hand_ctat_ua"] == pytest.approx(values["hand_unit_ua"], abs=2e-6)
     assert 1.0 < values["hand_n"] < 1.4
