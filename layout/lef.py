@@ -5,6 +5,7 @@
 # Metal1 to Metal4 goes into OBS, so nothing that is drawn is hidden from the router. Pins follow
 # the port order of the cell's .subckt line.
 
+import fnmatch
 import pathlib
 import sys
 
@@ -19,9 +20,10 @@ with reported():
 
 SUPPLY_PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
-# signal directions, which a netlist does not tell
+# signal directions, which a netlist does not tell, by port name or pattern
 DIRECTIONS = {
     "hoybq_ota": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IBIAS": "INPUT"},
+    "hoybq_bias": {"IB*": "OUTPUT"},
 }
 
 
@@ -31,15 +33,16 @@ def pin_table(cell, netlist):
     if cell not in DIRECTIONS:
         raise LayoutError(f"layout/lef.py: no pin directions for cell {cell}")
     directions = DIRECTIONS[cell]
-    for port in directions:
-        if port not in circuit.ports:
-            raise LayoutError(f"{netlist}: layout/lef.py gives a direction for {port}, which .subckt {cell} does not list")
+    for pattern in directions:
+        if not any(fnmatch.fnmatchcase(port, pattern) for port in circuit.ports):
+            raise LayoutError(f"{netlist}: layout/lef.py gives a direction for {pattern}, which .subckt {cell} does not list")
     table = {}
     for port in circuit.ports:
+        found = [direction for pattern, direction in directions.items() if fnmatch.fnmatchcase(port, pattern)]
         if port in SUPPLY_PINS:
             table[port] = SUPPLY_PINS[port]
-        elif port in directions:
-            table[port] = (directions[port], "SIGNAL")
+        elif found:
+            table[port] = (found[0], "SIGNAL")
         else:
             raise LayoutError(f"{netlist}: port {port} of .subckt {cell} has no direction in layout/lef.py")
     return table

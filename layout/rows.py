@@ -4,6 +4,8 @@
 # second one. Sources on a supply run straight into the tie beside their row, and every other
 # terminal rises on its own Metal3 column to a Metal2 track of its net. Since no two columns share
 # an x, the tracks stack in any order, and a net needed in both channels is joined by a Metal4 spine.
+# Resistors (layout/resistors.py) can sit in a bank below the NMOS rows, between two bars of the
+# substrate tie, and their ends take columns to the NMOS channel too.
 
 import pathlib
 
@@ -14,7 +16,8 @@ from sg13g2 import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_IN_POLY, CUT_SPACE, GATP
                     METAL1_AREA, METAL1_CUT_ENDCAP, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3,
                     METAL4, METAL_AREA, METAL_SPACE, MIN_LENGTH, MIN_WIDTH, NWELL, OXIDE_OVER_POLY,
                     OXIDE_SPACE, OXIDE_TO_ACTIV, PCELLS, POLY_ENDCAP, PSD, PSD_OVER_PACTIV, PSD_OVER_PGATE,
-                    PSD_OVER_TIE, TECHNOLOGY, THICKGATEOX, VIA1, VIA1_CUT, VIA1_ENDCAP, VIA2, VIA3, VIA_CUT,
+                    PSD_OVER_TIE, RESISTOR_MAX_BENDS, RESISTOR_MIN_LENGTH, RESISTOR_MIN_WIDTH, RESISTOR_PCELLS,
+                    TECHNOLOGY, THICKGATEOX, VIA1, VIA1_CUT, VIA1_ENDCAP, VIA2, VIA3, VIA_CUT,
                     WELL_OVER_PACTIV, WELL_OVER_TIE, WELL_TO_PTIE, side_for_area)
 
 SUPPLIES = {"nmos": "VSS", "pmos": "VDD"}
@@ -194,25 +197,29 @@ class Row:
 
 
 class Devices:
-    """The transistors of a netlist, handed out once each to the rows of a floorplan."""
+    """The devices of a netlist, handed out once each to the rows and banks of a floorplan."""
 
     def __init__(self, circuit):
         self.circuit = circuit
         self.placed = set()
 
     def where(self, name):
-        transistor = self.circuit.transistors[name]
-        return f"{self.circuit.path} line {transistor.line}: X{name}"
+        return f"{self.circuit.path} line {self.circuit.device(name).line}: X{name}"
 
-    def unit(self, name, kind):
+    def take(self, name):
         cell = self.circuit.name
-        if name not in self.circuit.transistors:
+        device = self.circuit.device(name)
+        if device is None:
             raise LayoutError(f"{self.circuit.path}: the floorplan of {cell} places {name}, "
                               f"which .subckt {cell} does not hold")
         if name in self.placed:
             raise LayoutError(f"{self.circuit.path}: the floorplan of {cell} places {name} twice")
         self.placed.add(name)
-        device = self.circuit.transistors[name]
+        return device
+
+    def unit(self, name, kind):
+        cell = self.circuit.name
+        device = self.take(name)
         where = self.where(name)
         if device.kind != kind:
             raise LayoutError(f"{where}: {device.model} ({device.kind}) is placed in a {kind} row by the floorplan of {cell}")
@@ -233,9 +240,33 @@ class Devices:
             raise LayoutError(f"{where}: w/ng={device.width / device.fingers:g}u is below {pcell}_minW {MIN_WIDTH[kind]:g}u")
         return Unit(name, kind, device.width, device.length, device.fingers, device.drain, device.gate, device.source)
 
+    def resistor(self, name):
+        """A resistor for the bank below the NMOS rows, inside the substrate ring."""
+        cell = self.circuit.name
+        device = self.take(name)
+        where = self.where(name)
+        if device.kind != "resistor":
+            raise LayoutError(f"{where}: {device.model} ({device.kind}) is placed among the resistors by the floorplan of {cell}")
+        ground, supply = SUPPLIES["nmos"], SUPPLIES["pmos"]
+        if device.substrate != ground:
+            raise LayoutError(f"{where}: the substrate node must be {ground}, not {device.substrate}")
+        if supply in (device.plus, device.minus):
+            raise LayoutError(f"{where}: an end on {supply}, where only {ground} can reach the tie around the resistors")
+
+        # the PCell would quietly widen or lengthen these too
+        pcell = RESISTOR_PCELLS[device.model]
+        if device.width < RESISTOR_MIN_WIDTH[device.model] - 1e-9:
+            raise LayoutError(f"{where}: w={device.width:g}u is below {pcell}_minW {RESISTOR_MIN_WIDTH[device.model]:g}u")
+        if device.length < RESISTOR_MIN_LENGTH[device.model] - 1e-9:
+            raise LayoutError(f"{where}: l={device.length:g}u is below {pcell}_minL {RESISTOR_MIN_LENGTH[device.model]:g}u")
+        if device.bends > RESISTOR_MAX_BENDS[device.model]:
+            raise LayoutError(f"{where}: b={device.bends} is above {pcell}_maxB {RESISTOR_MAX_BENDS[device.model]}")
+        return device
+
     def check_all_placed(self):
-        if missing := sorted(set(self.circuit.transistors) - self.placed):
-            lines = ", ".join(f"X{name} (line {self.circuit.transistors[name].line})" for name in missing)
+        names = [*self.circuit.transistors, *self.circuit.resistors]
+        if missing := sorted(set(names) - self.placed):
+            lines = ", ".join(f"X{name} (line {self.circuit.device(name).line})" for name in missing)
             raise LayoutError(f"{self.circuit.path}: the floorplan of {self.circuit.name} places no {lines}")
 
 
@@ -349,8 +380,9 @@ def check_ports(circuit, port_sides):
             raise LayoutError(f"{circuit.path}: port {port} of .subckt {cell} has no side in the floorplan")
 
 
-def draw(name, rows, port_sides, out):
-    """Place the four rows around their two channels, wire them, ring them and write the GDS."""
+def draw(name, rows, port_sides, out, bank=None):
+    """Place the four rows around their two channels, and a resistor bank below them if there is one,
+    wire them, ring them and write the GDS."""
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = TECHNOLOGY
@@ -358,6 +390,8 @@ def draw(name, rows, port_sides, out):
     units = [unit for row in rows for unit in row.units]
     for unit in units:
         unit.draw_pcell(layout)
+    if bank:
+        bank.draw_pcells(layout)
 
     # horizontal plan, rows centred on the widest
     nmos_start = RING + RING_GAP
@@ -365,6 +399,8 @@ def draw(name, rows, port_sides, out):
     pmos_start = well_left + WELL_MARGIN + RING + RING_GAP
     starts = {row.index: nmos_start if row.kind == "nmos" else pmos_start for row in rows}
     span = max(starts[row.index] + row.natural_width() for row in rows)
+    if bank:
+        span = max(span, RING + bank.width)
     taken = []
     for row in rows:
         place_row(row, snap(starts[row.index] + (span - starts[row.index] - row.natural_width()) / 2), taken)
@@ -372,6 +408,10 @@ def draw(name, rows, port_sides, out):
     nmos_right = max(row.right for row in rows if row.kind == "nmos")
     well_right = pmos_right + RING_GAP + RING + WELL_MARGIN
     outer_right = max(well_right + WELL_TO_TIE, nmos_right + RING_GAP) + RING
+    if bank:
+        bank_left = snap(RING + (span - RING - bank.width) / 2)
+        bank.place(bank_left, taken)
+        outer_right = max(outer_right, bank_left + bank.width + RING)
     edges = {"left": -TIE_IMPLANT, "right": outer_right + TIE_IMPLANT}
 
     # tracks, with Metal4 spines for nets that both channels need
@@ -382,6 +422,9 @@ def draw(name, rows, port_sides, out):
                 net, x = unit.nets[terminal], unit.x + x
                 left, right = spans[row.channel].get(net, (x, x))
                 spans[row.channel][net] = (min(left, x), max(right, x))
+    for net, x in bank.columns() if bank else []:
+        left, right = spans[0].get(net, (x, x))
+        spans[0][net] = (min(left, x), max(right, x))
     spines = {}
     for net in sorted(set(spans[0]) & set(spans[1])):
         (left0, right0), (left1, right1) = spans[0][net], spans[1][net]
@@ -404,7 +447,8 @@ def draw(name, rows, port_sides, out):
 
     # vertical plan
     track_y = [{}, {}]
-    rows[0].base = RING + RING_GAP
+    bank_tie = RING + bank.depth if bank else 0
+    rows[0].base = bank_tie + RING + RING_GAP
     first = rows[0].base + rows[0].height + CHANNEL_CLEARANCE
     track_y[0] = {net: first + index * TRACK_PITCH for net, index in tracks[0][0].items()}
     last = first + (tracks[0][1] - 1) * TRACK_PITCH
@@ -428,6 +472,9 @@ def draw(name, rows, port_sides, out):
             top.insert(pya.CellInstArray(unit.cell.cell_index(), where))
             for layer, box in unit.wiring():
                 top.shapes(layout.layer(*layer)).insert(where * box)
+
+    if bank:
+        bank.draw(top, layout, track_y[0], RING)
 
     # one oxide and implant box per row, to close the gaps between units
     for row in rows:
@@ -465,10 +512,11 @@ def draw(name, rows, port_sides, out):
         x = edges[side] + (400 if side == "left" else -400)
         top.shapes(layout.layer(*METAL2_LABEL)).insert(pya.Text(net, pya.Trans(x, track_y[channel][net])))
 
-    # well and ties, with one more substrate bar between the NMOS rows and the well
+    # well and ties, with one more substrate bar between the NMOS rows and the well, and one over the bank
     top.shapes(layout.layer(*NWELL)).insert(well)
     tie(top, layout, ring_band(well_ring), [ACTIV], SUPPLIES["pmos"], (well_ring.left + RING + 1500, well_ring.top - RING // 2))
-    tie(top, layout, ring_band(substrate_ring, [middle_tie]), [ACTIV, PSD], SUPPLIES["nmos"], (RING + 1500, RING // 2))
+    bars = [bank_tie, middle_tie] if bank else [middle_tie]
+    tie(top, layout, ring_band(substrate_ring, bars), [ACTIV, PSD], SUPPLIES["nmos"], (RING + 1500, RING // 2))
 
     bounds = top.bbox()
     top.transform(pya.Trans(-bounds.left, -bounds.bottom))
@@ -481,5 +529,6 @@ def draw(name, rows, port_sides, out):
     except (OSError, RuntimeError) as error:
         raise LayoutError(f"{out}: cannot write the GDS ({str(error).splitlines()[0]})") from None
     size = top.dbbox()
-    print(f"{name}: {len(units)} PCell instances, tracks {tracks[0][1]} + {tracks[1][1]}, "
+    count = len(units) + (len(bank.resistors) if bank else 0)
+    print(f"{name}: {count} PCell instances, tracks {tracks[0][1]} + {tracks[1][1]}, "
           f"{size.width():.3f} x {size.height():.3f} um, written to {out}")

@@ -63,6 +63,15 @@ def device_size(key):
         raise LayoutError(str(error)) from None
 
 
+def whole_number(key):
+    """A count such as rppd_maxB, which the kit writes as a string ('100')."""
+    value = tech_params(key)
+    try:
+        return int(str(value))
+    except ValueError:
+        raise LayoutError(f"{design.TECH}: techParams {key} is {value!r}, not a whole number") from None
+
+
 def side_for_area(area, side):
     """The shortest side on the grid that, with the other side given, holds the area."""
     return math.ceil(area / side / GRID) * GRID
@@ -76,6 +85,13 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 MODELS = {tech_params(f"{pcell}_model"): kind for kind, pcell in PCELLS.items()}
 MIN_WIDTH = {kind: device_size(f"{pcell}_minW") for kind, pcell in PCELLS.items()}
 MIN_LENGTH = {kind: device_size(f"{pcell}_minL") for kind, pcell in PCELLS.items()}
+
+# The netlist names a poly resistor by its PCell (rppd), not by the kit's rppd_model (res_rppd).
+RESISTOR_PCELLS = {"rppd": "rppd"}
+MODELS.update({model: "resistor" for model in RESISTOR_PCELLS})
+RESISTOR_MIN_WIDTH = {model: device_size(f"{pcell}_minW") for model, pcell in RESISTOR_PCELLS.items()}
+RESISTOR_MIN_LENGTH = {model: device_size(f"{pcell}_minL") for model, pcell in RESISTOR_PCELLS.items()}
+RESISTOR_MAX_BENDS = {model: whole_number(f"{pcell}_maxB") for model, pcell in RESISTOR_PCELLS.items()}
 
 # cuts
 CUT = rule("Cnt_a")

@@ -1,4 +1,4 @@
-# Transistors of one subcircuit of a rendered SPICE netlist
+# Transistors and resistors of one subcircuit of a rendered SPICE netlist
 
 import dataclasses
 import decimal
@@ -9,7 +9,9 @@ from errors import LayoutError
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf]?)", re.IGNORECASE)
 EXPONENTS = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-PARAMETERS = ("w", "l", "ng")
+MOS_PARAMETERS = ("w", "l", "ng")
+RESISTOR_PARAMETERS = ("w", "l", "b")
+RESISTOR = "resistor"
 
 
 @dataclasses.dataclass
@@ -28,11 +30,32 @@ class Transistor:
 
 
 @dataclasses.dataclass
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    substrate: str
+    width: float
+    length: float
+    bends: int
+    line: int
+
+    @property
+    def kind(self):
+        return RESISTOR
+
+
+@dataclasses.dataclass
 class Circuit:
     path: str
     name: str
     ports: list
     transistors: dict
+    resistors: dict = dataclasses.field(default_factory=dict)
+
+    def device(self, name):
+        return self.transistors.get(name) or self.resistors.get(name)
 
 
 def microns(text):
@@ -56,7 +79,8 @@ def logical_lines(text):
 
 
 def read(path, cell, models):
-    """The transistors of .subckt cell. models maps each model name that may appear to its type."""
+    """The devices of .subckt cell. models maps each model name that may appear to its type
+    (nmos, pmos or resistor)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such netlist file")
@@ -83,10 +107,11 @@ def read(path, cell, models):
         if keyword == ".ends":
             finished = True
         elif keyword.startswith("x"):
-            transistor = parse_instance(where, number, words, models)
-            if transistor.name.lower() in (name.lower() for name in circuit.transistors):
-                raise LayoutError(f"{where}: X{transistor.name} appears twice in .subckt {cell}")
-            circuit.transistors[transistor.name] = transistor
+            device = parse_instance(where, number, words, models)
+            if device.name.lower() in (name.lower() for name in [*circuit.transistors, *circuit.resistors]):
+                raise LayoutError(f"{where}: X{device.name} appears twice in .subckt {cell}")
+            table = circuit.resistors if isinstance(device, Resistor) else circuit.transistors
+            table[device.name] = device
         else:
             raise LayoutError(f"{where}: cannot read {line.strip()!r} inside .subckt {cell}")
 
@@ -120,19 +145,24 @@ def parse_instance(where, number, words, models):
     *nodes, model = positional
     if model not in models:
         raise LayoutError(f"{label}: model {model} is none of {', '.join(sorted(models))}")
-    if len(nodes) != 4:
+    kind = models[model]
+    resistor = kind == RESISTOR
+    if resistor and len(nodes) != 3:
+        raise LayoutError(f"{label}: {len(nodes)} nodes where an {model} has two ends and the substrate")
+    if not resistor and len(nodes) != 4:
         raise LayoutError(f"{label}: {len(nodes)} nodes where a MOS has drain, gate, source and body")
 
+    names = RESISTOR_PARAMETERS if resistor else MOS_PARAMETERS
     values = {}
     for assignment in assignments:
         key, _, value = assignment.partition("=")
         key = key.lower()
-        if key not in PARAMETERS:
-            raise LayoutError(f"{label}: unknown parameter {assignment}, only {', '.join(PARAMETERS)} are drawn")
+        if key not in names:
+            raise LayoutError(f"{label}: unknown parameter {assignment}, only {', '.join(names)} are drawn")
         if key in values:
             raise LayoutError(f"{label}: {key} is given twice")
         values[key] = value
-    if missing := [key for key in PARAMETERS if key not in values]:
+    if missing := [key for key in names if key not in values]:
         raise LayoutError(f"{label}: no {', '.join(missing)}")
 
     sizes = {}
@@ -143,9 +173,16 @@ def parse_instance(where, number, words, models):
             raise LayoutError(f"{label}: {key}={values[key]} is not a number") from None
         if not sizes[key] > 0:
             raise LayoutError(f"{label}: {key}={values[key]} is not positive")
+
+    if resistor:
+        if not re.fullmatch(r"\d+", values["b"]):
+            raise LayoutError(f"{label}: b={values['b']} is not a whole number of bends")
+        plus, minus, substrate = nodes
+        return Resistor(name, model, plus, minus, substrate, sizes["w"], sizes["l"], int(values["b"]), number)
+
     if not re.fullmatch(r"\d+", values["ng"]) or int(values["ng"]) < 1:
         raise LayoutError(f"{label}: ng={values['ng']} is not a whole number of fingers")
 
     drain, gate, source, body = nodes
-    return Transistor(name, models[model], model, drain, gate, source, body,
+    return Transistor(name, kind, model, drain, gate, source, body,
                       sizes["w"], sizes["l"], int(values["ng"]), number)

@@ -12,6 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 NETLIST = ROOT / "cells" / "hoybq_ota.spice"
+BIAS_NETLIST = ROOT / "cells" / "hoybq_bias.spice"
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "resistor"}
 
 sys.path.insert(0, str(ROOT / "layout"))
 import subckt  # noqa: E402
@@ -44,8 +46,17 @@ def ota(netlist, out, **environment):
     return klayout(ROOT / "layout/hoybq_ota.py", {"out": out, "netlist": netlist}, **environment)
 
 
-def lef(gds, out, netlist=NETLIST):
-    return klayout(ROOT / "layout/lef.py", {"cell": "hoybq_ota", "gds": gds, "netlist": netlist, "out": out})
+def bias(netlist, out):
+    return klayout(ROOT / "layout/hoybq_bias.py", {"out": out, "netlist": netlist})
+
+
+def lef(gds, out, netlist=NETLIST, cell="hoybq_ota"):
+    return klayout(ROOT / "layout/lef.py", {"cell": cell, "gds": gds, "netlist": netlist, "out": out})
+
+
+def pins(text):
+    """{pin: direction} of a LEF."""
+    return dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\w+) ;", text, re.MULTILINE))
 
 
 def assert_one_line(result, pattern):
@@ -103,7 +114,7 @@ def test_devices_at_the_kit_minima_are_drawn(tmp_path):
     pytest.param("layout_short_line", r".*layout_short_line\.spice line 7: Xtail: 3 nodes where a MOS has .*",
                  id="node missing"),
     pytest.param("layout_unknown_model",
-                 r".*layout_unknown_model\.spice line 7: Xtail: model sg13_lv_pmos is none of sg13_hv_nmos, sg13_hv_pmos",
+                 r".*layout_unknown_model\.spice line 7: Xtail: model sg13_lv_pmos is none of rppd, sg13_hv_nmos, sg13_hv_pmos",
                  id="model not drawn"),
     pytest.param("layout_no_tail",
                  r".*layout_no_tail\.spice: the floorplan of hoybq_ota places tail, which \.subckt hoybq_ota does not hold",
@@ -191,3 +202,68 @@ def test_lef_of_a_missing_netlist(ota_gds, tmp_path):
 def test_lef_port_without_a_direction(ota_gds, tmp_path):
     result = lef(ota_gds, tmp_path / "ota.lef", netlist=CASES / "layout_extra_port.spice")
     assert_one_line(result, r".*layout_extra_port\.spice: port TEST of \.subckt hoybq_ota has no direction in layout/lef\.py")
+
+
+# bias cell
+
+@pytest.fixture(scope="module")
+def bias_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bias") / "hoybq_bias.gds"
+    result = bias(BIAS_NETLIST, out)
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    assert out.is_file()
+    return out
+
+
+def test_resistors_are_read_with_their_ends_and_bends():
+    circuit = subckt.read(BIAS_NETLIST, "hoybq_bias", MODELS)
+    assert set(circuit.resistors) == {"r1", "r2"}
+    ptat = circuit.resistors["r1"]
+    assert (ptat.plus, ptat.minus, ptat.substrate, ptat.model) == ("s", "VSS", "VSS", "rppd")
+    assert ptat.width > 0 and ptat.length > 0 and ptat.bends >= 0
+    assert not set(circuit.resistors) & set(circuit.transistors)
+
+
+def test_bias_layout_and_lef_from_the_committed_netlist(bias_gds, tmp_path):
+    result = lef(bias_gds, tmp_path / "hoybq_bias.lef", BIAS_NETLIST, "hoybq_bias")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "hoybq_bias.lef").read_text()
+    assert text == (ROOT / "lef/hoybq_bias.lef").read_text()
+    outputs = [port for port in subckt.read(BIAS_NETLIST, "hoybq_bias", MODELS).ports if port.startswith("IB")]
+    assert pins(text) == {**{port: "OUTPUT" for port in outputs}, "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_bias_rows_follow_the_number_of_outputs(tmp_path):
+    # rendered with ota_outputs = 3
+    netlist = CASES / "layout_bias_three_outputs.spice"
+    result = bias(netlist, tmp_path / "bias.gds")
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    result = lef(tmp_path / "bias.gds", tmp_path / "bias.lef", netlist, "hoybq_bias")
+    assert result.returncode == 0, result.stderr
+    assert list(pins((tmp_path / "bias.lef").read_text())) == ["IB0", "IB1", "IB2", "IBVCM", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("case, pattern", [
+    pytest.param("layout_bias_garbled_length", r".*layout_bias_garbled_length\.spice line 23: Xr2: l=50\.4\.4u is not a number",
+                 id="l=50.4.4u"),
+    pytest.param("layout_bias_no_bends", r".*layout_bias_no_bends\.spice line 9: Xr1: no b", id="b missing"),
+    pytest.param("layout_bias_two_nodes",
+                 r".*layout_bias_two_nodes\.spice line 9: Xr1: 2 nodes where an rppd has two ends and the substrate",
+                 id="substrate node missing"),
+    pytest.param("layout_bias_fractional_bends",
+                 r".*layout_bias_fractional_bends\.spice line 9: Xr1: b=2\.5 is not a whole number of bends", id="b=2.5"),
+    pytest.param("layout_bias_substrate_on_s",
+                 r".*layout_bias_substrate_on_s\.spice line 9: Xr1: the substrate node must be VSS, not s",
+                 id="substrate off VSS"),
+    pytest.param("layout_bias_end_on_vdd",
+                 r".*layout_bias_end_on_vdd\.spice line 23: Xr2: an end on VDD, where only VSS can reach the tie .*",
+                 id="end on VDD"),
+    pytest.param("layout_bias_resistor_short",
+                 r".*layout_bias_resistor_short\.spice line 9: Xr1: l=0\.49u is below rppd_minL 0\.5u", id="l below rppd_minL"),
+    pytest.param("layout_bias_many_bends",
+                 r".*layout_bias_many_bends\.spice line 23: Xr2: b=101 is above rppd_maxB 100", id="b above rppd_maxB"),
+])
+def test_bad_bias_netlist_stops_with_one_line(case, pattern, tmp_path):
+    result = bias(CASES / f"{case}.spice", tmp_path / "bias.gds")
+    assert_one_line(result, pattern)
+    assert not (tmp_path / "bias.gds").exists()
