@@ -29,7 +29,7 @@ First review
      - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
      - high
      - The unit OTA folds 1.2 times its tail current (2.50 uA against 2.07 uA at tt) and draws 6.5 uA with its share of the bias, so the 140 uA of OTA current buys 21 units. The bias spread is held to ±15 % by the CTAT leg.
-     - The ota bench prints both slew rates into 20 pF and the lowest folding-branch current while slewing (fold_min_ua), at every corner in signoff. The supply bench comes with the whole filter (step 5).
+     - The ota bench prints both slew rates into 20 pF and the lowest folding-branch current while slewing (fold_min_ua), at every corner in signoff. The bias cell's CTAT leg flattens the temperature slope, but rppd's ±10 % and the VGS spread leave -18.3 to +19.8 % over the crossings, temperatures and mismatch (see the bias design notes), so the ss/bcs/85 °C crossing takes +20 %, not +15 %. This is the listed miss bias_spread_15pct. The supply bench comes with the whole filter (step 5).
    * - R4
      - The noise margin was spent at fast_hot, and trnoise ignores the seed, so a met noise row could fail at random.
      - high
@@ -54,7 +54,7 @@ First review
      - The slowest settling is at a crossing that was not a CI corner or a sizing constraint.
      - medium
      - Every crossing is a constraint of the device sizing and is run once outside CI.
-     - Not built yet. The crossings run comes at step 8. The hand-sized OTA was simulated at the three CI corners only.
+     - Partly built. ``python -m hoybq.crossings`` runs the bias bench at the four crossings of ``design/crossings.toml`` and the CI corners, at 0, 27 and 85 °C over 10 mismatch samples, on the extracted bias cell (see the bias design notes). The OTA and the whole filter follow. The hand-sized OTA was simulated at the three CI corners only.
    * - R9
      - Tolerance centring would find no failing sample, because capacitor mismatch alone barely moves the response.
      - medium
@@ -89,7 +89,7 @@ Each case below holds for the plan as written, checked by hand against the plan.
      - No bench powers the macro up. The bias bench is an .op and the filter transients start from a saved operating point, so a start-up device that is too weak or turns off too early passes every row.
      - high
      - bias.error_pct is also taken at the end of a transient that ramps VDD from 0 V with every node discharged, once in 1 us and once in 10 ms, at every corner. One whole-filter run starts the same way. The unit OTA's own bias already has no zero-current state (see the OTA design notes).
-     - Partly built. ``test_bias_leaves_the_zero_state`` ramps the unit OTA from 0 V in 1 us and 1 ms at slow_cold on the schematic. The bias bench with both ramps and a planted weak start-up come with the bias cell, and the whole-filter start-up run with the whole macro (step 5).
+     - Partly built. ``test_bias_leaves_the_zero_state`` ramps the unit OTA from 0 V in 1 us and 1 ms at slow_cold on the schematic. The bias bench takes error_pct at the .op, after both ramps, and 1 ms after the core is forced into its zero-current state, at every corner in signoff. Both ramps start the core even without its start-up device, so the held zero state is the part that tests it, and the planted fault startup_never_kicks (a kick device that never conducts) fails bias_current there. The whole-filter start-up run comes with the whole macro (step 5).
    * - C3
      - At 1300 Hz the mask is 0.40 dB wide, so no response has more than 0.20 dB of margin. Narrowing it by the 0.2 dB passband budget on each side leaves no window, so centring finds no passing sample. A filter can also meet every row and still leave the mask by 0.19 dB of circuit error.
      - high

@@ -17,7 +17,10 @@ A bench can also run outside signoff, on a netlist rendered from the current `de
 
 ```
 .venv/bin/python benches/ota.py --corner slow_cold
+.venv/bin/python benches/bias.py --process ff --res wcs --temp 85 --vdd 3.0 --seed 3
 ```
+
+`python -m hoybq.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
 
 ## Tools
 
