@@ -9,14 +9,15 @@ export KLAYOUT_PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hoybq_ota hoybq_bias
+COEFFICIENTS := build/design/coefficients.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 INSTALLED := $(VENV)/installed
 
-.PHONY: all venv netlists gds lef views check test signoff lock clean
+.PHONY: all venv design netlists gds lef views check test signoff lock clean
 
-all: netlists gds lef
+all: design netlists gds lef
 
 venv: $(INSTALLED)
 
@@ -24,6 +25,13 @@ $(INSTALLED): requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# step 1 of the design flow: coefficients of the four sections, with a plot beside them
+design: $(COEFFICIENTS)
+
+$(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py hoybq/design.py | $(INSTALLED)
+	@mkdir -p build/design
+	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
 
 netlists: $(NETLISTS)
 
@@ -44,6 +52,7 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 
 # committed copies of the generated views, which signoff compares with the built ones
 views: all
+	cp $(COEFFICIENTS) design/
 	cp $(NETLISTS) cells/
 	$(PYTHON) -m hoybq.symbol
 	@mkdir -p lef

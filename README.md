@@ -31,7 +31,9 @@ The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PC
 | folder | contents |
 |---|---|
 | `hoybq/` | the Python package (netlists, ngspice runner, measurements) |
-| `design/` | design data, `sizing.toml` for the device sizes |
+| `specs/` | the filter's specification, from the reference paper's tables |
+| `design/` | design data: `coefficients.toml` (generated), `sizing.toml` for the device sizes, `crossings.toml` |
+| `bin/` | `hoybq`, the design flow's commands (`hoybq optimise`, `hoybq check`) |
 | `cells/` | netlist templates, generated netlists, xschem symbols |
 | `layout/` | KLayout generators |
 | `lef/` | generated LEF abstracts |
