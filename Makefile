@@ -10,6 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hoybq_ota hoybq_bias
 COEFFICIENTS := build/design/coefficients.toml
+CAPACITORS := build/design/capacitors.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
@@ -26,12 +27,15 @@ $(INSTALLED): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# step 1 of the design flow: coefficients of the four sections, with a plot beside them
-design: $(COEFFICIENTS)
+# steps 1 to 3 of the design flow: coefficients (with a plot beside them), then capacitors and OTA counts
+design: $(COEFFICIENTS) $(CAPACITORS)
 
 $(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py hoybq/design.py | $(INSTALLED)
 	@mkdir -p build/design
 	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
+
+$(CAPACITORS): $(COEFFICIENTS) design/ota_unit.toml hoybq/allocate.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
+	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --out $@
 
 netlists: $(NETLISTS)
 
@@ -52,7 +56,7 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 
 # committed copies of the generated views, which signoff compares with the built ones
 views: all
-	cp $(COEFFICIENTS) design/
+	cp $(COEFFICIENTS) $(CAPACITORS) design/
 	cp $(NETLISTS) cells/
 	$(PYTHON) -m hoybq.symbol
 	@mkdir -p lef

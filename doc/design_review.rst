@@ -19,12 +19,12 @@ First review
      - The kit's DRC deck limits the total MIM area of a chip to 174,800 um² (MIM.gR), and a uniform unit capacitor needs more than 600 pF for the noise row.
      - high
      - Total MIM area, dummies included, is a hard constraint of the capacitance allocation, which scales each integrator by sqrt(n_i/a_i) and picks the section order and damping types for least noise.
-     - Not built yet. The allocation test that refuses more than 174,800 um² and signoff drc on the first biquad array come with the capacitance allocation (order of work, step 3) and the first biquad (step 4).
+     - Partly built. ``hoybq allocate`` reads MIM.gR and MIM.g from the kit's DRC values, keeps the total with dummy strips under 174,800 um² (173,045 um² for the committed allocation), and refuses a search whose least area lies above it (``test_allocation_over_mim_gr_is_refused``). Cells over MIM.g are refused (``test_quantise_refuses_small_and_oversized_cells``). The noise target is not met within the area: 129.5 uVrms at fast_hot against 115 (see the capacitor design notes, miss noise_target_115uv). signoff drc on the first biquad array comes with the first biquad (step 4).
    * - R2
      - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
      - high
      - One unit OTA (hoybq_ota), placed N times in parallel at each position. The unit is built. N per position comes from the capacitance allocation.
-     - Not built yet. The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
+     - Partly built. ``design/capacitors.toml`` gives C_Leff, beta, the largest step and N for the hold and all eight positions, with the unit's tail current and gm taken at the bias tree's least current (``test_settling_needs_more_units_for_more_load``, ``test_one_unit_settles_like_the_plan_says``). The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
    * - R3
      - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
      - high
@@ -64,7 +64,7 @@ First review
      - Choosing the damping type by a Q threshold picks badly, and the F-type high-pass alone holds 69 of 113 units.
      - low
      - The damping type of each section is chosen by noise and area in the capacitance allocation.
-     - Not built yet. The mapping test both ways and Table 4 as a fixture come with the capacitor mapping (step 3).
+     - Built. The allocation searches both damping types of every section in all 24 orders. Table 4 is a fixture: ``test_mapping_reproduces_table4_with_the_papers_levels`` maps the paper's coefficients back to Table 4 within 1 %, and ``test_equal_peaks_do_not_give_table4`` records that our scaling rule differs from the paper's (miss table4_scaling).
 
 Second review
 -------------
@@ -84,7 +84,7 @@ Each case below holds for the plan as written, checked by hand against the plan.
      - Nothing holds the input for a whole period, but the Fleischer-Laker K(z) assumes a held input. A capacitor that samples IN half a period late turns 1 - z^-2 into 1 - z^-1.5, which is 2.45 dB low at 1300 Hz (2 sin(0.75 x) against 2 sin(x), x = 2π·1300 Hz·T, by hand). A staircase input hides this.
      - high
      - A full-period sample-and-hold (hoybq_hold) before the first section, with its noise, settling and current in the budgets, or a first section whose every input branch samples IN on the same edge. The capacitor mapping decides which.
-     - Not built yet. tones on the first biquad driven by continuous sines at 830 to 2000 Hz against K(z), and the ideal-switch deck of the mapping test fed with a sine, come with the capacitor mapping (step 3) and the first biquad (step 4).
+     - Partly built. The mapping keeps the full-period hold (see the capacitor design notes). ``test_held_output_follows_k_of_z_and_sinc`` runs an ideal-switch deck of two of the paper's sections and two of ours, fed by a continuous sine through an ideal full-period hold, and matches K(z)·sin(x)/x within 0.02 dB at 830, 1300 and 2000 Hz. tones on the first biquad comes with the first biquad (step 4).
    * - C2
      - No bench powers the macro up. The bias bench is an .op and the filter transients start from a saved operating point, so a start-up device that is too weak or turns off too early passes every row.
      - high
@@ -99,7 +99,7 @@ Each case below holds for the plan as written, checked by hand against the plan.
      - The tones bench names no level, load, source resistance or duty cycle, so it can pass with small tones and no load while a full-level signal into 5 pF at 45 % duty makes the OTAs slew past the settling budget.
      - high
      - tones runs at the full allowed level (0.25 Vrms) with 1 kOhm at IN, 5 pF on OUT, 10 pF on VCM, and at 45 % and 55 % duty, and prints the worst. The last OTA is sized with the 5 pF in its load. N per position is set with slewing in the settling time, from the unit's measured 0.10 V/us into 20 pF.
-     - Not built yet. The ota bench prints both slew rates at every corner. The settling bench per position comes with the first biquad (step 4) and tones in signoff with the whole macro (step 5).
+     - Partly built. The ota bench prints both slew rates at every corner. The allocation sets N at every position from the step of a full-level input (0.25 Vrms) with the 5 pF of OUT in the last OTA's load, slewing included (``design/capacitors.toml``). The settling bench per position comes with the first biquad (step 4) and tones in signoff with the whole macro (step 5).
    * - C5
      - The binding noise row is read from a short random record, partly from trnoise, which ignores the seed. A filter with 165 uVrms of true noise reads below 150 uVrms in about one draw in four.
      - high

@@ -1,9 +1,9 @@
 """hoybq COMMAND ...: the design flow's steps by name."""
 import sys
 
-from hoybq import check, optimise
+from hoybq import allocate, check, optimise
 
-COMMANDS = {"optimise": optimise.main, "check": check.main}
+COMMANDS = {"optimise": optimise.main, "check": check.main, "allocate": allocate.main}
 
 
 def main(argv=None):

@@ -7,6 +7,8 @@ import pytest
 import scipy.signal
 
 from conftest import needs_ngspice
+from hoybq import check, design
+from hoybq import fleischer_laker as fl
 
 CLOCK = 32e3
 PERIOD = 1 / CLOCK
@@ -34,7 +36,23 @@ SECTIONS = {
     "lowpass": dict(A=1.408, B=4.446, C=1.116, D=2.433, E=1.019, F=0, G=1.000, H=0, I=0, J=0, K=1.000,
                     L=0),
 }
-SIMULATED = ("lowpass", "bandpass")
+
+
+def ours():
+    """Our mapping of the optimised low-pass (E-type) and high-pass (F-type), each ground normalised."""
+    clock, unit, sections = check.load_coefficients(design.ROOT / "design/coefficients.toml")
+    found, digital = {}, {}
+    for section, damping in (("lowpass", "E"), ("highpass", "F")):
+        chosen = next(s for s in sections if s["name"] == section)
+        numerator, denominator = fl.digital(chosen, clock, unit)
+        found[f"our_{section}"] = fl.normalise(fl.map_section(numerator, denominator, chosen["type"], damping))
+        digital[f"our_{section}"] = (numerator, denominator)
+    return found, digital
+
+
+OURS, DIGITAL = ours()
+SECTIONS.update(OURS)
+SIMULATED = ("lowpass", "bandpass", "our_lowpass", "our_highpass")
 
 # plates of each capacitor as (left, right) in phase 1 and in phase 2
 # Both outputs settle in phase 1 and hold through phase 2, where A samples v1 and the output hold samples
@@ -69,6 +87,22 @@ def response(caps, frequency):
     numerator, denominator = transfer(caps)
     z = numpy.exp(2j * numpy.pi * frequency / CLOCK)
     return abs(numpy.polyval(numerator, z) / numpy.polyval(denominator, z))
+
+
+def expected(section, frequency):
+    """|K(z)| of a section: for ours, straight from the optimised coefficients by scipy's bilinear transform."""
+    if section in DIGITAL:
+        numerator, denominator = DIGITAL[section]
+        z = numpy.exp(2j * numpy.pi * frequency / CLOCK)
+        return abs(numpy.polyval(numerator, z) / numpy.polyval(denominator, z))
+    return response(SECTIONS[section], frequency)
+
+
+def test_module_transfer_agrees_with_the_branch_table():
+    for caps in SECTIONS.values():
+        numerator, denominator = transfer(caps)
+        module_numerator, module_denominator = fl.transfer(caps)
+        assert numpy.allclose(-module_numerator, numerator) and numpy.allclose(module_denominator, denominator)
 
 
 # charge model of the branch table
@@ -343,9 +377,9 @@ def test_held_output_follows_k_of_z_and_sinc(staircase, section):
     values = data[:, 1 + SIMULATED.index(section)]
     measured = 20 * numpy.log10(fundamental(data[:, 0], values, frequency, window_start(), SIGNAL_PERIODS)
                                 / AMPLITUDE)
-    expected = 20 * numpy.log10(response(SECTIONS[section], frequency) * numpy.sinc(frequency / CLOCK))
-    assert abs(measured - expected) <= LIMIT_DB, \
-        f"{section} at {frequency:g} Hz: {measured:.4f} dB against {expected:.4f} dB"
+    wanted = 20 * numpy.log10(expected(section, frequency) * numpy.sinc(frequency / CLOCK))
+    assert abs(measured - wanted) <= LIMIT_DB, \
+        f"{section} at {frequency:g} Hz: {measured:.4f} dB against {wanted:.4f} dB"
 
 
 @pytest.mark.parametrize("section", SIMULATED)

@@ -206,7 +206,7 @@ def test_fault_patch_says_what_it_is():
 def test_command_line_dispatch(capsys):
     from hoybq import __main__ as command
     assert command.main(["nosuch"]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq: give a command, one of optimise, check$")
+    one_line(capsys.readouterr().err, r"^hoybq: give a command, one of optimise, check, allocate$")
     assert command.main([]) == 1
     capsys.readouterr()
     assert command.main(["check", str(SPEC), "--coefficients", str(COEFFICIENTS)]) == 0

@@ -1,0 +1,338 @@
+Capacitors
+==========
+
+Each of the four sections is a Fleischer-Laker biquad (Fleischer and Laker, A family of active switched capacitor biquad building blocks, 1979), with its capacitors named A to L as in the reference paper's Table 4 (Cascade Synthesis of Switched-Capacitor Filters with Optimization, section 5). ``hoybq allocate design/coefficients.toml`` turns the optimised coefficients into capacitor values in units, picks the section order and the damping type of every section, sizes the unit capacitor of every integrator, splits every capacitor into unit cells, and counts the unit OTAs at every position. It writes ``design/capacitors.toml``, and ``make`` runs it after the optimiser.
+
+The biquad
+----------
+
+The first amplifier integrates on D and drives V1, the second integrates on B and drives Vo, the section's output. A section realises -K(z) with
+
+  N(z) = D I z² + (A G - D I - D J) z + D J + A L (z - 1) + D K (z - 1)²
+
+  Den(z) = D (F + B) z² + (A C + A E - D F - 2 D B) z + (D B - A E)
+
+so that K(z) = N(z)/Den(z) and four sections in cascade give +K(z). Applied to the paper's Table 4, these two polynomials give its Table 3 final column to the printed digits (``test_table4_reproduces_the_final_column_of_table_3``). ``hoybq.fleischer_laker.nodes`` solves the two integrators' charge equations for V1 and Vo, and ``transfer`` gives N and Den from a set of capacitors, which the kz bench will use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - from
+     - into
+     - role
+   * - D, B
+     - V1, Vo
+     - first, second virtual ground
+     - integrating
+   * - A
+     - V1
+     - second virtual ground
+     - couples the integrators
+   * - C
+     - Vo
+     - first virtual ground
+     - closes the loop
+   * - E
+     - Vo
+     - first virtual ground
+     - damping of an E-type section
+   * - F
+     - Vo
+     - second virtual ground
+     - damping of an F-type section
+   * - G, L
+     - IN
+     - first virtual ground
+     - input branches, switched (G) and unswitched (L)
+   * - I, J, K
+     - IN
+     - second virtual ground
+     - input branches, switched without (I) and with (J) a delay, unswitched (K)
+
+H is not used.
+
+Mapping
+-------
+
+``map_section`` starts from B = D = A = 1. The damping capacitor and C follow from the denominator of K(z) (E-type: E = 1 - d2, C = 1 + d1 + d2; F-type: F = 1/d2 - 1, C = (1 + d1 + d2)/d2). G carries N(1), and the other input branches follow the section's form: I and J for the all-pass, I and L for the band-pass, K (plus I or J for any asymmetry) for the elliptic sections. A capacitor that would come out negative is refused, so a damping type that cannot realise a section drops out of the search. All eight combinations of section and damping type for our coefficients can be built.
+
+Dynamic-range scaling then makes the peak over frequency of every OTA output, V1 and Vo of every section in cascade, equal to the peak at OUT. The section gains are redistributed for the Vo peaks (their product stays 1), and V1 is raised or lowered by scaling C, E, G, H and L against A. Finally the capacitors on each virtual ground are divided by the smallest one there, so each integrator has a smallest capacitor of exactly one unit.
+
+The paper's Table 4 does not follow this scaling. It keeps each section's own gain, and its V1 peaks lie at 0.76, 1.00, 1.18 and 1.20 of its Vo peaks. With those levels taken from Table 4 itself, our mapping of the paper's coefficients gives every capacitor of Table 4 within 1 % (``test_mapping_reproduces_table4_with_the_papers_levels``). With our rule it does not, which is listed as the miss ``table4_scaling``.
+
+Input sampling
+--------------
+
+The filter keeps the plan's full-period input sample-and-hold (hoybq_hold). The elliptic sections need the unswitched K branch for their pair of zeros, and the band-pass its unswitched L branch. Both take IN continuously, so a first section whose every branch samples IN on one edge would have to give them up for larger switched networks. With the hold in front, every branch sees one value per period and K(z) holds exactly. The ideal-switch deck of ``tests/test_fl_deck.py`` checks this with a continuous sine: two sections of Table 4 and our low-pass and high-pass, mapped from the optimised coefficients, follow K(z)·sin(x)/x within 0.0003 dB at 830, 1300 and 2000 Hz (``test_held_output_follows_k_of_z_and_sinc``, limit 0.02 dB).
+
+Allocation
+----------
+
+The capacitors on one virtual ground can all be scaled by one factor without changing the transfer function. For each integrator i, the allocation computes the kT/C noise power n_i at OUT for a unit of 1 fF and its area a_i. Every switched capacitor (A, C, F, G, I, J) injects 2 kT C of charge per period into its virtual ground, which reaches OUT through that ground's charge response, the sections after it and the output's sin(x)/x, integrated over 0.3 to 3.4 kHz. The unit capacitor of integrator i is then set in proportion to sqrt(n_i/a_i), which gives the least total noise for a given area, and no unit goes below 20 fF. The estimate is made at fast_hot, 85 °C with capacitors at 0.9 of typical.
+
+The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms over the band at fast_hot, from ``design/ota_unit.toml``), spread flat over the band. At each virtual ground it is integrated like a charge on the switched capacitance there and also appears directly at its own output. N unit OTAs in parallel divide its power by N. The VCM buffer and the input hold add the plan's estimates of 35 and 30 uVrms until those cells exist.
+
+The kT/C model was compared on a single damped integrator (1 pF switched, 4 pF integrating, 0.5 pF damping) with the hand result 2 kT (Cs + Cd)/((Ci + Cd)² (1 - a²)), a = Ci/(Ci + Cd), which it matches, and with an ngspice transient of that integrator with ideal switches and a Gaussian noise source of variance kT/C in series with every switched capacitor, drawn anew at every phase boundary with a fixed seed (``tests/test_noise_transient.py``). Over 4000 periods the transient reads 54.6 and 51.6 uVrms for two seeds against the model's 54.1 uVrms, inside a ±26 % tolerance on the power that rejects a factor of 2. That transient builds in the same assumption of one independent kT/C sample per capacitor and phase, so it checks the response and the factor 2, not how the switches share their noise on a common virtual ground.
+
+For each of the 24 section orders and 16 damping choices, the allocation first sets the unit OTAs at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
+
+Result
+------
+
+No choice meets 115 uVrms. The least noise, 129.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (E), all-pass (F), band-pass (E), with 173,045 um² of MIM including 9,431 um² of dummy strips, and 21 unit OTAs drawing 136.5 uA. So the noise target gives by 14.5 uVrms (13 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 20 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
+
+.. list-table:: Noise at OUT, 0.3 to 3.4 kHz, by source (uVrms, ``design/capacitors.toml``)
+   :header-rows: 1
+
+   * - source
+     - tt
+     - fast_hot
+   * - kT/C of the switched capacitors
+     - 96.2
+     - 110.8
+   * - unit OTAs
+     - 44.6
+     - 48.7
+   * - VCM divider and buffer (plan's estimate)
+     - 30.4
+     - 35.0
+   * - input hold (plan's estimate)
+     - 26.1
+     - 30.0
+   * - total (RSS)
+     - 113.4
+     - 129.5
+
+The plan expected 80 uVrms of kT/C noise from 225 pF with a generic two-integrator model. Here 246 pF gives 111 uVrms at fast_hot, because the high-Q sections peak their internal noise and the allocation counts every switched capacitor with its own noise response. Reaching the target needs about 20 uVrms less from the OTA, VCM and hold shares together, or more MIM area than the chip rule allows.
+
+The tables give every capacitor in units of its integrator's unit and in fF, and its cells: whole unit cells plus at most one fractional cell of 1 to 2 units with the unit's perimeter-to-area ratio, on the 5 nm grid. Every capacitor comes within 0.01 % of its ratio. The unit of the first and the second integrator is given with each section.
+
+.. list-table:: 1. High-pass, F-type, units of 600 and 740 fF
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - fF
+     - cells
+   * - A
+     - 2.112
+     - 1563
+     - 1 + 32.445 x 16.830 um
+   * - B
+     - 13.550
+     - 10029
+     - 12 + 54.800 x 13.890 um
+   * - C
+     - 3.222
+     - 1934
+     - 2 + 34.760 x 13.995 um
+   * - D
+     - 19.300
+     - 11584
+     - 18 + 38.385 x 13.480 um
+   * - F
+     - 1
+     - 740
+     - 1
+   * - G
+     - 1
+     - 600
+     - 1
+   * - K
+     - 20.329
+     - 15046
+     - 19 + 44.125 x 14.790 um
+
+.. list-table:: 2. Low-pass, E-type, units of 3823 and 1369 fF
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - fF
+     - cells
+   * - A
+     - 3.831
+     - 5244
+     - 2 + 92.400 x 18.020 um
+   * - B
+     - 10.395
+     - 14229
+     - 9 + 64.445 x 19.685 um
+   * - C
+     - 1.721
+     - 6580
+     - 142.995 x 30.610 um
+   * - D
+     - 4.656
+     - 17798
+     - 3 + 136.030 x 30.955 um
+   * - E
+     - 1.396
+     - 5337
+     - 107.915 x 32.900 um
+   * - G
+     - 1
+     - 3823
+     - 1
+   * - K
+     - 1
+     - 1369
+     - 1
+
+.. list-table:: 3. All-pass, F-type, units of 5633 and 2916 fF
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - fF
+     - cells
+   * - A
+     - 5.271
+     - 15367
+     - 4 + 81.785 x 30.125 um
+   * - B
+     - 6.144
+     - 17914
+     - 5 + 68.250 x 32.505 um
+   * - C
+     - 1
+     - 5633
+     - 1
+   * - D
+     - 5.076
+     - 28593
+     - 4 + 83.300 x 48.410 um
+   * - F
+     - 1
+     - 2916
+     - 1
+   * - G
+     - 1
+     - 5633
+     - 1
+   * - I
+     - 6.144
+     - 17914
+     - 5 + 68.250 x 32.505 um
+   * - J
+     - 7.144
+     - 20830
+     - 6 + 68.250 x 32.505 um
+
+.. list-table:: 4. Band-pass, E-type, units of 1393 and 1653 fF
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - fF
+     - cells
+   * - A
+     - 1.900
+     - 3140
+     - 106.290 x 19.630 um
+   * - B
+     - 7.595
+     - 12552
+     - 6 + 85.145 x 20.575 um
+   * - C
+     - 1
+     - 1393
+     - 1
+   * - D
+     - 5.417
+     - 7548
+     - 4 + 66.470 x 19.730 um
+   * - E
+     - 3.736
+     - 5205
+     - 2 + 87.170 x 18.430 um
+   * - I
+     - 1
+     - 1653
+     - 1
+   * - L
+     - 2.851
+     - 3973
+     - 1 + 94.520 x 18.130 um
+
+OTA positions
+-------------
+
+Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). A position settles when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing. The settling time is given for the settling count.
+
+.. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
+   :header-rows: 1
+
+   * - position
+     - C_Leff (pF)
+     - beta
+     - step (V)
+     - units for settling
+     - units
+     - settling (us)
+   * - hold
+     - 15.65
+     - 1
+     - 0.232
+     - 1
+     - 1
+     - 6.97
+   * - s1.1
+     - 3.64
+     - 0.821
+     - 0.155
+     - 1
+     - 1
+     - 1.86
+   * - s1.2
+     - 14.22
+     - 0.366
+     - 0.350
+     - 2
+     - 2
+     - 8.16
+   * - s2.1
+     - 13.60
+     - 0.531
+     - 0.364
+     - 1
+     - 2
+     - 11.11
+   * - s2.2
+     - 60.81
+     - 0.683
+     - 0.352
+     - 3
+     - 3
+     - 13.31
+   * - s3.1
+     - 23.45
+     - 0.717
+     - 0.356
+     - 2
+     - 3
+     - 7.41
+   * - s3.2
+     - 27.81
+     - 0.239
+     - 0.352
+     - 4
+     - 6
+     - 12.17
+   * - s4.1
+     - 7.54
+     - 0.417
+     - 0.342
+     - 1
+     - 2
+     - 7.65
+   * - s4.2
+     - 15.07
+     - 0.724
+     - 0.337
+     - 1
+     - 1
+     - 9.36
+
+The 21 units draw 136.5 uA at 6.5 uA each, against the 140 uA of the plan's supply budget. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.3 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.

@@ -1,0 +1,364 @@
+"""Capacitance allocation: section order, damping types, the unit capacitor of every integrator, whole-cell
+counts, and the number of unit OTAs at every position, under the chip's MIM area and the noise target."""
+import itertools
+import math
+import pathlib
+import sys
+
+import numpy
+
+from hoybq import check, cli, design, noise, quantise
+from hoybq import fleischer_laker as fl
+
+OTA_UNIT = design.ROOT / "design" / "ota_unit.toml"
+NOISE_TARGET = 115e-6  # V rms at fast_hot, the design target under the 150 uV row
+OTA_BUDGET = 50e-6  # V rms of all OTAs together at fast_hot
+SHARES_FAST_HOT = {"vcm": 35e-6, "hold": 30e-6}  # plan's noise budget, estimates until those cells exist
+FAST_HOT = {"temp_c": 85.0, "cap_scale": 0.9}
+TYPICAL = {"temp_c": 27.0, "cap_scale": 1.0}
+KTC_FACTOR = math.sqrt((85.0 + 273.15) / (27.0 + 273.15) / 0.9)  # kT/C at fast_hot over tt
+INPUT_PEAK = 0.25 * math.sqrt(2)
+PIN_LOAD = 5e-12
+PHASE = 0.45
+SETTLE_ERROR = 1e-3
+HOLD_CAPACITOR = 5e-12  # plan's sampling capacitor of the input hold, an estimate until that cell exists
+SMALLEST_UNIT_FF = 20.0
+AREA_MARGIN = 0.02  # of MIM.gR, kept free for the quantisation
+OTA_CURRENT_LIMIT = 140e-6  # the plan's supply budget for every unit OTA, hold included
+HOLD_UNITS = 1
+DUMMY_STRIP_UM = 3.0  # dummy MIM strips around each section's array
+
+
+class AllocationError(Exception):
+    pass
+
+
+def unit_ota(path=OTA_UNIT):
+    table = design.load(path)
+    where = design.shown(path)
+    return {
+        "tail": design.require_positive(table.get("settling"), "tail_current", f"{where} [settling]"),
+        "gm": design.require_positive(table.get("settling"), "gm", f"{where} [settling]"),
+        "bias_low": design.require_positive(table.get("settling"), "bias_low", f"{where} [settling]"),
+        "noise": design.require_positive(table.get("noise"), "inband_rms", f"{where} [noise]"),
+        "noise_tt": design.require_positive(table.get("noise"), "inband_rms_tt", f"{where} [noise]"),
+        "current": design.require_positive(table.get("supply"), "unit_current", f"{where} [supply]"),
+    }
+
+
+def mapped(sections, clock_hz, unit_hz, order, dampings):
+    """Scaled, normalised capacitors of the sections in this order with these dampings, or None where a
+    damping cannot realise a section."""
+    chosen = []
+    for index, damping in zip(order, dampings):
+        section = sections[index]
+        numerator, denominator = fl.digital(section, clock_hz, unit_hz)
+        try:
+            chosen.append(fl.map_section(numerator, denominator, section["type"], damping))
+        except fl.MappingError:
+            return None
+    return fl.cascade(chosen, clock_hz)
+
+
+def responses(caps_list, hz, clock_hz):
+    """Per section: (gain before it, its V1, its Vo) at hz, for a unit filter input."""
+    before = numpy.ones(len(hz), dtype=complex)
+    found = []
+    for caps in caps_list:
+        first, out = fl.nodes(caps, hz, clock_hz)
+        found.append((before.copy(), first, out))
+        before = before * out
+    return found
+
+
+def integrators(caps_list, clock_hz):
+    """Noise parts and area at a 1 fF unit of every integrator, in cascade order."""
+    hz = noise.band()
+    stages = responses(caps_list, hz, clock_hz)
+    total = stages[-1][0] * stages[-1][2]
+    found = []
+    for index, caps in enumerate(caps_list):
+        before, _, out = stages[index]
+        after = total / (before * out)
+        parts = noise.section_parts(caps, after, hz, clock_hz)
+        for ground, names in fl.GROUNDS.items():
+            found.append({"section": index, "ground": ground, "ktc": parts[ground]["ktc"], "ota": parts[ground]["ota"],
+                          "units": sum(caps[name] for name in names)})
+    return found
+
+
+def ktc_weights(items):
+    """Per integrator: kT/C power at OUT for a 1 fF unit at fast_hot (V^2) and area for a 1 fF unit (um2)."""
+    kt = noise.BOLTZMANN * noise.kelvin(FAST_HOT["temp_c"]) / FAST_HOT["cap_scale"]
+    powers = [item["ktc"] * kt / noise.FEMTO for item in items]
+    areas = [item["units"] / 1.5 for item in items]
+    return powers, areas
+
+
+def units_for(items, area_um2):
+    """Unit capacitor of every integrator in fF, proportional to sqrt(n / a), which gives the least kT/C
+    noise for the capacitor area; none below SMALLEST_UNIT_FF."""
+    powers, areas = ktc_weights(items)
+    fixed = set()
+    while True:
+        free = [k for k in range(len(items)) if k not in fixed]
+        left = area_um2 - sum(areas[k] * SMALLEST_UNIT_FF for k in fixed)
+        if left <= 0 or not free:
+            raise AllocationError(f"{area_um2:.0f} um2 cannot hold every integrator at the smallest unit")
+        scale = left / sum(math.sqrt(powers[k] * areas[k]) for k in free)
+        units = {k: scale * math.sqrt(powers[k] / areas[k]) for k in free}
+        small = [k for k, value in units.items() if value < SMALLEST_UNIT_FF]
+        if not small:
+            break
+        fixed.update(small)
+    return [units.get(k, SMALLEST_UNIT_FF) for k in range(len(items))]
+
+
+def ktc_power(items, units_ff):
+    powers, _ = ktc_weights(items)
+    return sum(power / unit for power, unit in zip(powers, units_ff))
+
+
+def area_for(items, power_v2):
+    """The least capacitor area whose kT/C power is power_v2, before the smallest-unit floor."""
+    powers, areas = ktc_weights(items)
+    return sum(math.sqrt(p * a) for p, a in zip(powers, areas)) ** 2 / power_v2
+
+
+def arrays(caps_list, units_ff, mim):
+    """Cells of every capacitor, per section, and the MIM area with dummy strips."""
+    layout, caps_area = [], 0.0
+    for index, caps in enumerate(caps_list):
+        section_area, cells = 0.0, {}
+        for ground, names in fl.GROUNDS.items():
+            unit = units_ff[2 * index + ground - 1]
+            side = quantise.unit_side(mim, unit)
+            for name in names:
+                if caps[name] <= 0:
+                    continue
+                whole, fraction, error = quantise.quantise(mim, side, caps[name])
+                area = whole * side * side + (fraction[0] * fraction[1] if fraction else 0.0)
+                cells[name] = {"units": caps[name], "whole": whole, "fraction": fraction, "error": error,
+                               "side": side, "ff": caps[name] * quantise.capacitance(mim, side, side), "area": area}
+                section_area += area
+        dummies = 4 * math.sqrt(section_area) * DUMMY_STRIP_UM
+        layout.append({"cells": cells, "area": section_area, "dummies": dummies})
+        caps_area += section_area
+    total = caps_area + sum(item["dummies"] for item in layout)
+    return layout, caps_area, total
+
+
+def settle_units(step, beta, load_f, ota, phase_s):
+    """Fewest unit OTAs that slew and then settle linearly to SETTLE_ERROR of the step within the phase."""
+    tail, gm = ota["tail"] * ota["bias_low"], ota["gm"] * ota["bias_low"]
+    linear = tail / gm  # input at which the pair's current saturates
+    for units in range(1, 65):
+        rate = units * tail / load_f
+        tau = load_f / (beta * units * gm)
+        if step * beta > linear:
+            slew = (step - linear / beta) / rate
+            start = linear / beta
+        else:
+            slew, start = 0.0, step
+        time = slew + tau * math.log(max(start / (SETTLE_ERROR * step), 1.0))
+        if time <= phase_s:
+            return units, time
+    raise AllocationError(f"no OTA position settles a {step:.3f} V step into {load_f * 1e12:.2f} pF with 64 units")
+
+
+def positions(caps_list, units_ff, clock_hz, ota):
+    """C_Leff, beta, the largest step a period and the units that settle it, for the hold and every OTA."""
+    hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], 400)
+    stages = responses(caps_list, hz, clock_hz)
+    step_of = 2 * INPUT_PEAK * numpy.sin(numpy.pi * hz / clock_hz)
+    phase = PHASE / clock_hz
+    found = []
+
+    # input hold: flip-around, so beta is 1, and its load is the first section's input branches
+    first = caps_list[0]
+    load = sum(first[name] * units_ff[0] for name in fl.INPUTS[1]) + sum(first[name] * units_ff[1] for name in fl.INPUTS[2])
+    step = float(step_of.max())
+    units, time = settle_units(step, 1.0, load * noise.FEMTO, ota, phase)
+    found.append({"name": "hold", "section": None, "beta": 1.0, "c_leff": load * noise.FEMTO, "step": step,
+                  "settle_units": units, "settle_time": time})
+    for index, caps in enumerate(caps_list):
+        before, v1, vo = stages[index]
+        unit1, unit2 = units_ff[2 * index], units_ff[2 * index + 1]
+        total1 = sum(caps[name] for name in fl.GROUNDS[1])
+        total2 = sum(caps[name] for name in fl.GROUNDS[2])
+        beta1, beta2 = caps["D"] / total1, caps["B"] / total2
+        load1 = caps["A"] * unit2 + caps["D"] * unit1 * (1 - beta1)
+        load2 = (caps["C"] + caps["E"]) * unit1 + caps["F"] * unit2 + caps["B"] * unit2 * (1 - beta2)
+        if index + 1 < len(caps_list):
+            after = caps_list[index + 1]
+            load2 += sum(after[name] * units_ff[2 * index + 2] for name in fl.INPUTS[1])
+            load2 += sum(after[name] * units_ff[2 * index + 3] for name in fl.INPUTS[2])
+        else:
+            load2 += PIN_LOAD / noise.FEMTO
+        for ground, beta, load, node in ((1, beta1, load1, before * v1), (2, beta2, load2, before * vo)):
+            step = float((numpy.abs(node) * step_of).max())
+            units, time = settle_units(step, beta, load * noise.FEMTO, ota, phase)
+            found.append({"name": f"s{index + 1}.{ground}", "section": index, "ground": ground, "beta": beta,
+                          "c_leff": load * noise.FEMTO, "step": step, "settle_units": units, "settle_time": time})
+    return found
+
+
+def ota_noise(items, units, density_rms):
+    """V^2 at OUT of every OTA position (one per integrator), units[k] unit OTAs at integrator k."""
+    return [noise.ota_power(item["ota"], density_rms, count) for item, count in zip(items, units)]
+
+
+def ota_units(items, settle, ota):
+    """Unit OTAs per integrator: at least what settles, then one more at a time where it lowers the OTA
+    noise most, until the OTA share meets its budget or the OTA current reaches its limit."""
+    units = list(settle)
+    limit = int(OTA_CURRENT_LIMIT / ota["current"] + 1e-9) - HOLD_UNITS
+    while math.sqrt(sum(ota_noise(items, units, ota["noise"]))) > OTA_BUDGET and sum(units) < limit:
+        powers = ota_noise(items, units, ota["noise"])
+        gains = [powers[k] / (units[k] + 1) for k in range(len(items))]
+        units[max(range(len(items)), key=lambda k: (gains[k], -k))] += 1
+    return units
+
+
+def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
+    """One candidate: capacitors, units and OTA counts, at the least area that meets the noise target,
+    or at the whole MIM budget with the noise that it gives where the target cannot be met."""
+    caps_list = mapped(sections, clock_hz, unit_hz, order, dampings)
+    if caps_list is None:
+        return None
+    items = integrators(caps_list, clock_hz)
+
+    # settling counts need the loads, so a first pass at a nominal area sets them
+    first = units_for(items, 0.5 * mim.chip_area_um2)
+    settle = [p["settle_units"] for p in positions(caps_list, first, clock_hz, ota)[1:]]
+    counts = ota_units(items, settle, ota)
+    ota_v2 = sum(ota_noise(items, counts, ota["noise"]))
+    budget = NOISE_TARGET ** 2 - ota_v2 - sum(value ** 2 for value in SHARES_FAST_HOT.values())
+    room = mim.chip_area_um2 * (1 - AREA_MARGIN)
+    area = area_for(items, budget) if budget > 0 else float("inf")
+    for _ in range(20):
+        wanted = min(area, room)
+        units_ff = units_for(items, wanted)
+        try:
+            layout, caps_area, total = arrays(caps_list, units_ff, mim)
+        except quantise.QuantiseError:
+            return None
+        if total <= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) or wanted < 1000:
+            break
+        room *= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) / total
+    found = positions(caps_list, units_ff, clock_hz, ota)
+    hold = found[0]
+    hold.update(noise_units=1, units=max(hold["settle_units"], HOLD_UNITS))
+    counts = ota_units(items, [p["settle_units"] for p in found[1:]], ota)
+    for position, count in zip(found[1:], counts):
+        position["noise_units"] = count
+        position["units"] = count
+    final_counts = [p["units"] for p in found[1:]]
+    fast = noise.rms(ktc_power(items, units_ff), sum(ota_noise(items, final_counts, ota["noise"])),
+                     *(value ** 2 for value in SHARES_FAST_HOT.values()))
+    return {"order": order, "dampings": dampings, "caps": caps_list, "items": items, "units_ff": units_ff,
+            "layout": layout, "caps_area": caps_area, "area": total, "positions": found, "noise": fast}
+
+
+def better(candidate, best):
+    """Meeting the noise target comes first, then the least area; short of it, the least noise."""
+    if best is None:
+        return True
+    meets, best_meets = candidate["noise"] <= NOISE_TARGET * 1.0005, best["noise"] <= NOISE_TARGET * 1.0005
+    if meets != best_meets:
+        return meets
+    if meets:
+        return candidate["area"] < best["area"]
+    return candidate["noise"] < best["noise"]
+
+
+def search(sections, clock_hz, unit_hz, ota, mim):
+    """Every order and damping choice."""
+    best, tried = None, 0
+    for order in itertools.permutations(range(len(sections))):
+        for dampings in itertools.product(fl.DAMPING, repeat=len(sections)):
+            candidate = plan(sections, clock_hz, unit_hz, order, dampings, ota, mim)
+            tried += 1
+            if candidate is not None and better(candidate, best):
+                best = candidate
+    if best is None:
+        raise AllocationError(f"none of the {tried} orders and damping choices can be built")
+    if best["area"] > mim.chip_area_um2:
+        raise AllocationError(f"the least MIM area of {tried} choices is {best['area']:.0f} um2 with dummies, "
+                              f"above MIM.gR ({mim.chip_area_um2:.0f} um2 a chip)")
+    return best, tried
+
+
+def estimate(best, ota):
+    """Noise per source at OUT, in V rms, at tt and fast_hot."""
+    kt_fast = noise.BOLTZMANN * noise.kelvin(FAST_HOT["temp_c"]) / FAST_HOT["cap_scale"]
+    ktc = sum(item["ktc"] * kt_fast / (unit * noise.FEMTO) for item, unit in zip(best["items"], best["units_ff"]))
+    units = [position["units"] for position in best["positions"][1:]]
+    fast = {"kT/C": math.sqrt(ktc), "OTA": math.sqrt(sum(ota_noise(best["items"], units, ota["noise"])))}
+    fast.update(SHARES_FAST_HOT)
+    typical = {"kT/C": fast["kT/C"] / KTC_FACTOR,
+               "OTA": math.sqrt(sum(ota_noise(best["items"], units, ota["noise_tt"])))}
+    typical.update({name: value / KTC_FACTOR for name, value in SHARES_FAST_HOT.items()})
+    fast["total"] = noise.rms(*(value ** 2 for value in fast.values()))
+    typical["total"] = noise.rms(*(value ** 2 for value in typical.values()))
+    return typical, fast
+
+
+def text(coefficients_path, sections, best, tried, ota):
+    typical, fast = estimate(best, ota)
+    lines = [f"# generated by hoybq.allocate from {design.shown(coefficients_path)}, do not edit",
+             "# capacitors in units of their integrator's unit cell; positions in cascade order", "",
+             f"orders_tried = {tried}",
+             f"mim_area_um2 = {best['caps_area']:.1f}",
+             f"dummy_area_um2 = {sum(item['dummies'] for item in best['layout']):.1f}",
+             f"total_area_um2 = {best['area']:.1f}",
+             f"ota_units = {sum(p['units'] for p in best['positions'])}",
+             f"ota_current_ua = {sum(p['units'] for p in best['positions']) * ota['current'] * 1e6:.1f}", "",
+             "[noise_uvrms.tt]"]
+    lines += [f'"{name}" = {value * 1e6:.2f}' for name, value in typical.items()]
+    lines += ["", "[noise_uvrms.fast_hot]"]
+    lines += [f'"{name}" = {value * 1e6:.2f}' for name, value in fast.items()]
+    for position, index in enumerate(best["order"]):
+        section, caps = sections[index], best["caps"][position]
+        lines += ["", "[[section]]", f'name = "{section["name"]}"', f'type = "{section["type"]}"',
+                  f'damping = "{best["dampings"][position]}"', f"position = {position + 1}",
+                  f"unit_ff = [{best['units_ff'][2 * position]:.3f}, {best['units_ff'][2 * position + 1]:.3f}]"]
+        for name in fl.NAMES:
+            cell = best["layout"][position]["cells"].get(name)
+            if cell is None:
+                continue
+            fraction = f"[{cell['fraction'][0]:.3f}, {cell['fraction'][1]:.3f}]" if cell["fraction"] else "[]"
+            lines.append(f"{name} = {{units = {cell['units']:.4f}, ff = {cell['ff']:.2f}, cells = {cell['whole']}, "
+                         f"fraction_um = {fraction}}}")
+    for item in best["positions"]:
+        lines += ["", "[[ota]]", f'position = "{item["name"]}"', f"c_leff_pf = {item['c_leff'] * 1e12:.3f}",
+                  f"beta = {item['beta']:.4f}", f"step_v = {item['step']:.4f}", f"units = {item['units']}",
+                  f"settle_units = {item['settle_units']}", f"noise_units = {item['noise_units']}",
+                  f"settle_us = {item['settle_time'] * 1e6:.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = cli.Parser(prog="hoybq allocate")
+    parser.add_argument("coefficients", nargs="?", default="design/coefficients.toml")
+    parser.add_argument("--out", default="design/capacitors.toml")
+    try:
+        args = parser.parse_args(argv)
+        clock, unit, sections = check.load_coefficients(args.coefficients)
+        ota = unit_ota()
+        mim = quantise.kit_mim()
+        best, tried = search(sections, clock, unit, ota, mim)
+        pathlib.Path(args.out).write_text(text(args.coefficients, sections, best, tried, ota))
+    except (cli.UsageError, design.DesignError, AllocationError, quantise.QuantiseError, OSError) as error:
+        return cli.fail("hoybq allocate", error)
+    typical, fast = estimate(best, ota)
+    print("order " + ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(best["order"], best["dampings"])))
+    print(f"mim_area_um2 = {best['area']:.0f}")
+    print(f"noise_fast_hot_uv = {fast['total'] * 1e6:.2f}")
+    print(f"noise_tt_uv = {typical['total'] * 1e6:.2f}")
+    print(f"ota_current_ua = {sum(p['units'] for p in best['positions']) * ota['current'] * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+import dataclasses
+import math
+
+import numpy
+import pytest
+
+from conftest import one_line
+from hoybq import allocate, check, design, noise, quantise
+from hoybq import fleischer_laker as fl
+
+ROOT = design.ROOT
+COEFFICIENTS = ROOT / "design" / "coefficients.toml"
+CAPACITORS = ROOT / "design" / "capacitors.toml"
+
+
+@pytest.fixture(scope="module")
+def mim():
+    return quantise.kit_mim()
+
+
+# kit data
+def test_mim_rules_come_from_the_kit(mim):
+    assert mim.chip_area_um2 == 174800.0
+    assert mim.largest_device_um2 == 5625.0
+    assert mim.area_ff_per_um2 == pytest.approx(1.5)
+    assert mim.edge_ff_per_um == pytest.approx(0.04)
+
+
+# quantisation
+def test_fractional_cell_keeps_ratio_and_perimeter_to_area(mim):
+    side = quantise.unit_side(mim, 500.0)
+    assert quantise.capacitance(mim, side, side) == pytest.approx(500.0, rel=0.002)
+    for units in (1.3, 2.5, 7.999, 13.622):
+        whole, fraction, error = quantise.quantise(mim, side, units)
+        assert abs(error) < quantise.RATIO_ERROR
+        w, l = fraction
+        assert 1 <= units - whole < 2
+        assert 2 * (w + l) / (w * l) == pytest.approx(4 / side, rel=0.01)
+        assert round(w / quantise.GRID_UM, 6) % 1 == 0 and round(l / quantise.GRID_UM, 6) % 1 == 0
+    assert quantise.quantise(mim, side, 3.0) == (3, None, 0.0)
+
+
+def test_quantise_refuses_small_and_oversized_cells(mim):
+    side = quantise.unit_side(mim, 500.0)
+    with pytest.raises(quantise.QuantiseError, match="smaller than the unit cell"):
+        quantise.quantise(mim, side, 0.9)
+    with pytest.raises(quantise.QuantiseError, match="under cap_cmim's smallest side"):
+        quantise.unit_side(mim, 1.0)
+    # a unit just under MIM.g is fine on its own, but a fractional cell of 1.9 of them is not
+    big = quantise.unit_side(mim, 1.5 * 5600)
+    with pytest.raises(quantise.QuantiseError, match=r"above MIM\.g \(5625 um2 per MIM device\)"):
+        quantise.quantise(mim, big, 2.9)
+    with pytest.raises(quantise.QuantiseError, match=r"above MIM\.g"):
+        quantise.unit_side(mim, 1.5 * 5700)
+
+
+# noise model
+def test_ktc_model_of_a_damped_integrator_agrees_with_the_hand_calculation():
+    model = noise.integrator_output_power([1000.0], 4000.0, 500.0, 27.0, 32000.0)
+    hand = noise.integrator_hand_power([1000.0], 4000.0, 500.0, 27.0)
+    assert model == pytest.approx(hand, rel=1e-3)
+    # twice the switched capacitance, twice the power
+    assert noise.integrator_hand_power([2500.0], 4000.0, 500.0, 27.0) == pytest.approx(2 * hand)
+
+
+def test_noise_grows_as_the_unit_shrinks():
+    clock, unit, sections = check.load_coefficients(COEFFICIENTS)
+    caps = allocate.mapped(sections, clock, unit, (0, 1, 2, 3), "EEEE")
+    items = allocate.integrators(caps, clock)
+    small, large = allocate.units_for(items, 50000.0), allocate.units_for(items, 100000.0)
+    assert allocate.ktc_power(items, small) == pytest.approx(2 * allocate.ktc_power(items, large), rel=1e-6)
+    assert all(value >= allocate.SMALLEST_UNIT_FF for value in small)
+    assert allocate.area_for(items, allocate.ktc_power(items, large)) == pytest.approx(100000.0, rel=1e-6)
+
+
+# the allocation's limits
+def test_allocation_over_mim_gr_is_refused(mim, monkeypatch):
+    clock, unit, sections = check.load_coefficients(COEFFICIENTS)
+    ota = allocate.unit_ota()
+    best, _ = allocate.search(sections, clock, unit, ota, mim)
+    tight = dataclasses.replace(mim, chip_area_um2=best["area"] * 0.999)
+    monkeypatch.setattr(allocate, "AREA_MARGIN", -0.05)  # let the search fill past the limit
+    with pytest.raises(allocate.AllocationError, match=r"above MIM\.gR"):
+        allocate.search(sections, clock, unit, ota, tight)
+    # filled to just below the limit, it passes
+    monkeypatch.setattr(allocate, "AREA_MARGIN", 0.002)
+    close, _ = allocate.search(sections, clock, unit, ota, mim)
+    assert 0.99 * mim.chip_area_um2 < close["area"] <= mim.chip_area_um2
+
+
+def test_committed_allocation_is_inside_mim_gr_and_reproduced(tmp_path, capsys):
+    out = tmp_path / "capacitors.toml"
+    assert allocate.main([str(COEFFICIENTS), "--out", str(out)]) == 0
+    assert out.read_text().split("\n", 1)[1] == CAPACITORS.read_text().split("\n", 1)[1]
+    table = design.load(CAPACITORS)
+    assert table["total_area_um2"] <= 174800.0
+    assert table["orders_tried"] == 384
+    assert sorted(section["position"] for section in table["section"]) == [1, 2, 3, 4]
+    assert len(table["ota"]) == 9
+
+
+def test_search_prefers_the_target_then_area_then_noise():
+    meets_small = {"noise": 100e-6, "area": 100.0}
+    meets_large = {"noise": 90e-6, "area": 200.0}
+    misses_quiet = {"noise": 120e-6, "area": 50.0}
+    misses_loud = {"noise": 130e-6, "area": 40.0}
+    assert allocate.better(meets_small, meets_large) and not allocate.better(meets_large, meets_small)
+    assert allocate.better(meets_large, misses_quiet) and not allocate.better(misses_quiet, meets_large)
+    assert allocate.better(misses_quiet, misses_loud) and not allocate.better(misses_loud, misses_quiet)
+
+
+def test_settling_needs_more_units_for_more_load():
+    ota = allocate.unit_ota()
+    one, _ = allocate.settle_units(0.37, 0.5, 2e-12, ota, 14e-6)
+    more, _ = allocate.settle_units(0.37, 0.5, 40e-12, ota, 14e-6)
+    assert one == 1 and more > 1
+    with pytest.raises(allocate.AllocationError, match="no OTA position settles"):
+        allocate.settle_units(0.37, 0.5, 1e-6, ota, 14e-6)
+
+
+def test_one_unit_settles_like_the_plan_says():
+    # the plan: one unit settles a 0.37 V step into about 5 pF to 0.1 % in about 3 us at slow_cold
+    ota = allocate.unit_ota()
+    units, time = allocate.settle_units(0.37, 0.5, 5e-12, ota, 14e-6)
+    assert units == 1 and 1.5e-6 < time < 6e-6
+
+
+@pytest.mark.parametrize("text, pattern", [
+    ("", r"missing field 'clock_hz'"),
+    ('clock_hz = 32000.0\nunit_hz = 100.0\n', r"missing \[\[section\]\] entries"),
+    ('clock_hz = 32000.0\nunit_hz = 100.0\n[[section]]\nname = "x"\ntype = "allpass"\na = 1.0\n', r"missing field 'b'"),
+    ('clock_hz = 32000.0\nunit_hz = [\n', r"coefficients\.toml: Invalid value"),
+], ids=["empty", "no sections", "missing coefficient", "garbled"])
+def test_bad_coefficients_fail_in_one_line(tmp_path, capsys, text, pattern):
+    path = tmp_path / "coefficients.toml"
+    path.write_text(text)
+    assert allocate.main([str(path), "--out", str(tmp_path / "out.toml")]) == 1
+    one_line(capsys.readouterr().err, r"^hoybq allocate: .*" + pattern)
+    assert not (tmp_path / "out.toml").exists()

@@ -32,8 +32,8 @@ The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PC
 |---|---|
 | `hoybq/` | the Python package (netlists, ngspice runner, measurements) |
 | `specs/` | the filter's specification, from the reference paper's tables |
-| `design/` | design data: `coefficients.toml` (generated), `sizing.toml` for the device sizes, `crossings.toml` |
-| `bin/` | `hoybq`, the design flow's commands (`hoybq optimise`, `hoybq check`) |
+| `design/` | design data: `coefficients.toml` and `capacitors.toml` (generated), `sizing.toml` for the device sizes, `ota_unit.toml`, `crossings.toml` |
+| `bin/` | `hoybq`, the design flow's commands (`hoybq optimise`, `hoybq check`, `hoybq allocate`) |
 | `cells/` | netlist templates, generated netlists, xschem symbols |
 | `layout/` | KLayout generators |
 | `lef/` | generated LEF abstracts |
