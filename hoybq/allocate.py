@@ -91,7 +91,7 @@ def ktc_weights(items):
     """Per integrator: kT/C power at OUT for a 1 fF unit at fast_hot (V^2) and area for a 1 fF unit (um2)."""
     kt = noise.BOLTZMANN * noise.kelvin(FAST_HOT["temp_c"]) / FAST_HOT["cap_scale"]
     powers = [item["ktc"] * kt / noise.FEMTO for item in items]
-    areas = [item["units"] / 1.5 for item in items]
+    areas = [item["units"] / quantise.kit_mim().area_ff_per_um2 for item in items]
     return powers, areas
 
 
