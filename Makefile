@@ -4,6 +4,9 @@ SYSTEM_PYTHON ?= python3
 KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+# The kit's PCell library writes a fixed file name into the temporary folder as KLayout starts, so
+# every run gets a folder of its own under build/ to avoid a race with any other KLayout.
+KLAYOUT_RUN = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) $(KLAYOUT) -zz
 
 # signoff runs the benches as python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -46,13 +49,13 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/*.py hoybq/design.py build/cells/%.spice
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -rd out=$@ -rd netlist=build/cells/$*.spice -r layout/$*.py
+	$(KLAYOUT_RUN) -rd out=$@ -rd netlist=build/cells/$*.spice -r layout/$*.py
 
 lef: $(LEFS)
 
 build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 	@mkdir -p build/lef
-	$(KLAYOUT) -zz -rd gds=$< -rd out=$@ -rd cell=$* -rd netlist=build/cells/$*.spice -r layout/lef.py
+	$(KLAYOUT_RUN) -rd gds=$< -rd out=$@ -rd cell=$* -rd netlist=build/cells/$*.spice -r layout/lef.py
 
 # committed copies of the generated views, which signoff compares with the built ones
 views: all

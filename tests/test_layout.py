@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -33,13 +34,16 @@ def klayout(script, variables, **environment):
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
     command += ["-r", str(script)]
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root()}/ihp-sg13g2/libs.tech/klayout")
-    for key, value in environment.items():
-        if value is None:
-            env.pop(key, None)
-        else:
-            env[key] = value
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    # The kit's PCell library writes a fixed file name into the temporary folder as KLayout starts, so
+    # two runs at once would race for it; each run gets a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=f"{pdk_root()}/ihp-sg13g2/libs.tech/klayout", TMPDIR=scratch)
+        for key, value in environment.items():
+            if value is None:
+                env.pop(key, None)
+            else:
+                env[key] = value
+        return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def ota(netlist, out, **environment):
