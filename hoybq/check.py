@@ -18,18 +18,7 @@ def load_coefficients(path):
     where = design.shown(path)
     clock = design.require_positive(table, "clock_hz", where)
     unit = design.require_positive(table, "unit_hz", where)
-    entries = table.get("section")
-    if not isinstance(entries, list) or not entries:
-        raise design.DesignError(f"{where}: missing [[section]] entries")
-    sections = []
-    for index, entry in enumerate(entries):
-        here = f"{where} [[section]] {index + 1}"
-        section = {"name": design.require(entry, "name", str, here), "type": design.require(entry, "type", str, here)}
-        for key in specification.COEFFICIENTS:
-            section[key] = design.require(entry, key, float, here)
-        if problem := specification.structure_error(section):
-            raise design.DesignError(f"{here} ({section['name']}): {problem}")
-        sections.append(section)
+    sections = specification.sections(table, where)
     return clock, unit, sections
 
 

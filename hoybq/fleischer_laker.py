@@ -5,10 +5,9 @@ the second integrates on B (output Vo, the section's output) and collects A, F, 
 section realises -K(z), so four sections in cascade give +K(z). E is the damping of an E-type
 section and F that of an F-type one.
 """
-import math
-
 import numpy
-import scipy.signal
+
+from hoybq import check
 
 NAMES = "ABCDEFGHIJKL"
 GROUNDS = {1: ("D", "C", "E", "G", "H", "L"), 2: ("B", "A", "F", "I", "J", "K")}
@@ -25,10 +24,7 @@ class MappingError(Exception):
 
 def digital(section, clock_hz, unit_hz):
     """(numerator, denominator) of K(z) in descending powers of z, denominator monic."""
-    w0 = 2 * math.pi * unit_hz
-    top = [section["c"], section["e"] * w0, section["d"] * w0 ** 2]
-    bottom = [1.0, section["a"] * w0, section["b"] * w0 ** 2]
-    numerator, denominator = scipy.signal.bilinear(top, bottom, fs=clock_hz)
+    numerator, denominator = check.digital([section], clock_hz, unit_hz)[0]
     return numpy.asarray(numerator) / denominator[0], numpy.asarray(denominator) / denominator[0]
 
 

@@ -59,6 +59,13 @@ def load(path):
     for index, entry in enumerate(_entries(table, "delay", where)):
         here = f"{where} [[delay]] {index + 1}"
         spec.delays.append((_positive(entry, "hz", here), _positive(entry, "us", here)))
+    spec.sections = sections(table, where)
+    return spec
+
+
+def sections(table, where):
+    """The [[section]] entries of a specification or a coefficients file, each with its type's structure."""
+    found = []
     for index, entry in enumerate(_entries(table, "section", where)):
         here = f"{where} [[section]] {index + 1}"
         section = {"name": design.require(entry, "name", str, here), "type": design.require(entry, "type", str, here)}
@@ -68,8 +75,8 @@ def load(path):
             section[key] = design.require(entry, key, float, here)
         if problem := structure_error(section):
             raise design.DesignError(f"{here} ({section['name']}): {problem}")
-        spec.sections.append(section)
-    return spec
+        found.append(section)
+    return found
 
 
 def _entries(table, key, where):
