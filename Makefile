@@ -11,6 +11,13 @@ KLAYOUT_RUN = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) $(KLA
 # signoff runs the benches as python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# numpy's libraries start a thread a core unless told otherwise, and runs here share the cores
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
+# a recipe that fails leaves no fresh target behind
+.DELETE_ON_ERROR:
+
 CELLS := hoybq_ota hoybq_bias
 COEFFICIENTS := build/design/coefficients.toml
 CAPACITORS := build/design/capacitors.toml
@@ -33,12 +40,13 @@ $(INSTALLED): requirements.txt
 # steps 1 to 3 of the design flow: coefficients (with a plot beside them), then capacitors and OTA counts
 design: $(COEFFICIENTS) $(CAPACITORS)
 
-$(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py hoybq/design.py | $(INSTALLED)
+$(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py hoybq/design.py hoybq/cli.py | $(INSTALLED)
 	@mkdir -p build/design
 	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
 
-$(CAPACITORS): $(COEFFICIENTS) design/ota_unit.toml hoybq/allocate.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
-	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --out $@
+$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/allocate.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
+	$(PYTHON) -m hoybq check specs/voiceband.toml --coefficients $(COEFFICIENTS)
+	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --spec specs/voiceband.toml --out $@
 
 netlists: $(NETLISTS)
 

@@ -7,11 +7,12 @@ import sys
 
 import numpy
 
-from hoybq import check, cli, design, noise, quantise
+from hoybq import check, cli, design, noise, quantise, specification
 from hoybq import fleischer_laker as fl
 
 OTA_UNIT = design.ROOT / "design" / "ota_unit.toml"
 NOISE_TARGET = 115e-6  # V rms at fast_hot, the design target under the 150 uV row
+NOISE_ROW = 150e-6
 OTA_BUDGET = 50e-6  # V rms of all OTAs together at fast_hot
 SHARES_FAST_HOT = {"vcm": 35e-6, "hold": 30e-6}  # plan's noise budget, estimates until those cells exist
 FAST_HOT = {"temp_c": 85.0, "cap_scale": 0.9}
@@ -33,9 +34,20 @@ class AllocationError(Exception):
     pass
 
 
+class Unbuildable(AllocationError):
+    """One order and damping choice that cannot be built, and why."""
+
+
+UNIT_FIELDS = {"settling": ("tail_current", "gm", "bias_low"), "noise": ("inband_rms", "inband_rms_tt"),
+               "supply": ("unit_current",)}
+
+
 def unit_ota(path=OTA_UNIT):
     table = design.load(path)
     where = design.shown(path)
+    design.only(table, tuple(UNIT_FIELDS), where)
+    for name, fields in UNIT_FIELDS.items():
+        design.only(table.get(name), fields, f"{where} [{name}]")
     return {
         "tail": design.require_positive(table.get("settling"), "tail_current", f"{where} [settling]"),
         "gm": design.require_positive(table.get("settling"), "gm", f"{where} [settling]"),
@@ -47,16 +59,16 @@ def unit_ota(path=OTA_UNIT):
 
 
 def mapped(sections, clock_hz, unit_hz, order, dampings):
-    """Scaled, normalised capacitors of the sections in this order with these dampings, or None where a
+    """Scaled, normalised capacitors of the sections in this order with these dampings; Unbuildable where a
     damping cannot realise a section."""
     chosen = []
-    for index, damping in zip(order, dampings):
+    for position, (index, damping) in enumerate(zip(order, dampings), 1):
         section = sections[index]
         numerator, denominator = fl.digital(section, clock_hz, unit_hz)
         try:
             chosen.append(fl.map_section(numerator, denominator, section["type"], damping))
-        except fl.MappingError:
-            return None
+        except fl.MappingError as error:
+            raise Unbuildable(f"{section['name']} at position {position}: {error}") from None
     return fl.cascade(chosen, clock_hz)
 
 
@@ -224,8 +236,6 @@ def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
     """One candidate: capacitors, units and OTA counts, at the least area that meets the noise target,
     or at the whole MIM budget with the noise that it gives where the target cannot be met."""
     caps_list = mapped(sections, clock_hz, unit_hz, order, dampings)
-    if caps_list is None:
-        return None
     items = integrators(caps_list, clock_hz)
 
     # settling counts need the loads, so a first pass at a nominal area sets them
@@ -241,8 +251,8 @@ def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
         units_ff = units_for(items, wanted)
         try:
             layout, caps_area, total = arrays(caps_list, units_ff, mim)
-        except quantise.QuantiseError:
-            return None
+        except quantise.QuantiseError as error:
+            raise Unbuildable(f"its capacitors cannot be cut into cells: {error}") from None
         if total <= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) or wanted < 1000:
             break
         room *= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) / total
@@ -274,15 +284,20 @@ def better(candidate, best):
 
 def search(sections, clock_hz, unit_hz, ota, mim):
     """Every order and damping choice."""
-    best, tried = None, 0
+    best, tried, last = None, 0, ""
     for order in itertools.permutations(range(len(sections))):
         for dampings in itertools.product(fl.DAMPING, repeat=len(sections)):
-            candidate = plan(sections, clock_hz, unit_hz, order, dampings, ota, mim)
             tried += 1
-            if candidate is not None and better(candidate, best):
+            try:
+                candidate = plan(sections, clock_hz, unit_hz, order, dampings, ota, mim)
+            except Unbuildable as error:
+                names = ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(order, dampings))
+                last = f"the last, {names}, fails at {error}"
+                continue
+            if better(candidate, best):
                 best = candidate
     if best is None:
-        raise AllocationError(f"none of the {tried} orders and damping choices can be built")
+        raise AllocationError(f"none of the {tried} orders and damping choices can be built; {last}")
     if best["area"] > mim.chip_area_um2:
         raise AllocationError(f"the least MIM area of {tried} choices is {best['area']:.0f} um2 with dummies, "
                               f"above MIM.gR ({mim.chip_area_um2:.0f} um2 a chip)")
@@ -338,13 +353,63 @@ def text(coefficients_path, sections, best, tried, ota):
     return "\n".join(lines) + "\n"
 
 
+FILE_FIELDS = ("orders_tried", "mim_area_um2", "dummy_area_um2", "total_area_um2", "ota_units", "ota_current_ua",
+               "noise_uvrms", "section", "ota")
+NOISE_SOURCES = ("kT/C", "OTA", *SHARES_FAST_HOT, "total")
+SECTION_FIELDS = ("name", "type", "damping", "position", "unit_ff", *fl.NAMES)
+CELL_FIELDS = ("units", "ff", "cells", "fraction_um")
+POSITION_FIELDS = ("position", "c_leff_pf", "beta", "step_v", "units", "settle_units", "noise_units", "settle_us")
+
+
+def read(path):
+    """A capacitors file as allocate writes it, with every table held to the fields that allocate writes."""
+    table = design.load(path)
+    where = design.shown(path)
+    design.only(table, FILE_FIELDS, where)
+    noise_table = table.get("noise_uvrms", {})
+    design.only(noise_table, ("tt", "fast_hot"), f"{where} [noise_uvrms]")
+    for corner, sources in noise_table.items():
+        design.only(sources, NOISE_SOURCES, f"{where} [noise_uvrms.{corner}]")
+    sections = table.get("section")
+    if not isinstance(sections, list) or not sections:
+        raise design.DesignError(f"{where}: missing [[section]] entries")
+    for index, entry in enumerate(sections):
+        here = f"{where} [[section]] {index + 1}"
+        design.only(entry, SECTION_FIELDS, here)
+        for field, kind in (("name", str), ("type", str), ("damping", str), ("position", int), ("unit_ff", list)):
+            design.require(entry, field, kind, here)
+        for name in fl.NAMES:
+            if name in entry:
+                design.only(entry[name], CELL_FIELDS, f"{here}, capacitor {name}")
+                for field in ("units", "ff"):
+                    design.require_positive(entry[name], field, f"{here}, capacitor {name}")
+    for index, entry in enumerate(table.get("ota", [])):
+        design.only(entry, POSITION_FIELDS, f"{where} [[ota]] {index + 1}")
+    return table
+
+
+def checked(spec_path, coefficients_path):
+    """The coefficients, refused unless they meet the specification's mask and delays."""
+    spec = specification.load(spec_path)
+    clock, unit, sections = check.load_coefficients(coefficients_path)
+    try:
+        failures = check.misses(spec, *check.check(spec, clock, unit, sections))
+    except check.CheckError as error:
+        raise AllocationError(f"{design.shown(coefficients_path)}: {error}") from None
+    if failures:
+        raise AllocationError(f"{design.shown(coefficients_path)} misses {design.shown(spec_path)} "
+                              f"({'; '.join(failures)}); run hoybq optimise first")
+    return clock, unit, sections
+
+
 def main(argv=None):
     parser = cli.Parser(prog="hoybq allocate")
     parser.add_argument("coefficients", nargs="?", default="design/coefficients.toml")
+    parser.add_argument("--spec", default="specs/voiceband.toml")
     parser.add_argument("--out", default="design/capacitors.toml")
     try:
         args = parser.parse_args(argv)
-        clock, unit, sections = check.load_coefficients(args.coefficients)
+        clock, unit, sections = checked(args.spec, args.coefficients)
         ota = unit_ota()
         mim = quantise.kit_mim()
         best, tried = search(sections, clock, unit, ota, mim)
@@ -352,11 +417,17 @@ def main(argv=None):
     except (cli.UsageError, design.DesignError, AllocationError, quantise.QuantiseError, OSError) as error:
         return cli.fail("hoybq allocate", error)
     typical, fast = estimate(best, ota)
+    current = sum(p["units"] for p in best["positions"]) * ota["current"]
     print("order " + ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(best["order"], best["dampings"])))
-    print(f"mim_area_um2 = {best['area']:.0f}")
-    print(f"noise_fast_hot_uv = {fast['total'] * 1e6:.2f}")
-    print(f"noise_tt_uv = {typical['total'] * 1e6:.2f}")
-    print(f"ota_current_ua = {sum(p['units'] for p in best['positions']) * ota['current'] * 1e6:.1f}")
+    print(cli.figure("mim_area_um2", best["area"], ".0f",
+                     (f"MIM.gR {mim.chip_area_um2:.0f} um2 a chip", best["area"] <= mim.chip_area_um2)))
+    row = f"noise row {NOISE_ROW * 1e6:.0f} uV by estimate"
+    print(cli.figure("noise_fast_hot_uv", fast["total"] * 1e6, ".2f",
+                     (f"design target {NOISE_TARGET * 1e6:.0f} uV", fast["total"] <= NOISE_TARGET),
+                     (row, fast["total"] <= NOISE_ROW)))
+    print(cli.figure("noise_tt_uv", typical["total"] * 1e6, ".2f", (row, typical["total"] <= NOISE_ROW)))
+    print(cli.figure("ota_current_ua", current * 1e6, ".1f",
+                     (f"budget {OTA_CURRENT_LIMIT * 1e6:.0f} uA", current <= OTA_CURRENT_LIMIT * (1 + 1e-9))))
     return 0
 
 

@@ -16,6 +16,7 @@ class CheckError(Exception):
 def load_coefficients(path):
     table = design.load(path)
     where = design.shown(path)
+    design.only(table, ("clock_hz", "unit_hz", "iterations", "section"), where)
     clock = design.require_positive(table, "clock_hz", where)
     unit = design.require_positive(table, "unit_hz", where)
     sections = specification.sections(table, where)
@@ -47,8 +48,12 @@ def response(filters, hz, clock_hz):
 
 def worst_margin(mask, magnitude):
     """(margin in dB, where) of the point nearest its bound; negative where the mask is broken."""
+    if len(mask) != len(magnitude):
+        raise CheckError("the mask and the response differ in number")
     found = []
     for (hz, low, high), value in zip(mask, magnitude):
+        if not math.isfinite(value):
+            raise CheckError(f"the response at {hz:g} Hz is {value}, not a finite number")
         if low is not None:
             found.append((value - low, f"{hz:g} Hz, above {low:g} dB"))
         if high is not None:
@@ -62,6 +67,8 @@ def worst_delay(delays, delay_us):
     """(absolute error in us, where) of the delay furthest from its target."""
     if len(delays) != len(delay_us) or not delays:
         raise CheckError("the delays and their targets differ in number")
+    if not all(math.isfinite(value) for value in delay_us):
+        raise CheckError("a delay of the response is not a finite number")
     found = [(abs(value - us), f"{hz:g} Hz, {value:.1f} us against {us:g} us") for (hz, us), value in zip(delays, delay_us)]
     return max(found, key=lambda item: item[0])
 
@@ -82,6 +89,18 @@ def check(spec, clock_hz, unit_hz, sections):
     return sampled, staircase, worst_delay(spec.delays, delay)
 
 
+def misses(spec, sampled, staircase, delay):
+    """What the response breaks, in words; empty where it meets the mask and the delays."""
+    found = []
+    margins = (sampled[0], staircase[0])
+    if not all(margin >= 0 for margin in margins):
+        worst = math.nan if any(math.isnan(margin) for margin in margins) else -min(margins)
+        found.append(f"mask missed by {worst:.4f} dB")
+    if not delay[0] <= spec.delay_tolerance_us:
+        found.append(f"delay error {delay[0]:.3f} us exceeds {spec.delay_tolerance_us:g} us")
+    return found
+
+
 def main(argv=None):
     parser = cli.Parser(prog="hoybq check")
     parser.add_argument("spec", nargs="?", default="specs/voiceband.toml")
@@ -92,18 +111,14 @@ def main(argv=None):
         sampled, staircase, delay = check(spec, *load_coefficients(args.coefficients))
     except (cli.UsageError, design.DesignError, CheckError, OSError) as error:
         return cli.fail("hoybq check", error)
-    print(f"mask_margin_db = {sampled[0]:.4f}")
+    tolerance = spec.delay_tolerance_us
+    print(cli.figure("mask_margin_db", sampled[0], ".4f", ("limit 0 dB or more", sampled[0] >= 0)))
     print(f"* K(z) nearest its bound at {sampled[1]}")
-    print(f"held_margin_db = {staircase[0]:.4f}")
+    print(cli.figure("held_margin_db", staircase[0], ".4f", ("limit 0 dB or more", staircase[0] >= 0)))
     print(f"* K(z) sin(x)/x nearest its bound at {staircase[1]}")
-    print(f"delay_error_us = {delay[0]:.3f}")
+    print(cli.figure("delay_error_us", delay[0], ".3f", (f"limit {tolerance:g} us", delay[0] <= tolerance)))
     print(f"* worst delay at {delay[1]}")
-    failures = []
-    if sampled[0] < 0 or staircase[0] < 0:
-        failures.append(f"mask missed by {-min(sampled[0], staircase[0]):.4f} dB")
-    if delay[0] > spec.delay_tolerance_us:
-        failures.append(f"delay error {delay[0]:.3f} us exceeds {spec.delay_tolerance_us:g} us")
-    if failures:
+    if failures := misses(spec, sampled, staircase, delay):
         print("hoybq check: " + "; ".join(failures), file=sys.stderr)
         return 1
     return 0

@@ -17,3 +17,15 @@ def fail(prog, error, status=1):
     text = " ".join(str(error).split("\n")[0].split())
     print(text if text.startswith(f"{prog}:") else f"{prog}: {text}", file=sys.stderr)
     return status
+
+
+def figure(name, value, form, *limits):
+    """A printed design figure with each of its targets or limits, (text, met), beside it."""
+    said = "; ".join(f"{text}: {'met' if met else 'missed'}" for text, met in limits)
+    return f"{name} = {value:{form}}  ({said})"
+
+
+def library(prog):
+    """The entry of a module that has no command line of its own."""
+    print(f"{prog}: a library module with no command line; bin/hoybq runs the design flow", file=sys.stderr)
+    return 2

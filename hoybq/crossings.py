@@ -10,18 +10,33 @@ CROSSINGS = design.ROOT / "design" / "crossings.toml"
 TEMPS = (0, 27, 85)
 
 
+FIELDS = ("name", "process", "res", "cap", "temp", "vdd")
+
+
 def crossings(path=CROSSINGS):
+    """Every crossing, each checked as a corner before any run starts."""
+    table = design.load(path)
+    where = design.shown(path)
+    design.only(table, ("crossing",), where)
     found = {}
-    for entry in design.load(path).get("crossing", []):
-        name = design.require(entry, "name", str, f"{path} [[crossing]]")
-        here = f"{path} crossing {name}"
+    for index, entry in enumerate(table.get("crossing", [])):
+        here = f"{where} [[crossing]] {index + 1}"
+        design.only(entry, FIELDS, here)
+        name = design.require(entry, "name", str, here)
+        here = f"{where} crossing {name}"
         for field in ("process", "res", "cap"):
             design.require(entry, field, str, here)
         for field in ("temp", "vdd"):
             design.require(entry, field, float, here)
-        found[name] = dict(entry, limits=design.shown(path))
+        if name in found:
+            raise design.DesignError(f"{here}: the name is given twice")
+        found[name] = dict(entry, limits=where)
+        try:
+            spice.checked(found[name])
+        except spice.SimulationError as error:
+            raise design.DesignError(str(error)) from None
     if not found:
-        raise design.DesignError(f"{path}: no [[crossing]]")
+        raise design.DesignError(f"{where}: no [[crossing]]")
     return found
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import pathlib
 import tomllib
@@ -8,6 +9,8 @@ SIZING = ROOT / "design" / "sizing.toml"
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 DEVICE_TYPES = ("nmos", "pmos")
 RESISTOR_TYPES = ("rppd",)
+# the values of each cell's own table in the sizing, beside its devices and resistors
+SETTINGS = {"ota": ("unit_current",), "bias": ("ota_outputs",)}
 
 
 class DesignError(Exception):
@@ -29,9 +32,33 @@ def load(path):
         raise DesignError(f"{path}: no such design file")
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            table = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from error
+    finite(table, shown(path))
+    return table
+
+
+def finite(value, where, name=""):
+    """Refuse nan and inf anywhere in a design table, because a comparison with nan is never true and a
+    bound of nan would never be checked."""
+    if isinstance(value, dict):
+        for key, item in value.items():
+            finite(item, where, f"{name}.{key}" if name else key)
+    elif isinstance(value, list):
+        for index, item in enumerate(value):
+            finite(item, where, f"{name}[{index + 1}]")
+    elif isinstance(value, float) and not math.isfinite(value):
+        raise DesignError(f"{where}: field {name} is {value}, not a finite number")
+
+
+def only(table, known, where):
+    """Refuse a field that no reader takes, such as a misspelt bound, which would otherwise be dropped."""
+    if not isinstance(table, dict):
+        return
+    unknown = [key for key in table if key not in known]
+    if unknown:
+        raise DesignError(f"{where}: unknown field '{unknown[0]}', expected one of {', '.join(known)}")
 
 
 def require(table, key, kind, where):
@@ -47,6 +74,8 @@ def require(table, key, kind, where):
 
 def require_positive(table, key, where):
     value = require(table, key, float, where)
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: field '{key}' must be a finite number, not {value!r}")
     if not value > 0:
         raise DesignError(f"{where}: field '{key}' must be positive, not {value!r}")
     return value
@@ -95,7 +124,9 @@ def kit_minimum(key):
 def devices(sizing, cell="ota", path=SIZING):
     """Checked device table of one cell: name -> dict(type, w, l, ng) for a transistor of [cell.device],
     dict(type, w, l, b) for a resistor of [cell.resistor]."""
+    only(sizing, tuple(SETTINGS), f"{path}")
     section = sizing.get(cell) if isinstance(sizing.get(cell), dict) else {}
+    only(section, ("device", "resistor", *SETTINGS.get(cell, ())), f"{path} [{cell}]")
     table = section.get("device")
     if not isinstance(table, dict) or not table:
         raise DesignError(f"{path} [{cell}.device]: no devices")
@@ -117,6 +148,7 @@ def transistor(entry, here):
     kind = require(entry, "type", str, here)
     if kind not in DEVICE_TYPES:
         raise DesignError(f"{here}: type must be one of {', '.join(DEVICE_TYPES)}, not {kind!r}")
+    only(entry, ("type", "w", "l", "ng"), here)
     width = require(entry, "w", float, here)
     length = require(entry, "l", float, here)
     fingers = require(entry, "ng", int, here)
@@ -136,6 +168,7 @@ def resistor(entry, here):
     kind = require(entry, "type", str, here)
     if kind not in RESISTOR_TYPES:
         raise DesignError(f"{here}: type must be one of {', '.join(RESISTOR_TYPES)}, not {kind!r}")
+    only(entry, ("type", "w", "l", "b"), here)
     width = require(entry, "w", float, here)
     length = require(entry, "l", float, here)
     bends = require(entry, "b", int, here)

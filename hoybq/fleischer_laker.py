@@ -5,9 +5,11 @@ the second integrates on B (output Vo, the section's output) and collects A, F, 
 section realises -K(z), so four sections in cascade give +K(z). E is the damping of an E-type
 section and F that of an F-type one.
 """
+import sys
+
 import numpy
 
-from hoybq import check
+from hoybq import check, cli
 
 NAMES = "ABCDEFGHIJKL"
 GROUNDS = {1: ("D", "C", "E", "G", "H", "L"), 2: ("B", "A", "F", "I", "J", "K")}
@@ -165,3 +167,7 @@ def peaks(sections, clock_hz, points=PEAK_POINTS):
         found.append((numpy.abs(before * first).max(), numpy.abs(before * out).max()))
         before = before * out
     return found
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.fleischer_laker"))

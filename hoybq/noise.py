@@ -1,9 +1,11 @@
 """Noise at the filter output: kT/C of every switched capacitor, the OTAs' own noise, and the shares of the
 VCM buffer and the input hold, in the 0.3 to 3.4 kHz band of the held output."""
 import math
+import sys
 
 import numpy
 
+from hoybq import cli
 from hoybq import fleischer_laker as fl
 
 BOLTZMANN = 1.380649e-23
@@ -87,3 +89,7 @@ def ota_power(part, inband_rms, units):
 
 def rms(*powers):
     return math.sqrt(sum(powers))
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.noise"))

@@ -143,6 +143,7 @@ def table(spec, start, final):
 
 
 def plot(spec, sections, path):
+    """The response over the voice band, with the passband and the delay errors at their own scales."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -150,23 +151,45 @@ def plot(spec, sections, path):
     hz = numpy.linspace(100, 4500, 800)
     omega = prewarped(spec, hz)
     magnitude, delay = analog(sections, omega, spec.unit_hz)
-    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 6))
-    top.plot(hz, magnitude, label="K(z)")
-    top.plot(hz, magnitude + hold_db(spec, hz), label="K(z) sin(x)/x", linestyle="--")
-    for f, low, high in spec.mask:
-        if low is not None:
-            top.plot([f], [low], marker="^", color="k")
-        if high is not None:
-            top.plot([f], [high], marker="v", color="k")
-    top.set_ylim(-60, 15)
-    top.set_ylabel("magnitude (dB)")
-    top.legend()
-    bottom.plot(hz, delay * delay_scale(spec, omega) * 1e6)
-    for f, us in spec.delays:
-        bottom.errorbar([f], [us], yerr=spec.delay_tolerance_us, color="k", marker="o", capsize=3)
-    bottom.set_ylim(0, 2500)
-    bottom.set_ylabel("group delay (us)")
-    bottom.set_xlabel("frequency (Hz)")
+    figure, ((whole, passband), (delays, errors)) = pyplot.subplots(2, 2, figsize=(11, 7))
+    # the passband is where the mask has both bounds
+    passing = [point for point in spec.mask if None not in point] or spec.mask
+    low_hz, high_hz = passing[0][0] - 100, passing[-1][0] + 100
+    for axes in (whole, passband):
+        axes.plot(hz, magnitude, label="K(z)")
+        axes.plot(hz, magnitude + hold_db(spec, hz), label="K(z) sin(x)/x", linestyle="--")
+        lows = [(f, low) for f, low, _ in spec.mask if low is not None]
+        highs = [(f, high) for f, _, high in spec.mask if high is not None]
+        for points, marker, label in ((lows, "^", "mask, least"), (highs, "v", "mask, greatest")):
+            if points:
+                axes.plot(*zip(*points), marker=marker, color="k", linestyle="none", label=label)
+        axes.set_ylabel("magnitude (dB)")
+    whole.set_ylim(-60, 15)
+    whole.legend()
+    passband.set_xlim(low_hz, high_hz)
+    bounds = [value for point in passing for value in point[1:] if value is not None]
+    passband.set_ylim(min(bounds) - 0.3, max(bounds) + 0.3)
+    passband.set_title(f"passband, worst margin {margins(spec, sections).min():.3f} dB")
+    passband.legend(loc="lower center")
+
+    delays.plot(hz, delay * delay_scale(spec, omega) * 1e6, label="K(z)")
+    for number, (f, us) in enumerate(spec.delays):
+        delays.plot([f], [us], color="k", marker="o", linestyle="none", label="target" if number == 0 else None)
+    delays.set_ylim(0, 2500)
+    delays.set_ylabel("group delay (us)")
+    delays.set_xlabel("frequency (Hz)")
+    delays.legend()
+    tolerance = spec.delay_tolerance_us
+    targets = [f for f, _ in spec.delays]
+    errors.bar(targets, delay_errors(spec, sections), width=40, label="delay error")
+    errors.errorbar(targets, numpy.zeros(len(targets)), yerr=tolerance, color="k", linestyle="none", capsize=6,
+                    label=f"+-{tolerance:g} us")
+    errors.set_xlim(low_hz, high_hz)
+    errors.set_ylim(-1.5 * tolerance, 1.5 * tolerance)
+    errors.set_ylabel("delay error (us)")
+    errors.set_xlabel("frequency (Hz)")
+    errors.legend()
+    figure.tight_layout()
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -184,14 +207,23 @@ def main(argv=None):
             raise cli.UsageError("hoybq optimise: --iterations must be 1 or more")
         spec = specification.load(args.spec)
         sections, result = optimise(spec, args.iterations)
-        pathlib.Path(args.out).write_text(coefficients_text(args.spec, spec, sections, args.iterations))
+        margin = margins(spec, sections).min()
+        delay = numpy.abs(delay_errors(spec, sections)).max()
+        print(table(spec, spec.sections, sections))
+        print(cli.figure("worst_margin_db", margin, ".4f", ("limit 0 dB or more", margin >= 0)))
+        print(cli.figure("worst_delay_error_us", delay, ".3f",
+                         (f"limit {spec.delay_tolerance_us:g} us", delay <= spec.delay_tolerance_us)))
+        print(f"* SLSQP: {result.nit} iterations, {result.message}")
+
+        # the plot goes first, so that a failed plot leaves no fresh coefficient file behind
+        if not (margin >= 0 and delay <= spec.delay_tolerance_us):
+            raise OptimiseError(f"the result misses the specification (worst margin {margin:.4f} dB, worst delay "
+                                f"error {delay:.3f} us against {spec.delay_tolerance_us:g} us), so "
+                                f"{args.out} is not written")
         plot(spec, sections, args.plot)
+        pathlib.Path(args.out).write_text(coefficients_text(args.spec, spec, sections, args.iterations))
     except (cli.UsageError, design.DesignError, OptimiseError, OSError) as error:
         return cli.fail("hoybq optimise", error)
-    print(table(spec, spec.sections, sections))
-    print(f"worst_margin_db = {margins(spec, sections).min():.4f}")
-    print(f"worst_delay_error_us = {numpy.abs(delay_errors(spec, sections)).max():.3f}")
-    print(f"* SLSQP: {result.nit} iterations, {result.message}")
     return 0
 
 

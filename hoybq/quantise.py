@@ -5,8 +5,9 @@ import json
 import math
 import os
 import pathlib
+import sys
 
-from hoybq import design
+from hoybq import cli, design
 
 GRID_UM = 0.005
 RATIO_ERROR = 1e-3
@@ -110,3 +111,7 @@ def quantise(mim, side, units):
         raise QuantiseError(f"a capacitor of {units:.4f} units comes out {ratio_error * 100:.3f} % off on the "
                             f"{GRID_UM * 1000:.0f} nm grid, over the {RATIO_ERROR * 100:g} % allowed")
     return whole, (w, l), ratio_error
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.quantise"))

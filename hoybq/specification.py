@@ -5,6 +5,8 @@ from hoybq import design
 
 SECTION_TYPES = ("allpass", "bandpass", "elliptic")
 COEFFICIENTS = ("a", "b", "c", "d", "e")
+FIELDS = ("clock_hz", "delay_tolerance_us", "unit_hz", "mask", "delay", "section")
+SECTION_FIELDS = ("name", "type", *COEFFICIENTS)
 
 
 @dataclasses.dataclass
@@ -42,6 +44,7 @@ def structure_error(section):
 def load(path):
     table = design.load(path)
     where = design.shown(path)
+    design.only(table, FIELDS, where)
     spec = Specification(
         clock_hz=_positive(table, "clock_hz", where),
         delay_tolerance_us=_positive(table, "delay_tolerance_us", where),
@@ -49,7 +52,8 @@ def load(path):
         mask=[], delays=[], sections=[])
     for index, entry in enumerate(_entries(table, "mask", where)):
         here = f"{where} [[mask]] {index + 1}"
-        hz = _positive(entry, "hz", here)
+        design.only(entry, ("hz", "min_db", "max_db"), here)
+        hz = _below_half_clock(entry, spec, here)
         bounds = [design.require(entry, key, float, here) if key in entry else None for key in ("min_db", "max_db")]
         if bounds == [None, None]:
             raise design.DesignError(f"{here}: needs min_db, max_db or both")
@@ -58,9 +62,18 @@ def load(path):
         spec.mask.append((hz, *bounds))
     for index, entry in enumerate(_entries(table, "delay", where)):
         here = f"{where} [[delay]] {index + 1}"
-        spec.delays.append((_positive(entry, "hz", here), _positive(entry, "us", here)))
+        design.only(entry, ("hz", "us"), here)
+        spec.delays.append((_below_half_clock(entry, spec, here), _positive(entry, "us", here)))
     spec.sections = sections(table, where)
     return spec
+
+
+def _below_half_clock(entry, spec, here):
+    """A frequency of the mask or the delays, where the sampled response is defined."""
+    hz = _positive(entry, "hz", here)
+    if not hz < spec.clock_hz / 2:
+        raise design.DesignError(f"{here}: hz = {hz:g} lies at or above half the clock ({spec.clock_hz / 2:g} Hz)")
+    return hz
 
 
 def sections(table, where):
@@ -68,6 +81,7 @@ def sections(table, where):
     found = []
     for index, entry in enumerate(_entries(table, "section", where)):
         here = f"{where} [[section]] {index + 1}"
+        design.only(entry, SECTION_FIELDS, here)
         section = {"name": design.require(entry, "name", str, here), "type": design.require(entry, "type", str, here)}
         if section["type"] not in SECTION_TYPES:
             raise design.DesignError(f"{here}: type must be one of {', '.join(SECTION_TYPES)}, not {section['type']!r}")

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -52,14 +53,20 @@ def number(value, where, field):
     if isinstance(value, bool) or not isinstance(value, (int, float, str)):
         raise SimulationError(f"{where}: {field} must be a number, not {value!r}")
     try:
-        return float(value)
+        result = float(value)
     except ValueError:
         raise SimulationError(f"{where}: {field} must be a number, not {value!r}") from None
+    if not math.isfinite(result):
+        raise SimulationError(f"{where}: {field} must be a finite number, not {value!r}")
+    return result
 
 
-def corner_header(corner, seed=None):
-    """Model and condition lines for one corner, as the sign-off header gives them. A seed (1 or more)
-    loads the kit's mismatch sections and draws that sample."""
+# the range that the kit's model files state
+TEMPERATURES = (-40.0, 125.0)
+
+
+def checked(corner):
+    """(process, passives, temp, vdd) of a corner, refused before anything runs where a field is wrong."""
     where = f"{corner.get('limits', 'corner')} corner {corner.get('name')!r}"
     process = corner.get("process", "tt")
     if process not in PROCESSES:
@@ -71,9 +78,20 @@ def corner_header(corner, seed=None):
             raise SimulationError(f"{where}: {field} must be one of {', '.join(PASSIVES)}, "
                                   f"not {passive[field]!r}")
     temp = number(corner.get("temp"), where, "temp")
+    if not TEMPERATURES[0] <= temp <= TEMPERATURES[1]:
+        raise SimulationError(f"{where}: temp = {temp:g} C lies outside the models' "
+                              f"{TEMPERATURES[0]:g} to {TEMPERATURES[1]:g} C")
     vdd = number(corner.get("vdd"), where, "vdd")
     if not vdd > 0:
         raise SimulationError(f"{where}: vdd must be positive, not {vdd:g}")
+    return process, passive, temp, vdd
+
+
+def corner_header(corner, seed=None):
+    """Model and condition lines for one corner, as the sign-off header gives them. A seed (1 or more)
+    loads the kit's mismatch sections and draws that sample."""
+    where = f"{corner.get('limits', 'corner')} corner {corner.get('name')!r}"
+    process, passive, temp, vdd = checked(corner)
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise SimulationError(f"{where}: a mismatch seed must be a whole number of at least 1, not {seed!r}")
     models = pdk_root() / MODELS

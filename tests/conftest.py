@@ -1,10 +1,15 @@
 import importlib.util
+import os
 import pathlib
 import re
 import shutil
 import sys
 
-import pytest
+# one thread for numpy's libraries, before any test module loads numpy, as hoybq asks for itself
+os.environ["OMP_NUM_THREADS"] = "1"
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+
+import pytest  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))

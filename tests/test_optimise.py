@@ -69,7 +69,8 @@ def test_prewarp_and_delay_scale_by_hand():
 # the optimised coefficients
 def test_committed_coefficients_meet_mask_and_delays(capsys):
     assert check.main([str(SPEC), "--coefficients", str(COEFFICIENTS)]) == 0
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+    text = capsys.readouterr().out
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)  \(limit .*: met\)$", text, re.M)}
     assert values["mask_margin_db"] >= 0.1
     assert values["held_margin_db"] >= 0.1
     assert values["delay_error_us"] <= 3.0
@@ -206,7 +207,13 @@ def test_fault_patch_says_what_it_is():
 def test_command_line_dispatch(capsys):
     from hoybq import __main__ as command
     assert command.main(["nosuch"]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq: give a command, one of optimise, check, allocate$")
-    assert command.main([]) == 1
-    capsys.readouterr()
+    one_line(capsys.readouterr().err, r"^hoybq: no command 'nosuch', give one of optimise, check, allocate$")
+    assert command.main([]) == 2
+    said = capsys.readouterr()
+    assert said.out == ""
+    listed = re.findall(r"^  (\w+) +\S.*$", said.err, re.M)
+    assert said.err.startswith("usage: hoybq COMMAND") and listed == ["optimise", "check", "allocate"]
+    assert command.main(["--help"]) == 0
+    assert re.findall(r"^  (\w+) +\S.*$", capsys.readouterr().out, re.M) == listed
     assert command.main(["check", str(SPEC), "--coefficients", str(COEFFICIENTS)]) == 0
+    assert "mask_margin_db = " in capsys.readouterr().out
