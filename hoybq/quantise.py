@@ -37,18 +37,44 @@ class Mim:
 
 def kit_mim():
     """cap_cmim's capacitance per area and edge, its smallest side, and the DRC's MIM.g and MIM.gR."""
-    area = _spec(design.tech_params("cmim_caspec")) * 1e3  # F/m2 to fF/um2
-    edge = _spec(design.tech_params("cmim_cpspec")) * 1e9  # F/m to fF/um
-    side = float(str(design.tech_params("cmim_minLW")).removesuffix("u"))
+    readers = {"cmim_caspec": lambda text: _spec(text) * 1e3,  # F/m2 to fF/um2
+               "cmim_cpspec": lambda text: _spec(text) * 1e9,  # F/m to fF/um
+               "cmim_minLW": lambda text: float(str(text).removesuffix("u"))}
+    device = []
+    for key, read in readers.items():
+        text = design.tech_params(key)
+        try:
+            value = read(text)
+        except ValueError:
+            value = math.nan
+        if not 0 < value < math.inf:
+            raise design.DesignError(f"{pathlib.PurePath(design.TECH).name}: techParams {key} is {text!r}, "
+                                     f"not a positive number")
+        device.append(value)
+
+    # MIM.g and MIM.gR
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise design.DesignError(f"PDK_ROOT is not set, so {pathlib.PurePath(RULES).name} cannot be read for MIM.gR")
     path = pathlib.Path(root) / RULES
+    if not path.is_file():
+        raise design.DesignError(f"{path}: no such rule file, so MIM.gR cannot be read")
     try:
         rules = json.loads(path.read_text())["drc_rules"]
-        return Mim(area, edge, side, float(rules["Mim_g"]), float(rules["Mim_gR"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise design.DesignError(f"{path}: no readable Mim_g and Mim_gR ({type(error).__name__})") from None
+        raise design.DesignError(f"{path}: no readable drc_rules ({type(error).__name__})") from None
+    chip = []
+    for key in ("Mim_g", "Mim_gR"):
+        if not isinstance(rules, dict) or key not in rules:
+            raise design.DesignError(f"{path}: drc_rules has no {key}")
+        try:
+            value = float(rules[key])
+        except (ValueError, TypeError):
+            value = math.nan
+        if not 0 < value < math.inf:
+            raise design.DesignError(f"{path}: drc_rules {key} is {rules[key]!r}, not a positive number")
+        chip.append(value)
+    return Mim(*device, *chip)
 
 
 def capacitance(mim, width, length):
