@@ -41,6 +41,11 @@ def map_section(numerator, denominator, kind, damping):
     """Capacitors with B = D = A = 1 that realise -K(z) for K(z) = numerator / denominator (monic)."""
     if damping not in DAMPING:
         raise MappingError(f"damping must be E or F, not {damping!r}")
+    for name, values in (("numerator", numerator), ("denominator", denominator)):
+        if len(values) != 3:
+            raise MappingError(f"{name} of K(z) must hold 3 coefficients, not {len(values)}")
+    if abs(float(denominator[0]) - 1.0) > 1e-12:
+        raise MappingError(f"denominator of K(z) must be monic, not led by {float(denominator[0]):g}")
     n0, n1, n2 = (float(value) for value in numerator)
     _, d1, d2 = (float(value) for value in denominator)
     caps = dict.fromkeys(NAMES, 0.0)
@@ -126,6 +131,8 @@ def normalise(caps):
     result = {}
     for ground, names in GROUNDS.items():
         present = [caps[name] for name in names if caps[name] > 0]
+        if not present:
+            raise MappingError(f"virtual ground {ground} holds no positive capacitor")
         smallest = min(present)
         result.update({name: caps[name] / smallest for name in names})
     return result
