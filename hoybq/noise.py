@@ -12,6 +12,10 @@ BAND_POINTS = 800
 FEMTO = 1e-15
 
 
+class NoiseError(Exception):
+    pass
+
+
 def band(points=BAND_POINTS):
     return numpy.linspace(BAND_HZ[0], BAND_HZ[1], points)
 
@@ -81,6 +85,8 @@ def ktc_power(part, unit_ff, temp_c):
 
 def ota_power(part, inband_rms, units):
     """V^2 at OUT of one OTA position of `units` unit OTAs, its input noise spread flat over the band."""
+    if not units >= 1:
+        raise NoiseError(f"an OTA position needs at least one unit OTA, not {units}")
     density = inband_rms ** 2 / (BAND_HZ[1] - BAND_HZ[0])
     return part * density / units
 
