@@ -155,6 +155,14 @@ def quiescent(header, netlist, vdd, folder, sizing=design.SIZING):
     return {"kick_na": abs(found[probes[0]]) * 1e9, "sense_na": abs(found[probes[1]]) * 1e9}
 
 
+def worst(results):
+    """The (label, error) furthest from the unit current. A tie goes to the short current, because that is
+    the one that slows the OTAs."""
+    if not results:
+        raise BenchError("the bench measured no output")
+    return max(results, key=lambda item: (abs(item[1]), -item[1]))
+
+
 def main(argv=None):
     parser = cli.Parser(prog="benches/bias.py")
     bench.add_condition_arguments(parser)
@@ -172,15 +180,15 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
             return 0
         results, figures = run(header, netlist, vdd, folder, args.sizing)
+        largest = worst(results)
     except (cli.UsageError, OSError, BenchError, design.DesignError, measure.MeasureError,
             spice.SimulationError) as error:
         return cli.fail("bias bench failed", error)
     for label, value in results:
         print(f"* {label}")
         print(f"error_pct = {value:.6g}")
-    worst = max(results, key=lambda item: abs(item[1]))
-    print(f"worst_error_pct = {worst[1]:.6g}")
-    print(f"* worst at {worst[0]}")
+    print(f"worst_error_pct = {largest[1]:.6g}")
+    print(f"* worst at {largest[0]}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -65,7 +65,15 @@ def diode_curves(output):
     names = ["v(core_diode)", "v(ctat_sense)", "v(core_wide)-v(lift)"]
     columns = []
     for name in names:
-        values = [float(v) for v in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)]
+        values = []
+        for text in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M):
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise bench.BenchError(f"diode sweep: {name} = {text} is not a number")
+            values.append(value)
         if len(values) != 2 * len(SWEEP):
             raise bench.BenchError(f"diode sweep gave {len(values)} points of {name}, expected {2 * len(SWEEP)}")
         columns.append(numpy.array(values))
@@ -74,6 +82,8 @@ def diode_curves(output):
 
 
 def at_current(curve, current):
+    if len(curve) != len(SWEEP):
+        raise measure.MeasureError(f"a diode curve of {len(curve)} points, expected {len(SWEEP)}")
     if not SWEEP[0] <= current <= SWEEP[-1]:
         raise measure.MeasureError(f"{current:.3g} A lies outside the diode sweep")
     return float(numpy.interp(math.log(current), numpy.log(SWEEP), curve))
