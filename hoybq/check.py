@@ -30,6 +30,8 @@ def digital(sections, clock_hz, unit_hz):
     for s in sections:
         top = [s["c"], s["e"] * w0, s["d"] * w0 ** 2]
         bottom = [1.0, s["a"] * w0, s["b"] * w0 ** 2]
+        if not any(top):
+            raise CheckError(f"the cascade's response is zero or not finite: section {s['name']} has no numerator")
         found.append(scipy.signal.bilinear(top, bottom, fs=clock_hz))
     return found
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -158,7 +159,8 @@ def test_equal_areas_keep_the_first_found():
 # unit OTA figures
 @pytest.mark.parametrize("change, pattern", [
     (None, r"ota_unit\.toml: no such design file"),
-    (lambda text: text.replace("[settling]", "[slewing]"), r"ota_unit\.toml \[settling\]: missing field 'tail_current'"),
+    (lambda text: re.sub(r"\[settling\]\n(?:[a-z_]+ = .*\n)+", "", text),
+     r"ota_unit\.toml \[settling\]: missing field 'tail_current'"),
     (lambda text: text.replace("tail_current = 2.07e-6", "tail_current = 0"),
      r"ota_unit\.toml \[settling\]: field 'tail_current' must be positive, not 0\.0"),
     (lambda text: text.replace("tail_current = 2.07e-6", 'tail_current = "2.07 uA"'),

@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -68,8 +70,8 @@ def test_zero_cascade_is_refused(tmp_path, capsys):
         check.check(spec, spec.clock_hz, spec.unit_hz, silent)
 
     path = tmp_path / "coefficients.toml"
-    text = COEFFICIENTS.read_text()
-    assert "e = 28.929783673182\n" in text
-    path.write_text(text.replace("e = 28.929783673182\n", "e = 0.0\n"))
+    text, count = re.subn(r'(name = "bandpass"\n(?:.*\n)*?)e = \S+\n', r"\1e = 0.0\n", COEFFICIENTS.read_text(), count=1)
+    assert count == 1
+    path.write_text(text)
     assert check.main([str(SPEC), "--coefficients", str(path)]) == 1
     one_line(capsys.readouterr().err, r"^hoybq check: .*zero or not finite")
