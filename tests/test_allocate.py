@@ -59,8 +59,30 @@ def test_ktc_model_of_a_damped_integrator_agrees_with_the_hand_calculation():
     model = noise.integrator_output_power([1000.0], 4000.0, 500.0, 27.0, 32000.0)
     hand = noise.integrator_hand_power([1000.0], 4000.0, 500.0, 27.0)
     assert model == pytest.approx(hand, rel=1e-3)
-    # twice the switched capacitance, twice the power
-    assert noise.integrator_hand_power([2500.0], 4000.0, 500.0, 27.0) == pytest.approx(2 * hand)
+
+    # by hand: 2 kT (Cs + Cd) / ((Ci + Cd)^2 (1 - a^2)) with a = 4/4.5 is 2.925e-9 V^2, 54.1 uVrms
+    a = 4.0 / 4.5
+    assert model == pytest.approx(2 * 1.380649e-23 * 300.15 * 1.5e-12 / (4.5e-12 ** 2 * (1 - a * a)), rel=1e-3)
+
+    # two switched capacitors of 1 and 1.5 pF with the 0.5 pF damping inject twice the charge of 1 pF alone
+    both = noise.integrator_output_power([1000.0, 1500.0], 4000.0, 500.0, 27.0, 32000.0)
+    assert both == pytest.approx(2 * model, rel=1e-9)
+
+
+def test_ktc_weights_by_hand():
+    # 1 fF units at fast_hot: kT with T = 358.15 K over the capacitors' 0.9, and the kit's 1.5 fF/um2
+    items = [{"ktc": 2.0, "units": 3.0}, {"ktc": 0.5, "units": 12.0}]
+    powers, areas = allocate.ktc_weights(items)
+    kt = 1.380649e-23 * 358.15 / 0.9
+    assert powers == pytest.approx([2.0 * kt / 1e-15, 0.5 * kt / 1e-15], rel=1e-9)
+    assert areas == pytest.approx([2.0, 8.0], rel=1e-9)
+
+    # units in proportion to sqrt(n / a) that fill the area: with p0 = 4 p1, sqrt(p0 / a0) = 4 sqrt(p1 / a1),
+    # so u0 = 4 u1 and 2 u0 + 8 u1 = 1000 um2 give u0 = 250 and u1 = 62.5
+    units = allocate.units_for(items, 1000.0)
+    assert units == pytest.approx([250.0, 62.5], rel=1e-9)
+    assert 2.0 * units[0] + 8.0 * units[1] == pytest.approx(1000.0)
+    assert allocate.ktc_power(items, units) == pytest.approx(powers[0] / units[0] + powers[1] / units[1], rel=1e-12)
 
 
 def test_noise_grows_as_the_unit_shrinks():

@@ -62,6 +62,20 @@ def test_equal_peaks_do_not_give_table4():
     paper = table4()
     sections = [fl.map_section(*monic(paper[name]), *KINDS[name]) for name in KINDS]
     scaled = fl.cascade(sections, CLOCK)
+
+    # the rule itself: every V1 and every output peaks at the last output's peak, the cascade unchanged
+    found = [value for pair in fl.peaks(scaled, CLOCK) for value in pair]
+    assert found == pytest.approx([found[-1]] * len(found), rel=1e-9)
+    hz = numpy.array([300.0, 1300.0, 3000.0])
+    before, after = numpy.ones(len(hz), dtype=complex), numpy.ones(len(hz), dtype=complex)
+    for original, caps in zip(sections, scaled):
+        before *= fl.nodes(original, hz, CLOCK)[1]
+        after *= fl.nodes(caps, hz, CLOCK)[1]
+        for names in fl.GROUNDS.values():
+            assert min(caps[n] for n in names if caps[n] > 0) == pytest.approx(1.0)
+    assert after == pytest.approx(before, rel=1e-9)
+
+    # and it is not the paper's
     worst = max(abs(caps[c] / paper[name][c] - 1) for caps, name in zip(scaled, KINDS) for c in fl.NAMES if paper[name][c])
     assert worst > 0.01
     levels = [first / out for first, out in fl.peaks(list(paper.values()), CLOCK)]

@@ -132,11 +132,8 @@ def test_model_integral_matches_the_hand_formula():
     assert model_power() == pytest.approx(hand, rel=1e-6)
 
 
-def test_tolerance_rejects_a_model_off_by_two():
-    assert TOLERANCE < 0.3
-    for factor in (0.5, 2.0):
-        for spread in (1 - TOLERANCE, 1 + TOLERANCE):
-            assert not 1 - TOLERANCE <= spread / factor <= 1 + TOLERANCE
+def agrees(measured, model):
+    return abs(measured / model - 1) <= TOLERANCE
 
 
 # noise sources
@@ -182,7 +179,16 @@ def test_output_stays_centred_and_moves(transient):
 def test_output_variance_matches_the_model(transient):
     needs_ngspice()
     samples = output_samples(transient(SEEDS[0]))
-    assert samples.var() / model_power() == pytest.approx(1, abs=TOLERANCE)
+    assert agrees(samples.var(), model_power())
+
+
+def test_tolerance_rejects_a_model_off_by_two(transient):
+    needs_ngspice()
+    assert TOLERANCE < 0.3
+    for seed in SEEDS:
+        measured = output_samples(transient(seed)).var()
+        assert agrees(measured, model_power())
+        assert not agrees(measured, 2 * model_power()) and not agrees(measured, model_power() / 2)
 
 
 def test_output_correlation_follows_the_damping(transient):
@@ -200,7 +206,7 @@ def test_second_seed_draws_new_noise_with_the_same_variance(transient):
         assert not numpy.any(one == other)
     samples = output_samples(second)
     assert not numpy.any(samples == output_samples(first))
-    assert samples.var() / model_power() == pytest.approx(1, abs=TOLERANCE)
+    assert agrees(samples.var(), model_power())
 
 
 def test_same_seed_repeats(transient):
