@@ -8,7 +8,9 @@ Optimisation
 
 ``hoybq optimise specs/voiceband.toml`` (``bin/hoybq``, or ``python -m hoybq``) works on the analog prototype, as the paper's section 2 does. Each mask frequency f is prewarped to Omega = (2/T) tan(pi f T), where |K(j Omega)| equals |K(z)| at f exactly. A delay target is divided by dOmega/domega = 1 + (Omega T/2)² before it is compared with the analog group delay, since the bilinear transform stretches delay by that factor. The objective is the paper's: the worst amplitude margin, maximised as a min-max term, plus a weighted sum of squared delay errors (0.05 dB of margin for each squared 10 us). The margins include the held response K(z)·sin(x)/x, with x = pi f/fs, because the output pin carries a staircase. The hold's flat delay of T/2 (15.6 us) is not part of the targets.
 
-The section types keep their structure while the 13 free coefficients move: the all-pass keeps c = 1, e = -a and d = b, the band-pass c = d = 0, and the elliptic sections e = 0. SLSQP from scipy runs from Table 2 with at most 300 iterations. It is deterministic, stops after 74 iterations, and takes about a second. ``make`` writes the result to ``build/design/coefficients.toml`` and ``build/optimise/coefficients.png`` (magnitude and delay against the mask), and signoff compares that file with the committed one.
+The section types keep their structure while the 13 free coefficients move: the all-pass keeps c = 1, e = -a and d = b, the band-pass c = d = 0, and the elliptic sections e = 0. SLSQP from scipy runs from Table 2 with at most 300 iterations. It stops after 71 iterations and takes about a second. Its last digits depend on the number of BLAS threads (the seventh digit of a and b moves between one thread and two), so the ``hoybq`` package sets one thread for numpy's libraries before it loads them, and the committed file is made that way. ``make`` writes the result to ``build/design/coefficients.toml`` and ``build/optimise/coefficients.png``, and signoff compares that file with the committed one. The plot shows magnitude and delay over the voice band, the passband at a scale where the 0.17 dB margin to the mask shows, and the delay error at each target against its ±10 us bar.
+
+The optimiser judges its own result before it writes anything. Where the worst margin is below 0 dB or a delay error above the tolerance (``--iterations 1`` gives -0.26 dB and 36 us), it prints its figures, names the miss in one line and exits with 1, leaving ``--out`` unwritten. The plot is written before the coefficients, so a plot that fails leaves no fresh coefficient file either. The specification is refused at load where a number is not finite (a bound of ``nan`` would never be checked), a field is unknown (a misspelt ``min_dB`` would be dropped), or a mask or delay frequency lies at or above half the clock.
 
 .. list-table:: Coefficients, normalised to 100 Hz (``design/coefficients.toml``), with the paper's Table 2 start in parentheses
    :header-rows: 1
@@ -140,6 +142,6 @@ The initial column reproduces the paper's Table 3 to 0.045 dB (at 3950 Hz) and 3
 Independent check
 -----------------
 
-``hoybq check`` never calls the optimiser's formulas. It maps each section with scipy.signal.bilinear at the clock, runs freqz and group_delay of the cascade at the specification's own frequencies, and prints the worst margin of K(z) (``mask_margin_db``), of the held response (``held_margin_db``) and the worst delay error (``delay_error_us``). It exits with 1 when a margin is below 0 or a delay error above the tolerance of 10 us. Since it never sees a prewarped frequency, a wrong prewarp in the optimiser shows up here. The planted fault ``prewarp_sign_flip`` turns 1 + (Omega T/2)² into 1 - (Omega T/2)² in the optimiser, and the check then finds the 2000 Hz delay 118.6 us long. Until the kz bench reads the filter netlist, ``signoff run`` catches this fault with ``hoybq check``.
+``hoybq check`` never calls the optimiser's formulas. It maps each section with scipy.signal.bilinear at the clock, runs freqz and group_delay of the cascade at the specification's own frequencies, and prints the worst margin of K(z) (``mask_margin_db``), of the held response (``held_margin_db``) and the worst delay error (``delay_error_us``). Each figure is printed with its limit and whether it is met. It exits with 1 when a margin is below 0 or a delay error above the tolerance of 10 us, and a margin or delay that is not a number is an error, never a pass. ``make`` runs it on the built coefficients before the allocation, and ``hoybq allocate`` makes the same check itself and refuses coefficients that miss. Since it never sees a prewarped frequency, a wrong prewarp in the optimiser shows up here. The planted fault ``prewarp_sign_flip`` turns 1 + (Omega T/2)² into 1 - (Omega T/2)² in the optimiser, and the check then finds the 2000 Hz delay 118.6 us long. Until the kz bench reads the filter netlist, ``signoff run`` catches this fault with ``hoybq check``.
 
 The optimiser's own margins and delay errors agree with the check to 1e-6 dB and 1e-4 us (``test_optimiser_figures_agree_with_the_check``), which also confirms the prewarp and the delay scaling against scipy's bilinear transform.

@@ -1,17 +1,53 @@
 # Hoybq
 
-Hoybq sizes switched-capacitor biquad cascades and their bias on IHP SG13G2, and ships one macro built with it: a low-noise voice-band filter of four Fleischer-Laker biquads, clocked at 32 kHz, on 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), MIM capacitors (cap_cmim) and poly resistors (rppd). Everything from the specification to the GDS is generated from source.
+Hoybq sizes switched-capacitor biquad cascades and their bias on IHP SG13G2. It is being used to build one macro: a low-noise voice-band filter of four Fleischer-Laker biquads, clocked at 32 kHz, on 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), MIM capacitors (cap_cmim) and poly resistors (rppd). Everything from the specification to the GDS is generated from source. The macro is not finished yet: the table below shows what is built today.
 
 ## Getting started
 
 On a fresh machine, from the project's root:
 
 ```
-make          # builds every netlist, layout and view from source
+make          # designs the filter from specs/voiceband.toml and builds every netlist, layout and view
 make check    # runs the tests and signoff run signoff/hoybq.toml
 ```
 
 Both commands first make a virtual environment in `.venv` with the packages of `requirements.txt`, so nothing else needs setting up. `make check` is the project's test command, and `.ci/run` calls it.
+
+## What it builds today
+
+| part | state | where to read |
+|---|---|---|
+| coefficients of the four sections (design flow step 1) | built, 0.170 dB of mask margin and 2.86 us of delay error | doc/coefficients.rst |
+| capacitors, section order, damping types and OTA counts (steps 2 and 3) | built; the noise estimate of 129.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
+| unit OTA `hoybq_ota` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/ota.rst |
+| bias core and current tree `hoybq_bias` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/bias.rst |
+| input hold, VCM buffer, clock generator, switches, the four sections, the whole filter | not built yet | `signoff/pending` |
+| tolerance centring, Optuna sizing, our own layout rules, the macro's views | not built yet | `signoff/pending` |
+
+`signoff/pending` lists every row, cell, view and rule that is not met or not built yet, each with its reason. The design notes in `doc/` explain the design behind each built part, and `doc/design_review.rst` lists the review cases and the test or run that covers each.
+
+## The design flow
+
+The flow starts from `specs/voiceband.toml`, the reference paper's mask, delay targets and starting coefficients. `make` runs its steps into `build/`, and `bin/hoybq` runs them by hand (`bin/hoybq` alone lists its commands):
+
+```
+bin/hoybq optimise specs/voiceband.toml --out build/design/coefficients.toml
+bin/hoybq check specs/voiceband.toml --coefficients build/design/coefficients.toml
+bin/hoybq allocate build/design/coefficients.toml --out build/design/capacitors.toml
+```
+
+`hoybq optimise` fits the coefficients, `hoybq check` judges them with scipy.signal alone, and `hoybq allocate` maps them onto capacitors and OTA counts. Every figure that they print has its limit or target beside it and says met or missed. A step whose result misses the specification exits with 1 and writes nothing, and `make` stops there.
+
+## Where results land
+
+| result | file |
+|---|---|
+| coefficients and capacitors | `build/design/coefficients.toml`, `build/design/capacitors.toml` (committed copies in `design/`) |
+| response against the mask and the delay targets | `build/optimise/coefficients.png` |
+| netlists | `build/cells/*.spice` |
+| layouts | `build/gds/*.gds` |
+| LEF abstracts | `build/lef/*.lef` |
+| sign-off verdict, figures and logs | `build/signoff/hoybq/report.json` and the tools' logs beside it |
 
 A bench can also run outside signoff, on a netlist rendered from the current `design/sizing.toml`:
 
@@ -30,7 +66,7 @@ The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PC
 
 | folder | contents |
 |---|---|
-| `hoybq/` | the Python package (netlists, ngspice runner, measurements) |
+| `hoybq/` | the Python package (design flow, netlists, ngspice runner, measurements) |
 | `specs/` | the filter's specification, from the reference paper's tables |
 | `design/` | design data: `coefficients.toml` and `capacitors.toml` (generated), `sizing.toml` for the device sizes, `ota_unit.toml`, `crossings.toml` |
 | `bin/` | `hoybq`, the design flow's commands (`hoybq optimise`, `hoybq check`, `hoybq allocate`) |
@@ -42,4 +78,4 @@ The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PC
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with `cases/` (our inputs), `fixtures/` (taken from elsewhere) and `faults/` (planted faults) |
 
-After changing the design data, `make views` copies the generated netlists and LEF into `cells/` and `lef/`, where signoff compares them with a fresh build. `make lock` copies the locked corners and specification rows.
+After changing the design data, `make views` copies the generated design files, netlists and LEF into `design/`, `cells/` and `lef/`, where signoff compares them with a fresh build. `make lock` copies the locked corners and specification rows.
