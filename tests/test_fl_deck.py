@@ -1,7 +1,4 @@
 """Ideal-element transient of Fleischer-Laker biquads against K(z) and the output hold's sinc."""
-import os
-import subprocess
-
 import numpy
 import pytest
 import scipy.signal
@@ -9,17 +6,14 @@ import scipy.signal
 from conftest import needs_ngspice
 from hoybq import check, design
 from hoybq import fleischer_laker as fl
+from ideal_sections import (BRANCHES, CLOCK, EDGE, GAP, GROUNDS, OUTPUTS, PERIOD, SWITCH_MODEL, DeckError,
+                            clock_lines, read_wrdata, run, section_lines as ideal_lines)
 
-CLOCK = 32e3
-PERIOD = 1 / CLOCK
-GAP = 0.5e-6
-EDGE = 5e-9
 TRACK = 0.2e-6
 AMPLITUDE = 0.5
 UNIT = 1e-12
 # 100 pF holds, so the leak through roff moves a held value by well under 1 uV in a period
 HOLD = 100e-12
-GAIN = 1e7
 FREQUENCIES = (830.0, 1300.0, 2000.0)
 SETTLE = 200
 SIGNAL_PERIODS = 16
@@ -53,26 +47,6 @@ def ours():
 OURS, DIGITAL = ours()
 SECTIONS.update(OURS)
 SIMULATED = ("lowpass", "bandpass", "our_lowpass", "our_highpass")
-
-# plates of each capacitor as (left, right) in phase 1 and in phase 2
-# Both outputs settle in phase 1 and hold through phase 2, where A samples v1 and the output hold samples
-# out. H is left out because no section of the paper uses it.
-BRANCHES = {
-    "A": (("0", "vg2"), ("v1", "0")),
-    "B": (("vg2", "out"), ("vg2", "out")),
-    "C": (("out", "vg1"), ("0", "0")),
-    "D": (("vg1", "v1"), ("vg1", "v1")),
-    "E": (("out", "vg1"), ("out", "vg1")),
-    "F": (("out", "vg2"), ("0", "0")),
-    "G": (("in", "vg1"), ("0", "0")),
-    "I": (("in", "vg2"), ("0", "0")),
-    "J": (("0", "vg2"), ("in", "0")),
-    "K": (("in", "vg2"), ("in", "vg2")),
-    "L": (("in", "vg1"), ("in", "vg1")),
-}
-GROUNDS = ("vg1", "vg2")
-OUTPUTS = ("v1", "out")
-
 
 def transfer(caps):
     """K(z) of one section as numerator and denominator in descending powers of z."""
@@ -166,43 +140,19 @@ def test_transfer_of_one_branch_at_a_time():
 
 # deck
 def section_lines(section, caps):
-    def node(terminal):
-        return {"0": "0", "in": "held"}.get(terminal, f"{section}_{terminal}")
-
-    lines = []
-    for name, plates in BRANCHES.items():
-        if caps[name] == 0:
-            continue
-        ends = []
-        for side in (0, 1):
-            terminals = {plates[phase][side] for phase in (0, 1)}
-            if len(terminals) == 1:
-                ends.append(node(terminals.pop()))
-                continue
-            plate = f"{section}_{name.lower()}{'lr'[side]}"
-            for phase in (0, 1):
-                lines.append(f"S{section}_{name}{'lr'[side]}{phase + 1} {plate} {node(plates[phase][side])} "
-                             f"phi{phase + 1} 0 ideal")
-            ends.append(plate)
-        lines.append(f"C{section}_{name} {ends[0]} {ends[1]} {caps[name] * UNIT:.6g}")
-    lines += [
-        f"E{section}_1 {section}_v1 0 0 {section}_vg1 {GAIN:g}",
-        f"E{section}_2 {section}_out 0 0 {section}_vg2 {GAIN:g}",
+    return ideal_lines(section, caps, UNIT) + [
         f"S{section}_hold {section}_out {section}_hold sample_out 0 ideal",
         f"C{section}_hold {section}_hold 0 {HOLD:g}",
         f"E{section}_held {section}_staircase 0 {section}_hold 0 1",
     ]
-    return lines
 
 
 def deck(frequency):
-    high = PERIOD / 2 - 2 * GAP - EDGE
     lines = [
         f"* Fleischer-Laker biquads with ideal switches and amplifiers, {frequency:g} Hz",
         "",
         "* clock phases and hold pulses",
-        f"Vphi1 phi1 0 pulse(0 1 {GAP:g} {EDGE:g} {EDGE:g} {high:g} {PERIOD:g})",
-        f"Vphi2 phi2 0 pulse(0 1 {PERIOD / 2 + GAP:g} {EDGE:g} {EDGE:g} {high:g} {PERIOD:g})",
+        *clock_lines(),
         f"Vsample_in sample_in 0 pulse(0 1 {GAP / 4:g} {EDGE:g} {EDGE:g} {GAP / 4 - EDGE:g} {PERIOD:g})",
         f"Vsample_out sample_out 0 pulse(0 1 {0.75 * PERIOD:g} {EDGE:g} {EDGE:g} {TRACK:g} {PERIOD:g})",
         "",
@@ -218,7 +168,7 @@ def deck(frequency):
     lines += [
         "",
         "* control",
-        ".model ideal sw vt=0.5 vh=0.1 ron=100 roff=1e12",
+        SWITCH_MODEL,
         "* Gear integration, because trapezoidal steps at reltol 1e-6 fall below the minimum at the switch",
         "* edges. Trapezoidal steps at the default reltol give the same magnitudes within 1e-4 dB.",
         ".options reltol=1e-6 method=gear",
@@ -235,50 +185,7 @@ def deck(frequency):
     return "\n".join(lines) + "\n"
 
 
-# run and measurement
-class DeckError(Exception):
-    pass
-
-
-def run(text, folder):
-    """Run one deck in its own folder with one thread and return time and the held outputs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "fl.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "fl.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = result.stdout + result.stderr
-    (folder / "fl.out").write_text(output)
-    for line in output.splitlines():
-        lowered = line.lower()
-        if any(word in lowered for word in ("error", "fatal", "singular", "too small", "aborted")):
-            raise DeckError(f"{folder / 'fl.sp'}: {line.strip()}")
-    if result.returncode != 0:
-        raise DeckError(f"{folder / 'fl.sp'}: ngspice exit {result.returncode}")
-    return read_staircase(folder / "staircase.txt", len(SIMULATED))
-
-
-def read_staircase(path, columns):
-    if not path.is_file():
-        raise DeckError(f"{path}: not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or len(lines[0].split()) != columns + 1:
-        raise DeckError(f"{path}: no header of {columns + 1} names and data")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != columns + 1 or not numpy.all(numpy.isfinite(row)):
-            raise DeckError(f"{path}:{number}: unparsed line {line.strip()!r}")
-        rows.append(row)
-    data = numpy.array(rows)
-    if numpy.any(numpy.diff(data[:, 0]) < 0):
-        raise DeckError(f"{path}: time goes back")
-    return data
-
-
+# measurement
 def fundamental(time, values, frequency, start, periods):
     """Amplitude at frequency over whole signal periods from start, integrating the piecewise linear
     waveform exactly."""
@@ -326,19 +233,19 @@ def test_fundamental_refuses_a_window_past_the_run():
 def test_reader_fails_on_missing_short_or_garbled_output(tmp_path):
     path = tmp_path / "staircase.txt"
     with pytest.raises(DeckError, match="not written"):
-        read_staircase(path, 2)
+        read_wrdata(path, 2)
     path.write_text(" time v(a) v(b)\n 0 1 2\n")
     with pytest.raises(DeckError, match="header"):
-        read_staircase(path, 2)
+        read_wrdata(path, 2)
     path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-6 1 x\n 2e-6 1 2\n")
     with pytest.raises(DeckError, match=":3: unparsed"):
-        read_staircase(path, 2)
+        read_wrdata(path, 2)
     path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-6 1\n 2e-6 1 2\n")
     with pytest.raises(DeckError, match=":3: unparsed"):
-        read_staircase(path, 2)
+        read_wrdata(path, 2)
     path.write_text(" time v(a) v(b)\n 0 1 2\n 2e-6 1 2\n 1e-6 1 2\n")
     with pytest.raises(DeckError, match="back"):
-        read_staircase(path, 2)
+        read_wrdata(path, 2)
 
 
 def test_drive_is_a_sine_sampled_in_the_deck():
@@ -368,7 +275,9 @@ def test_deck_has_no_zero_capacitor_and_no_multiplier():
 def staircase(request, tmp_path_factory):
     needs_ngspice()
     frequency = request.param
-    return frequency, run(deck(frequency), tmp_path_factory.mktemp(f"fl_{frequency:g}hz"))
+    folder = tmp_path_factory.mktemp(f"fl_{frequency:g}hz")
+    run(deck(frequency), folder)
+    return frequency, read_wrdata(folder / "staircase.txt", len(SIMULATED))
 
 
 @pytest.mark.parametrize("section", SIMULATED)
