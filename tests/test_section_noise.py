@@ -23,6 +23,7 @@ REPEAT_PERIODS = 50
 MODEL_POINTS = 20001
 CORRELATION_LENGTH = 2 ** 14
 SPREADS = 4
+SWITCH_OHMS = 200.0
 
 
 # allocation
@@ -342,3 +343,89 @@ def test_same_seed_repeats(transient):
         assert numpy.array_equal(values, long["values"][key][:len(values)])
     for one, other in zip(short["first"], long["first"]):
         assert numpy.max(numpy.abs(one - other[:REPEAT_PERIODS])) < 1e-9 * numpy.std(other)
+
+
+# F loop in phase 1
+def loop_charge(damping, integrating):
+    """Charge per kT that the F damping capacitor puts on the second virtual ground in phase 1, in the
+    terms of the model's injected charge. F closes a loop with B through its own OTA, so its switches see
+    F and B in series and the charge around the loop has a variance of kT F B / (F + B). That charge moves
+    Vo by itself over B, where an injected charge moves Vo by itself over F + B, so it is worth
+    kT F (F + B) / B against the kT F that the model and the series sources give F in phase 1."""
+    return damping * (damping + integrating) / integrating
+
+
+def loop_ratio(caps):
+    """kT/C power of the second integrator with F's phase-1 charge from its loop, over the model's."""
+    charge = 2 * sum(caps[name] for name in fl.GROUNDS[2] if name in fl.SWITCHED)
+    return (charge - caps["F"] + loop_charge(caps["F"], caps["B"])) / charge
+
+
+def filter_ktc(loop=False):
+    """kT/C power at OUT in the band at fast_hot, through allocate's own integrators and weights."""
+    caps_list = [caps for _, caps, _ in SECTIONS]
+    units = [unit for _, _, units_ff in SECTIONS for unit in units_ff]
+    items = allocate.integrators(caps_list, CLOCK)
+    kt = noise.BOLTZMANN * noise.kelvin(TEMP_C) / CAP_SCALE
+    total = 0.0
+    for item, unit in zip(items, units):
+        caps = caps_list[item["section"]]
+        scale = loop_ratio(caps) if loop and item["ground"] == 2 else 1.0
+        total += scale * item["ktc"] * kt / (unit * noise.FEMTO)
+    return total
+
+
+NOISE_DECK = """* F loop of one section in phase 1: the switch resistance, F and B around the second OTA
+
+Rswitch out top {ohms:g}
+Cf top vg {damping:.6g}
+Cb vg out {integrating:.6g}
+Eamp out 0 0 vg {gain:g}
+
+* A noiseless conductance gives vg a DC path, and Vref is only the input that .noise asks for.
+Gleak vg ref vg ref 1e-15
+Vref ref 0 dc 0 ac 1
+.temp {temp:g}
+.control
+noise v(out) Vref dec 20 1 1e14
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("index", [k for k, (_, caps, _) in enumerate(SECTIONS) if caps["F"] > 0],
+                         ids=[name for name, caps, _ in SECTIONS if caps["F"] > 0])
+def test_f_loop_noise_at_vo_follows_the_loop_charge(index, tmp_path):
+    needs_ngspice()
+    _, caps, units_ff = SECTIONS[index]
+    capacitance = farads(caps, units_ff)
+    damping, integrating = capacitance["F"], capacitance["B"]
+    text = NOISE_DECK.format(ohms=SWITCH_OHMS, damping=damping, integrating=integrating, gain=1e7, temp=TEMP_C)
+    output = run(text, tmp_path, "f_loop")
+    lines = [line for line in output.splitlines() if line.strip().lower().startswith("onoise_total")]
+    if len(lines) != 1:
+        raise DeckError(f"{tmp_path}: no onoise_total in the output")
+    measured = float(lines[0].split("=")[1]) ** 2
+    loop = KT * loop_charge(damping, integrating) / (damping + integrating) ** 2
+    series = KT * damping / (damping + integrating) ** 2
+    assert measured == pytest.approx(loop, rel=0.01)
+    assert measured / series == pytest.approx(1 + damping / integrating, rel=0.01)
+
+
+def test_loop_charge_of_f_against_the_model():
+    assert loop_charge(1.0, 4.0) == pytest.approx(1.25)
+    assert loop_charge(4.0, 1.0) == pytest.approx(20.0)
+    caps = dict.fromkeys(fl.NAMES, 0.0)
+    caps.update(A=3.0, B=4.0, F=1.0)
+    assert loop_ratio(caps) == pytest.approx((8 + 0.25) / 8)
+    caps.update(F=0.0)
+    assert loop_ratio(caps) == 1.0
+
+
+def test_f_loop_raises_the_filter_ktc_noise():
+    model, loop = filter_ktc(), filter_ktc(loop=True)
+    allocated = design.load(CAPACITORS)["noise_uvrms"]["fast_hot"]["kT/C"]
+    assert math.sqrt(model) * 1e6 == pytest.approx(allocated, abs=0.01)
+    assert loop / model == pytest.approx(1.0026, abs=0.0001)
