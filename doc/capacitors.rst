@@ -75,6 +75,39 @@ The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms ove
 
 The kT/C model was compared on a single damped integrator (1 pF switched, 4 pF integrating, 0.5 pF damping) with the hand result 2 kT (Cs + Cd)/((Ci + Cd)² (1 - a²)), a = Ci/(Ci + Cd), which it matches, and with an ngspice transient of that integrator with ideal switches and a Gaussian noise source of variance kT/C in series with every switched capacitor, drawn anew at every phase boundary with a fixed seed (``tests/test_noise_transient.py``). Over 4000 periods the transient reads 54.6 and 51.6 uVrms for two seeds against the model's 54.1 uVrms, inside a ±26 % tolerance on the power that rejects a factor of 2. That transient builds in the same assumption of one independent kT/C sample per capacitor and phase, so it checks the response and the factor 2, not how the switches share their noise on a common virtual ground.
 
+The whole sections are checked the same way. One ideal-switch transient holds all four sections of ``design/capacitors.toml`` at fast_hot (85 °C, capacitors at 0.9 of their allocated values), each with its input held at 0 and a kT/C source in series with every switched capacitor. The sources are drawn with numpy from a fixed seed, hold one value through each phase and change only while every switch is open. Each output is sampled once a period, after phase 1, for 6000 periods after 200 for start-up, and its variance is compared with what ``noise.section_parts`` gives over 0 to 16 kHz with the output hold divided back out (``test_output_variance_matches_section_parts_and_not_twice_or_half`` in ``tests/test_section_noise.py``). The samples are correlated over a few tens of periods, so 6000 periods hold between 411 (high-pass) and 965 (band-pass) independent samples, and four spreads of the variance give the tolerances below. Every reading lies within 7 % of the model in power, and none would pass against twice or half of it. The file runs in about 26 s on one core.
+
+.. list-table:: Output noise of each section alone, sampled once a period, fast_hot (uVrms)
+   :header-rows: 1
+
+   * - section
+     - section_parts
+     - transient, seed 1
+     - transient, seed 2
+     - tolerance on power
+   * - high-pass (F)
+     - 54.55
+     - 52.80
+     - 53.85
+     - ±28 %
+   * - low-pass (E)
+     - 55.70
+     - 57.00
+     - 55.50
+     - ±22 %
+   * - all-pass (F)
+     - 88.77
+     - 89.01
+     - 89.59
+     - ±19 %
+   * - band-pass (E)
+     - 46.29
+     - 46.61
+     - 47.58
+     - ±18 %
+
+Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass and of the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3 and 16.2 % above the series-source value, against 1 + F/B = 7.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, the loop raises the kT/C noise at OUT from 110.80 to 110.94 uVrms, 0.26 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 129.53 to 129.65 uVrms. So the per-capacitor model reads 0.13 % low. Neither the model nor the allocation includes this correction.
+
 For each of the 24 section orders and 16 damping choices, the allocation first sets the unit OTAs at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
 
 Result
