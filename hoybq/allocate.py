@@ -378,14 +378,30 @@ def read(path):
         design.only(entry, SECTION_FIELDS, here)
         for field, kind in (("name", str), ("type", str), ("damping", str), ("position", int), ("unit_ff", list)):
             design.require(entry, field, kind, here)
+        units = entry["unit_ff"]
+        if len(units) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                                      for value in units):
+            raise design.DesignError(f"{here}: unit_ff must be two positive numbers, not {units!r}")
         for name in fl.NAMES:
             if name in entry:
                 design.only(entry[name], CELL_FIELDS, f"{here}, capacitor {name}")
                 for field in ("units", "ff"):
                     design.require_positive(entry[name], field, f"{here}, capacitor {name}")
+        if missing := [name for name in ("A", "B", "D") if name not in entry]:
+            raise design.DesignError(f"{here}: no capacitor {missing[0]}")
     for index, entry in enumerate(table.get("ota", [])):
         design.only(entry, POSITION_FIELDS, f"{where} [[ota]] {index + 1}")
     return table
+
+
+def capacitors(table):
+    """(name, capacitors in units of their integrator's unit, unit of each integrator in fF) of every
+    section of a capacitors file, in cascade order."""
+    found = []
+    for entry in table["section"]:
+        caps = {name: float(entry[name]["units"]) if name in entry else 0.0 for name in fl.NAMES}
+        found.append((entry["name"], caps, [float(value) for value in entry["unit_ff"]]))
+    return found
 
 
 def checked(spec_path, coefficients_path):

@@ -28,29 +28,7 @@ SWITCH_OHMS = 200.0
 
 # allocation
 def allocation(path=CAPACITORS):
-    """Every [[section]] as (name, capacitors in units, unit of each integrator in fF), in cascade order."""
-    table = design.load(path)
-    where = design.shown(path)
-    entries = table.get("section")
-    if not isinstance(entries, list) or not entries:
-        raise design.DesignError(f"{where}: no [[section]]")
-    found = []
-    for number, entry in enumerate(entries, 1):
-        place = f"{where} section {number}"
-        name = design.require(entry, "name", str, place)
-        units = design.require(entry, "unit_ff", list, place)
-        if len(units) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                                      and value > 0 for value in units):
-            raise design.DesignError(f"{place}: unit_ff must be two positive numbers, not {units!r}")
-        caps = dict.fromkeys(fl.NAMES, 0.0)
-        for capacitor in fl.NAMES:
-            if capacitor in entry:
-                caps[capacitor] = design.require_positive(entry[capacitor], "units", f"{place} {capacitor}")
-        missing = [capacitor for capacitor in ("A", "B", "D") if caps[capacitor] == 0]
-        if missing:
-            raise design.DesignError(f"{place}: no capacitor {missing[0]}")
-        found.append((name, caps, [float(value) for value in units]))
-    return found
+    return allocate.capacitors(allocate.read(path))
 
 
 SECTIONS = allocation()
@@ -244,9 +222,9 @@ def test_allocation_gives_every_section_in_cascade_order():
 
 @pytest.mark.parametrize("case, pattern", [
     ("no_such_file.toml", "no such design file"),
-    ("capacitors_one_unit.toml", r"section 1: unit_ff must be two positive numbers, not \[600.1\]"),
-    ("capacitors_no_units.toml", r"section 2 F: missing field 'units'"),
-    ("capacitors_no_b.toml", "section 1: no capacitor B"),
+    ("capacitors_one_unit.toml", r"\[\[section\]\] 1: unit_ff must be two positive numbers, not \[600.1\]"),
+    ("capacitors_no_units.toml", r"\[\[section\]\] 2, capacitor F: missing field 'units'"),
+    ("capacitors_no_b.toml", r"\[\[section\]\] 1: no capacitor B"),
 ])
 def test_allocation_refuses_a_missing_or_garbled_file(case, pattern):
     with pytest.raises(design.DesignError, match=pattern):
