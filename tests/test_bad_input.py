@@ -32,6 +32,16 @@ def check_fails(capsys, spec, coefficients, pattern):
     one_line(capsys.readouterr().err, r"^hoybq check: " + pattern)
 
 
+def spec_fails(tmp_path, capsys, text, pattern):
+    """A specification that check and optimise both refuse in one line, optimise writing nothing."""
+    spec = written(tmp_path, "spec.toml", text)
+    check_fails(capsys, spec, COEFFICIENTS, pattern)
+    out = tmp_path / "out.toml"
+    assert optimise.main([str(spec), "--out", str(out), "--plot", str(tmp_path / "p.png")]) == 1
+    one_line(capsys.readouterr().err, r"^hoybq optimise: " + pattern)
+    assert not out.exists()
+
+
 # numbers that are not finite
 @pytest.mark.parametrize("old, new, pattern", [
     ("hz = 420.0\nmax_db = -29.5", "hz = 420.0\nmax_db = nan", r"\S*spec\.toml: field mask\[1\]\.max_db is nan, not a finite number$"),
@@ -42,12 +52,7 @@ def check_fails(capsys, spec, coefficients, pattern):
     ("b = 160.0", "b = +inf", r"\S*spec\.toml: field section\[2\]\.b is inf"),
 ], ids=["nan bound", "minus inf bound", "inf clock", "inf tolerance", "nan delay", "inf coefficient"])
 def test_a_specification_with_a_number_that_is_not_finite_is_refused(tmp_path, capsys, old, new, pattern):
-    spec = written(tmp_path, "spec.toml", changed(SPEC, old, new))
-    check_fails(capsys, spec, COEFFICIENTS, pattern)
-    out = tmp_path / "out.toml"
-    assert optimise.main([str(spec), "--out", str(out), "--plot", str(tmp_path / "p.png")]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq optimise: " + pattern)
-    assert not out.exists()
+    spec_fails(tmp_path, capsys, changed(SPEC, old, new), pattern)
 
 
 def test_coefficients_and_capacitors_with_a_number_that_is_not_finite_are_refused(tmp_path, capsys):
@@ -104,12 +109,7 @@ def test_require_positive_refuses_infinity():
     ("unit_hz = 100.0", "unit_hz = 100.0\nclock = 32000.0", r"\S*spec\.toml: unknown field 'clock', expected one of clock_hz"),
 ], ids=["misspelt bound", "delay", "section", "top"])
 def test_an_unknown_field_of_the_specification_is_refused(tmp_path, capsys, old, new, pattern):
-    spec = written(tmp_path, "spec.toml", changed(SPEC, old, new))
-    check_fails(capsys, spec, COEFFICIENTS, pattern)
-    out = tmp_path / "out.toml"
-    assert optimise.main([str(spec), "--out", str(out), "--plot", str(tmp_path / "p.png")]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq optimise: " + pattern)
-    assert not out.exists()
+    spec_fails(tmp_path, capsys, changed(SPEC, old, new), pattern)
 
 
 def test_unknown_fields_of_the_coefficients_are_refused(tmp_path, capsys):
