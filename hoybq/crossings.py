@@ -8,8 +8,6 @@ from hoybq import netlist as hoybq_netlist
 
 CROSSINGS = design.ROOT / "design" / "crossings.toml"
 TEMPS = (0, 27, 85)
-
-
 FIELDS = ("name", "process", "res", "cap", "temp", "vdd")
 
 

@@ -256,7 +256,8 @@ def test_a_library_module_refuses_to_run(module, arguments):
     ("temp = 85", "temp = -300", r"temp = -300 C lies outside the models' -40 to 125 C"),
     ("temp = 85", "temp = 126", r"temp = 126 C lies outside"),
     ('name = "fast_hot_3v0"', 'name = "fast_hot_3v0"\nseed = 3', r"\[\[crossing\]\] 1: unknown field 'seed'"),
-], ids=["process", "resistor corner", "zero supply", "negative supply", "cold", "hot", "unknown field"])
+    ('name = "fast_wcs_hot_3v0"', 'name = "fast_hot_3v0"', r"crossing fast_hot_3v0: the name is given twice"),
+], ids=["process", "resistor corner", "zero supply", "negative supply", "cold", "hot", "unknown field", "twice"])
 def test_crossings_are_checked_at_load(tmp_path, old, new, pattern):
     path = written(tmp_path, "crossings.toml", changed(CROSSINGS, old, new))
     with pytest.raises(design.DesignError, match=r"crossings\.toml.*" + pattern):
