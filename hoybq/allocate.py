@@ -69,7 +69,10 @@ def mapped(sections, clock_hz, unit_hz, order, dampings):
             chosen.append(fl.map_section(numerator, denominator, section["type"], damping))
         except fl.MappingError as error:
             raise Unbuildable(f"{section['name']} at position {position}: {error}") from None
-    return fl.cascade(chosen, clock_hz)
+    try:
+        return fl.cascade(chosen, clock_hz)
+    except fl.MappingError as error:
+        raise Unbuildable(f"the scaled cascade: {error}") from None
 
 
 def responses(caps_list, hz, clock_hz):
@@ -430,7 +433,8 @@ def main(argv=None):
         mim = quantise.kit_mim()
         best, tried = search(sections, clock, unit, ota, mim)
         pathlib.Path(args.out).write_text(text(args.coefficients, sections, best, tried, ota))
-    except (cli.UsageError, design.DesignError, AllocationError, quantise.QuantiseError, OSError) as error:
+    except (cli.UsageError, design.DesignError, AllocationError, quantise.QuantiseError, noise.NoiseError,
+            OSError) as error:
         return cli.fail("hoybq allocate", error)
     typical, fast = estimate(best, ota)
     current = sum(p["units"] for p in best["positions"]) * ota["current"]
