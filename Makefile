@@ -18,7 +18,11 @@ export OPENBLAS_NUM_THREADS := 1
 # a recipe that fails leaves no fresh target behind
 .DELETE_ON_ERROR:
 
-CELLS := hoybq_ota hoybq_bias
+# position OTAs: hoybq_ota is the one of one core, and hoybq_ota_xN holds N cores for each other N that
+# design/capacitors.toml asks for (tests/test_positions.py keeps the two lists equal)
+CORES := 2 3 6
+POSITIONS := hoybq_ota $(CORES:%=hoybq_ota_x%)
+CELLS := $(POSITIONS) hoybq_bias
 COEFFICIENTS := build/design/coefficients.toml
 CAPACITORS := build/design/capacitors.toml
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -53,11 +57,18 @@ netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/design.py | $(INSTALLED)
 	$(PYTHON) -m hoybq.netlist --out build/cells $*
 
+build/cells/hoybq_ota_x%.spice: cells/hoybq_ota.spice.j2 design/sizing.toml hoybq/netlist.py hoybq/design.py | $(INSTALLED)
+	$(PYTHON) -m hoybq.netlist --out build/cells hoybq_ota_x$*
+
 gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/*.py hoybq/design.py build/cells/%.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_RUN) -rd out=$@ -rd netlist=build/cells/$*.spice -r layout/$*.py
+
+build/gds/hoybq_ota_x%.gds: layout/hoybq_ota.py layout/*.py hoybq/design.py build/cells/hoybq_ota_x%.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_RUN) -rd out=$@ -rd cell=hoybq_ota_x$* -rd netlist=build/cells/hoybq_ota_x$*.spice -r layout/hoybq_ota.py
 
 lef: $(LEFS)
 
@@ -69,7 +80,7 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 views: all
 	cp $(COEFFICIENTS) $(CAPACITORS) design/
 	cp $(NETLISTS) cells/
-	$(PYTHON) -m hoybq.symbol
+	$(PYTHON) -m hoybq.symbol --cores $(CORES)
 	@mkdir -p lef
 	cp $(LEFS) lef/
 

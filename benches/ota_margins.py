@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fold ratio, saturation margins and phase margin into small loads of the unit OTA, outside sign-off."""
+"""Fold ratio, saturation margins and phase margin into small loads of a position OTA, outside sign-off."""
 import math
 import pathlib
 import re
@@ -17,7 +17,7 @@ SIGNAL_PATH = {
     "pcas_l": "pmos", "pcas_r": "pmos", "mir_l": "pmos", "mir_r": "pmos",
 }
 QUANTITIES = ("ids", "vds", "vdss", "gm")
-LOADS = {1: (0.1e-12, 0.5e-12, 1e-12, 2e-12, 10e-12), 4: (0.1e-12, 0.5e-12, 1e-12)}
+LOADS = (0.1e-12, 0.5e-12, 1e-12, 2e-12, 10e-12)
 HAND_LOAD = 10e-12
 OP_LOAD = 10e-12
 LOW_OUT = 0.4
@@ -28,37 +28,11 @@ class MarginError(Exception):
 
 
 # decks
-def parallel(loop, units):
-    """The bench loop with its one OTA and bias source repeated, each copy fed by a source of its own."""
-    lines = loop.splitlines()
-    sources = [k for k, line in enumerate(lines) if line.split()[:1] == ["Ib"]]
-    amplifiers = [k for k, line in enumerate(lines) if line.split()[:1] == ["X1"]]
-    if len(sources) != 1 or len(amplifiers) != 1:
-        raise MarginError(f"loop deck holds {len(sources)} Ib sources and {len(amplifiers)} X1 instances, "
-                          f"expected one of each")
-    source = lines[sources[0]].split()
-    amplifier = lines[amplifiers[0]].split()
-    if len(source) != 4 or len(amplifier) != 8 or amplifier[4] != source[2]:
-        raise MarginError("loop deck does not feed X1 from Ib")
-    if units < 1:
-        raise MarginError(f"cannot place {units} units")
-    copies_source, copies_amplifier = [], []
-    for unit in range(1, units + 1):
-        net = source[2] if units == 1 else f"{source[2]}{unit}"
-        copies_source.append(" ".join(["Ib" if units == 1 else f"Ib{unit}", source[1], net, source[3]]))
-        copies_amplifier.append(" ".join([f"X{unit}", *amplifier[1:4], net, *amplifier[5:]]))
-    lines[sources[0]:sources[0] + 1] = copies_source
-    shift = len(copies_source) - 1
-    at = amplifiers[0] + (shift if amplifiers[0] > sources[0] else 0)
-    lines[at:at + 1] = copies_amplifier
-    return "\n".join(lines) + "\n"
-
-
-def loop_deck(title, header, cell, vdd, ibias, load, units, control):
-    loop = ota_bench.LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=ibias, load=load)
-    body = parallel(loop, units)
+def loop_deck(title, header, cell, vdd, ibias, load, control, name=CELL):
+    """The ota bench's loop around the cell netlist (cell) of the position OTA called name."""
+    body = ota_bench.LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=ibias, load_line=f"Cl out 0 {load}", cell=name)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
-    return f"* {CELL} {title}\n{header}\n{cell}\n{body}\n" + "\n".join(lines) + "\n"
+    return f"* {name} {title}\n{header}\n{cell}\n{body}\n" + "\n".join(lines) + "\n"
 
 
 def op_control(shift=0.0):
@@ -125,35 +99,33 @@ def hand_ugf(op, load):
     return op["in_p"]["gm"] / (2 * math.pi * load)
 
 
-def load_name(units, load):
-    return f"{units}x_{f'{load * 1e12:g}'.replace('.', 'p')}pf"
+def load_name(load):
+    return f"{f'{load * 1e12:g}'.replace('.', 'p')}pf"
 
 
 # runs
-def run_corner(corner, cell, folder, operating_point=True):
+def run_corner(corner, cell, folder, operating_point=True, name=CELL):
     header = spice.corner_header(corner)
     vdd = float(corner["vdd"])
     ibias = ota_bench.unit_current()
     folder = pathlib.Path(folder)
     results = {}
     if operating_point:
-        results.update(run_op(header, cell, vdd, ibias, folder))
+        results.update(run_op(header, cell, vdd, ibias, folder, name))
 
-    for units, loads in LOADS.items():
-        for load in loads:
-            name = load_name(units, load)
-            run_folder = folder / name
-            spice.run(loop_deck(f"{units} units into {load * 1e12:g} pF", header, cell, vdd, ibias, load, units,
-                                AC_CONTROL), run_folder, "gain")
-            ugf, margin = loop_gain(run_folder / "gain.txt")
-            results[f"ugf_{name}_khz"] = ugf * 1e-3
-            results[f"phase_margin_{name}_deg"] = margin
+    for load in LOADS:
+        run_folder = folder / load_name(load)
+        spice.run(loop_deck(f"into {load * 1e12:g} pF", header, cell, vdd, ibias, load, AC_CONTROL, name),
+                  run_folder, "gain")
+        ugf, margin = loop_gain(run_folder / "gain.txt")
+        results[f"ugf_{load_name(load)}_khz"] = ugf * 1e-3
+        results[f"phase_margin_{load_name(load)}_deg"] = margin
     return results
 
 
-def run_op(header, cell, vdd, ibias, folder):
+def run_op(header, cell, vdd, ibias, folder, name=CELL):
     results = {}
-    output = spice.run(loop_deck("operating point", header, cell, vdd, ibias, OP_LOAD, 1, op_control()),
+    output = spice.run(loop_deck("operating point", header, cell, vdd, ibias, OP_LOAD, op_control(), name),
                        folder, "op")
     op, out = parse_op(output)
     results["out_v"] = out
@@ -162,25 +134,26 @@ def run_op(header, cell, vdd, ibias, folder):
     results["i_sink_r_ua"] = abs(op["sink_r"]["ids"]) * 1e6
     results["fold_ratio"] = fold_ratio(op)
     margins = saturation_margins(op)
-    for name, margin in margins.items():
-        results[f"saturation_margin_{name}_mv"] = margin * 1e3
+    for device, margin in margins.items():
+        results[f"saturation_margin_{device}_mv"] = margin * 1e3
     results["saturation_margin_least_mv"] = least(margins)[1] * 1e3
-    results["hand_ugf_1x_10pf_khz"] = hand_ugf(op, HAND_LOAD) * 1e-3
+    results["hand_ugf_10pf_khz"] = hand_ugf(op, HAND_LOAD) * 1e-3
 
     # the same devices with OUT at the low end of the swing that the filter asks for
-    output = spice.run(loop_deck("operating point, low output", header, cell, vdd, ibias, OP_LOAD, 1,
-                                 op_control(LOW_OUT - vdd / 2)), folder, "op_low")
+    output = spice.run(loop_deck("operating point, low output", header, cell, vdd, ibias, OP_LOAD,
+                                 op_control(LOW_OUT - vdd / 2), name), folder, "op_low")
     op, out = parse_op(output)
     results["low_out_v"] = out
-    for name, margin in saturation_margins(op).items():
-        results[f"low_saturation_margin_{name}_mv"] = margin * 1e3
+    for device, margin in saturation_margins(op).items():
+        results[f"low_saturation_margin_{device}_mv"] = margin * 1e3
     return results
 
 
 def main(argv=None):
     parser = cli.Parser(prog="benches/ota_margins.py")
     parser.add_argument("--corner", action="append", help="corner of the limits file, repeatable; all if not given")
-    parser.add_argument("--netlist", help="OTA netlist, rendered from design/sizing.toml if not given")
+    parser.add_argument("--cell", default=CELL, help="the position OTA: hoybq_ota, or hoybq_ota_xN of N cores")
+    parser.add_argument("--netlist", help="netlist of that cell, rendered from design/sizing.toml if not given")
     parser.add_argument("--stability-only", action="store_true",
                         help="skip the operating point, which needs the device names of the schematic")
     parser.add_argument("--dir", default="build/bench/ota_margins")
@@ -188,11 +161,13 @@ def main(argv=None):
         args = parser.parse_args(argv)
         names = args.corner or list(spice.corners())
         table = {name: spice.corner(name) for name in names}
+        ota_bench.position_cell(args.cell)
         if args.netlist:
             cell = pathlib.Path(args.netlist).read_text()
         else:
-            cell = netlist.render(CELL, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
-        results = {name: run_corner(table[name], cell, pathlib.Path(args.dir) / name, not args.stability_only)
+            cell = netlist.render(args.cell, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+        results = {name: run_corner(table[name], cell, pathlib.Path(args.dir) / args.cell / name,
+                                    not args.stability_only, args.cell)
                    for name in names}
     except (cli.UsageError, OSError, MarginError, design.DesignError, measure.MeasureError,
             ota_bench.BenchError, spice.SimulationError) as error:

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Per-period cost and phase-end error of a transient of the unit OTA in a damped SC integrator."""
+"""Per-period cost and phase-end error of a transient of a position OTA in a damped SC integrator."""
+import functools
 import pathlib
+import re
 import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import cli, design, netlist, ota_bench, settling, spice  # noqa: E402
+from hoybq import cli, design, merge, netlist, ota_bench, settling, spice  # noqa: E402
 
 PERIOD = 31.25e-6
 GAP = 0.5e-6
@@ -22,7 +24,7 @@ SETTINGS = {
 }
 REFERENCE = {"reltol": 1e-6, "maxstep": 20e-9, "tstep": 20e-9}
 
-DECK = """* hoybq_ota in a damped SC integrator
+DECK = """* {cell} in a damped SC integrator
 {header}
 {netlist}
 
@@ -63,7 +65,7 @@ Xcd db da cap_cmim w=18.2u l=18.2u
 Xci inn out cap_cmim w=51.6u l=51.6u
 
 * OTA and load
-X1 cm inn out ib vdd vss hoybq_ota
+X1 cm inn out ib vdd vss {cell}
 Cload out 0 2p
 
 * defined start
@@ -90,10 +92,10 @@ class BenchError(Exception):
     pass
 
 
-def deck(header, cell, vdd, ibias, periods, setting):
+def deck(header, ota, vdd, ibias, periods, setting, cell="hoybq_ota"):
     high = 0.5 * PERIOD - 2 * GAP
-    return DECK.format(header=header, netlist=cell, vdd=vdd, vcm=vdd / 2, ibias=ibias, gap=GAP, edge=EDGE,
-                       high=high, period=PERIOD, second=0.5 * PERIOD + GAP, stop=periods * PERIOD, **setting)
+    return DECK.format(header=header, netlist=ota, cell=cell, vdd=vdd, vcm=vdd / 2, ibias=ibias, gap=GAP,
+                       edge=EDGE, high=high, period=PERIOD, second=0.5 * PERIOD + GAP, stop=periods * PERIOD, **setting)
 
 
 def phase_ends(periods):
@@ -124,11 +126,80 @@ def chosen_setting(args):
     return setting
 
 
+def position_ota(cell):
+    template, _, _ = netlist.template_of(cell)
+    if template != "hoybq_ota":
+        raise BenchError(f"cell {cell!r} is not a position OTA (hoybq_ota or hoybq_ota_xN)")
+    return cell
+
+
+def ota_text(path, cell):
+    """The OTA netlist from a file, or rendered from design/sizing.toml."""
+    if path is None:
+        return netlist.render(cell, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+    text = pathlib.Path(path).read_text()
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
+        raise BenchError(f"{path} defines no .subckt {cell}, give its cell with --cell")
+    return text
+
+
+def variants(text, merged, compare):
+    """OTA netlists to run, by the suffix of their figures."""
+    if compare:
+        return {"_unmerged": text, "_merged": merge.merge(text)}
+    return {"": merge.merge(text) if merged else text}
+
+
+def per_period(cost, short, long):
+    """ms of CPU a period, the difference of two lengths leaving out the operating point and the start-up."""
+    return 1e3 * (cost[long] - cost[short]) / (long - short)
+
+
+def merge_difference(merged, unmerged, step):
+    """Largest phase-end difference of the merged run against the unmerged one, in V and in % of the step."""
+    difference, _ = settling.phase_end_error(merged, unmerged, SKIP)
+    return difference, 100 * difference / step
+
+
+def lengths(written, ota, counts, setting, folder):
+    """CPU seconds of a run of each length, and the phase-end samples of the last."""
+    cost = {}
+    for periods in counts:
+        cost[periods], time, out = run(written(ota, periods=periods, setting=setting), folder / str(periods))
+    return cost, settling.sample(time, out, phase_ends(counts[-1]))
+
+
+def report(setting, counts, devices, cost, errors, step, compare):
+    short, long = counts
+    print(f"reltol = {setting['reltol']:g}")
+    print(f"maxstep_ns = {setting['maxstep'] * 1e9:g}")
+    print(f"tstep_ns = {setting['tstep'] * 1e9:g}")
+    if compare:
+        print(f"reference = {compare['reference']}")
+    for suffix in devices:
+        print(f"devices{suffix} = {devices[suffix]}")
+        print(f"cpu_s_{short}{suffix} = {cost[suffix][short]:.3f}")
+        print(f"cpu_s_{long}{suffix} = {cost[suffix][long]:.3f}")
+        print(f"cpu_ms_per_period{suffix} = {per_period(cost[suffix], short, long):.3f}")
+    print(f"step_mv = {step * 1e3:.4g}")
+    for suffix, error in errors.items():
+        print(f"phase_end_error_uv{suffix} = {error * 1e6:.4g}")
+        print(f"phase_end_error_pct{suffix} = {100 * error / step:.4g}")
+    if compare:
+        print(f"merge_difference_uv = {compare['difference'] * 1e6:.4g}")
+        print(f"merge_difference_pct = {compare['difference_pct']:.4g}")
+
+
 def main(argv=None):
     parser = cli.Parser(prog="benches/sc_integrator.py")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cell", default="hoybq_ota", help="position OTA cell, hoybq_ota or hoybq_ota_xN")
     parser.add_argument("--netlist", help="OTA netlist, for example an extracted one; "
                                           "rendered from design/sizing.toml if not given")
+    parser.add_argument("--merge", action="store_true", help="merge parallel fingers of the OTA netlist, "
+                                                             "for the reference run too")
+    parser.add_argument("--compare-merge", action="store_true",
+                        help="run the OTA netlist unmerged and merged, against one reference")
     parser.add_argument("--setting", choices=sorted(SETTINGS), default="default")
     parser.add_argument("--reltol", type=float)
     parser.add_argument("--maxstep", type=float, help="s")
@@ -142,40 +213,36 @@ def main(argv=None):
             raise BenchError("give two different period counts")
         if long <= SKIP + 1:
             raise BenchError(f"the longer run needs more than {SKIP + 1} periods for the phase-end error")
+        cell = position_ota(args.cell)
         corner = spice.corner(args.corner)
         header = spice.corner_header(corner)
-        if args.netlist:
-            cell = pathlib.Path(args.netlist).read_text()
-        else:
-            cell = netlist.render("hoybq_ota", design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+        text = ota_text(args.netlist, cell)
+        runs = variants(text, args.merge, args.compare_merge)
+        devices = {suffix: merge.count_devices(ota) for suffix, ota in runs.items()}
         vdd = float(corner["vdd"])
-        ibias = ota_bench.unit_current()
+        written = functools.partial(deck, header, vdd=vdd, ibias=ota_bench.unit_current(), cell=cell)
         setting = chosen_setting(args)
         folder = pathlib.Path(args.dir)
 
-        cost = {}
-        for periods in (short, long):
-            text = deck(header, cell, vdd, ibias, periods, setting)
-            cost[periods], time, out = run(text, folder / str(periods))
-        _, reference_time, reference_out = run(deck(header, cell, vdd, ibias, long, REFERENCE), folder / "reference")
+        cost, samples = {}, {}
+        for suffix, ota in runs.items():
+            cost[suffix], samples[suffix] = lengths(written, ota, (short, long), setting, folder / suffix.lstrip("_"))
+        reference_ota = merge.merge(text) if args.merge else text
+        _, reference = lengths(written, reference_ota, (long,), REFERENCE, folder / "reference")
 
-        instants = phase_ends(long)
-        error, step = settling.phase_end_error(settling.sample(time, out, instants),
-                                               settling.sample(reference_time, reference_out, instants), SKIP)
-    except (cli.UsageError, OSError, BenchError, design.DesignError, ota_bench.BenchError,
+        errors = {}
+        for suffix, values in samples.items():
+            errors[suffix], step = settling.phase_end_error(values, reference, SKIP)
+        compare = {}
+        if args.compare_merge:
+            compare["reference"] = "merged" if args.merge else "unmerged"
+            compare["difference"], compare["difference_pct"] = merge_difference(samples["_merged"],
+                                                                                samples["_unmerged"], step)
+    except (cli.UsageError, OSError, BenchError, design.DesignError, merge.MergeError, ota_bench.BenchError,
             settling.SettlingError, spice.SimulationError) as error:
         return cli.fail("sc integrator failed", error)
 
-    print(f"reltol = {setting['reltol']:g}")
-    print(f"maxstep_ns = {setting['maxstep'] * 1e9:g}")
-    print(f"tstep_ns = {setting['tstep'] * 1e9:g}")
-    print(f"cpu_s_{short} = {cost[short]:.3f}")
-    print(f"cpu_s_{long} = {cost[long]:.3f}")
-    # the difference of two lengths leaves out the operating point and the start-up
-    print(f"cpu_ms_per_period = {1e3 * (cost[long] - cost[short]) / (long - short):.3f}")
-    print(f"step_mv = {step * 1e3:.4g}")
-    print(f"phase_end_error_uv = {error * 1e6:.4g}")
-    print(f"phase_end_error_pct = {100 * error / step:.4g}")
+    report(setting, (short, long), devices, cost, errors, step, compare)
     return 0
 
 

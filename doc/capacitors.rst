@@ -108,12 +108,12 @@ The whole sections are checked the same way. One ideal-switch transient holds al
 
 Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass and of the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3 and 16.2 % above the series-source value, against 1 + F/B = 7.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, the loop raises the kT/C noise at OUT from 110.80 to 110.94 uVrms, 0.26 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 129.53 to 129.65 uVrms. So the per-capacitor model reads 0.13 % low. Neither the model nor the allocation includes this correction.
 
-For each of the 24 section orders and 16 damping choices, the allocation first sets the unit OTAs at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
+For each of the 24 section orders and 16 damping choices, the allocation first sets the OTA cores (units) at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
 
 Result
 ------
 
-No choice meets 115 uVrms. The least noise, 129.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (E), all-pass (F), band-pass (E), with 173,045 um² of MIM including 9,431 um² of dummy strips, and 21 unit OTAs drawing 136.5 uA. So the noise target gives by 14.5 uVrms (13 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 20 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
+No choice meets 115 uVrms. The least noise, 129.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (E), all-pass (F), band-pass (E), with 173,045 um² of MIM including 9,431 um² of dummy strips, and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 14.5 uVrms (13 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 20 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
 
 .. list-table:: Noise at OUT, 0.3 to 3.4 kHz, by source (uVrms, ``design/capacitors.toml``)
    :header-rows: 1
@@ -294,18 +294,24 @@ OTA positions
 
 Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). A position settles when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing. The settling time is given for the settling count.
 
+For the phase-margin table of each position OTA, every position also gets the lightest load and the strongest feedback it can see in either phase: c_least_pf keeps only the capacitors that stay on the output in both phases (the unswitched ones, and the 5 pF of the pin at the last OTA), and beta_most counts only the unswitched capacitors on the virtual ground beside the integrating one. The pair is a bound, below any phase's real load, until the loads of each phase are taken from the branch table with the cascade's settling. At s1.1 and s3.1 nothing unswitched is left on the output, so the bound is the cell alone in unity feedback.
+
 .. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
    :header-rows: 1
 
    * - position
      - C_Leff (pF)
      - beta
+     - least C (pF)
+     - beta_most
      - step (V)
      - units for settling
      - units
      - settling (us)
    * - hold
      - 15.65
+     - 1
+     - 15.05
      - 1
      - 0.232
      - 1
@@ -314,6 +320,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s1.1
      - 3.64
      - 0.821
+     - 0.00
+     - 1
      - 0.155
      - 1
      - 1
@@ -321,6 +329,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s1.2
      - 14.22
      - 0.366
+     - 7.39
+     - 0.400
      - 0.350
      - 2
      - 2
@@ -328,6 +338,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s2.1
      - 13.60
      - 0.531
+     - 4.11
+     - 0.769
      - 0.364
      - 1
      - 2
@@ -335,6 +347,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s2.2
      - 60.81
      - 0.683
+     - 6.59
+     - 0.912
      - 0.352
      - 3
      - 3
@@ -342,6 +356,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s3.1
      - 23.45
      - 0.717
+     - 0.00
+     - 1
      - 0.356
      - 2
      - 3
@@ -349,6 +365,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s3.2
      - 27.81
      - 0.239
+     - 3.97
+     - 1
      - 0.352
      - 4
      - 6
@@ -356,6 +374,8 @@ Every position's step is the largest change of its output in one period for a fu
    * - s4.1
      - 7.54
      - 0.417
+     - 4.14
+     - 0.451
      - 0.342
      - 1
      - 2
@@ -363,9 +383,11 @@ Every position's step is the largest change of its output in one period for a fu
    * - s4.2
      - 15.07
      - 0.724
+     - 10.20
+     - 1
      - 0.337
      - 1
      - 1
      - 9.36
 
-The 21 units draw 136.5 uA at 6.5 uA each, against the 140 uA of the plan's supply budget. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.3 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.
+Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.3 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.

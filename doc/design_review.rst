@@ -23,12 +23,12 @@ First review
    * - R2
      - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
      - high
-     - One unit OTA (hoybq_ota), placed N times in parallel at each position. The unit is built. N per position comes from the capacitance allocation.
-     - Partly built. ``design/capacitors.toml`` gives C_Leff, beta, the largest step and N for the hold and all eight positions, with the unit's tail current and gm taken at the bias tree's least current (``test_settling_needs_more_units_for_more_load``, ``test_one_unit_settles_like_the_plan_says``). The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
+     - One unit OTA (hoybq_ota), whose core is scaled by N at each position with one bias leg (hoybq_ota_xN). The cells for N = 1, 2, 3 and 6 are built. N per position comes from the capacitance allocation.
+     - Partly built. ``design/capacitors.toml`` gives C_Leff, beta, the least load and strongest feedback, the largest step and N for the hold and all eight positions, with the unit's tail current and gm taken at the bias tree's least current (``test_settling_needs_more_units_for_more_load``, ``test_one_unit_settles_like_the_plan_says``). The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
    * - R3
      - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
      - high
-     - The unit OTA folds 1.2 times its tail current (2.50 uA against 2.07 uA at tt) and draws 6.5 uA with its share of the bias, so the 140 uA of OTA current buys 21 units. The bias spread is held to ±15 % by the CTAT leg.
+     - The unit OTA folds 1.2 times its tail current (2.50 uA against 2.07 uA at tt). A position OTA draws 5.0 uA a core and 1.5 uA for its one bias leg, so the 21 cores in 9 positions draw 119.0 uA of the 140 uA of OTA current. The bias spread is held to ±15 % by the CTAT leg.
      - The ota bench prints both slew rates into 20 pF and the lowest folding-branch current while slewing (fold_min_ua), at every corner in signoff. The bias cell's CTAT leg flattens the temperature slope, but rppd's ±10 % and the VGS spread leave -18.3 to +19.8 % over the crossings, temperatures and mismatch (see the bias design notes), so the ss/bcs/85 °C crossing takes +20 %, not +15 %. This is the listed miss bias_spread_15pct. The supply bench comes with the whole filter (step 5).
    * - R4
      - The noise margin was spent at fast_hot, and trnoise ignores the seed, so a met noise row could fail at random.
@@ -89,7 +89,7 @@ Each case below holds for the plan as written, checked by hand against the plan.
      - No bench powers the macro up. The bias bench is an .op and the filter transients start from a saved operating point, so a start-up device that is too weak or turns off too early passes every row.
      - high
      - bias.error_pct is also taken at the end of a transient that ramps VDD from 0 V with every node discharged, once in 1 us and once in 10 ms, at every corner. One whole-filter run starts the same way. The unit OTA's own bias already has no zero-current state (see the OTA design notes).
-     - Partly built. ``test_bias_leaves_the_zero_state`` ramps the unit OTA from 0 V in 1 us and 1 ms at slow_cold on the schematic. The bias bench takes error_pct at the .op, after both ramps, and 1 ms after the core is forced into its zero-current state, at every corner in signoff. Both ramps start the core even without its start-up device, so the held zero state is the part that tests it, and the planted fault startup_never_kicks (a kick device that never conducts) fails bias_current there. The whole-filter start-up run comes with the whole macro (step 5).
+     - Partly built. ``test_bias_leaves_the_zero_state`` ramps the unit OTA and the position OTA of six cores from 0 V in 1 us and 1 ms at slow_cold on the schematic. The bias bench takes error_pct at the .op, after both ramps, and 1 ms after the core is forced into its zero-current state, at every corner in signoff. Both ramps start the core even without its start-up device, so the held zero state is the part that tests it, and the planted fault startup_never_kicks (a kick device that never conducts) fails bias_current there. The whole-filter start-up run comes with the whole macro (step 5).
    * - C3
      - At 1300 Hz the mask is 0.40 dB wide, so no response has more than 0.20 dB of margin. Narrowing it by the 0.2 dB passband budget on each side leaves no window, so centring finds no passing sample. A filter can also meet every row and still leave the mask by 0.19 dB of circuit error.
      - high

@@ -25,7 +25,7 @@ SETTLE_ERROR = 1e-3
 HOLD_CAPACITOR = 5e-12  # plan's sampling capacitor of the input hold, an estimate until that cell exists
 SMALLEST_UNIT_FF = 20.0
 AREA_MARGIN = 0.02  # of MIM.gR, kept free for the quantisation
-OTA_CURRENT_LIMIT = 140e-6  # the plan's supply budget for every unit OTA, hold included
+OTA_CURRENT_LIMIT = 140e-6  # the plan's supply budget for every position OTA, hold included
 HOLD_UNITS = 1
 DUMMY_STRIP_UM = 3.0  # dummy MIM strips around each section's array
 
@@ -39,7 +39,7 @@ class Unbuildable(AllocationError):
 
 
 UNIT_FIELDS = {"settling": ("tail_current", "gm", "bias_low"), "noise": ("inband_rms", "inband_rms_tt"),
-               "supply": ("unit_current",)}
+               "supply": ("core_current", "bias_leg_current")}
 
 
 def unit_ota(path=OTA_UNIT):
@@ -54,8 +54,14 @@ def unit_ota(path=OTA_UNIT):
         "bias_low": design.require_positive(table.get("settling"), "bias_low", f"{where} [settling]"),
         "noise": design.require_positive(table.get("noise"), "inband_rms", f"{where} [noise]"),
         "noise_tt": design.require_positive(table.get("noise"), "inband_rms_tt", f"{where} [noise]"),
-        "current": design.require_positive(table.get("supply"), "unit_current", f"{where} [supply]"),
+        "core": design.require_positive(table.get("supply"), "core_current", f"{where} [supply]"),
+        "leg": design.require_positive(table.get("supply"), "bias_leg_current", f"{where} [supply]"),
     }
+
+
+def ota_current(units, ota):
+    """Supply current of the position OTAs with these core counts: N cores and one bias leg a position."""
+    return sum(units) * ota["core"] + len(units) * ota["leg"]
 
 
 def mapped(sections, clock_hz, unit_hz, order, dampings):
@@ -182,7 +188,12 @@ def settle_units(step, beta, load_f, ota, phase_s):
 
 
 def positions(caps_list, units_ff, clock_hz, ota):
-    """C_Leff, beta, the largest step a period and the units that settle it, for the hold and every OTA."""
+    """C_Leff, beta, the largest step a period and the units that settle it, for the hold and every OTA.
+
+    c_leff lumps every branch that the output drives in either phase. c_least keeps only those that stay on it
+    in both phases (the unswitched ones), and beta_most counts only the unswitched capacitors on the virtual
+    ground, so the pair bounds the lightest load and the strongest feedback of either phase, the case of least
+    phase margin, until the loads of each phase are taken from the branch table."""
     hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], 400)
     stages = responses(caps_list, hz, clock_hz)
     step_of = 2 * INPUT_PEAK * numpy.sin(numpy.pi * hz / clock_hz)
@@ -192,30 +203,45 @@ def positions(caps_list, units_ff, clock_hz, ota):
     # input hold: flip-around, so beta is 1, and its load is the first section's input branches
     first = caps_list[0]
     load = sum(first[name] * units_ff[0] for name in fl.INPUTS[1]) + sum(first[name] * units_ff[1] for name in fl.INPUTS[2])
+    least = unswitched(first, fl.INPUTS[1], units_ff[0]) + unswitched(first, fl.INPUTS[2], units_ff[1])
     step = float(step_of.max())
     units, time = settle_units(step, 1.0, load * noise.FEMTO, ota, phase)
     found.append({"name": "hold", "section": None, "beta": 1.0, "c_leff": load * noise.FEMTO, "step": step,
-                  "settle_units": units, "settle_time": time})
+                  "beta_most": 1.0, "c_least": least * noise.FEMTO, "settle_units": units, "settle_time": time})
     for index, caps in enumerate(caps_list):
         before, v1, vo = stages[index]
         unit1, unit2 = units_ff[2 * index], units_ff[2 * index + 1]
         total1 = sum(caps[name] for name in fl.GROUNDS[1])
         total2 = sum(caps[name] for name in fl.GROUNDS[2])
         beta1, beta2 = caps["D"] / total1, caps["B"] / total2
+        most1 = caps["D"] / (caps["D"] + sum(caps[name] for name in fl.GROUNDS[1][1:] if name not in fl.SWITCHED))
+        most2 = caps["B"] / (caps["B"] + sum(caps[name] for name in fl.GROUNDS[2][1:] if name not in fl.SWITCHED))
         load1 = caps["A"] * unit2 + caps["D"] * unit1 * (1 - beta1)
+        least1 = caps["D"] * unit1 * (1 - most1)
         load2 = (caps["C"] + caps["E"]) * unit1 + caps["F"] * unit2 + caps["B"] * unit2 * (1 - beta2)
+        least2 = caps["E"] * unit1 + caps["B"] * unit2 * (1 - most2)
         if index + 1 < len(caps_list):
             after = caps_list[index + 1]
             load2 += sum(after[name] * units_ff[2 * index + 2] for name in fl.INPUTS[1])
             load2 += sum(after[name] * units_ff[2 * index + 3] for name in fl.INPUTS[2])
+            least2 += unswitched(after, fl.INPUTS[1], units_ff[2 * index + 2])
+            least2 += unswitched(after, fl.INPUTS[2], units_ff[2 * index + 3])
         else:
             load2 += PIN_LOAD / noise.FEMTO
-        for ground, beta, load, node in ((1, beta1, load1, before * v1), (2, beta2, load2, before * vo)):
+            least2 += PIN_LOAD / noise.FEMTO
+        for ground, beta, load, most, least, node in ((1, beta1, load1, most1, least1, before * v1),
+                                                      (2, beta2, load2, most2, least2, before * vo)):
             step = float((numpy.abs(node) * step_of).max())
             units, time = settle_units(step, beta, load * noise.FEMTO, ota, phase)
             found.append({"name": f"s{index + 1}.{ground}", "section": index, "ground": ground, "beta": beta,
-                          "c_leff": load * noise.FEMTO, "step": step, "settle_units": units, "settle_time": time})
+                          "c_leff": load * noise.FEMTO, "beta_most": most, "c_least": least * noise.FEMTO,
+                          "step": step, "settle_units": units, "settle_time": time})
     return found
+
+
+def unswitched(caps, names, unit_ff):
+    """fF of the capacitors among names that no switch takes off their nodes in either phase."""
+    return sum(caps[name] * unit_ff for name in names if name not in fl.SWITCHED)
 
 
 def ota_noise(items, units, density_rms):
@@ -227,7 +253,9 @@ def ota_units(items, settle, ota):
     """Unit OTAs per integrator: at least what settles, then one more at a time where it lowers the OTA
     noise most, until the OTA share meets its budget or the OTA current reaches its limit."""
     units = list(settle)
-    limit = int(OTA_CURRENT_LIMIT / ota["current"] + 1e-9) - HOLD_UNITS
+    # the hold and every integrator take one bias leg each, whatever their core counts
+    legs = (len(items) + 1) * ota["leg"]
+    limit = int((OTA_CURRENT_LIMIT - legs) / ota["core"] + 1e-9) - HOLD_UNITS
     while math.sqrt(sum(ota_noise(items, units, ota["noise"]))) > OTA_BUDGET and sum(units) < limit:
         powers = ota_noise(items, units, ota["noise"])
         gains = [powers[k] / (units[k] + 1) for k in range(len(items))]
@@ -331,7 +359,8 @@ def text(coefficients_path, sections, best, tried, ota):
              f"dummy_area_um2 = {sum(item['dummies'] for item in best['layout']):.1f}",
              f"total_area_um2 = {best['area']:.1f}",
              f"ota_units = {sum(p['units'] for p in best['positions'])}",
-             f"ota_current_ua = {sum(p['units'] for p in best['positions']) * ota['current'] * 1e6:.1f}", "",
+             f"ota_positions = {len(best['positions'])}",
+             f"ota_current_ua = {ota_current([p['units'] for p in best['positions']], ota) * 1e6:.1f}", "",
              "[noise_uvrms.tt]"]
     lines += [f'"{name}" = {value * 1e6:.2f}' for name, value in typical.items()]
     lines += ["", "[noise_uvrms.fast_hot]"]
@@ -350,18 +379,21 @@ def text(coefficients_path, sections, best, tried, ota):
                          f"fraction_um = {fraction}}}")
     for item in best["positions"]:
         lines += ["", "[[ota]]", f'position = "{item["name"]}"', f"c_leff_pf = {item['c_leff'] * 1e12:.3f}",
-                  f"beta = {item['beta']:.4f}", f"step_v = {item['step']:.4f}", f"units = {item['units']}",
+                  f"beta = {item['beta']:.4f}", f"c_least_pf = {item['c_least'] * 1e12:.3f}",
+                  f"beta_most = {item['beta_most']:.4f}", f"step_v = {item['step']:.4f}", f"units = {item['units']}",
                   f"settle_units = {item['settle_units']}", f"noise_units = {item['noise_units']}",
                   f"settle_us = {item['settle_time'] * 1e6:.2f}"]
     return "\n".join(lines) + "\n"
 
 
-FILE_FIELDS = ("orders_tried", "mim_area_um2", "dummy_area_um2", "total_area_um2", "ota_units", "ota_current_ua",
+FILE_FIELDS = ("orders_tried", "mim_area_um2", "dummy_area_um2", "total_area_um2", "ota_units", "ota_positions",
+               "ota_current_ua",
                "noise_uvrms", "section", "ota")
 NOISE_SOURCES = ("kT/C", "OTA", *SHARES_FAST_HOT, "total")
 SECTION_FIELDS = ("name", "type", "damping", "position", "unit_ff", *fl.NAMES)
 CELL_FIELDS = ("units", "ff", "cells", "fraction_um")
-POSITION_FIELDS = ("position", "c_leff_pf", "beta", "step_v", "units", "settle_units", "noise_units", "settle_us")
+POSITION_FIELDS = ("position", "c_leff_pf", "beta", "c_least_pf", "beta_most", "step_v", "units", "settle_units",
+                   "noise_units", "settle_us")
 
 
 def read(path):
@@ -437,7 +469,7 @@ def main(argv=None):
             OSError) as error:
         return cli.fail("hoybq allocate", error)
     typical, fast = estimate(best, ota)
-    current = sum(p["units"] for p in best["positions"]) * ota["current"]
+    current = ota_current([p["units"] for p in best["positions"]], ota)
     print("order " + ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(best["order"], best["dampings"])))
     print(cli.figure("mim_area_um2", best["area"], ".0f",
                      (f"MIM.gR {mim.chip_area_um2:.0f} um2 a chip", best["area"] <= mim.chip_area_um2)))

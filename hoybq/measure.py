@@ -48,6 +48,13 @@ def unity_gain(frequency, gain_db, phase_deg):
     return float(ugf), float(180.0 + phase)
 
 
+def loop_crossing(frequency, gain_db, phase_deg, beta):
+    """Crossover frequency and phase margin of the loop gain beta times a non-inverting open-loop gain."""
+    if not 0 < beta <= 1:
+        raise MeasureError(f"feedback factor {beta!r} is not in (0, 1]")
+    return unity_gain(frequency, numpy.asarray(gain_db, dtype=float) + db(beta), phase_deg)
+
+
 def swing(out_levels, gain_db, reference, floor_db):
     """Output range around the reference level over which the gain stays at or above floor_db."""
     out_levels, gain_db = _arrays(out_levels, gain_db)

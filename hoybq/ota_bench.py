@@ -1,4 +1,4 @@
-"""Open-loop gain, stability, swing, noise and slew of the unit OTA."""
+"""Open-loop gain, stability, swing, noise, slew and supply current of a position OTA (hoybq_ota, hoybq_ota_xN)."""
 import os
 import pathlib
 import re
@@ -6,12 +6,13 @@ import sys
 
 import numpy
 
-from hoybq import cli, design, measure, spice
+from hoybq import allocate, cli, design, measure, merge, spice
 from hoybq.bench import BenchError, read_columns
 from hoybq import bench
 from hoybq import netlist as hoybq_netlist
 
 CELL = "hoybq_ota"
+CAPACITORS = design.ROOT / "design" / "capacitors.toml"
 GAIN_LOAD = 10e-12
 SLEW_LOAD = 20e-12
 STEP = 1.0
@@ -31,8 +32,8 @@ Ib vdd ib {ibias}
 Vcm cm 0 {vcm} ac 1
 
 * OTA and load
-X1 cm inn out ib vdd vss hoybq_ota
-Cl out 0 {load}
+X1 cm inn out ib vdd vss {cell}
+{load_line}
 
 * feedback closed at DC only, Vshift moves OUT for the swing sweep
 Lfb out shift 1e13
@@ -45,16 +46,53 @@ def unit_current(path=design.SIZING):
     return design.unit_current(path)
 
 
-def _one_definition(lines):
-    count = sum(1 for line in lines if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I))
+def _one_definition(lines, cell=CELL):
+    count = sum(1 for line in lines if re.match(rf"\s*\.subckt\s+{cell}\s", line + " ", re.I))
     if count != 1:
-        raise BenchError(f"netlist holds {count} definitions of {CELL}")
+        raise BenchError(f"netlist holds {count} definitions of {cell}")
 
 
-def probe_branches(netlist):
+def position_cell(cell):
+    """The core count of a position OTA's cell name; any other cell is refused."""
+    template, _, cores = hoybq_netlist.template_of(cell)
+    if template != CELL:
+        raise BenchError(f"{cell} is no position OTA; the ota bench runs hoybq_ota and hoybq_ota_xN")
+    return cores
+
+
+def position_loads(cores, path=CAPACITORS):
+    """The least and the most load that any position of this many cores drives in the allocation:
+    {"least": (load in F, feedback factor, position), "most": (...)}.
+
+    The least is the load that stays on the output in both phases, with the feedback factor of the phase in
+    which only unswitched capacitors load the virtual ground, so it bounds the stability case from below. The
+    most is the allocation's load with every branch lumped on the output, and its feedback factor."""
+    where = design.shown(path)
+    table = allocate.read(path)
+    found = [entry for entry in table.get("ota", []) if entry.get("units") == cores]
+    if not found:
+        counts = sorted({entry.get("units") for entry in table.get("ota", [])})
+        raise BenchError(f"{where}: no OTA position has {cores} units (the positions have {counts})")
+    for entry in found:
+        here = f"{where} [[ota]] {entry.get('position')}"
+        for field in ("c_leff_pf", "beta", "beta_most"):
+            design.require_positive(entry, field, here)
+        least = design.require(entry, "c_least_pf", float, here)
+        if not 0 <= least <= entry["c_leff_pf"]:
+            raise BenchError(f"{here}: c_least_pf = {least:g} is not between 0 and c_leff_pf")
+        for field in ("beta", "beta_most"):
+            if entry[field] > 1:
+                raise BenchError(f"{here}: {field} = {entry[field]:g} is above 1")
+    least = min(found, key=lambda entry: (entry["c_least_pf"], -entry["beta_most"]))
+    most = max(found, key=lambda entry: (entry["c_leff_pf"], -entry["beta"]))
+    return {"least": (least["c_least_pf"] * 1e-12, least["beta_most"], least["position"]),
+            "most": (most["c_leff_pf"] * 1e-12, most["beta"], most["position"])}
+
+
+def probe_branches(netlist, cell=CELL):
     """Netlist copy with a 0 V source in series with the source of each folding-branch NMOS cascode."""
     lines = netlist.splitlines()
-    _one_definition(lines)
+    _one_definition(lines, cell)
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
@@ -65,7 +103,7 @@ def probe_branches(netlist):
     out = []
     inside = False
     for line in joined:
-        if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I):
+        if re.match(rf"\s*\.subckt\s+{cell}\s", line + " ", re.I):
             inside = True
         elif re.match(r"\s*\.ends\b", line, re.I) and inside:
             for side, (_, source) in BRANCHES.items():
@@ -91,31 +129,45 @@ def probe_branches(netlist):
     return "\n".join(out) + "\n"
 
 
-def loop_deck(title, header, netlist, vdd, control, sizing=design.SIZING):
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=unit_current(sizing), load=GAIN_LOAD)
+def loop_deck(title, header, netlist, vdd, control, sizing=design.SIZING, cell=CELL, load=GAIN_LOAD):
+    # a load of 0 leaves OUT with the cell's own capacitance and that of the extraction only
+    load_line = f"Cl out 0 {load}" if load > 0 else "* no load on OUT beyond the cell's own"
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=unit_current(sizing), load_line=load_line, cell=cell)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"]
-    return f"* {CELL} {title}\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
+    return f"* {cell} {title}\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
 
 
-def gain_deck(header, netlist, vdd, sizing=design.SIZING):
-    return loop_deck("open-loop gain", header, netlist, vdd, [
-        "ac dec 20 0.1 1e9", "let gain = vdb(out)", "let phase = 180/pi*cph(v(out))",
-        "wrdata gain.txt gain phase"], sizing)
+def gain_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL, load=GAIN_LOAD, data="gain.txt"):
+    """Open-loop gain and phase into the load, with the supply current at the operating point."""
+    return loop_deck(f"open-loop gain into {load * 1e12:g} pF", header, netlist, vdd, [
+        "op", "print i(vdd)", "ac dec 20 0.1 1e9", "let gain = vdb(out)", "let phase = 180/pi*cph(v(out))",
+        f"wrdata {data} gain phase"], sizing, cell, load)
 
 
-def swing_deck(header, netlist, vdd, sizing=design.SIZING):
+def parse_supply(output):
+    """Current drawn from VDD at the operating point, in A, the unit current into IBIAS included."""
+    found = re.findall(r"^i\(vdd\)\s*=\s*(\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the operating point gives {len(found)} values of i(vdd), expected one")
+    current = -_numbers(found, "supply current i(vdd)")[0]
+    if not current > 0:
+        raise BenchError(f"the OTA draws {current:g} A from VDD, not a positive current")
+    return current
+
+
+def swing_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
     control = []
     for shift in numpy.linspace(-(vdd / 2 - 0.05), vdd / 2 - 0.05, SWING_POINTS):
         control += [f"alter vshift dc={shift:.6f}", "op", "print v(out)", "ac lin 1 0.1 0.1",
                     "print vdb(out)", "destroy all"]
-    return loop_deck("swing", header, netlist, vdd, control, sizing)
+    return loop_deck("swing", header, netlist, vdd, control, sizing, cell)
 
 
-def slew_deck(header, netlist, vdd, sizing=design.SIZING):
+def slew_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
     low, high = vdd / 2 - STEP / 2, vdd / 2 + STEP / 2
-    return f"""* {CELL} slew into {SLEW_LOAD * 1e12:g} pF
+    return f"""* {cell} slew into {SLEW_LOAD * 1e12:g} pF
 {header}
-{probe_branches(netlist)}
+{probe_branches(netlist, cell)}
 
 * supplies and unit current
 Vdd vdd 0 {vdd}
@@ -126,7 +178,7 @@ Ib vdd ib {unit_current(sizing)}
 Vin in 0 pulse({low} {high} 20u 10n 10n 60u 140u)
 
 * OTA in unity gain and load
-X1 in out out ib vdd vss hoybq_ota
+X1 in out out ib vdd vss {cell}
 Cl out 0 {SLEW_LOAD}
 
 .control
@@ -141,9 +193,9 @@ wrdata slew.txt v(out) ileft iright
 """
 
 
-def noise_deck(header, netlist, vdd, sizing=design.SIZING):
+def noise_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
     return loop_deck("input noise", header, netlist, vdd, [
-        "noise v(out) Vcm dec 20 10 100k", "setplot noise1", "wrdata noise.txt inoise_spectrum"], sizing)
+        "noise v(out) Vcm dec 20 10 100k", "setplot noise1", "wrdata noise.txt inoise_spectrum"], sizing, cell)
 
 
 def _numbers(texts, what):
@@ -161,25 +213,38 @@ def parse_swing(output):
     return numpy.array(levels), numpy.array(gains)
 
 
-def run(header, netlist, vdd, folder, sizing=design.SIZING):
+def run(header, netlist, vdd, folder, sizing=design.SIZING, cell=CELL, capacitors=CAPACITORS):
     folder = pathlib.Path(folder)
     results = {}
+    cores = position_cell(cell)
+    loads = position_loads(cores, capacitors)
 
-    spice.run(gain_deck(header, netlist, vdd, sizing), folder, "gain")
+    output = spice.run(gain_deck(header, netlist, vdd, sizing, cell), folder, "gain")
+    results["idd_ua"] = parse_supply(output) * 1e6
     frequency, gain, phase = read_columns(folder / "gain.txt", 3)
     results["dc_gain_db"] = measure.low_frequency_gain(frequency, gain)
     results["ugf_hz"], results["phase_margin_deg"] = measure.unity_gain(frequency, gain, phase)
 
-    output = spice.run(swing_deck(header, netlist, vdd, sizing), folder, "swing")
+    # the least and the most load of the positions of this many cores, each with its feedback factor
+    for name, (load, beta, _) in loads.items():
+        spice.run(gain_deck(header, netlist, vdd, sizing, cell, load, f"gain_{name}.txt"), folder, f"gain_{name}")
+        frequency, gain, phase = read_columns(folder / f"gain_{name}.txt", 3)
+        crossing, margin = measure.loop_crossing(frequency, gain, phase, beta)
+        results[f"load_{name}_pf"] = load * 1e12
+        results[f"beta_{name}"] = beta
+        results[f"loop_ugf_{name}_hz"] = crossing
+        results[f"phase_margin_{name}_deg"] = margin
+
+    output = spice.run(swing_deck(header, netlist, vdd, sizing, cell), folder, "swing")
     levels, gains = parse_swing(output)
     results["swing_low_v"], results["swing_high_v"] = measure.swing(levels, gains, vdd / 2, SWING_FLOOR_DB)
 
-    spice.run(noise_deck(header, netlist, vdd, sizing), folder, "noise")
+    spice.run(noise_deck(header, netlist, vdd, sizing, cell), folder, "noise")
     frequency, density = read_columns(folder / "noise.txt", 2)
     results["noise_1khz_nv"] = measure.at_frequency(frequency, density, 1e3) * 1e9
     results["noise_inband_uv"] = measure.band_rms(frequency, density, NOISE_BAND) * 1e6
 
-    spice.run(slew_deck(header, netlist, vdd, sizing), folder, "slew")
+    spice.run(slew_deck(header, netlist, vdd, sizing, cell), folder, "slew")
     time, out, left, right = read_columns(folder / "slew.txt", 4)
     results["slew_rise_v_per_us"] = measure.slew_rate(time, out, 20e-6, 80e-6, rising=True) * 1e-6
     results["slew_fall_v_per_us"] = measure.slew_rate(time, out, 80e-6, 140e-6, rising=False) * 1e-6
@@ -193,10 +258,16 @@ def run(header, netlist, vdd, folder, sizing=design.SIZING):
 HAND_DEVICES = {"in_p": "pmos", "sink_r": "nmos", "ncas_r": "nmos", "pcas_r": "pmos", "mir_r": "pmos"}
 
 
-def op_deck(header, netlist, vdd, sizing=design.SIZING):
+# the devices that draw from VDD: the core's, and the local bias leg's, which also takes the unit current
+CORE_SUPPLY = ("tail", "mir_l", "mir_r")
+LEG_SUPPLY = ("pdio", "pleg", "pcb")
+
+
+def op_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
     prints = [f"print @n.x1.x{name}.nsg13_hv_{kind}[{quantity}]"
               for name, kind in HAND_DEVICES.items() for quantity in ("gm", "gmb", "gds")]
-    return loop_deck("operating point", header, netlist, vdd, ["op", *prints], sizing)
+    prints += [f"print @n.x1.x{name}.nsg13_hv_pmos[ids]" for name in CORE_SUPPLY + LEG_SUPPLY]
+    return loop_deck("operating point", header, netlist, vdd, ["op", "print i(vdd)", *prints], sizing, cell)
 
 
 def parse_op(output):
@@ -206,9 +277,20 @@ def parse_op(output):
         value = _numbers([match.group(3)], f"operating point of {device}, {quantity}")[0]
         values.setdefault(device, {})[quantity] = value
     for name in HAND_DEVICES:
-        if set(values.get(name, {})) != {"gm", "gmb", "gds"}:
+        if not {"gm", "gmb", "gds"} <= set(values.get(name, {})):
             raise BenchError(f"operating point of {name} is incomplete")
     return values
+
+
+def hand_currents(op, unit_current):
+    """(core, bias leg) currents from VDD by device, in A: the core's PMOS sources, and the bias leg's
+    diodes and legs with the unit current that the tree sources into IBIAS."""
+    found = {}
+    for name in CORE_SUPPLY + LEG_SUPPLY:
+        if "ids" not in op.get(name, {}):
+            raise BenchError(f"operating point of {name} has no drain current")
+        found[name] = abs(op[name]["ids"])
+    return sum(found[name] for name in CORE_SUPPLY), sum(found[name] for name in LEG_SUPPLY) + unit_current
 
 
 def hand_gain_db(op):
@@ -232,9 +314,9 @@ def hand_gain_db(op):
     return measure.db(op["in_p"]["gm"] * rout)
 
 
-def start_deck(header, netlist, vdd, ramp, sizing=design.SIZING):
+def start_deck(header, netlist, vdd, ramp, sizing=design.SIZING, cell=CELL):
     """Supply ramped from 0 V with every node discharged, then held."""
-    return f"""* {CELL} start from zero
+    return f"""* {cell} start from zero
 {header}
 {netlist}
 
@@ -245,7 +327,7 @@ Ib vdd ib {unit_current(sizing)}
 Vcm cm 0 pwl(0 0 {ramp} {vdd / 2})
 
 * OTA in unity gain and load
-X1 cm out out ib vdd vss hoybq_ota
+X1 cm out out ib vdd vss {cell}
 Cl out 0 {GAIN_LOAD}
 
 .control
@@ -258,25 +340,37 @@ meas tran idd find i(vdd) at={ramp + 200e-6}
 """
 
 
-def hand_check(header, netlist, vdd, folder, sizing=design.SIZING):
-    op = parse_op(spice.run(op_deck(header, netlist, vdd, sizing), folder, "op"))
-    spice.run(gain_deck(header, netlist, vdd, sizing), folder, "gain")
+def hand_check(header, netlist, vdd, folder, sizing=design.SIZING, cell=CELL):
+    """gm*ro beside the simulated gain, and the supply current by device beside the simulated one."""
+    output = spice.run(op_deck(header, netlist, vdd, sizing, cell), folder, "op")
+    op = parse_op(output)
+    core, leg = hand_currents(op, unit_current(sizing))
+    spice.run(gain_deck(header, netlist, vdd, sizing, cell), folder, "gain")
     frequency, gain, _ = read_columns(pathlib.Path(folder) / "gain.txt", 3)
-    return {"hand_gain_db": hand_gain_db(op), "dc_gain_db": measure.low_frequency_gain(frequency, gain)}
+    return {"hand_gain_db": hand_gain_db(op), "dc_gain_db": measure.low_frequency_gain(frequency, gain),
+            "hand_core_ua": core * 1e6, "hand_leg_ua": leg * 1e6, "idd_ua": parse_supply(output) * 1e6}
 
 
 def main(argv=None):
     parser = cli.Parser(prog="benches/ota.py")
     bench.add_condition_arguments(parser)
-    parser.add_argument("--hand", action="store_true", help="print the gm*ro hand calculation beside the gain")
+    parser.add_argument("--hand", action="store_true", help="print the gm*ro hand calculation beside the gain, "
+                        "and the supply current by device (schematic only)")
+    parser.add_argument("--cell", default=CELL, help="the position OTA: hoybq_ota, or hoybq_ota_xN of N cores")
+    parser.add_argument("--capacitors", default=CAPACITORS, help="allocation that gives each position's loads")
+    parser.add_argument("--merge", action="store_true", help="merge exactly parallel devices before simulating")
     try:
         args = parser.parse_args(argv)
-        header, netlist, vdd, folder = bench.conditions(args, CELL, "ota")
+        position_cell(args.cell)
+        header, netlist, vdd, folder = bench.conditions(args, args.cell, "ota" if args.cell == CELL else args.cell)
+        if args.merge:
+            netlist = merge.merge(netlist)
         if args.hand:
-            results = hand_check(header, netlist, vdd, folder, args.sizing)
+            results = hand_check(header, netlist, vdd, folder, args.sizing, args.cell)
         else:
-            results = run(header, netlist, vdd, folder, args.sizing)
-    except (cli.UsageError, OSError, BenchError, design.DesignError, measure.MeasureError,
+            results = run(header, netlist, vdd, folder, args.sizing, args.cell, args.capacitors)
+        results["devices"] = merge.count_devices(netlist)
+    except (cli.UsageError, OSError, BenchError, design.DesignError, measure.MeasureError, merge.MergeError,
             spice.SimulationError) as error:
         return cli.fail("ota bench failed", error)
     for name, value in results.items():

@@ -1,4 +1,5 @@
-# Unit OTA floorplan: klayout -zz -rd out=build/gds/hoybq_ota.gds -rd netlist=build/cells/hoybq_ota.spice -r layout/hoybq_ota.py
+# Position OTA floorplan: klayout -zz -rd out=build/gds/hoybq_ota.gds -rd netlist=build/cells/hoybq_ota.spice -r layout/hoybq_ota.py
+# Every position OTA (hoybq_ota, hoybq_ota_x2, ...) is drawn by this floorplan: give its name with -rd cell=NAME.
 
 import pathlib
 import sys
@@ -34,12 +35,13 @@ def input_pair(devices, kind):
     return [unit.part(f"{unit.name}_{index}", share) for index, unit in enumerate(order)]
 
 
-def generate(out, netlist):
-    circuit = subckt.read(netlist, CELL, sg13g2.MODELS)
+def generate(out, netlist, cell=CELL):
+    circuit = subckt.read(netlist, cell, sg13g2.MODELS)
     rows.check_ports(circuit, PORT_SIDES)
     plan = rows.make_rows(FLOORPLAN, rows.Devices(circuit), {"pair": input_pair})
-    rows.draw(CELL, plan, PORT_SIDES, out)
+    rows.draw(cell, plan, PORT_SIDES, out)
 
 
 with reported():
-    generate(globals().get("out", f"build/gds/{CELL}.gds"), globals().get("netlist", f"build/cells/{CELL}.spice"))
+    name = globals().get("cell", CELL)
+    generate(globals().get("out", f"build/gds/{name}.gds"), globals().get("netlist", f"build/cells/{name}.spice"), name)

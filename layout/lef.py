@@ -7,6 +7,7 @@
 
 import fnmatch
 import pathlib
+import re
 import sys
 
 import pya
@@ -25,14 +26,17 @@ DIRECTIONS = {
     "hoybq_ota": {"INP": "INPUT", "INN": "INPUT", "OUT": "OUTPUT", "IBIAS": "INPUT"},
     "hoybq_bias": {"IB*": "OUTPUT"},
 }
+# every position OTA has the unit's pins
+POSITION_CELL = re.compile(r"hoybq_ota_x[1-9][0-9]*")
 
 
 def pin_table(cell, netlist):
     """{port: (direction, use)} in the order of the .subckt line."""
     circuit = subckt.read(netlist, cell, sg13g2.MODELS)
-    if cell not in DIRECTIONS:
+    known = "hoybq_ota" if POSITION_CELL.fullmatch(cell) else cell
+    if known not in DIRECTIONS:
         raise LayoutError(f"layout/lef.py: no pin directions for cell {cell}")
-    directions = DIRECTIONS[cell]
+    directions = DIRECTIONS[known]
     for pattern in directions:
         if not any(fnmatch.fnmatchcase(port, pattern) for port in circuit.ports):
             raise LayoutError(f"{netlist}: layout/lef.py gives a direction for {pattern}, which .subckt {cell} does not list")

@@ -5,9 +5,12 @@ import re
 import shutil
 import sys
 
-# one thread for numpy's libraries, before any test module loads numpy, as hoybq asks for itself
+# one thread and AVX2 kernels for numpy's libraries, before any test module loads numpy, as hoybq asks for
+# itself
 os.environ["OMP_NUM_THREADS"] = "1"
 os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["NPY_DISABLE_CPU_FEATURES"] = "X86_V4 AVX512_ICL AVX512_SPR"
+os.environ["OPENBLAS_CORETYPE"] = "Haswell"
 
 import pytest  # noqa: E402
 

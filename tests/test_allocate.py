@@ -62,7 +62,7 @@ def test_ktc_model_of_a_damped_integrator_agrees_with_the_hand_calculation():
 
     # by hand: 2 kT (Cs + Cd) / ((Ci + Cd)^2 (1 - a^2)) with a = 4/4.5 is 2.925e-9 V^2, 54.1 uVrms
     a = 4.0 / 4.5
-    assert model == pytest.approx(2 * 1.380649e-23 * 300.15 * 1.5e-12 / (4.5e-12 ** 2 * (1 - a * a)), rel=1e-3)
+    assert model == pytest.approx(2 * 1.380649e-23 * 300.15 * 1.5e-12 / (4.5e-12 ** 2 * (1 - a * a)), rel=1e-3, abs=0)
 
     # two switched capacitors of 1 and 1.5 pF with the 0.5 pF damping inject twice the charge of 1 pF alone
     both = noise.integrator_output_power([1000.0, 1500.0], 4000.0, 500.0, 27.0, 32000.0)
@@ -82,7 +82,7 @@ def test_ktc_weights_by_hand():
     units = allocate.units_for(items, 1000.0)
     assert units == pytest.approx([250.0, 62.5], rel=1e-9)
     assert 2.0 * units[0] + 8.0 * units[1] == pytest.approx(1000.0)
-    assert allocate.ktc_power(items, units) == pytest.approx(powers[0] / units[0] + powers[1] / units[1], rel=1e-12)
+    assert allocate.ktc_power(items, units) == pytest.approx(powers[0] / units[0] + powers[1] / units[1], rel=1e-12, abs=0)
 
 
 def test_noise_grows_as_the_unit_shrinks():

@@ -59,10 +59,14 @@ def test_area_that_holds_no_integrator_at_the_floor_is_refused(mim, items):
         allocate.units_for(items, 0.0)
 
 
-# unit OTAs per position
-def hand_ota(count):
-    """A unit OTA whose current makes exactly count units, hold included, fill the current limit."""
-    return {"current": allocate.OTA_CURRENT_LIMIT / count, "noise": 1e-3}
+# cores per position
+LEG = 1.5e-6
+
+
+def hand_ota(count, positions=3):
+    """A position OTA whose core current makes exactly count cores, hold included, fill the current limit
+    beside one bias leg for each of positions."""
+    return {"core": (allocate.OTA_CURRENT_LIMIT - positions * LEG) / count, "leg": LEG, "noise": 1e-3}
 
 
 def positions_for(*parts):
@@ -79,6 +83,17 @@ def test_no_unit_is_added_at_the_current_limit():
     assert allocate.ota_units(items, [LIMIT - 10, 9], hand_ota(20)) == [LIMIT - 10, 10]
 
 
+def test_every_position_takes_one_bias_leg():
+    items = positions_for(100.0, 200.0)
+    ota = hand_ota(20)
+    assert allocate.ota_current([1, 2, 6], ota) == pytest.approx(9 * ota["core"] + 3 * LEG, rel=1e-12, abs=0)
+
+    # a leg a hair larger leaves no room for the last core
+    over = dict(ota, leg=LEG * (1 + 1e-6))
+    assert allocate.ota_units(items, [LIMIT - 10, 9], over) == [LIMIT - 10, 9]
+    assert allocate.ota_units(items, [LIMIT - 10, 9], ota) == [LIMIT - 10, 10]
+
+
 @pytest.mark.parametrize("parts, expected", [((100.0, 200.0), [9, 10]), ((200.0, 100.0), [10, 9])],
                          ids=["larger second", "larger first"])
 def test_extra_unit_goes_to_the_larger_noise_gain(parts, expected):
@@ -88,7 +103,7 @@ def test_extra_unit_goes_to_the_larger_noise_gain(parts, expected):
 
 def test_tie_goes_to_the_earlier_position():
     assert allocate.ota_units(positions_for(100.0, 100.0), [9, 9], hand_ota(20)) == [10, 9]
-    assert allocate.ota_units(positions_for(100.0, 100.0, 100.0), [6, 6, 6], hand_ota(20)) == [7, 6, 6]
+    assert allocate.ota_units(positions_for(100.0, 100.0, 100.0), [6, 6, 6], hand_ota(20, 4)) == [7, 6, 6]
 
 
 @pytest.mark.parametrize("scale, expected", [(1 - 1e-6, [1, 1]), (1 + 1e-6, [2, 1])], ids=["inside", "over"])

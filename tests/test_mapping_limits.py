@@ -17,7 +17,7 @@ def test_residue_inside_the_tolerance_is_zeroed(last):
 def test_residue_just_outside_the_tolerance_is_kept():
     with pytest.raises(fl.MappingError, match=r"bandpass section, E-type: capacitor L comes out negative \(-1\.001e-09\)"):
         fl.map_section([1.0, 0.0, 1.001e-9], POLES, "bandpass", "E")
-    assert fl.map_section([1.0, 0.0, -1.001e-9], POLES, "bandpass", "E")["L"] == pytest.approx(1.001e-9, rel=1e-12)
+    assert fl.map_section([1.0, 0.0, -1.001e-9], POLES, "bandpass", "E")["L"] == pytest.approx(1.001e-9, rel=1e-12, abs=0)
 
 
 # malformed K(z)

@@ -24,9 +24,10 @@ def generate(tmp_path, sizing, capsys, *cells):
 
 
 def test_committed_sizing_renders(tmp_path, capsys):
-    status, error = generate(tmp_path, SIZING, capsys)
+    cells = ("hoybq_ota", "hoybq_ota_x2", "hoybq_ota_x3", "hoybq_ota_x6", "hoybq_bias")
+    status, error = generate(tmp_path, SIZING, capsys, *cells)
     assert status == 0, error
-    for cell in ("hoybq_ota", "hoybq_bias"):
+    for cell in cells:
         assert (tmp_path / "out" / f"{cell}.spice").read_text() == (design.ROOT / f"cells/{cell}.spice").read_text()
 
 
@@ -55,7 +56,7 @@ def test_missing_sizing_and_unknown_cell_fail_in_one_line(tmp_path, capsys):
     one_line(error, r"absent\.toml: no such design file")
     status, error = generate(tmp_path, SIZING, capsys, "nokit_ota")
     assert status == 1
-    one_line(error, r"unknown cell 'nokit_ota', known: hoybq_bias, hoybq_ota")
+    one_line(error, r"unknown cell 'nokit_ota', known: hoybq_bias, hoybq_ota and hoybq_ota_xN for N = 2 to 64")
 
 
 def test_unknown_option_fails_in_one_line(capsys):

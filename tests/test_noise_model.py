@@ -6,12 +6,12 @@ from hoybq import noise
 # OTA noise at one position
 def test_ota_power_by_hand():
     density = (8.2e-6) ** 2 / 3100.0
-    assert noise.ota_power(0.4, 8.2e-6, 1) == pytest.approx(0.4 * density, rel=1e-12)
+    assert noise.ota_power(0.4, 8.2e-6, 1) == pytest.approx(0.4 * density, rel=1e-12, abs=0)
 
 
 def test_twice_the_units_give_half_the_power():
     one = noise.ota_power(0.4, 8.2e-6, 3)
-    assert noise.ota_power(0.4, 8.2e-6, 6) == pytest.approx(one / 2, rel=1e-12)
+    assert noise.ota_power(0.4, 8.2e-6, 6) == pytest.approx(one / 2, rel=1e-12, abs=0)
     assert noise.ota_power(0.4, 8.2e-6, 6) < one
 
 

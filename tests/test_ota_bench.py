@@ -111,18 +111,19 @@ def test_bench_fails_on_a_netlist_without_the_cell(tmp_path, monkeypatch, capsys
     assert "failed" in capsys.readouterr().err
 
 
+# the unit draws about 6.5 uA when it runs, and six cores about 31.6 uA with their one bias leg
+@pytest.mark.parametrize("cell, low, high", [("hoybq_ota", 5e-6, 8e-6), ("hoybq_ota_x6", 27e-6, 36e-6)])
 @pytest.mark.parametrize("ramp", [1e-6, 1e-3])
-def test_bias_leaves_the_zero_state(tmp_path, ramp):
+def test_bias_leaves_the_zero_state(tmp_path, ramp, cell, low, high):
     needs_ngspice()
     corner = spice.corners()["slow_cold"]
-    text = netlist.render("hoybq_ota", design.ROOT / "design/sizing.toml", design.ROOT / "cells")
+    text = netlist.render(cell, design.ROOT / "design/sizing.toml", design.ROOT / "cells")
     vdd = float(corner["vdd"])
-    output = spice.run(ota_bench.start_deck(spice.corner_header(corner), text, vdd, ramp), tmp_path, "start")
-    values = spice.figures(output)
+    deck = ota_bench.start_deck(spice.corner_header(corner), text, vdd, ramp, cell=cell)
+    values = spice.figures(spice.run(deck, tmp_path, "start"))
     assert values["vout"] == pytest.approx(vdd / 2, abs=0.01)
     assert 0.5 < values["vcn"] < 1.5
-    # the unit draws about 6.5 uA when it runs
-    assert 5e-6 < -values["idd"] < 8e-6
+    assert low < -values["idd"] < high
 
 
 def test_unit_current_comes_from_the_sizing(tmp_path):
@@ -246,3 +247,115 @@ def test_bench_refuses_a_supply_with_a_unit_under_signoff(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert ota_bench.main([]) == 1
     one_line(capsys.readouterr().err, r"SIGNOFF_VDD must be a number, not '3.3V'")
+
+
+# loads of the positions of one core count
+def position(name, units, leff, beta, least, beta_most):
+    return (f'[[ota]]\nposition = "{name}"\nc_leff_pf = {leff}\nbeta = {beta}\nc_least_pf = {least}\n'
+            f"beta_most = {beta_most}\nstep_v = 0.2\nunits = {units}\nsettle_units = {units}\n"
+            f"noise_units = {units}\nsettle_us = 5.0\n")
+
+
+def capacitors_with(tmp_path, *positions):
+    text = (design.ROOT / "design/capacitors.toml").read_text()
+    path = tmp_path / "capacitors.toml"
+    path.write_text(text.split("[[ota]]")[0] + "\n".join(positions))
+    return path
+
+
+def test_loads_of_the_committed_allocation():
+    loads = ota_bench.position_loads(6)
+    assert loads["least"][2] == loads["most"][2]
+    assert 0 < loads["least"][0] < loads["most"][0]
+    assert ota_bench.position_loads(1)["least"][:2] == (0.0, 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loads_pick_the_least_and_the_most_in_either_order(tmp_path, order):
+    entries = [position("a", 2, 10.0, 0.5, 3.0, 0.9), position("b", 2, 12.0, 0.4, 4.0, 0.8),
+               position("c", 3, 90.0, 0.1, 0.5, 1.0)]
+    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, *entries[::order]))
+    assert loads["least"] == (pytest.approx(3e-12, rel=1e-9, abs=0), 0.9, "a")
+    assert loads["most"] == (pytest.approx(12e-12, rel=1e-9, abs=0), 0.4, "b")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_least_loads_take_the_higher_feedback_factor(tmp_path, order):
+    entries = [position("a", 2, 10.0, 0.5, 3.0, 0.7), position("b", 2, 10.0, 0.6, 3.0, 0.9)]
+    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, *entries[::order]))
+    assert loads["least"][2] == "b"
+    assert loads["most"][2] == "a"
+
+
+@pytest.mark.parametrize("entry, pattern", [
+    (position("a", 2, 10.0, 0.5, 10.5, 0.9), "c_least_pf = 10.5 is not between 0 and c_leff_pf"),
+    (position("a", 2, 10.0, 0.5, -0.1, 0.9), "c_least_pf = -0.1 is not between 0 and c_leff_pf"),
+    (position("a", 2, 10.0, 1.001, 3.0, 0.9), "beta = 1.001 is above 1"),
+    (position("a", 2, 10.0, 0.5, 3.0, 1.001), "beta_most = 1.001 is above 1"),
+    (position("a", 2, 10.0, 0.0, 3.0, 0.9), "beta.*must be positive"),
+    (position("a", 2, 10.0, 0.5, "\"x\"", 0.9), "c_least_pf"),
+    (position("a", 3, 10.0, 0.5, 3.0, 0.9), r"no OTA position has 2 units \(the positions have \[3\]\)"),
+    (position("a", 2, 10.0, 0.5, 3.0, 0.9).replace("beta_most = 0.9\n", ""), "beta_most"),
+], ids=["least above most", "negative least", "beta above 1", "beta_most above 1", "zero beta",
+        "garbled least", "no position of the count", "missing beta_most"])
+def test_loads_refuse_a_bad_position(tmp_path, entry, pattern):
+    with pytest.raises((BenchError, design.DesignError), match=pattern):
+        ota_bench.position_loads(2, capacitors_with(tmp_path, entry))
+
+
+def test_loads_at_the_limits_are_taken(tmp_path):
+    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, position("a", 2, 10.0, 1.0, 10.0, 1.0)))
+    assert loads["least"] == (pytest.approx(10e-12, rel=1e-9, abs=0), 1.0, "a")
+
+
+def test_position_cells():
+    assert ota_bench.position_cell("hoybq_ota") == 1
+    assert ota_bench.position_cell("hoybq_ota_x6") == 6
+    for cell in ("hoybq_bias", "hoybq_ota_x0", "hoybq_ota_x1", "hoybq_ota_6"):
+        with pytest.raises((BenchError, design.DesignError)):
+            ota_bench.position_cell(cell)
+
+
+# loop gain with a feedback factor
+def test_loop_crossing_moves_down_by_the_feedback_factor():
+    frequency = numpy.logspace(3, 9, 601)
+    gain = 100 - 20 * numpy.log10(frequency / 1e3)
+    phase = numpy.full_like(frequency, -90.0)
+    full, margin = measure.loop_crossing(frequency, gain, phase, 1.0)
+    half, _ = measure.loop_crossing(frequency, gain, phase, 0.5)
+    assert full == pytest.approx(1e8, rel=1e-3)
+    assert half == pytest.approx(0.5e8, rel=1e-3)
+    assert margin == pytest.approx(90)
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.0001, -0.5, float("nan")])
+def test_loop_crossing_refuses_a_feedback_factor_outside_0_to_1(beta):
+    frequency = numpy.logspace(3, 9, 61)
+    with pytest.raises(measure.MeasureError, match="feedback factor"):
+        measure.loop_crossing(frequency, 100 - 20 * numpy.log10(frequency / 1e3), -90 + 0 * frequency, beta)
+
+
+# supply current
+def test_supply_is_read_once_and_positive():
+    assert ota_bench.parse_supply("i(vdd) = -6.539000e-06\n") == pytest.approx(6.539e-6)
+    for text, pattern in [("", "0 values"), ("i(vdd) = -1e-6\ni(vdd) = -1e-6\n", "2 values"),
+                          ("i(vdd) = 6.5e-06\n", "not a positive current"), ("i(vdd) = 0\n", "not a positive"),
+                          ("i(vdd) = -6.5e-O6\n", "not a number")]:
+        with pytest.raises(BenchError, match=pattern):
+            ota_bench.parse_supply(text)
+
+
+def supply_op(**currents):
+    values = {name: -1e-6 for name in ota_bench.CORE_SUPPLY + ota_bench.LEG_SUPPLY}
+    values.update(currents)
+    return {name: {"ids": value} for name, value in values.items()}
+
+
+def test_hand_currents_split_the_core_from_the_leg():
+    core, leg = ota_bench.hand_currents(supply_op(tail=-2.5e-6, pdio=-0.3e-6), 0.5e-6)
+    assert core == pytest.approx(4.5e-6)
+    assert leg == pytest.approx(2.8e-6)
+    op = supply_op()
+    del op["pcb"]["ids"]
+    with pytest.raises(BenchError, match="pcb has no drain current"):
+        ota_bench.hand_currents(op, 0.5e-6)

@@ -26,34 +26,6 @@ def op_output(op, out=1.65):
     return "\n".join(lines) + "\n"
 
 
-# parallel units
-def test_parallel_gives_every_unit_its_own_source():
-    loop = ota_bench.LOOP.format(vdd=3.3, vcm=1.65, ibias=5e-7, load=1e-13)
-    text = bench.parallel(loop, 4).splitlines()
-    for unit in range(1, 5):
-        assert f"Ib{unit} vdd ib{unit} 5e-07" in text
-        assert f"X{unit} cm inn out ib{unit} vdd vss hoybq_ota" in text
-    assert not any(line.split()[:1] == ["Ib"] for line in text)
-    assert sum(line.startswith("Cl ") for line in text) == 1
-    assert not any(" m=" in line for line in text)
-
-
-def test_parallel_of_one_unit_keeps_the_loop():
-    loop = ota_bench.LOOP.format(vdd=3.3, vcm=1.65, ibias=5e-7, load=1e-13)
-    assert bench.parallel(loop, 1).split() == loop.split()
-
-
-def test_parallel_fails_on_a_loop_it_cannot_read():
-    with pytest.raises(MarginError, match="X1"):
-        bench.parallel("Ib vdd ib 5e-07\nCl out 0 1p\n", 4)
-    with pytest.raises(MarginError, match="Ib"):
-        bench.parallel("Ib vdd ib 5e-07\nIb vdd ib 5e-07\nX1 cm inn out ib vdd vss hoybq_ota\n", 4)
-    with pytest.raises(MarginError, match="feed"):
-        bench.parallel("Ib vdd ib 5e-07\nX1 cm inn out other vdd vss hoybq_ota\n", 4)
-    with pytest.raises(MarginError, match="0 units"):
-        bench.parallel("Ib vdd ib 5e-07\nX1 cm inn out ib vdd vss hoybq_ota\n", 0)
-
-
 # operating point
 def test_parse_op_reads_every_device():
     op, out = bench.parse_op(op_output(operating_point(sink_r={"vds": 0.29})))
@@ -134,9 +106,9 @@ def test_loop_gain_fails_on_a_missing_or_garbled_file(tmp_path):
 
 
 def test_load_names():
-    assert bench.load_name(1, 0.1e-12) == "1x_0p1pf"
-    assert bench.load_name(4, 1e-12) == "4x_1pf"
-    assert bench.load_name(1, 10e-12) == "1x_10pf"
+    assert bench.load_name(0.1e-12) == "0p1pf"
+    assert bench.load_name(1e-12) == "1pf"
+    assert bench.load_name(10e-12) == "10pf"
 
 
 def test_hand_ugf():
@@ -152,24 +124,29 @@ def test_ugf_into_10_pf_agrees_with_gm_over_c(tmp_path):
     header = spice.corner_header(corner)
     vdd = float(corner["vdd"])
     ibias = ota_bench.unit_current()
-    output = spice.run(bench.loop_deck("op", header, cell, vdd, ibias, 10e-12, 1, bench.op_control()), tmp_path, "op")
+    output = spice.run(bench.loop_deck("op", header, cell, vdd, ibias, 10e-12, bench.op_control()), tmp_path, "op")
     op, _ = bench.parse_op(output)
-    spice.run(bench.loop_deck("gain", header, cell, vdd, ibias, 10e-12, 1, bench.AC_CONTROL), tmp_path, "gain")
+    spice.run(bench.loop_deck("gain", header, cell, vdd, ibias, 10e-12, bench.AC_CONTROL), tmp_path, "gain")
     ugf, _ = bench.loop_gain(tmp_path / "gain.txt")
     # 25 % is well inside a factor of 2
     assert ugf == pytest.approx(bench.hand_ugf(op, 10e-12), rel=0.25)
 
 
-def test_four_units_draw_four_unit_currents(tmp_path):
+def test_six_cores_draw_six_core_currents_and_one_bias_leg(tmp_path):
     needs_ngspice()
     corner = spice.corners()["tt"]
-    cell = netlist.render("hoybq_ota", design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
     vdd = float(corner["vdd"])
     control = ["op", "let idd = -vdd#branch", "print idd"]
-    output = spice.run(bench.loop_deck("four", spice.corner_header(corner), cell, vdd, 0.5e-6, 1e-12, 4, control),
-                       tmp_path, "four")
-    supply = spice.figures(output)
-    assert supply["idd"] == pytest.approx(4 * 6.5e-6, rel=0.1)
+    supply = {}
+    for cores, cell in ((1, "hoybq_ota"), (6, "hoybq_ota_x6")):
+        text = netlist.render(cell, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+        output = spice.run(bench.loop_deck(cell, spice.corner_header(corner), text, vdd, 0.5e-6, 1e-12, control,
+                                           cell), tmp_path, cell)
+        supply[cores] = spice.figures(output)["idd"]
+    # the core's 5.0 uA and the bias leg's 1.5 uA, the unit current included, from the op by device
+    core = (supply[6] - supply[1]) / 5
+    assert core == pytest.approx(5.0e-6, rel=0.05)
+    assert supply[1] - core == pytest.approx(1.53e-6, rel=0.05)
 
 
 def test_unknown_corner_fails_in_one_line(capsys):
@@ -178,3 +155,15 @@ def test_unknown_corner_fails_in_one_line(capsys):
     assert len(error.splitlines()) == 1
     assert "signoff/hoybq.limits.toml" in error
     assert "tt, slow_cold, fast_hot" in error
+
+
+def test_operating_points_of_a_position_of_two_cores(tmp_path):
+    needs_ngspice()
+    corner = spice.corners()["tt"]
+    text = netlist.render("hoybq_ota_x2", design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
+    results = bench.run_op(spice.corner_header(corner), text, float(corner["vdd"]), 0.5e-6, tmp_path,
+                           "hoybq_ota_x2")
+    assert results["low_out_v"] == pytest.approx(bench.LOW_OUT, abs=0.01)
+    # the tail of two cores, the unit's 2.07 uA twice
+    assert results["i_tail_ua"] == pytest.approx(4.14, rel=0.05)
+    assert "low_saturation_margin_sink_r_mv" in results

@@ -1,8 +1,11 @@
+import pathlib
+import re
+
 import numpy
 import pytest
 
-from conftest import load_bench
-from hoybq import settling
+from conftest import load_bench, one_line
+from hoybq import merge, settling, spice
 from hoybq.settling import SettlingError
 
 
@@ -147,3 +150,128 @@ def test_unknown_corner_fails_in_one_line(capsys):
 def test_missing_netlist_fails_with_its_name(tmp_path, capsys):
     assert bench.main(["--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
     assert "none.spice" in capsys.readouterr().err
+
+
+# position OTA cells and merging
+FINGERS = """.subckt hoybq_ota_x2 INP INN OUT IBIAS VDD VSS
+X1 fl INP tail VDD sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=1u pre_layout=0
+X2 tail INP fl VDD sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=1u pre_layout=0
+X3 fl INP tail VDD sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=1u pre_layout=0
+Cw1 fl tail 1.2e-15
+.ends hoybq_ota_x2
+"""
+
+
+def fake_run(runs):
+    """A stand-in for one ngspice run: a ramp of 1 mV a period, and 1 ms of CPU a period and MOS device."""
+    def run(text, folder):
+        stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
+        runs.append((text, pathlib.Path(folder)))
+        time = numpy.linspace(0, stop, 4001)
+        seconds = 1e-3 * merge.count_devices(text) * round(stop / bench.PERIOD)
+        return seconds, time, 1.65 + time / bench.PERIOD * 1e-3
+    return run
+
+
+def test_deck_places_the_cell():
+    text = bench.deck("* header", FINGERS, 3.3, 0.5e-6, 20, bench.SETTINGS["default"], "hoybq_ota_x2")
+    assert text.startswith("* hoybq_ota_x2 in a damped SC integrator\n")
+    assert "\nX1 cm inn out ib vdd vss hoybq_ota_x2\n" in text
+    assert "hoybq_ota\n" not in text
+
+
+@pytest.mark.parametrize("cell, problem", [
+    ("hoybq_bias", "not a position OTA"),
+    ("hoybq_ota_x1", "hoybq_ota is the cell of one"),
+    ("nocell", "unknown cell 'nocell'"),
+])
+def test_bad_cell_is_refused_in_one_line(cell, problem, tmp_path, capsys):
+    assert bench.main(["--cell", cell, "--dir", str(tmp_path)]) == 1
+    one_line(capsys.readouterr().err, problem)
+    assert not any(tmp_path.iterdir())
+
+
+def test_netlist_without_the_cell_is_refused(tmp_path, capsys):
+    path = tmp_path / "x2.spice"
+    path.write_text(FINGERS)
+    assert bench.main(["--netlist", str(path), "--dir", str(tmp_path / "runs")]) == 1
+    one_line(capsys.readouterr().err, r"x2\.spice defines no \.subckt hoybq_ota,")
+
+
+def test_garbled_device_fails_even_without_merge(tmp_path, capsys):
+    path = tmp_path / "x2.spice"
+    path.write_text(FINGERS.replace("w=5u l=1u pre_layout=0\nX3", "w=abc l=1u pre_layout=0\nX3"))
+    assert bench.main(["--netlist", str(path), "--cell", "hoybq_ota_x2", "--dir", str(tmp_path / "runs")]) == 1
+    one_line(capsys.readouterr().err, r"line 3: X2: w=abc is not a number")
+
+
+def test_merge_is_applied_to_the_deck_and_the_reference(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "x2.spice"
+    path.write_text(FINGERS)
+    runs = []
+    monkeypatch.setattr(bench, "run", fake_run(runs))
+    arguments = ["--netlist", str(path), "--cell", "hoybq_ota_x2", "--periods", "2", "8", "--dir", str(tmp_path)]
+    assert bench.main(arguments + ["--merge"]) == 0
+    output = capsys.readouterr().out
+    assert "devices = 1\n" in output
+    # the transmission gates add 2 devices to every deck
+    assert "cpu_ms_per_period = 3.000\n" in output
+    assert [folder.relative_to(tmp_path).as_posix() for _, folder in runs] == ["2", "8", "reference/8"]
+    for text, _ in runs:
+        assert merge.count_devices(text) == 3
+        assert "X1 fl INP tail VDD sg13_hv_pmos ad=2.85p pd=16.14u as=2.85p ps=16.14u w=15u l=1u ng=3" in text
+
+    runs.clear()
+    assert bench.main(arguments) == 0
+    assert "devices = 3\n" in capsys.readouterr().out
+    assert all(merge.count_devices(text) == 5 for text, _ in runs)
+
+
+@pytest.mark.parametrize("merged, reference", [(False, "unmerged"), (True, "merged")])
+def test_compare_merge_runs_both_against_one_reference(merged, reference, tmp_path, monkeypatch, capsys):
+    path = tmp_path / "x2.spice"
+    path.write_text(FINGERS)
+    runs = []
+    monkeypatch.setattr(bench, "run", fake_run(runs))
+    arguments = ["--netlist", str(path), "--cell", "hoybq_ota_x2", "--periods", "8", "2", "--dir", str(tmp_path),
+                 "--compare-merge"]
+    assert bench.main(arguments + (["--merge"] if merged else [])) == 0
+    output = capsys.readouterr().out
+    assert f"reference = {reference}\n" in output
+    figures = spice.figures(output)
+    assert [folder.relative_to(tmp_path).as_posix() for _, folder in runs] == \
+        ["unmerged/2", "unmerged/8", "merged/2", "merged/8", "reference/8"]
+    assert merge.count_devices(runs[-1][0]) == (3 if merged else 5)
+    assert figures["devices_unmerged"] == 3
+    assert figures["devices_merged"] == 1
+    assert figures["cpu_ms_per_period_unmerged"] == pytest.approx(5.0)
+    assert figures["cpu_ms_per_period_merged"] == pytest.approx(3.0)
+    assert figures["step_mv"] == pytest.approx(1.0)
+    assert figures["merge_difference_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["phase_end_error_uv_merged"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_cpu_per_period_is_the_difference_of_two_lengths():
+    assert bench.per_period({20: 2.0, 120: 12.0}, 20, 120) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("largest", [bench.SKIP, -1], ids=["first counted", "last"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_merge_difference_takes_the_largest_after_the_skip(largest, sign):
+    unmerged = numpy.arange(bench.SKIP + 6) * 1e-3
+    merged = unmerged + 1e-6
+    merged[largest] += sign * 4e-6
+    merged[bench.SKIP - 1] += 50e-6
+    difference, percent = bench.merge_difference(merged, unmerged, 2e-3)
+    assert difference == pytest.approx(1e-6 + 4e-6 if sign > 0 else 3e-6)
+    assert percent == pytest.approx(100 * difference / 2e-3)
+    difference, percent = bench.merge_difference(unmerged, merged, 2e-3)
+    assert difference == pytest.approx(1e-6 + 4e-6 if sign > 0 else 3e-6)
+
+
+def test_variants_follow_the_options():
+    assert bench.variants(FINGERS, False, False) == {"": FINGERS}
+    assert merge.count_devices(bench.variants(FINGERS, True, False)[""]) == 1
+    both = bench.variants(FINGERS, False, True)
+    assert both["_unmerged"] == FINGERS
+    assert merge.count_devices(both["_merged"]) == 1

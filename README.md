@@ -18,8 +18,8 @@ Both commands first make a virtual environment in `.venv` with the packages of `
 | part | state | where to read |
 |---|---|---|
 | coefficients of the four sections (design flow step 1) | built, 0.170 dB of mask margin and 2.86 us of delay error | doc/coefficients.rst |
-| capacitors, section order, damping types and OTA counts (steps 2 and 3) | built; the noise estimate of 129.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
-| unit OTA `hoybq_ota` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/ota.rst |
+| capacitors, section order, damping types and OTA cores a position (steps 2 and 3) | built; the noise estimate of 129.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
+| position OTAs `hoybq_ota` (one core) and `hoybq_ota_x2`, `_x3`, `_x6` (N cores, one bias leg) | schematic, layout, LEF, symbol; DRC, LVS, extraction and the gain rows pass in signoff at the three CI corners | doc/ota.rst |
 | bias core and current tree `hoybq_bias` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/bias.rst |
 | input hold, VCM buffer, clock generator, switches, the four sections, the whole filter | not built yet | `signoff/pending` |
 | tolerance centring, Optuna sizing, our own layout rules, the macro's views | not built yet | `signoff/pending` |
@@ -53,10 +53,11 @@ A bench can also run outside signoff, on a netlist rendered from the current `de
 
 ```
 .venv/bin/python benches/ota.py --corner slow_cold
+.venv/bin/python benches/ota.py --cell hoybq_ota_x6 --corner tt --merge
 .venv/bin/python benches/bias.py --process ff --res wcs --temp 85 --vdd 3.0 --seed 3
 ```
 
-`python -m hoybq.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
+`--cell hoybq_ota_xN` runs a position OTA of N cores, with the least and the most load of the positions that the allocation gives N, and `--merge` merges exactly parallel devices first (`python -m hoybq.merge IN OUT` does the same to any netlist). `python -m hoybq.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
 
 ## Tools
 
