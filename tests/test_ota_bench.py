@@ -359,3 +359,13 @@ def test_hand_currents_split_the_core_from_the_leg():
     del op["pcb"]["ids"]
     with pytest.raises(BenchError, match="pcb has no drain current"):
         ota_bench.hand_currents(op, 0.5e-6)
+
+
+def test_merge_refuses_a_garbled_finger_before_any_run(tmp_path, capsys):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((design.ROOT / "tests/cases/ota_flat.spice").read_text().replace(
+        "X2 fr vcn OUT VSS sg13_hv_nmos w=4u l=2u", "X2 fr vcn OUT VSS sg13_hv_nmos w=4x l=2u"))
+    run = tmp_path / "run"
+    assert ota_bench.main(["--corner", "tt", "--netlist", str(garbled), "--merge", "--dir", str(run)]) == 1
+    one_line(capsys.readouterr().err, r"^ota bench failed: .*X2: w=4x is not a number")
+    assert not run.exists() or not list(run.glob("*.sp"))
