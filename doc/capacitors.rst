@@ -294,7 +294,7 @@ OTA positions
 
 Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). A position settles when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing. The settling time is given for the settling count.
 
-For the phase-margin table of each position OTA, every position also gets the lightest load and the strongest feedback it can see in either phase: c_least_pf keeps only the capacitors that stay on the output in both phases (the unswitched ones, and the 5 pF of the pin at the last OTA), and beta_most counts only the unswitched capacitors on the virtual ground beside the integrating one. The pair is a bound, below any phase's real load, until the loads of each phase are taken from the branch table with the cascade's settling. At s1.1 and s3.1 nothing unswitched is left on the output, so the bound is the cell alone in unity feedback.
+Each position also gets the load and beta of each phase from the branch table of the section (which capacitor connects to which node in each phase), and the charge that its output delivers in each phase for the full-level input: switched capacitors take the whole output voltage against the level they were reset to, and the held ones and the integrating capacitor the step. Both outputs of a section settle in phase 1 and hold through phase 2, where they only charge the capacitors that sample them (A on V1, and the next section's J). At s2.2 that gives 40.0 pF with beta 0.683 in phase 1, against the 60.8 pF of C_Leff that lumps the all-pass's J in, and 27.4 pF with beta 0.912 in phase 2. Its output delivers 30.7 pC in phase 1, where 30.1 pF of switched capacitors (its own C, the all-pass's G and I) take the whole output voltage and E and B the step, against 14.1 pC by its phase-1 load times the step. The units are still set from C_Leff, beta and the step until a chain model of both phases sets them. The position OTAs' phase-margin table uses the loads of each phase (OTA design note, section Stability at the positions' loads).
 
 .. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
    :header-rows: 1
@@ -302,8 +302,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - position
      - C_Leff (pF)
      - beta
-     - least C (pF)
-     - beta_most
+     - phase 1: C_L (pF), beta
+     - phase 2: C_L (pF), beta
+     - charge, phase 1 / 2 (pC)
      - step (V)
      - units for settling
      - units
@@ -311,8 +312,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - hold
      - 15.65
      - 1
-     - 15.05
-     - 1
+     - 15.65, 1
+     - 15.05, 1
+     - 3.56 / 0.00
      - 0.232
      - 1
      - 1
@@ -320,8 +322,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s1.1
      - 3.64
      - 0.821
-     - 0.00
-     - 1
+     - 2.08, 0.821
+     - 1.56, 1
+     - 1.79 / 1.49
      - 0.155
      - 1
      - 1
@@ -329,8 +332,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s1.2
      - 14.22
      - 0.366
-     - 7.39
-     - 0.400
+     - 14.22, 0.366
+     - 7.39, 0.400
+     - 6.62 / 0.00
      - 0.350
      - 2
      - 2
@@ -338,8 +342,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s2.1
      - 13.60
      - 0.531
-     - 4.11
-     - 0.769
+     - 8.35, 0.531
+     - 9.35, 0.769
+     - 6.48 / 5.00
      - 0.364
      - 1
      - 2
@@ -347,8 +352,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s2.2
      - 60.81
      - 0.683
-     - 6.59
-     - 0.912
+     - 39.98, 0.683
+     - 27.42, 0.912
+     - 30.68 / 19.84
      - 0.352
      - 3
      - 3
@@ -356,8 +362,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s3.1
      - 23.45
      - 0.717
-     - 0.00
-     - 1
+     - 8.08, 0.717
+     - 15.37, 1
+     - 10.18 / 14.64
      - 0.356
      - 2
      - 3
@@ -365,8 +372,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s3.2
      - 27.81
      - 0.239
-     - 3.97
-     - 1
+     - 27.81, 0.239
+     - 3.97, 1
+     - 13.43 / 0.00
      - 0.352
      - 4
      - 6
@@ -374,8 +382,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s4.1
      - 7.54
      - 0.417
-     - 4.14
-     - 0.451
+     - 9.40, 0.417
+     - 12.28, 0.451
+     - 4.29 / 2.99
      - 0.342
      - 1
      - 2
@@ -383,8 +392,9 @@ For the phase-margin table of each position OTA, every position also gets the li
    * - s4.2
      - 15.07
      - 0.724
-     - 10.20
-     - 1
+     - 15.07, 0.724
+     - 10.20, 1
+     - 8.01 / 0.00
      - 0.337
      - 1
      - 1

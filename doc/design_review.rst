@@ -24,7 +24,7 @@ First review
      - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
      - high
      - One unit OTA (hoybq_ota), whose core is scaled by N at each position with one bias leg (hoybq_ota_xN). The cells for N = 1, 2, 3 and 6 are built. N per position comes from the capacitance allocation.
-     - Partly built. ``design/capacitors.toml`` gives C_Leff, beta, the least load and strongest feedback, the largest step and N for the hold and all eight positions, with the unit's tail current and gm taken at the bias tree's least current (``test_settling_needs_more_units_for_more_load``, ``test_one_unit_settles_like_the_plan_says``). The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
+     - Partly built. ``design/capacitors.toml`` gives C_Leff, beta, the load, beta and delivered charge of each phase from the sections' branch table, the largest step and N for the hold and all eight positions, with the unit's tail current and gm taken at the bias tree's least current (``test_settling_needs_more_units_for_more_load``, ``test_one_unit_settles_like_the_plan_says``). The settling bench per position, at slow_cold and at the ff/wcs/85 °C/3.0 V crossing, comes with the first biquad (step 4).
    * - R3
      - Supply current did not close, because a folded cascode draws twice its folding current and must fold at least its tail current to slew both ways.
      - high

@@ -416,41 +416,46 @@ At slow_cold (3.0 V) the swing reaches 0.37 to 2.69 V, which holds the 0.4 to 2.
 Stability at the positions' loads
 ---------------------------------
 
-The OTA has no compensation capacitor, and the load sets the dominant pole, so the phase margin is lowest into small loads. For each cell, the ota bench reads the loop gain beta · A with the least and the most load of the positions that use that N (``--capacitors``, by default ``design/capacitors.toml``). The most is the position's C_Leff with every branch lumped on its output, with its beta. The least is a bound until the loads of each phase come from the branch table: it keeps only the capacitors that stay on the output in both phases, with the beta of the unswitched capacitors alone (c_least_pf and beta_most of the allocation, described in the capacitor design note, section OTA positions). The table gives the phase margin and the crossover of beta · A from the same signoff run.
+The OTA has no compensation capacitor, and the load sets the dominant pole, so the phase margin is lowest into small loads and strong feedback. The loop crosses over near beta · gm / (2π C_L), so the loop sees a load of C_L / beta. For each cell, the ota bench reads the loop gain beta · A into the least and the most of these loads among the positions that use that N, over both phases (``--capacitors``, by default ``design/capacitors.toml``, whose c_load_pf and beta_phase give the load and beta of each phase from the sections' branch table, see the capacitor design note, section OTA positions). The table gives the phase margin and the crossover of beta · A, from ``benches/ota.py --cell CELL --corner CORNER --netlist build/extracted/CELL.spice --merge`` on the extracted cells (runs of 24 December 2026).
 
 .. list-table::
    :header-rows: 1
 
    * - cores
      - load
-     - C (pF)
+     - position, phase
+     - C_L (pF)
      - beta
      - tt
      - slow_cold
      - fast_hot
    * - 1
      - least
-     - 0.00
+     - s1.1 phase 2
+     - 1.56
      - 1
-     - 36.0° at 46 MHz
-     - 35.2° at 47.8 MHz
-     - 37.6° at 41.3 MHz
+     - 68.4° at 1.99 MHz
+     - 68.4° at 2.1 MHz
+     - 68.7° at 1.75 MHz
    * - 1
      - most
-     - 15.65
-     - 1
-     - 86.9° at 236 kHz
-     - 86.9° at 250 kHz
-     - 87.0° at 207 kHz
+     - s4.2 phase 1
+     - 15.07
+     - 0.724
+     - 87.7° at 178 kHz
+     - 87.7° at 188 kHz
+     - 87.7° at 156 kHz
    * - 2
      - least
-     - 4.11
+     - s2.1 phase 2
+     - 9.35
      - 0.769
-     - 74.6° at 1.28 MHz
-     - 74.6° at 1.35 MHz
-     - 74.8° at 1.12 MHz
+     - 82.3° at 598 kHz
+     - 82.4° at 632 kHz
+     - 82.4° at 524 kHz
    * - 2
      - most
+     - s1.2 phase 1
      - 14.22
      - 0.366
      - 87.5° at 190 kHz
@@ -458,34 +463,38 @@ The OTA has no compensation capacitor, and the load sets the dominant pole, so t
      - 87.6° at 167 kHz
    * - 3
      - least
-     - 0.00
-     - 1
-     - 29.4° at 64.2 MHz
-     - 28.8° at 66.4 MHz
-     - 31.0° at 57.8 MHz
+     - s3.1 phase 1
+     - 8.08
+     - 0.717
+     - 78.3° at 941 kHz
+     - 78.3° at 995 kHz
+     - 78.4° at 825 kHz
    * - 3
      - most
-     - 60.81
+     - s2.2 phase 1
+     - 39.98
      - 0.683
-     - 88.4° at 125 kHz
-     - 88.4° at 132 kHz
-     - 88.4° at 109 kHz
+     - 87.5° at 190 kHz
+     - 87.5° at 200 kHz
+     - 87.6° at 166 kHz
    * - 6
      - least
+     - s3.2 phase 2
      - 3.97
      - 1
-     - 61.0° at 3.73 MHz
-     - 60.8° at 3.95 MHz
-     - 61.3° at 3.28 MHz
+     - 61.3° at 3.74 MHz
+     - 61.1° at 3.95 MHz
+     - 61.6° at 3.29 MHz
    * - 6
      - most
+     - s3.2 phase 1
      - 27.80
      - 0.239
      - 87.5° at 190 kHz
      - 87.5° at 201 kHz
      - 87.6° at 167 kHz
 
-At the most load every cell keeps 86° or more. At the least load the cells of two and six cores keep 61° or more, while the unit (at s1.1) and three cores (at s3.1) keep only 35 to 38° and 29 to 31°, because nothing unswitched stays on those outputs and the bound leaves the cell in unity feedback with its own capacitance alone. The loop then crosses over at 41 to 66 MHz, far above the 12.7 MHz at which the unit keeps 60° into 0.1 pF, and the real load of each phase (the switches, the bottom plates of the capacitors that the phase connects, the wiring) brings the crossover down. This is listed as the miss ota_margin_least_load until the loads of each phase are known.
+Every cell keeps 61° or more at every corner. The least is six cores at s3.2 in phase 2, where only the band-pass's L (3.97 pF) hangs on the output and B is alone on the virtual ground. The unit keeps 68° at s1.1 in phase 2, where V1 charges A (1.56 pF) with D alone in feedback.
 
 For the unit and six cores into fixed loads, ``benches/ota_margins.py --cell CELL --netlist build/extracted/CELL.spice --stability-only`` gives:
 

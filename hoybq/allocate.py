@@ -187,13 +187,47 @@ def settle_units(step, beta, load_f, ota, phase_s):
     raise AllocationError(f"no OTA position settles a {step:.3f} V step into {load_f * 1e12:.2f} pF with 64 units")
 
 
-def positions(caps_list, units_ff, clock_hz, ota):
-    """C_Leff, beta, the largest step a period and the units that settle it, for the hold and every OTA.
+def phase_figures(caps, units, ground, after=None, after_units=None, pin=0.0):
+    """Load (fF) and beta of one integrator's OTA in each phase, from the branch table, and the capacitance
+    (fF) whose charge it delivers at the whole output voltage (switched) and at the step (held).
 
-    c_leff lumps every branch that the output drives in either phase. c_least keeps only those that stay on it
-    in both phases (the unswitched ones), and beta_most counts only the unswitched capacitors on the virtual
-    ground, so the pair bounds the lightest load and the strongest feedback of either phase, the case of least
-    phase margin, until the loads of each phase are taken from the branch table."""
+    The next section's input branches (after, in units of after_units) or the pin's load (pin, fF) hang on
+    the section's output as well."""
+    output, ground_node = fl.OUTPUTS[ground]
+    integrating = fl.INTEGRATING[ground]
+    feedback = caps[integrating] * units[ground - 1]
+    figures = []
+    for phase in (1, 2):
+        beta = feedback / fl.on_node(caps, units, ground_node, phase)[0]
+        connected, held = fl.on_node(caps, units, output, phase, skip=integrating)
+        if ground == 2 and after is not None:
+            next_connected, next_held = fl.on_node(after, after_units, "in", phase)
+            connected, held = connected + next_connected, held + next_held
+        connected, held = connected + pin, held + pin
+        figures.append({"load": connected + feedback * (1 - beta), "beta": beta, "switched": connected - held,
+                        "held": held + (feedback if phase == 1 else 0.0)})
+    return figures
+
+
+def phase_charges(figures, node, clock_hz, hz):
+    """Largest charge (C) an output delivers in each phase for the full-level input, node being its
+    response to a unit input: switched capacitors take the whole output voltage against their reset level,
+    held ones and the integrating one the step. Outputs settle in phase 1 and hold in phase 2."""
+    change = 1 - numpy.exp(-2j * numpy.pi * hz / clock_hz)
+    charges = []
+    for phase, figure in zip((1, 2), figures):
+        moving = change if phase == 1 else 0 * change
+        farads = (figure["switched"] + figure["held"] * moving) * noise.FEMTO
+        charges.append(float((INPUT_PEAK * numpy.abs(node * farads)).max()))
+    return charges
+
+
+def positions(caps_list, units_ff, clock_hz, ota):
+    """C_Leff, beta, the largest step a period and the units that settle it, for the hold and every OTA,
+    and the load, beta and charge of each phase.
+
+    c_leff lumps every branch that the output drives in either phase, which sets the units until a chain
+    model of both phases does."""
     hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], 400)
     stages = responses(caps_list, hz, clock_hz)
     step_of = 2 * INPUT_PEAK * numpy.sin(numpy.pi * hz / clock_hz)
@@ -203,45 +237,39 @@ def positions(caps_list, units_ff, clock_hz, ota):
     # input hold: flip-around, so beta is 1, and its load is the first section's input branches
     first = caps_list[0]
     load = sum(first[name] * units_ff[0] for name in fl.INPUTS[1]) + sum(first[name] * units_ff[1] for name in fl.INPUTS[2])
-    least = unswitched(first, fl.INPUTS[1], units_ff[0]) + unswitched(first, fl.INPUTS[2], units_ff[1])
+    figures = [{"load": connected, "beta": 1.0, "switched": connected - held, "held": held}
+               for connected, held in (fl.on_node(first, units_ff[0:2], "in", phase) for phase in (1, 2))]
     step = float(step_of.max())
     units, time = settle_units(step, 1.0, load * noise.FEMTO, ota, phase)
     found.append({"name": "hold", "section": None, "beta": 1.0, "c_leff": load * noise.FEMTO, "step": step,
-                  "beta_most": 1.0, "c_least": least * noise.FEMTO, "settle_units": units, "settle_time": time})
+                  "phases": figures, "charges": phase_charges(figures, numpy.ones_like(hz), clock_hz, hz),
+                  "settle_units": units, "settle_time": time})
     for index, caps in enumerate(caps_list):
         before, v1, vo = stages[index]
         unit1, unit2 = units_ff[2 * index], units_ff[2 * index + 1]
         total1 = sum(caps[name] for name in fl.GROUNDS[1])
         total2 = sum(caps[name] for name in fl.GROUNDS[2])
         beta1, beta2 = caps["D"] / total1, caps["B"] / total2
-        most1 = caps["D"] / (caps["D"] + sum(caps[name] for name in fl.GROUNDS[1][1:] if name not in fl.SWITCHED))
-        most2 = caps["B"] / (caps["B"] + sum(caps[name] for name in fl.GROUNDS[2][1:] if name not in fl.SWITCHED))
         load1 = caps["A"] * unit2 + caps["D"] * unit1 * (1 - beta1)
-        least1 = caps["D"] * unit1 * (1 - most1)
         load2 = (caps["C"] + caps["E"]) * unit1 + caps["F"] * unit2 + caps["B"] * unit2 * (1 - beta2)
-        least2 = caps["E"] * unit1 + caps["B"] * unit2 * (1 - most2)
         if index + 1 < len(caps_list):
-            after = caps_list[index + 1]
-            load2 += sum(after[name] * units_ff[2 * index + 2] for name in fl.INPUTS[1])
-            load2 += sum(after[name] * units_ff[2 * index + 3] for name in fl.INPUTS[2])
-            least2 += unswitched(after, fl.INPUTS[1], units_ff[2 * index + 2])
-            least2 += unswitched(after, fl.INPUTS[2], units_ff[2 * index + 3])
+            after, after_units = caps_list[index + 1], units_ff[2 * index + 2:2 * index + 4]
+            load2 += sum(after[name] * after_units[0] for name in fl.INPUTS[1])
+            load2 += sum(after[name] * after_units[1] for name in fl.INPUTS[2])
+            pin = 0.0
         else:
-            load2 += PIN_LOAD / noise.FEMTO
-            least2 += PIN_LOAD / noise.FEMTO
-        for ground, beta, load, most, least, node in ((1, beta1, load1, most1, least1, before * v1),
-                                                      (2, beta2, load2, most2, least2, before * vo)):
+            after, after_units = None, None
+            pin = PIN_LOAD / noise.FEMTO
+            load2 += pin
+        for ground, beta, load, node in ((1, beta1, load1, before * v1), (2, beta2, load2, before * vo)):
             step = float((numpy.abs(node) * step_of).max())
             units, time = settle_units(step, beta, load * noise.FEMTO, ota, phase)
+            figures = phase_figures(caps, (unit1, unit2), ground, after, after_units, pin)
             found.append({"name": f"s{index + 1}.{ground}", "section": index, "ground": ground, "beta": beta,
-                          "c_leff": load * noise.FEMTO, "beta_most": most, "c_least": least * noise.FEMTO,
-                          "step": step, "settle_units": units, "settle_time": time})
+                          "c_leff": load * noise.FEMTO, "step": step, "phases": figures,
+                          "charges": phase_charges(figures, node, clock_hz, hz),
+                          "settle_units": units, "settle_time": time})
     return found
-
-
-def unswitched(caps, names, unit_ff):
-    """fF of the capacitors among names that no switch takes off their nodes in either phase."""
-    return sum(caps[name] * unit_ff for name in names if name not in fl.SWITCHED)
 
 
 def ota_noise(items, units, density_rms):
@@ -379,8 +407,11 @@ def text(coefficients_path, sections, best, tried, ota):
                          f"fraction_um = {fraction}}}")
     for item in best["positions"]:
         lines += ["", "[[ota]]", f'position = "{item["name"]}"', f"c_leff_pf = {item['c_leff'] * 1e12:.3f}",
-                  f"beta = {item['beta']:.4f}", f"c_least_pf = {item['c_least'] * 1e12:.3f}",
-                  f"beta_most = {item['beta_most']:.4f}", f"step_v = {item['step']:.4f}", f"units = {item['units']}",
+                  f"beta = {item['beta']:.4f}",
+                  "c_load_pf = [" + ", ".join(f"{figure['load'] / 1e3:.3f}" for figure in item["phases"]) + "]",
+                  "beta_phase = [" + ", ".join(f"{figure['beta']:.4f}" for figure in item["phases"]) + "]",
+                  "charge_pc = [" + ", ".join(f"{charge * 1e12:.3f}" for charge in item["charges"]) + "]",
+                  f"step_v = {item['step']:.4f}", f"units = {item['units']}",
                   f"settle_units = {item['settle_units']}", f"noise_units = {item['noise_units']}",
                   f"settle_us = {item['settle_time'] * 1e6:.2f}"]
     return "\n".join(lines) + "\n"
@@ -392,8 +423,8 @@ FILE_FIELDS = ("orders_tried", "mim_area_um2", "dummy_area_um2", "total_area_um2
 NOISE_SOURCES = ("kT/C", "OTA", *SHARES_FAST_HOT, "total")
 SECTION_FIELDS = ("name", "type", "damping", "position", "unit_ff", *fl.NAMES)
 CELL_FIELDS = ("units", "ff", "cells", "fraction_um")
-POSITION_FIELDS = ("position", "c_leff_pf", "beta", "c_least_pf", "beta_most", "step_v", "units", "settle_units",
-                   "noise_units", "settle_us")
+POSITION_FIELDS = ("position", "c_leff_pf", "beta", "c_load_pf", "beta_phase", "charge_pc", "step_v", "units",
+                   "settle_units", "noise_units", "settle_us")
 
 
 def read(path):

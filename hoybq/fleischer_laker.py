@@ -19,6 +19,25 @@ SWITCHED = ("A", "C", "F", "G", "I", "J")
 DAMPING = ("E", "F")
 PEAK_POINTS = 4000
 
+# plates of each capacitor as (left, right) in phase 1 and in phase 2, where "in" is the section's input and
+# "0" is VCM. Both outputs settle in phase 1 and hold through phase 2, where A samples V1 and J the input.
+# H is left out because no section uses it.
+BRANCHES = {
+    "A": (("0", "vg2"), ("v1", "0")),
+    "B": (("vg2", "out"), ("vg2", "out")),
+    "C": (("out", "vg1"), ("0", "0")),
+    "D": (("vg1", "v1"), ("vg1", "v1")),
+    "E": (("out", "vg1"), ("out", "vg1")),
+    "F": (("out", "vg2"), ("0", "0")),
+    "G": (("in", "vg1"), ("0", "0")),
+    "I": (("in", "vg2"), ("0", "0")),
+    "J": (("0", "vg2"), ("in", "0")),
+    "K": (("in", "vg2"), ("in", "vg2")),
+    "L": (("in", "vg1"), ("in", "vg1")),
+}
+# output and virtual ground of each integrator
+OUTPUTS = {1: ("v1", "vg1"), 2: ("out", "vg2")}
+
 
 class MappingError(Exception):
     pass
@@ -100,6 +119,23 @@ def charge_response(caps, ground, hz, clock_hz):
     second = (-c["A"] * numpy.ones_like(back), c["B"] * (1 - back) + c["F"])
     drive = (-back, 0 * back) if ground == 1 else (0 * back, -numpy.ones_like(back))
     return _solve(first, second, drive)[1]
+
+
+def on_node(caps, unit_ff, node, phase, skip=""):
+    """(fF that connect to node in this phase, of them the fF that connect to it in the other phase too),
+    with caps in units of each integrator's unit (unit_ff, one for each integrator)."""
+    if caps.get("H", 0):
+        raise MappingError("H has no branches")
+    connected = held = 0.0
+    for name, plates in BRANCHES.items():
+        if name in skip or not caps.get(name, 0):
+            continue
+        size = caps[name] * unit_ff[0 if name in GROUNDS[1] else 1]
+        if node in plates[phase - 1]:
+            connected += size
+            if node in plates[2 - phase]:
+                held += size
+    return connected, held
 
 
 def _solve(first, second, drive):

@@ -61,32 +61,38 @@ def position_cell(cell):
 
 
 def position_loads(cores, path=CAPACITORS):
-    """The least and the most load that any position of this many cores drives in the allocation:
-    {"least": (load in F, feedback factor, position), "most": (...)}.
-
-    The least is the load that stays on the output in both phases, with the feedback factor of the phase in
-    which only unswitched capacitors load the virtual ground, so it bounds the stability case from below. The
-    most is the allocation's load with every branch lumped on the output, and its feedback factor."""
+    """The least and the most load, as the feedback loop sees it (C_L / beta), that any position of this many
+    cores drives in either phase of the allocation: {"least": (C_L in F, beta, where), "most": (...)}. The
+    least sets the fastest loop and the least phase margin. Of equal loads, the least takes the higher
+    feedback factor and the most the lower."""
     where = design.shown(path)
     table = allocate.read(path)
     found = [entry for entry in table.get("ota", []) if entry.get("units") == cores]
     if not found:
         counts = sorted({entry.get("units") for entry in table.get("ota", [])})
         raise BenchError(f"{where}: no OTA position has {cores} units (the positions have {counts})")
+    phases = []
     for entry in found:
         here = f"{where} [[ota]] {entry.get('position')}"
-        for field in ("c_leff_pf", "beta", "beta_most"):
-            design.require_positive(entry, field, here)
-        least = design.require(entry, "c_least_pf", float, here)
-        if not 0 <= least <= entry["c_leff_pf"]:
-            raise BenchError(f"{here}: c_least_pf = {least:g} is not between 0 and c_leff_pf")
-        for field in ("beta", "beta_most"):
-            if entry[field] > 1:
-                raise BenchError(f"{here}: {field} = {entry[field]:g} is above 1")
-    least = min(found, key=lambda entry: (entry["c_least_pf"], -entry["beta_most"]))
-    most = max(found, key=lambda entry: (entry["c_leff_pf"], -entry["beta"]))
-    return {"least": (least["c_least_pf"] * 1e-12, least["beta_most"], least["position"]),
-            "most": (most["c_leff_pf"] * 1e-12, most["beta"], most["position"])}
+        loads = _pair(entry, "c_load_pf", here)
+        betas = _pair(entry, "beta_phase", here)
+        for phase, (load, beta) in enumerate(zip(loads, betas), 1):
+            if load < 0:
+                raise BenchError(f"{here}: c_load_pf of phase {phase} is negative ({load:g})")
+            if not 0 < beta <= 1:
+                raise BenchError(f"{here}: beta_phase of phase {phase} is {beta:g}, not in (0, 1]")
+            phases.append((load * 1e-12, beta, f"{entry['position']} phase {phase}"))
+    least = min(phases, key=lambda item: (item[0] / item[1], -item[1]))
+    most = max(phases, key=lambda item: (item[0] / item[1], -item[1]))
+    return {"least": least, "most": most}
+
+
+def _pair(entry, field, here):
+    values = entry.get(field)
+    if (not isinstance(values, list) or len(values) != 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)):
+        raise BenchError(f"{here}: {field} must be two numbers, one for each phase, not {values!r}")
+    return [float(value) for value in values]
 
 
 def probe_branches(netlist, cell=CELL):

@@ -4,6 +4,8 @@ import subprocess
 
 import numpy
 
+from hoybq.fleischer_laker import BRANCHES
+
 CLOCK = 32e3
 PERIOD = 1 / CLOCK
 GAP = 0.5e-6
@@ -11,22 +13,6 @@ EDGE = 5e-9
 GAIN = 1e7
 SWITCH_MODEL = ".model ideal sw vt=0.5 vh=0.1 ron=100 roff=1e12"
 
-# plates of each capacitor as (left, right) in phase 1 and in phase 2
-# Both outputs settle in phase 1 and hold through phase 2, where A samples v1 and the output hold samples
-# out. H is left out because no section of the paper uses it.
-BRANCHES = {
-    "A": (("0", "vg2"), ("v1", "0")),
-    "B": (("vg2", "out"), ("vg2", "out")),
-    "C": (("out", "vg1"), ("0", "0")),
-    "D": (("vg1", "v1"), ("vg1", "v1")),
-    "E": (("out", "vg1"), ("out", "vg1")),
-    "F": (("out", "vg2"), ("0", "0")),
-    "G": (("in", "vg1"), ("0", "0")),
-    "I": (("in", "vg2"), ("0", "0")),
-    "J": (("0", "vg2"), ("in", "0")),
-    "K": (("in", "vg2"), ("in", "vg2")),
-    "L": (("in", "vg1"), ("in", "vg1")),
-}
 GROUNDS = ("vg1", "vg2")
 OUTPUTS = ("v1", "out")
 

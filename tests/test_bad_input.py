@@ -125,7 +125,7 @@ def test_unknown_fields_of_the_coefficients_are_refused(tmp_path, capsys):
     ("[noise_uvrms.tt]", "[noise_uvrms.typical]", r"\[noise_uvrms\]: unknown field 'typical'"),
     ('damping = "F"', 'dampin = "F"', r"capacitors\.toml \[\[section\]\] 1: unknown field 'dampin'"),
     ("cells = 1,", "cell = 1,", r"\[\[section\]\] 1, capacitor A: unknown field 'cell'"),
-    ("c_leff_pf = 15.648", "c_load_pf = 15.648", r"capacitors\.toml \[\[ota\]\] 1: unknown field 'c_load_pf'"),
+    ("c_leff_pf = 15.648", "c_lef_pf = 15.648", r"capacitors\.toml \[\[ota\]\] 1: unknown field 'c_lef_pf'"),
 ], ids=["top", "noise source", "noise corner", "section", "capacitor", "position"])
 def test_unknown_fields_of_the_capacitors_are_refused(tmp_path, old, new, pattern):
     with pytest.raises(design.DesignError, match=pattern):

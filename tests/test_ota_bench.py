@@ -250,10 +250,10 @@ def test_bench_refuses_a_supply_with_a_unit_under_signoff(tmp_path, monkeypatch,
 
 
 # loads of the positions of one core count
-def position(name, units, leff, beta, least, beta_most):
-    return (f'[[ota]]\nposition = "{name}"\nc_leff_pf = {leff}\nbeta = {beta}\nc_least_pf = {least}\n'
-            f"beta_most = {beta_most}\nstep_v = 0.2\nunits = {units}\nsettle_units = {units}\n"
-            f"noise_units = {units}\nsettle_us = 5.0\n")
+def position(name, units, loads, betas):
+    return (f'[[ota]]\nposition = "{name}"\nc_leff_pf = 20.0\nbeta = 0.5\nc_load_pf = {loads}\n'
+            f"beta_phase = {betas}\ncharge_pc = [1.0, 1.0]\nstep_v = 0.2\nunits = {units}\n"
+            f"settle_units = {units}\nnoise_units = {units}\nsettle_us = 5.0\n")
 
 
 def capacitors_with(tmp_path, *positions):
@@ -265,47 +265,58 @@ def capacitors_with(tmp_path, *positions):
 
 def test_loads_of_the_committed_allocation():
     loads = ota_bench.position_loads(6)
-    assert loads["least"][2] == loads["most"][2]
-    assert 0 < loads["least"][0] < loads["most"][0]
-    assert ota_bench.position_loads(1)["least"][:2] == (0.0, 1.0)
+    assert loads["least"][2] == "s3.2 phase 2"
+    assert loads["most"][2] == "s3.2 phase 1"
+    assert ota_bench.position_loads(1)["least"] == (pytest.approx(1.563e-12, rel=1e-3, abs=0), 1.0, "s1.1 phase 2")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_loads_pick_the_least_and_the_most_in_either_order(tmp_path, order):
-    entries = [position("a", 2, 10.0, 0.5, 3.0, 0.9), position("b", 2, 12.0, 0.4, 4.0, 0.8),
-               position("c", 3, 90.0, 0.1, 0.5, 1.0)]
+    entries = [position("a", 2, [10.0, 3.0], [0.5, 0.9]), position("b", 2, [12.0, 4.0], [0.4, 0.8]),
+               position("c", 3, [90.0, 0.5], [0.1, 1.0])]
     loads = ota_bench.position_loads(2, capacitors_with(tmp_path, *entries[::order]))
-    assert loads["least"] == (pytest.approx(3e-12, rel=1e-9, abs=0), 0.9, "a")
-    assert loads["most"] == (pytest.approx(12e-12, rel=1e-9, abs=0), 0.4, "b")
+    assert loads["least"] == (pytest.approx(3e-12, rel=1e-9, abs=0), 0.9, "a phase 2")
+    assert loads["most"] == (pytest.approx(12e-12, rel=1e-9, abs=0), 0.4, "b phase 1")
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_equal_least_loads_take_the_higher_feedback_factor(tmp_path, order):
-    entries = [position("a", 2, 10.0, 0.5, 3.0, 0.7), position("b", 2, 10.0, 0.6, 3.0, 0.9)]
+def test_a_stronger_feedback_makes_a_larger_load_the_least(tmp_path, order):
+    # 9.0 / 0.9 = 10 pF as the loop sees it, against 8.0 / 0.4 = 20 pF
+    entries = [position("a", 2, [8.0, 30.0], [0.4, 0.5]), position("b", 2, [9.0, 40.0], [0.9, 0.5])]
     loads = ota_bench.position_loads(2, capacitors_with(tmp_path, *entries[::order]))
-    assert loads["least"][2] == "b"
-    assert loads["most"][2] == "a"
+    assert loads["least"][2] == "b phase 1"
+    assert loads["most"][2] == "b phase 2"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_loads_take_the_higher_feedback_factor_for_the_least(tmp_path, order):
+    # 2.0 / 0.5 and 4.0 / 1.0 are both 4 pF as the loop sees it
+    entries = [position("a", 2, [2.0, 30.0], [0.5, 0.6]), position("b", 2, [4.0, 30.0], [1.0, 0.5])]
+    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, *entries[::order]))
+    assert loads["least"][2] == "b phase 1"
+    assert loads["most"][2] == "b phase 2"
 
 
 @pytest.mark.parametrize("entry, pattern", [
-    (position("a", 2, 10.0, 0.5, 10.5, 0.9), "c_least_pf = 10.5 is not between 0 and c_leff_pf"),
-    (position("a", 2, 10.0, 0.5, -0.1, 0.9), "c_least_pf = -0.1 is not between 0 and c_leff_pf"),
-    (position("a", 2, 10.0, 1.001, 3.0, 0.9), "beta = 1.001 is above 1"),
-    (position("a", 2, 10.0, 0.5, 3.0, 1.001), "beta_most = 1.001 is above 1"),
-    (position("a", 2, 10.0, 0.0, 3.0, 0.9), "beta.*must be positive"),
-    (position("a", 2, 10.0, 0.5, "\"x\"", 0.9), "c_least_pf"),
-    (position("a", 3, 10.0, 0.5, 3.0, 0.9), r"no OTA position has 2 units \(the positions have \[3\]\)"),
-    (position("a", 2, 10.0, 0.5, 3.0, 0.9).replace("beta_most = 0.9\n", ""), "beta_most"),
-], ids=["least above most", "negative least", "beta above 1", "beta_most above 1", "zero beta",
-        "garbled least", "no position of the count", "missing beta_most"])
+    (position("a", 2, [10.0, -0.1], [0.5, 0.9]), "c_load_pf of phase 2 is negative"),
+    (position("a", 2, [10.0, 3.0], [1.001, 0.9]), "beta_phase of phase 1 is 1.001, not in"),
+    (position("a", 2, [10.0, 3.0], [0.5, 0.0]), "beta_phase of phase 2 is 0, not in"),
+    (position("a", 2, [10.0, '"x"'], [0.5, 0.9]), "c_load_pf must be two numbers"),
+    (position("a", 2, [10.0], [0.5, 0.9]), "c_load_pf must be two numbers"),
+    (position("a", 2, [10.0, 3.0, 1.0], [0.5, 0.9]), "c_load_pf must be two numbers"),
+    (position("a", 3, [10.0, 3.0], [0.5, 0.9]), r"no OTA position has 2 units \(the positions have \[3\]\)"),
+    (position("a", 2, [10.0, 3.0], [0.5, 0.9]).replace("beta_phase = [0.5, 0.9]\n", ""),
+     "beta_phase must be two numbers"),
+], ids=["negative load", "beta above 1", "zero beta", "garbled load", "one phase", "three phases",
+        "no position of the count", "missing beta_phase"])
 def test_loads_refuse_a_bad_position(tmp_path, entry, pattern):
     with pytest.raises((BenchError, design.DesignError), match=pattern):
         ota_bench.position_loads(2, capacitors_with(tmp_path, entry))
 
 
 def test_loads_at_the_limits_are_taken(tmp_path):
-    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, position("a", 2, 10.0, 1.0, 10.0, 1.0)))
-    assert loads["least"] == (pytest.approx(10e-12, rel=1e-9, abs=0), 1.0, "a")
+    loads = ota_bench.position_loads(2, capacitors_with(tmp_path, position("a", 2, [0.0, 10.0], [1.0, 1.0])))
+    assert loads["least"] == (0.0, 1.0, "a phase 1")
 
 
 def test_position_cells():

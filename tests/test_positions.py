@@ -1,9 +1,11 @@
 import re
 import tomllib
 
+import numpy
 import pytest
 
 from hoybq import allocate, design, netlist, symbol
+from hoybq import fleischer_laker as fl
 
 SIGNOFF = design.ROOT / "signoff" / "hoybq.toml"
 
@@ -66,19 +68,44 @@ def test_symbol_command_refuses_one_core(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-# least loads against the drawn capacitors
-def test_least_loads_by_hand():
+# loads of each phase against the drawn capacitors
+def test_phase_loads_by_hand():
     table = allocate.read(design.ROOT / "design/capacitors.toml")
     sections = {entry["name"]: entry for entry in table["section"]}
     found = {entry["position"]: entry for entry in table["ota"]}
+    lowpass, allpass = sections["lowpass"], sections["allpass"]
 
-    # high-pass Vo: B and K on the second virtual ground, and the low-pass's K is the only unswitched input
+    # low-pass Vo in phase 1: its C and E, and the all-pass's G and I, with A and K beside B on its ground
+    beta = lowpass["B"]["ff"] / (lowpass["B"]["ff"] + lowpass["A"]["ff"] + lowpass["K"]["ff"])
+    load = (lowpass["C"]["ff"] + lowpass["E"]["ff"] + allpass["G"]["ff"] + allpass["I"]["ff"]
+            + lowpass["B"]["ff"] * (1 - beta))
+    assert found["s2.2"]["beta_phase"][0] == pytest.approx(beta, abs=2e-4)
+    assert found["s2.2"]["c_load_pf"][0] == pytest.approx(load / 1e3, abs=5e-3)
+
+    # in phase 2 only E and the all-pass's J, with K alone beside B
+    beta = lowpass["B"]["ff"] / (lowpass["B"]["ff"] + lowpass["K"]["ff"])
+    load = lowpass["E"]["ff"] + allpass["J"]["ff"] + lowpass["B"]["ff"] * (1 - beta)
+    assert found["s2.2"]["beta_phase"][1] == pytest.approx(beta, abs=2e-4)
+    assert found["s2.2"]["c_load_pf"][1] == pytest.approx(load / 1e3, abs=5e-3)
+
+    # high-pass V1: D alone in feedback in phase 1 with C and G on its ground, A sampled in phase 2
     highpass = sections["highpass"]
-    beta = highpass["B"]["ff"] / (highpass["B"]["ff"] + highpass["K"]["ff"])
-    least = highpass["B"]["ff"] * (1 - beta) + sections["lowpass"]["K"]["ff"]
-    assert found["s1.2"]["beta_most"] == pytest.approx(beta, abs=1e-4)
-    assert found["s1.2"]["c_least_pf"] == pytest.approx(least / 1e3, abs=2e-3)
+    beta = highpass["D"]["ff"] / (highpass["D"]["ff"] + highpass["C"]["ff"] + highpass["G"]["ff"])
+    assert found["s1.1"]["beta_phase"] == pytest.approx([beta, 1.0], abs=2e-4)
+    assert found["s1.1"]["c_load_pf"] == pytest.approx(
+        [highpass["D"]["ff"] * (1 - beta) / 1e3, highpass["A"]["ff"] / 1e3], abs=5e-3)
 
-    # all-pass Vo: only switched capacitors beside B, and the band-pass's L stays on the output
-    assert found["s3.2"]["beta_most"] == 1
-    assert found["s3.2"]["c_least_pf"] == pytest.approx(sections["bandpass"]["L"]["ff"] / 1e3, abs=2e-3)
+
+def test_switched_capacitors_take_the_whole_voltage_and_held_ones_the_step():
+    hz = numpy.array([1000.0, 3000.0])
+    node = numpy.ones(2)
+    change = abs(1 - numpy.exp(-2j * numpy.pi * 3000.0 / 32000.0))
+    switched = allocate.phase_charges([{"switched": 1000.0, "held": 0.0}] * 2, node, 32000.0, hz)
+    assert switched == pytest.approx([allocate.INPUT_PEAK * 1e-12] * 2, rel=1e-12, abs=0)
+    held = allocate.phase_charges([{"switched": 0.0, "held": 1000.0}] * 2, node, 32000.0, hz)
+    assert held == pytest.approx([allocate.INPUT_PEAK * 1e-12 * change, 0.0], rel=1e-12, abs=0)
+
+
+def test_a_section_with_h_has_no_branches():
+    with pytest.raises(fl.MappingError, match="H has no branches"):
+        fl.on_node({"B": 1.0, "H": 0.5}, (1.0, 1.0), "vg1", 1)
