@@ -75,7 +75,7 @@ The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms ove
 
 The kT/C model was compared on a single damped integrator (1 pF switched, 4 pF integrating, 0.5 pF damping) with the hand result 2 kT (Cs + Cd)/((Ci + Cd)² (1 - a²)), a = Ci/(Ci + Cd), which it matches, and with an ngspice transient of that integrator with ideal switches and a Gaussian noise source of variance kT/C in series with every switched capacitor, drawn anew at every phase boundary with a fixed seed (``tests/test_noise_transient.py``). Over 4000 periods the transient reads 54.6 and 51.6 uVrms for two seeds against the model's 54.1 uVrms, inside a ±26 % tolerance on the power that rejects a factor of 2. That transient builds in the same assumption of one independent kT/C sample per capacitor and phase, so it checks the response and the factor 2, not how the switches share their noise on a common virtual ground.
 
-The whole sections are checked the same way. One ideal-switch transient holds all four sections of ``design/capacitors.toml`` at fast_hot (85 °C, capacitors at 0.9 of their allocated values), each with its input held at 0 and a kT/C source in series with every switched capacitor. The sources are drawn with numpy from a fixed seed, hold one value through each phase and change only while every switch is open. Each output is sampled once a period, after phase 1, for 6000 periods after 200 for start-up, and its variance is compared with what ``noise.section_parts`` gives over 0 to 16 kHz with the output hold divided back out (``test_output_variance_matches_section_parts_and_not_twice_or_half`` in ``tests/test_section_noise.py``). The samples are correlated over a few tens of periods, so 6000 periods hold between 411 (high-pass) and 965 (band-pass) independent samples, and four spreads of the variance give the tolerances below. Every reading lies within 7 % of the model in power, and none would pass against twice or half of it. The file runs in about 26 s on one core.
+The whole sections are checked the same way. One ideal-switch transient holds all four sections of ``design/capacitors.toml`` at fast_hot (85 °C, capacitors at 0.9 of their allocated values), each with its input held at 0 and a kT/C source in series with every switched capacitor. The sources are drawn with numpy from a fixed seed, hold one value through each phase and change only while every switch is open. Each output is sampled once a period, after phase 1, for 6000 periods after 200 for start-up, and its variance is compared with what ``noise.section_parts`` gives over 0 to 16 kHz with the output hold divided back out (``test_output_variance_matches_section_parts_and_not_twice_or_half`` in ``tests/test_section_noise.py``). The samples are correlated over a few tens of periods, so 6000 periods hold between 411 (high-pass) and 965 (band-pass) independent samples, and four spreads of the variance give the tolerances below. Every reading lies within 4 % of the model in power, and none would pass against twice or half of it. The file runs in about 26 s on one core.
 
 .. list-table:: Output noise of each section alone, sampled once a period, fast_hot (uVrms)
    :header-rows: 1
@@ -86,34 +86,34 @@ The whole sections are checked the same way. One ideal-switch transient holds al
      - transient, seed 2
      - tolerance on power
    * - high-pass (F)
-     - 54.55
-     - 52.80
-     - 53.85
+     - 55.72
+     - 54.65
+     - 56.42
      - ±28 %
-   * - low-pass (E)
-     - 55.70
-     - 57.00
-     - 55.50
+   * - low-pass (F)
+     - 57.49
+     - 57.73
+     - 56.99
      - ±22 %
    * - all-pass (F)
-     - 88.77
-     - 89.01
-     - 89.59
+     - 90.69
+     - 92.02
+     - 91.24
      - ±19 %
    * - band-pass (E)
-     - 46.29
-     - 46.61
-     - 47.58
+     - 47.29
+     - 47.43
+     - 47.04
      - ±18 %
 
-Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass and of the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3 and 16.2 % above the series-source value, against 1 + F/B = 7.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, the loop raises the kT/C noise at OUT from 110.80 to 110.94 uVrms, 0.26 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 129.53 to 129.65 uVrms. So the per-capacitor model reads 0.13 % low. Neither the model nor the allocation includes this correction.
+Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass, the low-pass and the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3, 12.4 and 16.2 % above the series-source value, against 1 + F/B = 7.4, 12.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, the loop raises the kT/C noise at OUT from 113.25 to 113.47 uVrms, 0.40 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 131.46 to 131.65 uVrms. So the per-capacitor model reads 0.14 % low. Neither the model nor the allocation includes this correction.
 
 For each of the 24 section orders and 16 damping choices, the allocation first sets the OTA cores (units) at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
 
 Result
 ------
 
-No choice meets 115 uVrms. The least noise, 129.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (E), all-pass (F), band-pass (E), with 173,045 um² of MIM including 9,431 um² of dummy strips, and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 14.5 uVrms (13 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 20 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
+No choice meets 115 uVrms. The least noise, 131.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (F), all-pass (F), band-pass (E), with 173,048 um² of MIM including 10,164 um² of dummy strips and the input hold's 6,900 um², and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 16.5 uVrms (14 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 18.5 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
 
 .. list-table:: Noise at OUT, 0.3 to 3.4 kHz, by source (uVrms, ``design/capacitors.toml``)
    :header-rows: 1
@@ -122,26 +122,49 @@ No choice meets 115 uVrms. The least noise, 129.5 uVrms at fast_hot, comes from 
      - tt
      - fast_hot
    * - kT/C of the switched capacitors
-     - 96.2
-     - 110.8
-   * - unit OTAs
-     - 44.6
-     - 48.7
+     - 98.4
+     - 113.3
+   * - OTA cores
+     - 44.2
+     - 48.3
    * - VCM divider and buffer (plan's estimate)
      - 30.4
      - 35.0
-   * - input hold (plan's estimate)
-     - 26.1
+   * - input hold (its sampling capacitors and OTA)
+     - 26.4
      - 30.0
    * - total (RSS)
-     - 113.4
-     - 129.5
+     - 115.1
+     - 131.5
 
-The plan expected 80 uVrms of kT/C noise from 225 pF with a generic two-integrator model. Here 246 pF gives 111 uVrms at fast_hot, because the high-Q sections peak their internal noise and the allocation counts every switched capacitor with its own noise response. Reaching the target needs about 20 uVrms less from the OTA, VCM and hold shares together, or more MIM area than the chip rule allows.
+The plan expected 80 uVrms of kT/C noise from 225 pF with a generic two-integrator model. Here 236 pF gives 113 uVrms at fast_hot, because the high-Q sections peak their internal noise and the allocation counts every switched capacitor with its own noise response. That alone leaves 20 uVrms (RSS) of the 115 uV target for the OTA, VCM and hold shares, which take 67 uVrms together, so the target needs more MIM area than the chip rule allows.
+
+The input hold
+--------------
+
+The hold samples IN on one of two capacitors against VCM while the other is flipped around the hold's OTA for the whole period, so its output is valid for a whole period (ping-pong). Each held value carries the kT/C of one sampling, and the hold's OTA noise stays in its output, because the capacitors sample against VCM rather than against the OTA's input. Both reach OUT through the whole cascade, whose response is the same for every section order. The allocation sizes the two capacitors so that the two parts together meet the hold's 30 uVrms share at fast_hot, and counts them and their dummy strips in the MIM area before it sizes the sections' capacitors (``[hold]`` in ``design/capacitors.toml``).
+
+.. list-table:: Input hold (``design/capacitors.toml``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sampling capacitor, each of two
+     - 4488 fF, one cell of 54.645 um
+   * - MIM area with dummy strips
+     - 6900 um²
+   * - kT/C at OUT, fast_hot
+     - 26.48 uVrms
+   * - OTA (one core) at OUT, fast_hot
+     - 14.10 uVrms
+   * - total at OUT, fast_hot and tt
+     - 30.00 and 26.37 uVrms
+
+The kT/C part is the sampled noise of variance kT/C a period, held, through the cascade: 2 kT/(C·fs) times the band integral of |K·sin(x)/x|², which ``test_kt_over_c_at_fast_hot_by_hand`` repeats from the file's capacitor. For a flat response the integral agrees with a quadrature of sin(x)/x squared within 1e-5. The plan's estimate was two capacitors of about 4.4 pF and 5,900 um².
 
 The tables give every capacitor in units of its integrator's unit and in fF, and its cells: whole unit cells plus at most one fractional cell of 1 to 2 units with the unit's perimeter-to-area ratio, on the 5 nm grid. Every capacitor comes within 0.01 % of its ratio. The unit of the first and the second integrator is given with each section.
 
-.. list-table:: 1. High-pass, F-type, units of 600 and 740 fF
+.. list-table:: 1. High-pass, F-type, units of 575 and 709 fF
    :header-rows: 1
 
    * - capacitor
@@ -150,34 +173,34 @@ The tables give every capacitor in units of its integrator's unit and in fF, and
      - cells
    * - A
      - 2.112
-     - 1563
-     - 1 + 32.445 x 16.830 um
+     - 1498
+     - 1 + 31.790 x 16.455 um
    * - B
      - 13.550
-     - 10029
-     - 12 + 54.800 x 13.890 um
+     - 9609
+     - 12 + 53.640 x 13.595 um
    * - C
      - 3.222
-     - 1934
-     - 2 + 34.760 x 13.995 um
+     - 1853
+     - 2 + 34.060 x 13.680 um
    * - D
      - 19.300
-     - 11584
-     - 18 + 38.385 x 13.480 um
+     - 11097
+     - 18 + 37.560 x 13.195 um
    * - F
      - 1
-     - 740
+     - 709
      - 1
    * - G
      - 1
-     - 600
+     - 575
      - 1
    * - K
      - 20.329
-     - 15046
-     - 19 + 44.125 x 14.790 um
+     - 14416
+     - 19 + 43.150 x 14.490 um
 
-.. list-table:: 2. Low-pass, E-type, units of 3823 and 1369 fF
+.. list-table:: 2. Low-pass, F-type, units of 3988 and 1497 fF
    :header-rows: 1
 
    * - capacitor
@@ -185,35 +208,35 @@ The tables give every capacitor in units of its integrator's unit and in fF, and
      - fF
      - cells
    * - A
-     - 3.831
-     - 5244
-     - 2 + 92.400 x 18.020 um
+     - 3.851
+     - 5766
+     - 2 + 97.965 x 18.795 um
    * - B
-     - 10.395
-     - 14229
-     - 9 + 64.445 x 19.685 um
+     - 9.246
+     - 13844
+     - 8 + 56.795 x 21.830 um
    * - C
      - 1.721
-     - 6580
-     - 142.995 x 30.610 um
+     - 6864
+     - 0 + 146.060 x 31.265 um
    * - D
-     - 4.656
-     - 17798
-     - 3 + 136.030 x 30.955 um
-   * - E
-     - 1.396
-     - 5337
-     - 107.915 x 32.900 um
+     - 4.680
+     - 18664
+     - 3 + 141.560 x 31.485 um
+   * - F
+     - 1.149
+     - 1720
+     - 0 + 49.290 x 23.185 um
    * - G
      - 1
-     - 3823
+     - 3988
      - 1
    * - K
      - 1
-     - 1369
+     - 1497
      - 1
 
-.. list-table:: 3. All-pass, F-type, units of 5633 and 2916 fF
+.. list-table:: 3. All-pass, F-type, units of 5397 and 2794 fF
    :header-rows: 1
 
    * - capacitor
@@ -222,38 +245,38 @@ The tables give every capacitor in units of its integrator's unit and in fF, and
      - cells
    * - A
      - 5.271
-     - 15367
-     - 4 + 81.785 x 30.125 um
+     - 14722
+     - 4 + 80.050 x 29.485 um
    * - B
      - 6.144
-     - 17914
-     - 5 + 68.250 x 32.505 um
+     - 17162
+     - 5 + 66.790 x 31.820 um
    * - C
      - 1
-     - 5633
+     - 5398
      - 1
    * - D
      - 5.076
-     - 28593
-     - 4 + 83.300 x 48.410 um
+     - 27398
+     - 4 + 81.540 x 47.385 um
    * - F
      - 1
-     - 2916
+     - 2793
      - 1
    * - G
      - 1
-     - 5633
+     - 5398
      - 1
    * - I
      - 6.144
-     - 17914
-     - 5 + 68.250 x 32.505 um
+     - 17162
+     - 5 + 66.790 x 31.820 um
    * - J
      - 7.144
-     - 20830
-     - 6 + 68.250 x 32.505 um
+     - 19956
+     - 6 + 66.790 x 31.820 um
 
-.. list-table:: 4. Band-pass, E-type, units of 1393 and 1653 fF
+.. list-table:: 4. Band-pass, E-type, units of 1335 and 1584 fF
    :header-rows: 1
 
    * - capacitor
@@ -262,39 +285,39 @@ The tables give every capacitor in units of its integrator's unit and in fF, and
      - cells
    * - A
      - 1.900
-     - 3140
-     - 106.290 x 19.630 um
+     - 3009
+     - 0 + 104.050 x 19.215 um
    * - B
      - 7.595
-     - 12552
-     - 6 + 85.145 x 20.575 um
+     - 12029
+     - 6 + 83.370 x 20.135 um
    * - C
      - 1
-     - 1393
+     - 1335
      - 1
    * - D
      - 5.417
-     - 7548
-     - 4 + 66.470 x 19.730 um
+     - 7232
+     - 4 + 65.065 x 19.310 um
    * - E
      - 3.736
-     - 5205
-     - 2 + 87.170 x 18.430 um
+     - 4987
+     - 2 + 85.320 x 18.040 um
    * - I
      - 1
-     - 1653
+     - 1584
      - 1
    * - L
      - 2.851
-     - 3973
-     - 1 + 94.520 x 18.130 um
+     - 3806
+     - 1 + 92.490 x 17.750 um
 
 OTA positions
 -------------
 
 Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). A position settles when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing. The settling time is given for the settling count.
 
-Each position also gets the load and beta of each phase from the branch table of the section (which capacitor connects to which node in each phase), and the charge that its output delivers in each phase for the full-level input: switched capacitors take the whole output voltage against the level they were reset to, and the held ones and the integrating capacitor the step. Both outputs of a section settle in phase 1 and hold through phase 2, where they only charge the capacitors that sample them (A on V1, and the next section's J). At s2.2 that gives 40.0 pF with beta 0.683 in phase 1, against the 60.8 pF of C_Leff that lumps the all-pass's J in, and 27.4 pF with beta 0.912 in phase 2. Its output delivers 30.7 pC in phase 1, where 30.1 pF of switched capacitors (its own C, the all-pass's G and I) take the whole output voltage and E and B the step, against 14.1 pC by its phase-1 load times the step. The units are still set from C_Leff, beta and the step until a chain model of both phases sets them. The position OTAs' phase-margin table uses the loads of each phase (OTA design note, section Stability at the positions' loads).
+Each position also gets the load and beta of each phase from the branch table of the section (which capacitor connects to which node in each phase), and the charge that its output delivers in each phase for the full-level input: switched capacitors take the whole output voltage against the level they were reset to, and the held ones and the integrating capacitor the step. Both outputs of a section settle in phase 1 and hold through phase 2, where they only charge the capacitors that sample them (A on V1, and the next section's J). At s2.2 that gives 36.6 pF with beta 0.607 in phase 1, against the 56.6 pF of C_Leff that lumps the all-pass's J in, and 21.3 pF with beta 0.902 in phase 2. Its output delivers 30.9 pC in phase 1, where 31.1 pF of switched capacitors (its own C and F, the all-pass's G and I) take the whole output voltage and B the step, against 12.9 pC by its phase-1 load times the step. The units are still set from C_Leff, beta and the step until a chain model of both phases sets them. The position OTAs' phase-margin table uses the loads of each phase (OTA design note, section Stability at the positions' loads).
 
 .. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
    :header-rows: 1
@@ -310,94 +333,94 @@ Each position also gets the load and beta of each phase from the branch table of
      - units
      - settling (us)
    * - hold
-     - 15.65
+     - 14.99
      - 1
-     - 15.65, 1
-     - 15.05, 1
-     - 3.56 / 0.00
+     - 14.99, 1
+     - 14.42, 1
+     - 3.41 / 0.00
      - 0.232
      - 1
      - 1
-     - 6.97
+     - 6.68
    * - s1.1
-     - 3.64
+     - 3.49
      - 0.821
-     - 2.08, 0.821
-     - 1.56, 1
-     - 1.79 / 1.49
+     - 1.99, 0.821
+     - 1.50, 1
+     - 1.72 / 1.43
      - 0.155
      - 1
      - 1
-     - 1.86
+     - 1.79
    * - s1.2
-     - 14.22
+     - 14.14
      - 0.366
-     - 14.22, 0.366
-     - 7.39, 0.400
-     - 6.62 / 0.00
+     - 14.14, 0.366
+     - 7.26, 0.400
+     - 6.65 / 0.00
      - 0.350
      - 2
      - 2
-     - 8.16
+     - 8.11
    * - s2.1
-     - 13.60
-     - 0.531
-     - 8.35, 0.531
-     - 9.35, 0.769
-     - 6.48 / 5.00
-     - 0.364
+     - 12.63
+     - 0.632
+     - 6.86, 0.632
+     - 5.77, 1
+     - 6.77 / 5.49
+     - 0.363
      - 1
      - 2
-     - 11.11
+     - 8.88
    * - s2.2
-     - 60.81
-     - 0.683
-     - 39.98, 0.683
-     - 27.42, 0.912
-     - 30.68 / 19.84
+     - 56.55
+     - 0.607
+     - 36.59, 0.607
+     - 21.31, 0.902
+     - 30.91 / 19.01
      - 0.352
      - 3
      - 3
-     - 13.31
+     - 13.67
    * - s3.1
-     - 23.45
+     - 22.47
      - 0.717
-     - 8.08, 0.717
-     - 15.37, 1
-     - 10.18 / 14.64
+     - 7.74, 0.717
+     - 14.72, 1
+     - 9.75 / 14.03
      - 0.356
      - 2
      - 3
-     - 7.41
+     - 7.10
    * - s3.2
-     - 27.81
+     - 26.64
      - 0.239
-     - 27.81, 0.239
-     - 3.97, 1
-     - 13.43 / 0.00
+     - 26.64, 0.239
+     - 3.81, 1
+     - 12.87 / 0.00
      - 0.352
      - 4
      - 6
-     - 12.17
+     - 11.66
    * - s4.1
-     - 7.54
+     - 7.23
      - 0.417
-     - 9.40, 0.417
-     - 12.28, 0.451
-     - 4.29 / 2.99
+     - 9.22, 0.417
+     - 11.98, 0.451
+     - 4.18 / 2.87
      - 0.342
      - 1
      - 2
-     - 7.65
+     - 7.33
    * - s4.2
-     - 15.07
+     - 14.65
      - 0.724
-     - 15.07, 0.724
-     - 10.20, 1
-     - 8.01 / 0.00
+     - 14.65, 0.724
+     - 9.99, 1
+     - 7.75 / 0.00
      - 0.337
      - 1
      - 1
-     - 9.36
+     - 9.10
 
-Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.3 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.
+Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.7 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.

@@ -19,7 +19,7 @@ First review
      - The kit's DRC deck limits the total MIM area of a chip to 174,800 um² (MIM.gR), and a uniform unit capacitor needs more than 600 pF for the noise row.
      - high
      - Total MIM area, dummies included, is a hard constraint of the capacitance allocation, which scales each integrator by sqrt(n_i/a_i) and picks the section order and damping types for least noise.
-     - Partly built. ``hoybq allocate`` reads MIM.gR and MIM.g from the kit's DRC values, keeps the total with dummy strips under 174,800 um² (173,045 um² for the committed allocation), and refuses a search whose least area lies above it (``test_allocation_over_mim_gr_is_refused``). Cells over MIM.g are refused (``test_quantise_refuses_small_and_oversized_cells``). The noise target is not met within the area: 129.5 uVrms at fast_hot against 115 (see the capacitor design notes, miss noise_target_115uv). signoff drc on the first biquad array comes with the first biquad (step 4).
+     - Partly built. ``hoybq allocate`` reads MIM.gR and MIM.g from the kit's DRC values, keeps the total with dummy strips under 174,800 um² (173,048 um² for the committed allocation, the input hold's two sampling capacitors included), and refuses a search whose least area lies above it (``test_allocation_over_mim_gr_is_refused``). Cells over MIM.g are refused (``test_quantise_refuses_small_and_oversized_cells``). The noise target is not met within the area: 131.5 uVrms at fast_hot against 115 (see the capacitor design notes, miss noise_target_115uv). signoff drc on the first biquad array comes with the first biquad (step 4).
    * - R2
      - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
      - high

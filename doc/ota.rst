@@ -432,69 +432,69 @@ The OTA has no compensation capacitor, and the load sets the dominant pole, so t
    * - 1
      - least
      - s1.1 phase 2
-     - 1.56
+     - 1.50
      - 1
-     - 68.4° at 1.99 MHz
-     - 68.4° at 2.1 MHz
-     - 68.7° at 1.75 MHz
+     - 68.0° at 2.05 MHz
+     - 67.9° at 2.17 MHz
+     - 68.2° at 1.8 MHz
    * - 1
      - most
      - s4.2 phase 1
-     - 15.07
+     - 14.64
      - 0.724
-     - 87.7° at 178 kHz
-     - 87.7° at 188 kHz
-     - 87.7° at 156 kHz
+     - 87.6° at 183 kHz
+     - 87.6° at 193 kHz
+     - 87.6° at 160 kHz
    * - 2
      - least
      - s2.1 phase 2
-     - 9.35
-     - 0.769
-     - 82.3° at 598 kHz
-     - 82.4° at 632 kHz
-     - 82.4° at 524 kHz
+     - 5.76
+     - 1
+     - 75.5° at 1.2 MHz
+     - 75.5° at 1.27 MHz
+     - 75.7° at 1.05 MHz
    * - 2
      - most
      - s1.2 phase 1
-     - 14.22
+     - 14.14
      - 0.366
-     - 87.5° at 190 kHz
-     - 87.5° at 201 kHz
-     - 87.6° at 167 kHz
+     - 87.5° at 191 kHz
+     - 87.5° at 202 kHz
+     - 87.5° at 168 kHz
    * - 3
      - least
      - s3.1 phase 1
-     - 8.08
+     - 7.74
      - 0.717
-     - 78.3° at 941 kHz
-     - 78.3° at 995 kHz
-     - 78.4° at 825 kHz
+     - 77.9° at 978 kHz
+     - 77.9° at 1.03 MHz
+     - 78.0° at 858 kHz
    * - 3
      - most
      - s2.2 phase 1
-     - 39.98
-     - 0.683
-     - 87.5° at 190 kHz
-     - 87.5° at 200 kHz
-     - 87.6° at 166 kHz
+     - 36.59
+     - 0.607
+     - 87.6° at 184 kHz
+     - 87.6° at 194 kHz
+     - 87.6° at 161 kHz
    * - 6
      - least
      - s3.2 phase 2
-     - 3.97
+     - 3.81
      - 1
-     - 61.3° at 3.74 MHz
-     - 61.1° at 3.95 MHz
-     - 61.6° at 3.29 MHz
+     - 61.0° at 3.85 MHz
+     - 60.9° at 4.07 MHz
+     - 61.4° at 3.38 MHz
    * - 6
      - most
      - s3.2 phase 1
-     - 27.80
+     - 26.64
      - 0.239
-     - 87.5° at 190 kHz
-     - 87.5° at 201 kHz
-     - 87.6° at 167 kHz
+     - 87.4° at 199 kHz
+     - 87.4° at 210 kHz
+     - 87.5° at 174 kHz
 
-Every cell keeps 61° or more at every corner. The least is six cores at s3.2 in phase 2, where only the band-pass's L (3.97 pF) hangs on the output and B is alone on the virtual ground. The unit keeps 68° at s1.1 in phase 2, where V1 charges A (1.56 pF) with D alone in feedback.
+Every cell keeps 60.9° or more at every corner. The least is six cores at s3.2 in phase 2, where only the band-pass's L (3.81 pF) hangs on the output and B is alone on the virtual ground. The unit keeps 68° at s1.1 in phase 2, where V1 charges A (1.50 pF) with D alone in feedback.
 
 For the unit and six cores into fixed loads, ``benches/ota_margins.py --cell CELL --netlist build/extracted/CELL.spice --stability-only`` gives:
 
@@ -703,7 +703,7 @@ On the extracted cell of six cores, merging moves the ota bench's figures by muc
      - 69.27 / 69.38
      - 69.25 / 69.36
      - 69.51 / 69.61
-   * - phase margin, least load (deg)
+   * - phase margin, 3.97 pF with beta 1 (deg)
      - 60.99 / 61.27
      - 60.82 / 61.11
      - 61.31 / 61.57

@@ -14,7 +14,8 @@ OTA_UNIT = design.ROOT / "design" / "ota_unit.toml"
 NOISE_TARGET = 115e-6  # V rms at fast_hot, the design target under the 150 uV row
 NOISE_ROW = 150e-6
 OTA_BUDGET = 50e-6  # V rms of all OTAs together at fast_hot
-SHARES_FAST_HOT = {"vcm": 35e-6, "hold": 30e-6}  # plan's noise budget, estimates until those cells exist
+SHARES_FAST_HOT = {"vcm": 35e-6}  # plan's noise budget, an estimate until the VCM buffer exists
+HOLD_SHARE = 30e-6  # plan's share of the input hold at fast_hot, which sets its sampling capacitors
 FAST_HOT = {"temp_c": 85.0, "cap_scale": 0.9}
 TYPICAL = {"temp_c": 27.0, "cap_scale": 1.0}
 KTC_FACTOR = math.sqrt((85.0 + 273.15) / (27.0 + 273.15) / 0.9)  # kT/C at fast_hot over tt
@@ -22,7 +23,6 @@ INPUT_PEAK = 0.25 * math.sqrt(2)
 PIN_LOAD = 5e-12
 PHASE = 0.45
 SETTLE_ERROR = 1e-3
-HOLD_CAPACITOR = 5e-12  # plan's sampling capacitor of the input hold, an estimate until that cell exists
 SMALLEST_UNIT_FF = 20.0
 AREA_MARGIN = 0.02  # of MIM.gR, kept free for the quantisation
 OTA_CURRENT_LIMIT = 140e-6  # the plan's supply budget for every position OTA, hold included
@@ -291,19 +291,57 @@ def ota_units(items, settle, ota):
     return units
 
 
+def hold_design(caps_list, clock_hz, ota, mim):
+    """The input hold's two sampling capacitors (ping-pong, each flipped around the hold's OTA for a whole
+    period), sized so that its kT/C noise and its OTA's noise together meet the hold's share at fast_hot,
+    with their MIM area and dummy strips, and its noise at tt and fast_hot.
+
+    Each held value carries the kT/C of one sampling, and the OTA's own noise stays in the output because
+    the capacitors sample IN against VCM. Both reach OUT through the whole cascade, whose response does not
+    depend on the section order."""
+    hz = noise.band()
+    stages = responses(caps_list, hz, clock_hz)
+    parts = noise.hold_parts(stages[-1][0] * stages[-1][2], hz, clock_hz)
+    ota_fast = noise.ota_power(parts["ota"], ota["noise"], HOLD_UNITS)
+    room = HOLD_SHARE ** 2 - ota_fast
+    if room <= 0:
+        raise AllocationError(f"the hold's OTA alone gives {math.sqrt(ota_fast) * 1e6:.1f} uVrms at fast_hot, "
+                              f"above the hold's share of {HOLD_SHARE * 1e6:.0f} uV")
+    kt_fast = noise.BOLTZMANN * noise.kelvin(FAST_HOT["temp_c"]) / FAST_HOT["cap_scale"]
+    wanted_ff = kt_fast * parts["ktc"] / room / noise.FEMTO
+    try:
+        side = quantise.unit_side(mim, wanted_ff)
+    except quantise.QuantiseError as error:
+        raise AllocationError(f"the hold's sampling capacitor cannot be drawn: {error}") from None
+    # the grid may round the side down, so step up until the share holds
+    while quantise.capacitance(mim, side, side) < wanted_ff:
+        side = quantise.snap(side + quantise.GRID_UM)
+    sample_ff = quantise.capacitance(mim, side, side)
+    kt_typical = noise.BOLTZMANN * noise.kelvin(TYPICAL["temp_c"]) / TYPICAL["cap_scale"]
+    fast = {"ktc": kt_fast * parts["ktc"] / (sample_ff * noise.FEMTO), "ota": ota_fast}
+    typical = {"ktc": kt_typical * parts["ktc"] / (sample_ff * noise.FEMTO),
+               "ota": noise.ota_power(parts["ota"], ota["noise_tt"], HOLD_UNITS)}
+    area = 2 * side * side
+    return {"sample_ff": sample_ff, "side_um": side, "area": area, "dummies": 4 * math.sqrt(area) * DUMMY_STRIP_UM,
+            "fast": fast, "typical": typical}
+
+
 def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
     """One candidate: capacitors, units and OTA counts, at the least area that meets the noise target,
     or at the whole MIM budget with the noise that it gives where the target cannot be met."""
     caps_list = mapped(sections, clock_hz, unit_hz, order, dampings)
     items = integrators(caps_list, clock_hz)
+    hold_array = hold_design(caps_list, clock_hz, ota, mim)
+    hold_mim = hold_array["area"] + hold_array["dummies"]
+    shares = sum(value ** 2 for value in SHARES_FAST_HOT.values()) + sum(hold_array["fast"].values())
 
     # settling counts need the loads, so a first pass at a nominal area sets them
     first = units_for(items, 0.5 * mim.chip_area_um2)
     settle = [p["settle_units"] for p in positions(caps_list, first, clock_hz, ota)[1:]]
     counts = ota_units(items, settle, ota)
     ota_v2 = sum(ota_noise(items, counts, ota["noise"]))
-    budget = NOISE_TARGET ** 2 - ota_v2 - sum(value ** 2 for value in SHARES_FAST_HOT.values())
-    room = mim.chip_area_um2 * (1 - AREA_MARGIN)
+    budget = NOISE_TARGET ** 2 - ota_v2 - shares
+    room = mim.chip_area_um2 * (1 - AREA_MARGIN) - hold_mim
     area = area_for(items, budget) if budget > 0 else float("inf")
     for _ in range(20):
         wanted = min(area, room)
@@ -312,9 +350,9 @@ def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
             layout, caps_area, total = arrays(caps_list, units_ff, mim)
         except quantise.QuantiseError as error:
             raise Unbuildable(f"its capacitors cannot be cut into cells: {error}") from None
-        if total <= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) or wanted < 1000:
+        if total + hold_mim <= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) or wanted < 1000:
             break
-        room *= mim.chip_area_um2 * (1 - AREA_MARGIN / 2) / total
+        room *= (mim.chip_area_um2 * (1 - AREA_MARGIN / 2) - hold_mim) / total
     found = positions(caps_list, units_ff, clock_hz, ota)
     hold = found[0]
     hold.update(noise_units=1, units=max(hold["settle_units"], HOLD_UNITS))
@@ -323,10 +361,10 @@ def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
         position["noise_units"] = count
         position["units"] = count
     final_counts = [p["units"] for p in found[1:]]
-    fast = noise.rms(ktc_power(items, units_ff), sum(ota_noise(items, final_counts, ota["noise"])),
-                     *(value ** 2 for value in SHARES_FAST_HOT.values()))
+    fast = noise.rms(ktc_power(items, units_ff), sum(ota_noise(items, final_counts, ota["noise"])), shares)
     return {"order": order, "dampings": dampings, "caps": caps_list, "items": items, "units_ff": units_ff,
-            "layout": layout, "caps_area": caps_area, "area": total, "positions": found, "noise": fast}
+            "layout": layout, "caps_area": caps_area, "hold": hold_array, "area": total + hold_mim,
+            "positions": found, "noise": fast}
 
 
 def better(candidate, best):
@@ -370,9 +408,11 @@ def estimate(best, ota):
     units = [position["units"] for position in best["positions"][1:]]
     fast = {"kT/C": math.sqrt(ktc), "OTA": math.sqrt(sum(ota_noise(best["items"], units, ota["noise"])))}
     fast.update(SHARES_FAST_HOT)
+    fast["hold"] = math.sqrt(sum(best["hold"]["fast"].values()))
     typical = {"kT/C": fast["kT/C"] / KTC_FACTOR,
                "OTA": math.sqrt(sum(ota_noise(best["items"], units, ota["noise_tt"])))}
     typical.update({name: value / KTC_FACTOR for name, value in SHARES_FAST_HOT.items()})
+    typical["hold"] = math.sqrt(sum(best["hold"]["typical"].values()))
     fast["total"] = noise.rms(*(value ** 2 for value in fast.values()))
     typical["total"] = noise.rms(*(value ** 2 for value in typical.values()))
     return typical, fast
@@ -383,8 +423,8 @@ def text(coefficients_path, sections, best, tried, ota):
     lines = [f"# generated by hoybq.allocate from {design.shown(coefficients_path)}, do not edit",
              "# capacitors in units of their integrator's unit cell; positions in cascade order", "",
              f"orders_tried = {tried}",
-             f"mim_area_um2 = {best['caps_area']:.1f}",
-             f"dummy_area_um2 = {sum(item['dummies'] for item in best['layout']):.1f}",
+             f"mim_area_um2 = {best['caps_area'] + best['hold']['area']:.1f}",
+             f"dummy_area_um2 = {sum(item['dummies'] for item in best['layout']) + best['hold']['dummies']:.1f}",
              f"total_area_um2 = {best['area']:.1f}",
              f"ota_units = {sum(p['units'] for p in best['positions'])}",
              f"ota_positions = {len(best['positions'])}",
@@ -393,6 +433,12 @@ def text(coefficients_path, sections, best, tried, ota):
     lines += [f'"{name}" = {value * 1e6:.2f}' for name, value in typical.items()]
     lines += ["", "[noise_uvrms.fast_hot]"]
     lines += [f'"{name}" = {value * 1e6:.2f}' for name, value in fast.items()]
+    hold = best["hold"]
+    lines += ["", "# the input hold's two sampling capacitors, one MIM cell each, and their dummy strips", "[hold]",
+              f"sample_ff = {hold['sample_ff']:.2f}", f"side_um = {hold['side_um']:.3f}",
+              f"area_um2 = {hold['area'] + hold['dummies']:.1f}",
+              f"ktc_uvrms = {math.sqrt(hold['fast']['ktc']) * 1e6:.2f}",
+              f"ota_uvrms = {math.sqrt(hold['fast']['ota']) * 1e6:.2f}"]
     for position, index in enumerate(best["order"]):
         section, caps = sections[index], best["caps"][position]
         lines += ["", "[[section]]", f'name = "{section["name"]}"', f'type = "{section["type"]}"',
@@ -418,9 +464,9 @@ def text(coefficients_path, sections, best, tried, ota):
 
 
 FILE_FIELDS = ("orders_tried", "mim_area_um2", "dummy_area_um2", "total_area_um2", "ota_units", "ota_positions",
-               "ota_current_ua",
-               "noise_uvrms", "section", "ota")
-NOISE_SOURCES = ("kT/C", "OTA", *SHARES_FAST_HOT, "total")
+               "ota_current_ua", "noise_uvrms", "hold", "section", "ota")
+NOISE_SOURCES = ("kT/C", "OTA", *SHARES_FAST_HOT, "hold", "total")
+HOLD_FIELDS = ("sample_ff", "side_um", "area_um2", "ktc_uvrms", "ota_uvrms")
 SECTION_FIELDS = ("name", "type", "damping", "position", "unit_ff", *fl.NAMES)
 CELL_FIELDS = ("units", "ff", "cells", "fraction_um")
 POSITION_FIELDS = ("position", "c_leff_pf", "beta", "c_load_pf", "beta_phase", "charge_pc", "step_v", "units",
@@ -436,6 +482,7 @@ def read(path):
     design.only(noise_table, ("tt", "fast_hot"), f"{where} [noise_uvrms]")
     for corner, sources in noise_table.items():
         design.only(sources, NOISE_SOURCES, f"{where} [noise_uvrms.{corner}]")
+    design.only(table.get("hold", {}), HOLD_FIELDS, f"{where} [hold]")
     sections = table.get("section")
     if not isinstance(sections, list) or not sections:
         raise design.DesignError(f"{where}: missing [[section]] entries")

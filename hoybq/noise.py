@@ -80,6 +80,14 @@ def section_parts(caps, after, hz, clock_hz):
     return parts
 
 
+def hold_parts(response, hz, clock_hz):
+    """For the input hold in front of a cascade whose response to its input is `response`: the power at OUT
+    of its sampled noise per unit variance (one sample a period, held), and the power gain of its OTA's input
+    noise, which sampling against VCM leaves in its output."""
+    shape = held(hz, clock_hz) * numpy.abs(response) ** 2
+    return {"ktc": sampled_power(1.0, numpy.sqrt(shape), hz, clock_hz), "ota": float(numpy.trapezoid(shape, hz))}
+
+
 def ktc_power(part, unit_ff, temp_c):
     """V^2 at OUT of one virtual ground's switched capacitors, with unit_ff femtofarads a unit."""
     return part * BOLTZMANN * kelvin(temp_c) / (unit_ff * FEMTO)

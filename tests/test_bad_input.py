@@ -60,7 +60,7 @@ def test_coefficients_and_capacitors_with_a_number_that_is_not_finite_are_refuse
     check_fails(capsys, SPEC, coefficients, r"\S*coefficients\.toml: field unit_hz is nan, not a finite number$")
     coefficients.write_text(re.sub(r"(?m)^a = \S+", "a = inf", COEFFICIENTS.read_text(), count=1))
     check_fails(capsys, SPEC, coefficients, r"\S*coefficients\.toml: field section\[1\]\.a is inf")
-    capacitors = written(tmp_path, "capacitors.toml", re.sub(r"ff = [\d.]+", "ff = nan", CAPACITORS.read_text(), count=1))
+    capacitors = written(tmp_path, "capacitors.toml", re.sub(r"\bff = [\d.]+", "ff = nan", CAPACITORS.read_text(), count=1))
     with pytest.raises(design.DesignError, match=r"capacitors\.toml: field section\[1\]\.A\.ff is nan"):
         allocate.read(capacitors)
     capacitors.write_text(re.sub(r"unit_ff = \[[\d.]+", "unit_ff = [inf", CAPACITORS.read_text(), count=1))
@@ -121,12 +121,13 @@ def test_unknown_fields_of_the_coefficients_are_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, pattern", [
     ("ota_units = 21", "ota_unit = 21", r"capacitors\.toml: unknown field 'ota_unit'"),
-    ('"OTA" = 44.58', '"ota" = 44.58', r"capacitors\.toml \[noise_uvrms\.tt\]: unknown field 'ota'"),
+    ('"OTA" = ', '"ota" = ', r"capacitors\.toml \[noise_uvrms\.tt\]: unknown field 'ota'"),
     ("[noise_uvrms.tt]", "[noise_uvrms.typical]", r"\[noise_uvrms\]: unknown field 'typical'"),
     ('damping = "F"', 'dampin = "F"', r"capacitors\.toml \[\[section\]\] 1: unknown field 'dampin'"),
     ("cells = 1,", "cell = 1,", r"\[\[section\]\] 1, capacitor A: unknown field 'cell'"),
-    ("c_leff_pf = 15.648", "c_lef_pf = 15.648", r"capacitors\.toml \[\[ota\]\] 1: unknown field 'c_lef_pf'"),
-], ids=["top", "noise source", "noise corner", "section", "capacitor", "position"])
+    ("c_leff_pf = ", "c_lef_pf = ", r"capacitors\.toml \[\[ota\]\] 1: unknown field 'c_lef_pf'"),
+    ("side_um = ", "sides_um = ", r"capacitors\.toml \[hold\]: unknown field 'sides_um'"),
+], ids=["top", "noise source", "noise corner", "section", "capacitor", "position", "hold"])
 def test_unknown_fields_of_the_capacitors_are_refused(tmp_path, old, new, pattern):
     with pytest.raises(design.DesignError, match=pattern):
         allocate.read(written(tmp_path, "capacitors.toml", changed(CAPACITORS, old, new)))

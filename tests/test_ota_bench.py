@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from conftest import needs_ngspice, one_line
-from hoybq import design, measure, netlist, ota_bench, spice
+from hoybq import allocate, design, measure, netlist, ota_bench, spice
 from hoybq.ota_bench import BenchError
 
 
@@ -267,7 +267,9 @@ def test_loads_of_the_committed_allocation():
     loads = ota_bench.position_loads(6)
     assert loads["least"][2] == "s3.2 phase 2"
     assert loads["most"][2] == "s3.2 phase 1"
-    assert ota_bench.position_loads(1)["least"] == (pytest.approx(1.563e-12, rel=1e-3, abs=0), 1.0, "s1.1 phase 2")
+    s11 = next(entry for entry in allocate.read(ota_bench.CAPACITORS)["ota"] if entry["position"] == "s1.1")
+    assert ota_bench.position_loads(1)["least"] == (pytest.approx(s11["c_load_pf"][1] * 1e-12, rel=1e-12, abs=0), 1.0,
+                                                    "s1.1 phase 2")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -73,27 +73,28 @@ def test_phase_loads_by_hand():
     table = allocate.read(design.ROOT / "design/capacitors.toml")
     sections = {entry["name"]: entry for entry in table["section"]}
     found = {entry["position"]: entry for entry in table["ota"]}
-    lowpass, allpass = sections["lowpass"], sections["allpass"]
 
-    # low-pass Vo in phase 1: its C and E, and the all-pass's G and I, with A and K beside B on its ground
-    beta = lowpass["B"]["ff"] / (lowpass["B"]["ff"] + lowpass["A"]["ff"] + lowpass["K"]["ff"])
-    load = (lowpass["C"]["ff"] + lowpass["E"]["ff"] + allpass["G"]["ff"] + allpass["I"]["ff"]
-            + lowpass["B"]["ff"] * (1 - beta))
+    def ff(section, name):
+        return sections[section][name]["ff"] if name in sections[section] else 0.0
+
+    # low-pass Vo in phase 1: its C, E and F, and the all-pass's G and I; A, F and K beside B on its ground
+    beta = ff("lowpass", "B") / (ff("lowpass", "B") + ff("lowpass", "A") + ff("lowpass", "F") + ff("lowpass", "K"))
+    load = (ff("lowpass", "C") + ff("lowpass", "E") + ff("lowpass", "F") + ff("allpass", "G") + ff("allpass", "I")
+            + ff("lowpass", "B") * (1 - beta))
     assert found["s2.2"]["beta_phase"][0] == pytest.approx(beta, abs=2e-4)
     assert found["s2.2"]["c_load_pf"][0] == pytest.approx(load / 1e3, abs=5e-3)
 
     # in phase 2 only E and the all-pass's J, with K alone beside B
-    beta = lowpass["B"]["ff"] / (lowpass["B"]["ff"] + lowpass["K"]["ff"])
-    load = lowpass["E"]["ff"] + allpass["J"]["ff"] + lowpass["B"]["ff"] * (1 - beta)
+    beta = ff("lowpass", "B") / (ff("lowpass", "B") + ff("lowpass", "K"))
+    load = ff("lowpass", "E") + ff("allpass", "J") + ff("lowpass", "B") * (1 - beta)
     assert found["s2.2"]["beta_phase"][1] == pytest.approx(beta, abs=2e-4)
     assert found["s2.2"]["c_load_pf"][1] == pytest.approx(load / 1e3, abs=5e-3)
 
     # high-pass V1: D alone in feedback in phase 1 with C and G on its ground, A sampled in phase 2
-    highpass = sections["highpass"]
-    beta = highpass["D"]["ff"] / (highpass["D"]["ff"] + highpass["C"]["ff"] + highpass["G"]["ff"])
+    beta = ff("highpass", "D") / (ff("highpass", "D") + ff("highpass", "C") + ff("highpass", "G"))
     assert found["s1.1"]["beta_phase"] == pytest.approx([beta, 1.0], abs=2e-4)
     assert found["s1.1"]["c_load_pf"] == pytest.approx(
-        [highpass["D"]["ff"] * (1 - beta) / 1e3, highpass["A"]["ff"] / 1e3], abs=5e-3)
+        [ff("highpass", "D") * (1 - beta) / 1e3, ff("highpass", "A") / 1e3], abs=5e-3)
 
 
 def test_switched_capacitors_take_the_whole_voltage_and_held_ones_the_step():

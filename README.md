@@ -18,7 +18,7 @@ Both commands first make a virtual environment in `.venv` with the packages of `
 | part | state | where to read |
 |---|---|---|
 | coefficients of the four sections (design flow step 1) | built, 0.170 dB of mask margin and 2.86 us of delay error | doc/coefficients.rst |
-| capacitors, section order, damping types and OTA cores a position (steps 2 and 3) | built; the noise estimate of 129.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
+| capacitors, section order, damping types and OTA cores a position (steps 2 and 3) | built; the noise estimate of 131.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
 | position OTAs `hoybq_ota` (one core) and `hoybq_ota_x2`, `_x3`, `_x6` (N cores, one bias leg) | schematic, layout, LEF, symbol; DRC, LVS, extraction and the gain rows pass in signoff at the three CI corners | doc/ota.rst |
 | bias core and current tree `hoybq_bias` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/bias.rst |
 | input hold, VCM buffer, clock generator, switches, the four sections, the whole filter | not built yet | `signoff/pending` |
