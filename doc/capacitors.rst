@@ -423,4 +423,79 @@ Each position also gets the load and beta of each phase from the branch table of
      - 1
      - 9.10
 
-Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.7 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole. The settling bench per position comes with the first biquad.
+Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.7 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole, each position alone. The chain bench below checks it with the whole cascade.
+
+Settling of the chain
+---------------------
+
+In phase 1 the positions do not settle alone. K and L are unswitched, and G, I and C take the moving output of the stage before into the next virtual ground, so the hold, the second integrators and section 4 settle as one chain, each waiting for the one before as far as its coupling asks. ``benches/chain.py`` runs that chain at transistor level: the hold and all eight positions with their position OTAs (schematic), the capacitors of ``design/capacitors.toml`` as ideal capacitors, MOS switches (NMOS alone where both nodes stay near VCM, transmission gates where a node swings, 0.1 um of NMOS width per pF with a 1 um floor), and both clock phases from a CLK of 45 % duty with 0.2 us gaps, so that phase 1 lasts 13.66 us. An ideal full-period hold of a full-level sine (0.354 V peak) drives the hold's OTA, and 5 pF hangs on OUT. The run starts from the periodic steady state of the same network with VCVS amplifiers and ideal switches, handed over as .ic after 300 periods, so every switched capacitor takes its whole output voltage against its reset level from the first period on, as in use. A step from rest would hide that charge.
+
+Each position's error is its output at the end of phase 1 less its output at the end of a run in which that one phase 1 lasts ten times longer, over ten periods that cover half a cycle of the sine. The table gives the largest error over those periods, in % of the position's largest step. The frequency is the one of the largest step of any position in the band (1976 Hz, at s2.1). The runs use Gear integration at reltol 1e-5 and maxstep 50 ns. At the worst case they agree with reltol 1e-6 and maxstep 20 ns within 0.0004 % of every step, and stretching phase 1 twenty times instead of ten moves the settled values by 0.02 uV. Each run takes about 4 minutes on two cores (``benches/chain.py --corner slow_cold --bias B``, and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B``, runs of 24 December 2026 on the allocation above).
+
+.. list-table:: Phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak
+   :header-rows: 1
+
+   * - position
+     - step (mV)
+     - slow_cold
+     - slow_cold, bias 0.817
+     - ff/wcs/85 °C/3.0 V
+     - ff/wcs/85 °C/3.0 V, bias 0.817
+   * - hold
+     - 135.9
+     - 0.0006
+     - 0.0038
+     - 0.0051
+     - 0.023
+   * - s1.1
+     - 79.0
+     - 0.0010
+     - 0.0062
+     - 0.0086
+     - 0.037
+   * - s1.2
+     - 221.3
+     - 0.0016
+     - 0.0095
+     - 0.012
+     - 0.057
+   * - s2.1
+     - 360.6
+     - 0.0007
+     - 0.0073
+     - 0.0052
+     - 0.035
+   * - s2.2
+     - 344.8
+     - 0.0013
+     - 0.012
+     - 0.0073
+     - 0.051
+   * - s3.1
+     - 349.0
+     - 0.0010
+     - 0.0095
+     - 0.0061
+     - 0.041
+   * - s3.2
+     - 343.9
+     - 0.0044
+     - 0.041
+     - 0.026
+     - 0.176
+   * - s4.1
+     - 316.3
+     - 0.0025
+     - 0.016
+     - 0.011
+     - 0.039
+   * - s4.2
+     - 305.7
+     - 0.0051
+     - 0.042
+     - 0.028
+     - 0.157
+
+With the nominal bias every position settles to 0.03 % or better at both conditions. With the bias tree at its least current (0.817 of nominal, the ff/wcs/85 °C crossing of the bias cell) the all-pass's output s3.2 (six cores) and the band-pass's output s4.2 (one core) miss the 0.1 % that the allocation settles each position to, with 0.176 and 0.157 %, at the crossing. These two end the phase-1 chain, where s3.2 waits for s2.2 through the all-pass's I (I/B = 1) and s4.2 for s3.2. The 18 % less current costs a factor of six in error, because the slewing part of the phase grows and leaves less time for the linear tail. Both are listed as the miss chain_settling_crossing. The chain model of the allocation, the settling accuracy that the error budget's 0.03 dB share asks for, and the core counts that follow from them are not built yet, so the counts above are still the hand model's.
+
+The VCVS start is a steady sine to 0.004 % of the step, but the transistor network's own steady state differs from it by up to 1.2 % of the step (at s1.1, whose step is only 79 mV), and that difference decays slowly. The normal and the stretched runs share the same history, so it moves the measured error by about 1 % of itself. The bench measures phase 1 only. Phase 2, in which V1 charges A and each output charges the next section's J, is the longer phase and is not measured.

@@ -105,3 +105,55 @@ Each case below holds for the plan as written, checked by hand against the plan.
      - high
      - Every noise source is a seeded sequence (kT/C per phase from trrandom, OTA white and 1/f noise from a seeded PWL), and the reading is corrected for the draw by passing the same sequences through the linear noise model.
      - Not built yet. The noise bench repeated with two seeds on one netlist (corrected figures within 3 %) and the single-integrator kT/C hand calculation come with the noise bench (step 5).
+
+Review of the change to position OTAs and chain settling
+--------------------------------------------------------
+
+Two checks of ours at transistor level changed the plan: the cascade settles as one chain in phase 1, and a section with whole unit OTAs cost too much CPU a period. A review of the changed plan then gave the cases D1 to D5. This table keeps the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - M1
+     - The hold, s1.2, s2.2 and s3.2 settle as one chain in phase 1, far slower than each alone, and s2.2's phase-1 load was lumped with a capacitor that hangs on it only in phase 2.
+     - high
+     - Loads, beta and delivered charge of each phase from the sections' branch table; a transistor-level chain bench driven by a full-level sine from its steady state; a chain model in the allocation, with the settling accuracy from the error budget.
+     - Partly built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml`` (``test_phase_loads_by_hand``). ``benches/chain.py`` (capacitor design note, Settling of the chain) finds s3.2 and s4.2 at 0.176 and 0.157 % of their step at the ff/wcs/85 °C crossing with the least bias, the miss chain_settling_crossing. The chain model, the accuracy run of the whole cascade and the core counts from them are not built yet (settling issue, items 3 and 4).
+   * - M2
+     - An all-pass section with 9 unit OTAs cost 2.1 s of CPU a period, and 5.6 times more finger-split as Magic extracts.
+     - high
+     - Position OTAs with one bias leg, one device a kind, and a merge of exactly parallel devices for extracted netlists.
+     - Built. ``hoybq_ota_x2``, ``_x3``, ``_x6`` and ``hoybq.merge`` (OTA design note, Simulation cost): the extracted cell of six cores costs 1836 ms a period unmerged and 114 ms merged in the SC integrator bench. The chain bench of the whole cascade runs 13 periods in 39 to 57 s of CPU on the schematic.
+   * - D1
+     - A multitone of 0.25 Vrms in all peaks at 1.3 to 1.9 V at OUT and clips.
+     - high
+     - IN is 0.354 V peak, and the multitone level keeps every OTA output within the scaled 0.93 V.
+     - Not built yet. The chain bench uses a single full-level tone. The tones bench comes with the whole filter (step 5).
+   * - D2
+     - A switched capacitor is reset every period, so its driver delivers C times the whole output voltage, not C times the step, and a check driven by steps from rest hides it.
+     - high
+     - Reset charge per phase from the branch table, and the chain check driven by full-level sines from their steady state.
+     - Partly built. ``charge_pc`` gives 30.9 pC at s2.2 in phase 1 against 12.9 pC by load times step (``test_switched_capacitors_take_the_whole_voltage_and_held_ones_the_step``). The chain bench starts from the periodic steady state. The accuracy from the 0.03 dB share is not built yet (settling issue, item 3).
+   * - D3
+     - The CI table did not close: the plan's linear cost gave 67 to 78 minutes, the slowest mode needs about 118 periods, and a deck bench simulated every extracted finger.
+     - high
+     - Fits with the designed poles as damped sinusoids, every filter bench on the merged netlist, budgets at 4 s a period.
+     - Partly built. The ota benches of two or more cores run merged in signoff, and ``.ci/run`` took 777 s on two cores with them. The filter benches come with the whole macro (step 5).
+   * - D4
+     - The cheap row for the quartered unit was held against the 115 uV target, which the clean design already misses.
+     - medium
+     - The row holds the linear model's noise of the drawn capacitors against the noise row's fixed 150 uV.
+     - Not built yet. The fault and its row come with the whole macro.
+   * - D5
+     - The allocation used 173,045 of 174,800 um² of MIM, and the ping-pong hold needs two capacitors of about 4.4 pF for its 30 uV share.
+     - medium
+     - The allocation counts the hold's two capacitors and their dummies in the MIM area and the hold's OTA noise in its share.
+     - Built. Two 4.49 pF capacitors and 6,900 um² with their dummies, inside 173,048 um² in all (``tests/test_hold.py``). signoff drc on the whole macro comes with it.
+
+Of the smaller points, the chain bench judges the real phase of 0.45 T less two gaps (13.66 us). One bias leg a position no longer averages the legs' mismatch, and the IBIAS node of six cores carries six times the sinks' gate capacitance, which the bias bench's unit-diode load does not show. Neither has a run yet.

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Phase-end error of every OTA position with the whole cascade at transistor level."""
+import math
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from hoybq import chain, cli, design, ota_bench, spice  # noqa: E402
+
+SETTINGS = {"accurate": chain.ACCURATE, "tight": chain.TIGHT}
+
+
+def condition(args):
+    """The corner dict from --corner, or from --process with --res, --temp and --vdd."""
+    prog = "benches/chain.py"
+    if args.corner and args.process:
+        raise cli.UsageError(f"{prog}: give --corner or --process, not both")
+    if args.process:
+        if args.temp is None or args.vdd is None:
+            raise cli.UsageError(f"{prog}: --process needs --temp and --vdd")
+        res = args.res or "typ"
+        return {"name": f"{args.process}_{res}_{args.temp}C_{args.vdd}V", "process": args.process, "res": res,
+                "cap": res, "temp": args.temp, "vdd": args.vdd, "limits": "command line"}
+    if args.res or args.temp is not None or args.vdd is not None:
+        raise cli.UsageError(f"{prog}: --res, --temp and --vdd go with --process; a corner names its own")
+    return spice.corner(args.corner or "tt")
+
+
+def measured_periods(count, frequency):
+    """Periods to measure: half a cycle of the input and one more, so every position's largest step is in."""
+    if count is None:
+        count = math.ceil(chain.CLOCK_HZ / (2 * frequency)) + 1
+    if count < 2:
+        raise chain.ChainError(f"--periods must be at least 2, not {count}")
+    return list(range(chain.WARM_PERIODS, chain.WARM_PERIODS + count))
+
+
+def chosen_setting(args):
+    setting = dict(SETTINGS[args.setting])
+    for name in ("reltol", "maxstep"):
+        value = getattr(args, name)
+        if value is not None:
+            if not value > 0:
+                raise chain.ChainError(f"--{name} must be positive, not {value:g}")
+            setting[name] = value
+    return setting
+
+
+def report(values):
+    for name, value in values:
+        print(f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = cli.Parser(prog="benches/chain.py")
+    parser.add_argument("--corner", help="a corner of the limits file (tt, slow_cold, fast_hot)")
+    parser.add_argument("--process", help="run at these conditions instead, with --temp and --vdd")
+    parser.add_argument("--res", help="with --process, the resistor and capacitor corner (typ, wcs, bcs)")
+    parser.add_argument("--temp", type=float, help="C, with --process")
+    parser.add_argument("--vdd", type=float, help="V, with --process")
+    parser.add_argument("--bias", type=float, default=1.0, help="unit current scale, 0.817 the bias tree's least")
+    parser.add_argument("--duty", type=float, default=chain.DUTY, help="CLK duty, phase 1 is the short phase")
+    parser.add_argument("--gap", type=float, default=chain.GAP * 1e6, help="non-overlap gap in us")
+    parser.add_argument("--frequency", type=float, help="Hz; the loudest frequency of the allocation if not given")
+    parser.add_argument("--periods", type=int, help="periods to measure; half a cycle and one if not given")
+    parser.add_argument("--capacitors", default="design/capacitors.toml")
+    parser.add_argument("--sizing", default=design.SIZING)
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="accurate")
+    parser.add_argument("--reltol", type=float, help="in place of the setting's")
+    parser.add_argument("--maxstep", type=float, help="s, in place of the setting's")
+    parser.add_argument("--dir", help="run folder of this worker")
+    try:
+        args = parser.parse_args(argv)
+        clock = chain.Clock(duty=args.duty, gap=args.gap * 1e-6)
+        current = chain.bias_current(args.bias, ota_bench.unit_current(args.sizing))
+        sections, units = chain.load(args.capacitors)
+        corner = condition(args)
+        header = spice.corner_header(corner)
+        vdd = spice.number(corner["vdd"], "corner", "vdd")
+        loudest, position = chain.loudest(sections)
+        frequency = chain.checked_frequency(loudest if args.frequency is None else args.frequency)
+        measured = measured_periods(args.periods, frequency)
+        otas = chain.cells(units, args.sizing)
+        bench = chain.Chain(sections, units, clock, frequency, vdd, current)
+        folder = pathlib.Path(args.dir or f"build/bench/chain/{corner['name']}_bias{args.bias:g}")
+        setting = chosen_setting(args)
+
+        state, ideal, steady_cpu = chain.steady_state(bench, folder / "steady", extra=measured[-1] + 1)
+        normal, settled, cpu = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder,
+                                             setting)
+        names = [name for name, _, _ in chain.outputs(len(sections))]
+        found = chain.settling_errors(normal, settled, measured, names)
+        startup = chain.departure(normal, ideal, [found[name]["step"] for name in names])
+    except (cli.UsageError, chain.ChainError, design.DesignError, spice.SimulationError, OSError) as error:
+        return cli.fail("benches/chain.py", error)
+
+    worst = max(names, key=lambda name: found[name]["percent"])
+    start = int(numpy.argmax(startup))
+    lines = [("corner", corner["name"]), ("bias", f"{args.bias:g}"), ("frequency_hz", f"{frequency:g}"),
+             ("loudest_position", chain.label(position)), ("phase1_us", f"{clock.first * 1e6:.4g}"),
+             ("reltol", f"{setting['reltol']:g}"), ("maxstep_ns", f"{setting['maxstep'] * 1e9:g}"),
+             ("periods_measured", f"{len(measured)}")]
+    for name in names:
+        tag = chain.label(name)
+        lines += [(f"step_mv_{tag}", f"{found[name]['step'] * 1e3:.4g}"),
+                  (f"error_uv_{tag}", f"{found[name]['error'] * 1e6:.4g}"),
+                  (f"error_pct_{tag}", f"{found[name]['percent']:.4g}"),
+                  (f"error_period_{tag}", f"{found[name]['period']}")]
+    lines += [("worst_error_pct", f"{found[worst]['percent']:.4g}"), ("worst_position", chain.label(worst)),
+              ("start_departure_pct", f"{startup[start]:.3g}"),
+              ("start_departure_position", chain.label(names[start])),
+              ("cpu_s_steady", f"{steady_cpu:.1f}")]
+    lines += [(f"cpu_s_{run}", f"{seconds:.1f}") for run, seconds in cpu.items()]
+    report(lines)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,522 @@
+"""Phase-end settling of every OTA position with the whole cascade at transistor level.
+
+The hold and the four sections run together with their position OTAs and MOS switches, driven by a held
+full-level sine, so that the hold, the second integrators and section 4 settle as one chain in phase 1. We
+start from the periodic steady state of the same network with VCVS amplifiers and ideal switches, and
+measure each position's error at the end of phase 1 against a run in which that one phase 1 lasts ten
+times longer. This is a study bench: its capacitors, its input hold and its warm-up are ideal elements.
+"""
+import concurrent.futures
+import dataclasses
+import math
+import pathlib
+import resource
+
+import numpy
+
+from hoybq import allocate, design, netlist, noise, spice
+from hoybq.fleischer_laker import BRANCHES, NAMES
+
+PERIOD = 31.25e-6
+CLOCK_HZ = 1 / PERIOD
+EDGE = 20e-9
+BEFORE = 10e-9
+DUTY = 0.45
+DUTIES = (0.4, 0.6)
+GAP = 0.2e-6
+STRETCH = 10
+STEADY_PERIODS = 300
+WARM_PERIODS = 3
+VCVS_GAIN = 1e5
+SWINGING = ("in", "v1", "out")
+BAND_POINTS = 3101
+WORKERS = 2
+
+# hv NMOS at VCM, ss, 0 C and 3.0 V: about 4.5 kohm for 1 um at the least length. At 0.1 um a pF the
+# switch's R C stays near 50 ns, under 0.5 % of phase 1, and a 1 um floor keeps small switches drawable.
+WIDTH_PER_PF = 0.1e-6
+WIDTH_FLOOR = 1e-6
+NMOS_LENGTH = 0.45e-6
+PMOS_LENGTH = 0.4e-6
+PMOS_RATIO = 2
+
+# Gear steps damp the settling tail once they grow to a good part of the OTAs' time constant: at maxstep
+# 750 ns the phase-end error comes out at half its value. At 50 ns it lies within 0.1 uV of the tight setting.
+ACCURATE = {"reltol": 1e-5, "maxstep": 50e-9}
+TIGHT = {"reltol": 1e-6, "maxstep": 20e-9}
+IDEAL = {"reltol": 1e-6, "maxstep": 500e-9}
+
+SWITCH_CELLS = """* switches
+.subckt chain_nswitch a b on w=1u
+Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1
+.ends chain_nswitch
+.subckt chain_tgate a b on off vdd w=1u
+Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1
+Xp a off b vdd sg13_hv_pmos w={{{ratio}*w}} l={pmos_length} ng=1
+.ends chain_tgate
+"""
+
+
+class ChainError(Exception):
+    pass
+
+
+# timing
+@dataclasses.dataclass(frozen=True)
+class Clock:
+    """Two non-overlapping phases from a CLK of this duty. Widths are taken between half-swing points."""
+    duty: float = DUTY
+    gap: float = GAP
+    period: float = PERIOD
+    edge: float = EDGE
+
+    def __post_init__(self):
+        if not DUTIES[0] <= self.duty <= DUTIES[1]:
+            raise ChainError(f"duty must lie in {DUTIES[0]:g} to {DUTIES[1]:g}, not {self.duty:g}")
+        if not self.gap >= self.edge:
+            raise ChainError(f"a gap of {self.gap * 1e6:g} us is shorter than the {self.edge * 1e9:g} ns edges, "
+                             f"so the phases would overlap")
+        for name, width in (("phase 1", self.first), ("phase 2", self.second)):
+            if width <= self.edge:
+                raise ChainError(f"a gap of {self.gap * 1e6:g} us leaves no {name} at duty {self.duty:g}")
+
+    @property
+    def first(self):
+        return self.duty * self.period - 2 * self.gap
+
+    @property
+    def second(self):
+        return (1 - self.duty) * self.period - 2 * self.gap
+
+
+@dataclasses.dataclass(frozen=True)
+class Schedule:
+    """Start and phase-1 width of every period of a deck; one period may have its phase 1 stretched."""
+    clock: Clock
+    starts: tuple
+    widths: tuple
+
+    def pulses(self, phase):
+        """(rise, fall) half-swing instants of a phase in each period."""
+        gap = self.clock.gap
+        found = []
+        for index, (start, width) in enumerate(zip(self.starts, self.widths)):
+            if phase == 1:
+                found.append((start + gap, start + gap + width))
+            else:
+                found.append((start + width + 3 * gap, self.end(index) - gap))
+        return found
+
+    def end(self, index):
+        return self.starts[index] + self.clock.period + self.widths[index] - self.clock.first
+
+    def phase_ends(self):
+        """Instants just before phase 1 of each period starts to fall."""
+        return [fall - self.clock.edge / 2 - BEFORE for _, fall in self.pulses(1)]
+
+
+def schedule(clock, periods, stretched=None, factor=STRETCH):
+    if periods < 1:
+        raise ChainError(f"a deck needs at least one period, not {periods}")
+    if stretched is not None and not 0 <= stretched < periods:
+        raise ChainError(f"period {stretched} to stretch lies outside the {periods} periods of the deck")
+    starts, widths, time = [], [], 0.0
+    for index in range(periods):
+        width = clock.first * (factor if index == stretched else 1)
+        starts.append(time)
+        widths.append(width)
+        time += clock.period + width - clock.first
+    return Schedule(clock, tuple(starts), tuple(widths))
+
+
+def pwl(points):
+    pairs = [f"{time:.12g} {value:.9g}" for time, value in points]
+    lines = []
+    for index in range(0, len(pairs), 6):
+        lines.append(("pwl(" if index == 0 else "+ ") + " ".join(pairs[index:index + 6]))
+    lines[-1] += ")"
+    return lines
+
+
+def clock_lines(timing, vdd):
+    """Phase 1 and 2 with their complements (p1, p1b, p2, p2b), every edge a PWL corner."""
+    half = timing.clock.edge / 2
+    lines = []
+    for phase in (1, 2):
+        for name, low, high in ((f"p{phase}", 0.0, vdd), (f"p{phase}b", vdd, 0.0)):
+            points = [(0.0, low)]
+            for rise, fall in timing.pulses(phase):
+                points += [(rise - half, low), (rise + half, high), (fall - half, high), (fall + half, low)]
+            text = pwl(points)
+            lines += [f"V{name} {name} 0 {text[0]}", *text[1:]]
+    return lines
+
+
+# input
+def samples(frequency, first, count, vcm):
+    """The held input of periods first - 1 to first + count - 1, full level around VCM."""
+    index = numpy.arange(first - 1, first + count)
+    return vcm + allocate.INPUT_PEAK * numpy.sin(2 * numpy.pi * frequency * index * PERIOD)
+
+
+def staircase_lines(timing, values):
+    """The hold's input: it moves at each CLK rise, in the gap before phase 1, and holds a whole period."""
+    points = []
+    for start, before, value in zip(timing.starts, values, values[1:]):
+        points += [(start, before), (start + timing.clock.edge, value)]
+    text = pwl(points)
+    return [f"Vstair stair 0 {text[0]}", *text[1:]]
+
+
+def checked_frequency(frequency):
+    if not 0 < frequency < CLOCK_HZ / 2:
+        raise ChainError(f"frequency must lie between 0 and {CLOCK_HZ / 2:g} Hz, not {frequency:g}")
+    return frequency
+
+
+def bias_current(scale, unit):
+    """Current into every IBIAS: the unit current times scale (1 nominal, 0.817 the bias tree's least)."""
+    if not scale > 0:
+        raise ChainError(f"bias must be positive, not {scale:g}")
+    return scale * unit
+
+
+def loudest(sections):
+    """(frequency, position) of the largest step of any position in the band for the full-level input."""
+    hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], BAND_POINTS)
+    step_of = 2 * allocate.INPUT_PEAK * numpy.sin(numpy.pi * hz / CLOCK_HZ)
+    caps_list = [{name: caps.get(name, 0.0) for name in NAMES} for _, caps in sections]
+    steps = [step_of]
+    for before, first, out in allocate.responses(caps_list, hz, CLOCK_HZ):
+        steps += [numpy.abs(before * first) * step_of, numpy.abs(before * out) * step_of]
+    steps = numpy.array(steps)
+    row, column = numpy.unravel_index(numpy.argmax(steps), steps.shape)
+    return float(round(hz[column])), position_names(len(sections))[row]
+
+
+# capacitors file
+def position_names(count):
+    return ["hold"] + [f"s{index}.{ground}" for index in range(1, count + 1) for ground in (1, 2)]
+
+
+def load(path):
+    """Sections [(name, {capacitor: F})] in cascade order and the core count of every position."""
+    table = allocate.read(path)
+    where = design.shown(path)
+    sections = []
+    for index, entry in enumerate(table["section"], 1):
+        here = f"{where} [[section]] {index}"
+        if entry["position"] != index:
+            raise ChainError(f"{here}: position is {entry['position']}, but the sections must come in cascade order")
+        if "H" in entry:
+            raise ChainError(f"{here}: capacitor H has no branches in the Fleischer-Laker table")
+        caps = {name: float(entry[name]["ff"]) * noise.FEMTO for name in BRANCHES if name in entry}
+        sections.append((entry["name"], caps))
+
+    units = {}
+    for index, entry in enumerate(table.get("ota", []), 1):
+        name = entry.get("position")
+        count = entry.get("units")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ChainError(f"{where} [[ota]] {index} ({name}): units must be a whole number of at least 1, "
+                             f"not {count!r}")
+        netlist.position_cell(count)
+        units[name] = count
+    if missing := [name for name in position_names(len(sections)) if name not in units]:
+        raise ChainError(f"{where}: no [[ota]] entry for position {missing[0]}")
+    return sections, units
+
+
+# network
+def switch_width(capacitance):
+    """NMOS width of a switch that drives this capacitor."""
+    width = max(WIDTH_FLOOR, capacitance / 1e-12 * WIDTH_PER_PF)
+    return round(width / 1e-8) * 1e-8
+
+
+def node_of(section, terminal):
+    if terminal == "0":
+        return "cm"
+    if terminal == "in":
+        return "hold" if section == 1 else f"s{section - 1}_out"
+    return f"s{section}_{terminal}"
+
+
+def network(sections, switch):
+    """Capacitors and switches of every section. switch(name, plate, target, terminal, phase, farads) gives
+    the line of one switch, terminal being the branch table's name of the target."""
+    lines = []
+    for index, (section, caps) in enumerate(sections, 1):
+        lines.append(f"* section {index}, {section}")
+        for capacitor, plates in BRANCHES.items():
+            if capacitor not in caps:
+                continue
+            ends = []
+            for side in (0, 1):
+                terminals = [plates[phase][side] for phase in (0, 1)]
+                if terminals[0] == terminals[1]:
+                    ends.append(node_of(index, terminals[0]))
+                    continue
+                plate = f"s{index}_{capacitor.lower()}{'lr'[side]}"
+                for phase, terminal in enumerate(terminals, 1):
+                    name = f"s{index}_{capacitor}{'lr'[side]}{phase}"
+                    lines.append(switch(name, plate, node_of(index, terminal), terminal, phase, caps[capacitor]))
+                ends.append(plate)
+            lines.append(f"Cs{index}_{capacitor} {ends[0]} {ends[1]} {caps[capacitor]:.6g}")
+    return lines
+
+
+def mos_switch(name, plate, target, terminal, phase, farads):
+    """A transmission gate where the target swings with the signal, an NMOS alone where it sits at VCM."""
+    width = switch_width(farads)
+    if terminal in SWINGING:
+        return f"Xsw_{name} {plate} {target} p{phase} p{phase}b vdd chain_tgate w={width:.4g}"
+    return f"Xsw_{name} {plate} {target} p{phase} chain_nswitch w={width:.4g}"
+
+
+def ideal_switch(name, plate, target, terminal, phase, farads):
+    return f"Ssw_{name} {plate} {target} p{phase} 0 ideal"
+
+
+def outputs(count):
+    """(position, output node, virtual ground) of every OTA."""
+    found = [("hold", "hold", "hold")]
+    for index in range(1, count + 1):
+        found += [(f"s{index}.1", f"s{index}_v1", f"s{index}_vg1"), (f"s{index}.2", f"s{index}_out", f"s{index}_vg2")]
+    return found
+
+
+def label(position):
+    return position.replace(".", "_")
+
+
+def network_nodes(lines):
+    """Every node of the capacitors and switches, VCM left out."""
+    found = []
+    for line in lines:
+        if line[:1] in "CSX":
+            for node in line.split()[1:3]:
+                if node != "cm" and node not in found:
+                    found.append(node)
+    return found
+
+
+# decks
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    sections: list
+    units: dict
+    clock: Clock
+    frequency: float
+    vdd: float
+    current: float
+
+    @property
+    def vcm(self):
+        return self.vdd / 2
+
+    def sources(self, timing, first):
+        values = samples(self.frequency, first, len(timing.starts), self.vcm)
+        return ["* supply and clock phases", f"Vdd vdd 0 {self.vdd:g}", f"Vcm cm 0 {self.vcm:g}",
+                *clock_lines(timing, self.vdd), "", "* held input", *staircase_lines(timing, values)]
+
+    def load_lines(self):
+        last = len(self.sections)
+        return ["* pin load", f"Cpin s{last}_out cm {allocate.PIN_LOAD:g}"]
+
+    def ideal_deck(self, periods, keep_from):
+        """The same network with VCVS amplifiers and ideal switches, from rest, every node written from the
+        start of period keep_from on."""
+        timing = schedule(self.clock, periods)
+        lines = network(self.sections, ideal_switch)
+        nodes = network_nodes(lines)
+        amplifiers = [f"Ehold hold cm stair hold {VCVS_GAIN:g}"]
+        amplifiers += [f"E{label(position)} {out} cm cm {ground} {VCVS_GAIN:g}"
+                       for position, out, ground in outputs(len(self.sections))[1:]]
+        deck = [f"* hoybq chain with VCVS amplifiers and ideal switches, {self.frequency:g} Hz, {periods} periods",
+                "", *self.sources(timing, 0), "", *lines, "", "* amplifiers", *amplifiers, "",
+                *self.load_lines(), "",
+                "* start from rest",
+                *[".ic " + " ".join(f"v({node})={self.vcm:g}" for node in nodes[index:index + 6])
+                  for index in range(0, len(nodes), 6)], "",
+                "* control",
+                f".model ideal sw vt={self.vdd / 2:g} vh=0.1 ron=100 roff=1e12",
+                f".options reltol={IDEAL['reltol']:g} method=gear",
+                ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                f"tran 20n {timing.end(periods - 1):.12g} {timing.starts[keep_from]:.12g} {IDEAL['maxstep']:g}",
+                "wrdata steady.txt " + " ".join(f"v({node})" for node in nodes),
+                ".endc", ".end"]
+        return "\n".join(deck) + "\n", nodes, timing
+
+    def deck(self, header, otas, start, first, periods, stretched=None, setting=ACCURATE):
+        """The transistor deck of `periods` periods from the state `start` ({node: V}), its first period
+        holding input sample `first`. With stretched, phase 1 of that period lasts STRETCH times longer and
+        the run stops at its end."""
+        timing = schedule(self.clock, periods, stretched, STRETCH)
+        lines = network(self.sections, mos_switch)
+        if missing := [node for node in network_nodes(lines) if node not in start]:
+            raise ChainError(f"the steady state holds no voltage for node {missing[0]}")
+        amplifiers, bias = [], []
+        for position, out, ground in outputs(len(self.sections)):
+            name = label(position)
+            cell = netlist.position_cell(self.units[position])
+            inputs = ("stair", "hold") if position == "hold" else ("cm", ground)
+            amplifiers.append(f"X{name} {inputs[0]} {inputs[1]} {out} ib_{name} vdd 0 {cell}")
+            bias.append(f"I{name} vdd ib_{name} {self.current:.6g}")
+        if stretched is None:
+            title, stop = "", timing.pulses(1)[-1][1] + self.clock.edge
+        else:
+            title, stop = f", phase 1 of period {stretched} stretched {STRETCH} times", \
+                timing.pulses(1)[stretched][1] + self.clock.edge
+        ic = [f"v({node})={start[node]:.9g}" for node in network_nodes(lines)]
+        deck = [f"* hoybq chain at transistor level, {self.frequency:g} Hz{title}", header.rstrip("\n"), "",
+                *otas, switch_cells(),
+                *self.sources(timing, first), "", *lines, "", "* position OTAs", *amplifiers, "",
+                "* unit currents", *bias, "", *self.load_lines(), "",
+                "* steady state of the VCVS network, around which the OTAs find their own operating point",
+                *[".ic " + " ".join(ic[index:index + 6]) for index in range(0, len(ic), 6)], "",
+                "* control",
+                "* Gear integration, because the plates of a capacitor switched on both sides float in the gaps,",
+                "* held only by the switches' own capacitance, and trapezoidal steps there end in a timestep too",
+                "* small at slow_cold.",
+                f".options reltol={setting['reltol']:g} method=gear",
+                ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                f"tran 50n {stop:.12g} 0 {setting['maxstep']:g}",
+                "wrdata chain.txt " + " ".join(f"v({out})" for _, out, _ in outputs(len(self.sections))),
+                ".endc", ".end"]
+        return "\n".join(deck) + "\n", timing
+
+
+def switch_cells():
+    return SWITCH_CELLS.format(nmos_length=f"{NMOS_LENGTH * 1e6:g}u", pmos_length=f"{PMOS_LENGTH * 1e6:g}u",
+                               ratio=PMOS_RATIO)
+
+
+def cells(units, sizing=design.SIZING):
+    """Every position OTA netlist, each cell once."""
+    found = {}
+    for count in sorted(set(units.values())):
+        cell = netlist.position_cell(count)
+        found[cell] = netlist.render(cell, sizing)
+    return list(found.values())
+
+
+# waveforms
+def read(path, columns):
+    """Time and `columns` voltages of a wrdata file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: ngspice wrote no data")
+    rows = path.read_text().splitlines()
+    if len(rows) < 3 or len(rows[0].split()) != columns + 1:
+        raise ChainError(f"{path}: no header of {columns + 1} names and data")
+    data = []
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            values = [float(field) for field in row.split()]
+        except ValueError:
+            values = []
+        if len(values) != columns + 1 or not all(math.isfinite(value) for value in values):
+            raise ChainError(f"{path}:{number}: unparsed line {row.strip()!r}")
+        data.append(values)
+    data = numpy.array(data)
+    if numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise ChainError(f"{path}: time goes back")
+    return data
+
+
+def sample(data, instants):
+    """Every column at each instant, linear between the simulator's points."""
+    instants = numpy.asarray(instants, dtype=float)
+    time = data[:, 0]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ChainError(f"instants {instants.min():.9g} to {instants.max():.9g} s lie outside the run "
+                         f"({time[0]:.9g} to {time[-1]:.9g} s)")
+    return numpy.array([numpy.interp(instants, time, data[:, column]) for column in range(1, data.shape[1])]).T
+
+
+# measurement
+def settling_errors(normal, settled, periods, names):
+    """Per position: the largest phase-end error over the measured periods and the largest step.
+
+    normal holds the phase-1 ends of the normal run (one row a period, one column a position) and settled,
+    for each measured period m, the outputs at the end of its stretched phase 1. The error of period m is
+    normal[m] - settled[m] and its step settled[m] - normal[m - 1].
+    """
+    normal = numpy.asarray(normal, dtype=float)
+    found = {}
+    for column, name in enumerate(names):
+        errors, steps = [], []
+        for period, values in zip(periods, settled):
+            if period < 1:
+                raise ChainError(f"period {period} has no period before it for its step")
+            errors.append(normal[period, column] - values[column])
+            steps.append(values[column] - normal[period - 1, column])
+        errors, steps = numpy.array(errors), numpy.array(steps)
+        step = float(numpy.max(numpy.abs(steps)))
+        if step == 0:
+            raise ChainError(f"position {name} never steps in periods {periods[0]} to {periods[-1]}")
+        worst = int(numpy.argmax(numpy.abs(errors)))
+        found[name] = {"error": float(errors[worst]), "period": periods[worst], "step": step,
+                       "percent": 100 * abs(float(errors[worst])) / step}
+    return found
+
+
+def departure(ends, ideal, steps):
+    """Per column, the largest difference (in % of the step) between the phase ends of the transistor deck and
+    those of the VCVS network that gave its start. It bounds the start-up leftover from above, because it
+    also holds the steady difference that the OTAs and the MOS switches make."""
+    ends, ideal = numpy.asarray(ends, dtype=float), numpy.asarray(ideal, dtype=float)
+    if ends.shape != ideal.shape:
+        raise ChainError(f"{ends.shape[0]} phase ends against {ideal.shape[0]} of the VCVS network")
+    return 100 * numpy.abs(ends - ideal).max(axis=0) / numpy.asarray(steps, dtype=float)
+
+
+# runs
+def timed_run(text, folder, name):
+    """ngspice's output and its CPU seconds; run in a worker process of its own, so that the children's
+    usage is this run's alone."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = spice.run(text, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def steady_state(chain, folder, periods=STEADY_PERIODS, extra=0):
+    """Node voltages at the start of period `periods` of the VCVS network, the outputs' phase ends of the
+    `extra` periods that follow, and the run's CPU seconds."""
+    text, nodes, timing = chain.ideal_deck(periods + extra + 1, periods - 1)
+    _, cpu = timed_run(text, folder, "steady")
+    data = read(pathlib.Path(folder) / "steady.txt", len(nodes))
+    state = dict(zip(nodes, sample(data, [timing.starts[periods]])[0]))
+    columns = [nodes.index(out) for _, out, _ in outputs(len(chain.sections))]
+    ends = sample(data, timing.phase_ends()[periods:periods + extra])[:, columns] if extra else None
+    return state, ends, cpu
+
+
+def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS):
+    """The normal run and one stretched run for each measured period, at most `workers` at once.
+
+    Returns the normal run's phase ends, the settled outputs of each measured period and the CPU seconds of
+    every run by its name."""
+    folder = pathlib.Path(folder)
+    count = len(outputs(len(chain.sections)))
+    periods = measured[-1] + 1
+    jobs = {"normal": chain.deck(header, otas, start, first, periods, setting=setting)}
+    for period in measured:
+        jobs[f"stretch_{period}"] = chain.deck(header, otas, start, first, period + 1, period, setting)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timed_run, text, folder / name, "chain") for name, (text, _) in jobs.items()}
+        try:
+            cpu = {name: future.result()[1] for name, future in futures.items()}
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+    normal_timing = jobs["normal"][1]
+    normal = sample(read(folder / "normal" / "chain.txt", count), normal_timing.phase_ends())
+    settled = []
+    for period in measured:
+        timing = jobs[f"stretch_{period}"][1]
+        settled.append(sample(read(folder / f"stretch_{period}" / "chain.txt", count),
+                              [timing.phase_ends()[period]])[0])
+    return normal, numpy.array(settled), cpu

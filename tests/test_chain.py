@@ -1,0 +1,462 @@
+import re
+
+import numpy
+import pytest
+
+from conftest import load_bench, needs_ngspice, one_line
+from hoybq import allocate, chain, design, ota_bench, spice
+from hoybq.chain import ChainError, Clock
+from hoybq.fleischer_laker import BRANCHES
+
+bench = load_bench("chain")
+
+CAPACITORS = design.ROOT / "design" / "capacitors.toml"
+VDD = 3.3
+HEADER = "* corner header"
+
+
+def built(capacitors=CAPACITORS, clock=None, frequency=1000.0):
+    sections, units = chain.load(capacitors)
+    return chain.Chain(sections, units, clock or Clock(), frequency, VDD, 0.5e-6)
+
+
+def flat_state(network_chain):
+    nodes = chain.network_nodes(chain.network(network_chain.sections, chain.mos_switch))
+    return {node: VDD / 2 for node in nodes}
+
+
+def transistor_deck(network_chain, periods=6, stretched=None):
+    return network_chain.deck(HEADER, ["* position OTAs"], flat_state(network_chain), 300, periods, stretched)
+
+
+def elements(text, letter):
+    return [line.split() for line in text.splitlines() if line.startswith(letter)]
+
+
+def sources(text):
+    """PWL breakpoints of every source, joined across continuation lines."""
+    found, name = {}, None
+    for line in text.splitlines():
+        if line.startswith("V") and "pwl(" in line:
+            name = line.split()[0]
+            found[name] = line.split("pwl(", 1)[1]
+        elif line.startswith("+ ") and name:
+            found[name] += " " + line[2:]
+        else:
+            name = None
+    return {key: numpy.array([float(value) for value in text.rstrip(")").split()]).reshape(-1, 2)
+            for key, text in found.items()}
+
+
+# capacitors and switches
+def test_deck_holds_every_capacitor_of_the_file():
+    text, _ = transistor_deck(built())
+    table = allocate.read(CAPACITORS)
+    drawn = {line[0]: float(line[3]) for line in elements(text, "C")}
+    wanted = {f"Cs{index}_{name}": entry[name]["ff"] * 1e-15
+              for index, entry in enumerate(table["section"], 1) for name in BRANCHES if name in entry}
+    wanted["Cpin"] = allocate.PIN_LOAD
+    assert drawn.keys() == wanted.keys()
+    for name, value in wanted.items():
+        assert drawn[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_one_switch_per_switched_plate_and_phase_of_the_right_kind():
+    network_chain = built()
+    text, _ = transistor_deck(network_chain)
+    switches = elements(text, "Xsw_")
+    seen = set()
+    for index, (_, caps) in enumerate(network_chain.sections, 1):
+        for name, plates in BRANCHES.items():
+            if name not in caps:
+                continue
+            for side in (0, 1):
+                terminals = [plates[phase][side] for phase in (0, 1)]
+                if terminals[0] == terminals[1]:
+                    continue
+                plate = f"s{index}_{name.lower()}{'lr'[side]}"
+                for phase, terminal in enumerate(terminals, 1):
+                    found = [line for line in switches if line[1] == plate and line[3] == f"p{phase}"]
+                    assert len(found) == 1, (plate, phase)
+                    line = found[0]
+                    target = chain.node_of(index, terminal)
+                    assert line[2] == target
+                    if target in ("cm", f"s{index}_vg1", f"s{index}_vg2"):
+                        assert line[4] == "chain_nswitch", line
+                    else:
+                        assert target in ("hold", f"s{index - 1}_out", f"s{index}_v1", f"s{index}_out")
+                        assert line[4:7] == [f"p{phase}b", "vdd", "chain_tgate"], line
+                    seen.add(line[0])
+    assert len(seen) == len(switches)
+
+
+def test_switches_by_node_kind():
+    text, _ = transistor_deck(built())
+    quiet = re.compile(r"^(cm|s\d_vg[12])$")
+    for line in elements(text, "Xsw_"):
+        if line[-2] == "chain_nswitch":
+            assert quiet.match(line[2]), line
+        else:
+            assert not quiet.match(line[2]) and line[-2] == "chain_tgate", line
+
+
+def test_switch_width_follows_the_capacitor_above_its_floor():
+    assert chain.switch_width(1e-12) == pytest.approx(chain.WIDTH_FLOOR)
+    assert chain.switch_width(40e-12) == pytest.approx(2 * chain.switch_width(20e-12))
+    assert chain.switch_width(20e-12) > chain.WIDTH_FLOOR
+    # on-resistance near 4.5 kohm um at VCM, ss and 3.0 V
+    for farads in (1e-12, 5e-12, 20e-12):
+        assert 4.5e3 * 1e-6 / chain.switch_width(farads) * farads < Clock().first / 200
+
+
+def test_deck_puts_no_multiplier_on_a_subcircuit():
+    text, _ = transistor_deck(built())
+    assert " m=" not in text
+
+
+def test_every_position_has_its_ota_and_one_bias_source():
+    network_chain = built()
+    text, _ = transistor_deck(network_chain)
+    instances = {line[0]: line for line in elements(text, "X") if not line[0].startswith(("Xsw_", "Xn", "Xp"))}
+    currents = {line[0]: line for line in elements(text, "I")}
+    assert len(instances) == len(currents) == 9
+    for position, out, ground in chain.outputs(4):
+        name = chain.label(position)
+        line = instances[f"X{name}"]
+        assert line[-1] == f"hoybq_ota_x{network_chain.units[position]}".replace("_x1", "")
+        assert line[3:7] == [out, f"ib_{name}", "vdd", "0"]
+        assert line[1:3] == (["stair", "hold"] if position == "hold" else ["cm", ground])
+        assert currents[f"I{name}"][1:] == ["vdd", f"ib_{name}", "5e-07"]
+
+
+def test_cells_define_each_position_ota_once():
+    _, units = chain.load(CAPACITORS)
+    texts = chain.cells(units)
+    names = [re.search(r"^\.subckt (\S+)", text, re.M).group(1) for text in texts]
+    assert sorted(names) == sorted({f"hoybq_ota_x{count}".replace("_x1", "") for count in units.values()})
+
+
+# clock
+def waveforms(text):
+    points = sources(text)
+    grid = numpy.unique(numpy.concatenate([values[:, 0] for values in points.values()]))
+    grid = numpy.unique(numpy.concatenate([grid, (grid[1:] + grid[:-1]) / 2]))
+    return grid, {name: numpy.interp(grid, values[:, 0], values[:, 1]) for name, values in points.items()}
+
+
+def crossings(time, wave, level):
+    above = wave > level
+    found = []
+    for index in numpy.flatnonzero(above[1:] != above[:-1]):
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return numpy.array(found)
+
+
+@pytest.mark.parametrize("duty, gap", [(0.45, 0.2e-6), (0.4, 1e-6), (0.6, 20e-9), (0.5, 0.5e-6)])
+def test_phases_never_overlap_and_phase_1_has_its_width(duty, gap):
+    clock = Clock(duty=duty, gap=gap)
+    text, timing = transistor_deck(built(clock=clock))
+    time, waves = waveforms(text)
+    assert numpy.all(numpy.minimum(waves["Vp1"], waves["Vp2"]) == 0)
+    assert numpy.allclose(waves["Vp1b"], VDD - waves["Vp1"])
+    assert numpy.allclose(waves["Vp2b"], VDD - waves["Vp2"])
+    edges = crossings(time, waves["Vp1"], VDD / 2)
+    assert len(edges) == 2 * len(timing.starts)
+    widths = edges[1::2] - edges[0::2]
+    assert widths == pytest.approx(numpy.full(len(widths), duty * chain.PERIOD - 2 * gap), abs=1e-12)
+    assert widths[0] == pytest.approx(clock.first, abs=1e-12)
+    starts = edges[0::2]
+    assert numpy.diff(starts) == pytest.approx(numpy.full(len(starts) - 1, chain.PERIOD), abs=1e-12)
+
+
+def test_phase_1_of_the_default_clock_lasts_13_7_us():
+    assert Clock().first == pytest.approx(13.6625e-6)
+
+
+def test_gap_that_leaves_no_phase_1_is_refused():
+    limit = (0.4 * chain.PERIOD - chain.EDGE) / 2
+    Clock(duty=0.4, gap=limit * 0.999)
+    with pytest.raises(ChainError, match="leaves no phase 1"):
+        Clock(duty=0.4, gap=limit)
+    with pytest.raises(ChainError, match="overlap"):
+        Clock(gap=0.9 * chain.EDGE)
+
+
+@pytest.mark.parametrize("duty", [0.39, 0.61, 0.0])
+def test_duty_outside_its_range_is_refused(duty):
+    with pytest.raises(ChainError, match="duty"):
+        Clock(duty=duty)
+
+
+def test_input_moves_in_the_gap_before_phase_1_and_holds_a_period():
+    network_chain = built(frequency=1500.0)
+    text, timing = transistor_deck(network_chain, periods=5)
+    points = sources(text)["Vstair"]
+    values = chain.samples(1500.0, 300, 5, VDD / 2)
+    assert points[:, 1] == pytest.approx(numpy.repeat(values, 2)[1:-1])
+    assert points[0::2, 0] == pytest.approx(numpy.array(timing.starts))
+    for start, (rise, _) in zip(timing.starts, timing.pulses(1)):
+        assert start + chain.EDGE < rise - chain.EDGE / 2
+    assert numpy.abs(values - VDD / 2).max() <= allocate.INPUT_PEAK * (1 + 1e-12)
+
+
+# stretched deck
+def test_stretched_deck_differs_only_in_period_m():
+    network_chain = built()
+    stretched_period = 2
+    normal, normal_timing = transistor_deck(network_chain, periods=5)
+    stretched, stretched_timing = transistor_deck(network_chain, periods=5, stretched=stretched_period)
+    extra = (chain.STRETCH - 1) * network_chain.clock.first
+    fall = normal_timing.pulses(1)[stretched_period][1]
+    assert stretched_timing.starts[:stretched_period + 1] == normal_timing.starts[:stretched_period + 1]
+    assert numpy.array(stretched_timing.starts[stretched_period + 1:]) == pytest.approx(
+        numpy.array(normal_timing.starts[stretched_period + 1:]) + extra, abs=1e-15)
+
+    normal_points, stretched_points = sources(normal), sources(stretched)
+    assert normal_points.keys() == stretched_points.keys()
+    for name, points in normal_points.items():
+        moved = points[:, 0] > fall - chain.EDGE
+        expected = points.copy()
+        expected[moved, 0] += extra
+        assert stretched_points[name] == pytest.approx(expected, abs=1e-15), name
+    assert any(points[:, 0].max() > fall for points in normal_points.values())
+
+    def rest(text):
+        lines, skip = [], False
+        for line in text.splitlines()[1:]:
+            if line.startswith("V") and "pwl(" in line or line.startswith("+ ") and skip:
+                skip = True
+                continue
+            skip = False
+            if not line.startswith("tran "):
+                lines.append(line)
+        return lines
+    assert rest(normal) == rest(stretched)
+
+
+def test_stretched_run_stops_at_the_end_of_its_long_phase_1():
+    network_chain = built()
+    text, timing = transistor_deck(network_chain, periods=5, stretched=3)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    end = timing.phase_ends()[3]
+    assert end < stop < end + 2 * chain.EDGE + chain.BEFORE
+    assert timing.widths[3] == pytest.approx(chain.STRETCH * network_chain.clock.first)
+
+
+def test_stretch_outside_the_deck_is_refused():
+    with pytest.raises(ChainError, match="outside"):
+        chain.schedule(Clock(), 4, stretched=4)
+
+
+# steady-state start
+def test_initial_conditions_cover_every_outer_node():
+    network_chain = built()
+    text, _ = transistor_deck(network_chain)
+    held = set()
+    for line in text.splitlines():
+        if line.startswith(".ic "):
+            held.update(re.findall(r"v\((\S+?)\)=", line))
+    outer = set()
+    for line in elements(text, "C") + elements(text, "Xsw_"):
+        outer.update(line[1:3])
+    outer.discard("cm")
+    assert held == outer
+    assert {"hold", "s1_vg1", "s1_vg2", "s1_v1", "s4_out"} <= held
+    assert " uic" not in text
+
+
+def test_missing_node_in_the_start_is_refused():
+    network_chain = built()
+    start = flat_state(network_chain)
+    del start["s3_vg2"]
+    with pytest.raises(ChainError, match="s3_vg2"):
+        network_chain.deck(HEADER, [], start, 300, 3)
+
+
+def test_ideal_deck_has_the_same_network():
+    network_chain = built()
+    ideal, nodes, _ = network_chain.ideal_deck(20, 18)
+    text, _ = transistor_deck(network_chain)
+    assert [line for line in ideal.splitlines() if line.startswith("C")] == \
+        [line for line in text.splitlines() if line.startswith("C")]
+    assert len(elements(ideal, "Ssw_")) == len(elements(text, "Xsw_"))
+    assert set(nodes) == set(flat_state(network_chain))
+    gains = elements(ideal, "E")
+    assert len(gains) == 9 and all(float(line[-1]) == chain.VCVS_GAIN for line in gains)
+
+
+def test_departure_from_the_vcvs_network_is_in_percent_of_the_step():
+    index = numpy.arange(6)
+    sine = 1.65 + 0.3 * numpy.sin(2 * numpy.pi * 2000.0 * index * chain.PERIOD)
+    ideal = numpy.column_stack([sine, sine])
+    ends = ideal.copy()
+    ends[2, 1] -= 0.5e-3
+    ends[4, 1] += 0.2e-3
+    assert chain.departure(ends, ideal, [0.1, 0.05]) == pytest.approx([0.0, 1.0])
+    with pytest.raises(ChainError, match="5 phase ends against 6"):
+        chain.departure(ends[:5], ideal, [0.1, 0.05])
+
+
+# error arithmetic
+def test_error_and_step_of_synthetic_phase_ends():
+    # one position steps 10 mV a period and ends 20 uV short of its settled value in period 3
+    normal = numpy.array([[0.00], [0.01], [0.02], [0.03 - 20e-6], [0.04]])
+    settled = numpy.array([[0.02], [0.03], [0.04]])
+    found = chain.settling_errors(normal, settled, [2, 3, 4], ["hold"])["hold"]
+    assert found["error"] == pytest.approx(-20e-6)
+    assert found["step"] == pytest.approx(10e-3 + 20e-6)
+    assert found["period"] == 3
+    assert found["percent"] == pytest.approx(100 * 20e-6 / (10e-3 + 20e-6))
+
+
+def settling_waveform(timing, targets, tau):
+    """One output that settles exponentially to targets[k] in phase 1 of period k and holds in phase 2."""
+    time, values, held = [0.0], [0.0], 0.0
+    for (rise, fall), target in zip(timing.pulses(1), targets):
+        moving = numpy.linspace(rise, fall, 4001)
+        wave = target + (held - target) * numpy.exp(-(moving - rise) / tau)
+        time += moving.tolist()
+        values += wave.tolist()
+        held = wave[-1]
+    time.append(timing.end(len(targets) - 1))
+    values.append(held)
+    return numpy.column_stack([time, values])
+
+
+def test_error_of_synthetic_settling_waveforms():
+    clock, tau, periods = Clock(), 1.5e-6, 6
+    targets = 0.05 * numpy.arange(periods) ** 2
+    measured = [2, 3, 4, 5]
+    normal_timing = chain.schedule(clock, periods)
+    normal = chain.sample(settling_waveform(normal_timing, targets, tau), normal_timing.phase_ends())
+    settled = []
+    for period in measured:
+        timing = chain.schedule(clock, periods, period, chain.STRETCH)
+        settled.append(chain.sample(settling_waveform(timing, targets[:period + 1], tau),
+                                    [timing.phase_ends()[period]])[0])
+    found = chain.settling_errors(normal, numpy.array(settled), measured, ["s3.2"])["s3.2"]
+
+    # the error left at the phase end is the step times exp(-t / tau), t from the phase's start
+    left = numpy.exp(-(normal_timing.phase_ends()[0] - normal_timing.pulses(1)[0][0]) / tau)
+    steps = [targets[period] - normal[period - 1, 0] for period in measured]
+    assert found["period"] == 5
+    assert found["error"] == pytest.approx(-steps[-1] * left, rel=1e-3)
+    assert found["step"] == pytest.approx(steps[-1], rel=1e-9)
+    assert found["percent"] == pytest.approx(100 * left, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_error_and_step_are_picked_in_either_order(order, sign):
+    steps = numpy.array([2e-3, 5e-3, -7e-3, 1e-3])
+    errors = numpy.array([sign * 30e-6, 10e-6, -5e-6, 0.0])
+    if order == "last":
+        steps, errors = -steps[::-1], errors[::-1]
+    settled = numpy.cumsum(steps)
+    normal = numpy.concatenate([[0.0], settled + errors])
+    # normal[m - 1] is a phase end that settled short, so the step counts from it
+    steps_seen = settled - normal[:-1]
+    found = chain.settling_errors(normal[:, None], settled[:, None], [1, 2, 3, 4], ["s2.2"])["s2.2"]
+    assert found["error"] == pytest.approx(sign * 30e-6)
+    assert found["period"] == (1 if order == "first" else 4)
+    assert found["step"] == pytest.approx(numpy.abs(steps_seen).max())
+
+
+def test_step_of_zero_is_refused():
+    normal = numpy.full((4, 1), 1.5)
+    with pytest.raises(ChainError, match="never steps"):
+        chain.settling_errors(normal, normal[1:], [1, 2, 3], ["s4.2"])
+    with pytest.raises(ChainError, match="no period before"):
+        chain.settling_errors(normal, normal[:2], [0, 1], ["s4.2"])
+
+
+def test_sample_refuses_an_instant_outside_the_run():
+    data = numpy.array([[0.0, 1.0], [1e-6, 2.0]])
+    assert chain.sample(data, [0.5e-6])[0, 0] == pytest.approx(1.5)
+    with pytest.raises(ChainError, match="outside"):
+        chain.sample(data, [1.5e-6])
+
+
+def test_reader_fails_on_missing_short_or_garbled_data(tmp_path):
+    path = tmp_path / "chain.txt"
+    with pytest.raises(ChainError, match="no data"):
+        chain.read(path, 2)
+    path.write_text(" time v(a)\n 0 1\n 1e-6 2\n")
+    with pytest.raises(ChainError, match="header"):
+        chain.read(path, 2)
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-6 1 nan\n")
+    with pytest.raises(ChainError, match=":3: unparsed"):
+        chain.read(path, 2)
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 2e-6 1 2\n 1e-6 1 2\n")
+    with pytest.raises(ChainError, match="back"):
+        chain.read(path, 2)
+
+
+# frequency and periods
+def test_default_frequency_is_the_largest_step_of_any_position():
+    sections, _ = chain.load(CAPACITORS)
+    frequency, position = chain.loudest(sections)
+    assert 300 <= frequency <= 3400
+    assert position in chain.position_names(4)
+    caps_list = [{name: caps.get(name, 0.0) for name in "ABCDEFGHIJKL"} for _, caps in sections]
+    hz = numpy.array([frequency, 300.0, 1000.0, 3400.0])
+    step_of = 2 * allocate.INPUT_PEAK * numpy.sin(numpy.pi * hz / chain.CLOCK_HZ)
+    steps = [step_of]
+    for before, first, out in allocate.responses(caps_list, hz, chain.CLOCK_HZ):
+        steps += [abs(before * first) * step_of, abs(before * out) * step_of]
+    steps = numpy.array(steps)
+    assert steps[:, 0].max() >= steps[:, 1:].max()
+    assert steps[chain.position_names(4).index(position), 0] == steps[:, 0].max()
+
+
+def test_measured_periods_cover_half_a_cycle():
+    periods = bench.measured_periods(None, 2000.0)
+    assert periods[0] == chain.WARM_PERIODS
+    assert len(periods) >= chain.CLOCK_HZ / (2 * 2000.0)
+    assert bench.measured_periods(4, 2000.0) == [3, 4, 5, 6]
+
+
+# bad input
+@pytest.mark.parametrize("arguments, problem", [
+    (["--capacitors", "tests/cases/no_such_capacitors.toml"], "no_such_capacitors.toml: no such design file"),
+    (["--capacitors", "tests/cases/chain_garbled.toml"], "chain_garbled.toml"),
+    (["--capacitors", "tests/cases/chain_no_position.toml"], "no \\[\\[ota\\]\\] entry for position s3.2"),
+    (["--corner", "warm"], "no corner 'warm'"),
+    (["--duty", "0.35"], "duty must lie in 0.4 to 0.6, not 0.35"),
+    (["--duty", "0.65"], "duty must lie in 0.4 to 0.6, not 0.65"),
+    (["--bias", "0"], "bias must be positive, not 0"),
+    (["--bias", "-0.8"], "bias must be positive, not -0.8"),
+    (["--gap", "7.1"], "leaves no phase 1"),
+    (["--frequency", "20000"], "frequency must lie between"),
+    (["--corner", "tt", "--process", "ff"], "not both"),
+    (["--process", "ff", "--temp", "85"], "needs --temp and --vdd"),
+    (["--periods", "1"], "at least 2"),
+])
+def test_bad_input_fails_in_one_line(arguments, problem, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(design.ROOT)
+    assert bench.main([*arguments, "--dir", str(tmp_path)]) == 1
+    one_line(capsys.readouterr().err, problem)
+    assert not any(tmp_path.iterdir())
+
+
+# transient
+def test_deck_runs_a_few_periods_at_transistor_level(tmp_path):
+    needs_ngspice()
+    sections, units = chain.load(CAPACITORS)
+    frequency, _ = chain.loudest(sections)
+    corner = spice.corner("tt")
+    network_chain = chain.Chain(sections, units, Clock(), frequency, float(corner["vdd"]), ota_bench.unit_current())
+    steady = 60
+    state, ideal_ends, _ = chain.steady_state(network_chain, tmp_path / "steady", steady, extra=2)
+    normal, settled, cpu = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units), state,
+                                         steady, [1], tmp_path)
+    assert normal.shape == (2, 9) and settled.shape == (1, 9)
+    assert cpu.keys() == {"normal", "stretch_1"} and all(seconds > 0 for seconds in cpu.values())
+    names = chain.position_names(4)
+    found = chain.settling_errors(normal, settled, [1], names)
+    for name in names:
+        assert found[name]["percent"] < 1.0, name
+    # the transistor deck follows the VCVS network within a small part of the step
+    steps = numpy.array([found[name]["step"] for name in names])
+    assert numpy.all(numpy.abs(normal - ideal_ends).max(axis=0) < 0.02 * numpy.maximum(steps, 0.05))
