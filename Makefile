@@ -20,7 +20,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 # position OTAs: hoybq_ota is the one of one core, and hoybq_ota_xN holds N cores for each other N that
 # design/capacitors.toml asks for (tests/test_positions.py keeps the two lists equal)
-CORES := 2 3 6
+CORES := 2 3 4 6
 POSITIONS := hoybq_ota $(CORES:%=hoybq_ota_x%)
 CELLS := $(POSITIONS) hoybq_bias
 COEFFICIENTS := build/design/coefficients.toml
@@ -48,7 +48,7 @@ $(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py h
 	@mkdir -p build/design
 	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
 
-$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/allocate.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
+$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/allocate.py hoybq/chain_model.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
 	$(PYTHON) -m hoybq check specs/voiceband.toml --coefficients $(COEFFICIENTS)
 	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --spec specs/voiceband.toml --out $@
 

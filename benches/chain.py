@@ -13,22 +13,6 @@ from hoybq import chain, cli, design, ota_bench, spice  # noqa: E402
 SETTINGS = {"accurate": chain.ACCURATE, "tight": chain.TIGHT}
 
 
-def condition(args):
-    """The corner dict from --corner, or from --process with --res, --temp and --vdd."""
-    prog = "benches/chain.py"
-    if args.corner and args.process:
-        raise cli.UsageError(f"{prog}: give --corner or --process, not both")
-    if args.process:
-        if args.temp is None or args.vdd is None:
-            raise cli.UsageError(f"{prog}: --process needs --temp and --vdd")
-        res = args.res or "typ"
-        return {"name": f"{args.process}_{res}_{args.temp}C_{args.vdd}V", "process": args.process, "res": res,
-                "cap": res, "temp": args.temp, "vdd": args.vdd, "limits": "command line"}
-    if args.res or args.temp is not None or args.vdd is not None:
-        raise cli.UsageError(f"{prog}: --res, --temp and --vdd go with --process; a corner names its own")
-    return spice.corner(args.corner or "tt")
-
-
 def measured_periods(count, frequency):
     """Periods to measure: half a cycle of the input and one more, so every position's largest step is in."""
     if count is None:
@@ -56,13 +40,7 @@ def report(values):
 
 def main(argv=None):
     parser = cli.Parser(prog="benches/chain.py")
-    parser.add_argument("--corner", help="a corner of the limits file (tt, slow_cold, fast_hot)")
-    parser.add_argument("--process", help="run at these conditions instead, with --temp and --vdd")
-    parser.add_argument("--res", help="with --process, the resistor and capacitor corner (typ, wcs, bcs)")
-    parser.add_argument("--temp", type=float, help="C, with --process")
-    parser.add_argument("--vdd", type=float, help="V, with --process")
-    parser.add_argument("--bias", type=float, default=1.0, help="unit current scale, 0.817 the bias tree's least")
-    parser.add_argument("--duty", type=float, default=chain.DUTY, help="CLK duty, phase 1 is the short phase")
+    chain.add_condition_arguments(parser)
     parser.add_argument("--gap", type=float, default=chain.GAP * 1e6, help="non-overlap gap in us")
     parser.add_argument("--frequency", type=float, help="Hz; the loudest frequency of the allocation if not given")
     parser.add_argument("--periods", type=int, help="periods to measure; half a cycle and one if not given")
@@ -71,13 +49,16 @@ def main(argv=None):
     parser.add_argument("--setting", choices=sorted(SETTINGS), default="accurate")
     parser.add_argument("--reltol", type=float, help="in place of the setting's")
     parser.add_argument("--maxstep", type=float, help="s, in place of the setting's")
+    parser.add_argument("--band", type=float, default=0.1, help="settling band in %% of the step for settle_us")
     parser.add_argument("--dir", help="run folder of this worker")
     try:
         args = parser.parse_args(argv)
+        if not args.band > 0:
+            raise chain.ChainError(f"--band must be positive, not {args.band:g}")
         clock = chain.Clock(duty=args.duty, gap=args.gap * 1e-6)
         current = chain.bias_current(args.bias, ota_bench.unit_current(args.sizing))
         sections, units = chain.load(args.capacitors)
-        corner = condition(args)
+        corner = chain.condition(args, "benches/chain.py")
         header = spice.corner_header(corner)
         vdd = spice.number(corner["vdd"], "corner", "vdd")
         loudest, position = chain.loudest(sections)
@@ -89,11 +70,13 @@ def main(argv=None):
         setting = chosen_setting(args)
 
         state, ideal, steady_cpu = chain.steady_state(bench, folder / "steady", extra=measured[-1] + 1)
-        normal, settled, cpu = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder,
+        normal, settled, phases, cpu = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder,
                                              setting)
         names = [name for name, _, _ in chain.outputs(len(sections))]
         found = chain.settling_errors(normal, settled, measured, names)
-        startup = chain.departure(normal, ideal, [found[name]["step"] for name in names])
+        steps = [found[name]["step"] for name in names]
+        startup = chain.departure(normal, ideal, steps)
+        times = chain.settle_times(phases, settled, steps, args.band / 100)
     except (cli.UsageError, chain.ChainError, design.DesignError, spice.SimulationError, OSError) as error:
         return cli.fail("benches/chain.py", error)
 
@@ -101,14 +84,15 @@ def main(argv=None):
     start = int(numpy.argmax(startup))
     lines = [("corner", corner["name"]), ("bias", f"{args.bias:g}"), ("frequency_hz", f"{frequency:g}"),
              ("loudest_position", chain.label(position)), ("phase1_us", f"{clock.first * 1e6:.4g}"),
-             ("reltol", f"{setting['reltol']:g}"), ("maxstep_ns", f"{setting['maxstep'] * 1e9:g}"),
+             ("band_pct", f"{args.band:g}"), ("reltol", f"{setting['reltol']:g}"), ("maxstep_ns", f"{setting['maxstep'] * 1e9:g}"),
              ("periods_measured", f"{len(measured)}")]
     for name in names:
         tag = chain.label(name)
         lines += [(f"step_mv_{tag}", f"{found[name]['step'] * 1e3:.4g}"),
                   (f"error_uv_{tag}", f"{found[name]['error'] * 1e6:.4g}"),
                   (f"error_pct_{tag}", f"{found[name]['percent']:.4g}"),
-                  (f"error_period_{tag}", f"{found[name]['period']}")]
+                  (f"error_period_{tag}", f"{found[name]['period']}"),
+                  (f"settle_us_{tag}", f"{times[names.index(name)] * 1e6:.4g}")]
     lines += [("worst_error_pct", f"{found[worst]['percent']:.4g}"), ("worst_position", chain.label(worst)),
               ("start_departure_pct", f"{startup[start]:.3g}"),
               ("start_departure_position", chain.label(names[start])),

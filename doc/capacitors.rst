@@ -106,14 +106,16 @@ The whole sections are checked the same way. One ideal-switch transient holds al
      - 47.04
      - ±18 %
 
-Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass, the low-pass and the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3, 12.4 and 16.2 % above the series-source value, against 1 + F/B = 7.4, 12.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, the loop raises the kT/C noise at OUT from 113.25 to 113.47 uVrms, 0.40 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 131.46 to 131.65 uVrms. So the per-capacitor model reads 0.14 % low. Neither the model nor the allocation includes this correction.
+Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass, the low-pass and the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3, 12.4 and 16.2 % above the series-source value, against 1 + F/B = 7.4, 12.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, whose four sections are all F-damped, the loop raises the kT/C noise at OUT from 113.26 to 113.64 uVrms, 0.67 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 131.63 to 131.96 uVrms. So the per-capacitor model reads 0.25 % low. Neither the model nor the allocation includes this correction.
 
-For each of the 24 section orders and 16 damping choices, the allocation first sets the OTA cores (units) at every position: at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
+For each of the 24 section orders and 16 damping choices, the allocation first sets the OTA cores at every position with a hand model of each position alone (slewing and one pole into its lumped load): at least what settles its step, then one more at a time where it lowers the OTA noise most, until the OTA share is 50 uVrms or the OTA current reaches 140 uA. The capacitor area that meets the 115 uVrms target follows. Where that area does not fit under MIM.gR (174,800 um² a chip, the kit's DRC value, dummies included, with 2 % kept free for quantisation), the allocation takes the whole budget and the noise that it gives. A choice that meets the target beats one that does not, then the least area wins, and among choices short of the target the least noise wins.
+
+The hand model only ranks the choices. The best eight are then sized again with the chain model of the whole cascade (section Settling of the chain): the fewest cores that settle every position to 0.1 % of its step at the end of phase 1, then the cores for noise on top, then the chain once more from there, because the cores added for noise bring their own capacitance. A choice whose chain does not settle within the 140 uA is refused, and the refusal names the position that misses. The best of the eight by the same rule is the allocation.
 
 Result
 ------
 
-No choice meets 115 uVrms. The least noise, 131.5 uVrms at fast_hot, comes from the order high-pass (F), low-pass (F), all-pass (F), band-pass (E), with 173,048 um² of MIM including 10,164 um² of dummy strips and the input hold's 6,900 um², and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 16.5 uVrms (14 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 18.5 uV of margin on this estimate. Run 384 choices in about 6 s (``hoybq allocate design/coefficients.toml``).
+No choice meets 115 uVrms. The least noise, 131.6 uVrms at fast_hot, comes from the order high-pass (F), low-pass (F), all-pass (F), band-pass (F), with 173,049 um² of MIM including 10,164 um² of dummy strips and the input hold's 6,900 um², and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 16.6 uVrms (14 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 18.4 uV of margin on this estimate. The 384 choices and the chain model on the best eight run in about 40 s (``hoybq allocate design/coefficients.toml``).
 
 .. list-table:: Noise at OUT, 0.3 to 3.4 kHz, by source (uVrms, ``design/capacitors.toml``)
    :header-rows: 1
@@ -125,8 +127,8 @@ No choice meets 115 uVrms. The least noise, 131.5 uVrms at fast_hot, comes from 
      - 98.4
      - 113.3
    * - OTA cores
-     - 44.2
-     - 48.3
+     - 44.6
+     - 48.7
    * - VCM divider and buffer (plan's estimate)
      - 30.4
      - 35.0
@@ -134,8 +136,8 @@ No choice meets 115 uVrms. The least noise, 131.5 uVrms at fast_hot, comes from 
      - 26.4
      - 30.0
    * - total (RSS)
-     - 115.1
-     - 131.5
+     - 115.2
+     - 131.6
 
 The plan expected 80 uVrms of kT/C noise from 225 pF with a generic two-integrator model. Here 236 pF gives 113 uVrms at fast_hot, because the high-Q sections peak their internal noise and the allocation counts every switched capacitor with its own noise response. That alone leaves 20 uVrms (RSS) of the 115 uV target for the OTA, VCM and hold shares, which take 67 uVrms together, so the target needs more MIM area than the chip rule allows.
 
@@ -315,9 +317,11 @@ The tables give every capacitor in units of its integrator's unit and in fF, and
 OTA positions
 -------------
 
-Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). A position settles when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing. The settling time is given for the settling count.
+Every position's step is the largest change of its output in one period for a full-level input (0.25 Vrms) anywhere in 0.3 to 3.4 kHz. Its load C_Leff is the capacitance on its output plus its integrating capacitor times (1 - beta), where beta is the integrating capacitor over all the capacitance on its virtual ground. The last OTA carries the 5 pF of the OUT pin, and the hold drives the first section's input branches with beta = 1 (flip-around). The hand model that ranks the choices lets a position settle when slewing at N times the unit's tail current and linear settling with N times its gm bring the step to 0.1 % within 45 % of the period. The unit's tail current (2.07 uA) and gm (20.2 uS at fast_hot, from its unity-gain frequency into 10 pF) are both taken 18.3 % low, the bias tree's least current at the ff/wcs/85 °C crossing.
 
-Each position also gets the load and beta of each phase from the branch table of the section (which capacitor connects to which node in each phase), and the charge that its output delivers in each phase for the full-level input: switched capacitors take the whole output voltage against the level they were reset to, and the held ones and the integrating capacitor the step. Both outputs of a section settle in phase 1 and hold through phase 2, where they only charge the capacitors that sample them (A on V1, and the next section's J). At s2.2 that gives 36.6 pF with beta 0.607 in phase 1, against the 56.6 pF of C_Leff that lumps the all-pass's J in, and 21.3 pF with beta 0.902 in phase 2. Its output delivers 30.9 pC in phase 1, where 31.1 pF of switched capacitors (its own C and F, the all-pass's G and I) take the whole output voltage and B the step, against 12.9 pC by its phase-1 load times the step. The units are still set from C_Leff, beta and the step until a chain model of both phases sets them. The position OTAs' phase-margin table uses the loads of each phase (OTA design note, section Stability at the positions' loads).
+Each position also gets the load and beta of each phase from the branch table of the section (which capacitor connects to which node in each phase), and the charge that its output delivers in each phase for the full-level input: switched capacitors take the whole output voltage against the level they were reset to, and the held ones and the integrating capacitor the step. Both outputs of a section settle in phase 1 and hold through phase 2, where they only charge the capacitors that sample them (A on V1, and the next section's J). At s2.2 that gives 36.6 pF with beta 0.607 in phase 1, against the 56.5 pF of C_Leff that lumps the all-pass's J in, and 21.3 pF with beta 0.902 in phase 2. Its output delivers 30.9 pC in phase 1, where 31.1 pF of switched capacitors (its own C and F, the all-pass's G and I) take the whole output voltage and B the step, against 12.9 pC by its phase-1 load times the step. The position OTAs' phase-margin table uses the loads of each phase (OTA design note, section Stability at the positions' loads).
+
+The cores come from the chain model (section Settling of the chain). The table gives the cores that settle the chain, the cores after noise has added its own, and the chain model's settling time to 0.1 % of the step and its phase-end error at the final counts, all at the ff/wcs/85 °C crossing with the bias 18.3 % low.
 
 .. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
    :header-rows: 1
@@ -329,9 +333,9 @@ Each position also gets the load and beta of each phase from the branch table of
      - phase 2: C_L (pF), beta
      - charge, phase 1 / 2 (pC)
      - step (V)
-     - units for settling
-     - units
-     - settling (us)
+     - cores for settling
+     - cores
+     - chain model: settling (us), error (%)
    * - hold
      - 14.99
      - 1
@@ -341,7 +345,7 @@ Each position also gets the load and beta of each phase from the branch table of
      - 0.232
      - 1
      - 1
-     - 6.68
+     - 11.73, 0.035
    * - s1.1
      - 3.49
      - 0.821
@@ -351,27 +355,27 @@ Each position also gets the load and beta of each phase from the branch table of
      - 0.155
      - 1
      - 1
-     - 1.79
+     - 12.69, 0.058
    * - s1.2
      - 14.14
      - 0.366
      - 14.14, 0.366
      - 7.26, 0.400
      - 6.65 / 0.00
-     - 0.350
+     - 0.349
      - 2
      - 2
-     - 8.11
+     - 13.44, 0.088
    * - s2.1
      - 12.63
      - 0.632
      - 6.86, 0.632
-     - 5.77, 1
+     - 5.76, 1
      - 6.77 / 5.49
      - 0.363
-     - 1
      - 2
-     - 8.88
+     - 2
+     - 10.61, 0.014
    * - s2.2
      - 56.55
      - 0.607
@@ -379,9 +383,9 @@ Each position also gets the load and beta of each phase from the branch table of
      - 21.31, 0.902
      - 30.91 / 19.01
      - 0.352
-     - 3
-     - 3
-     - 13.67
+     - 4
+     - 4
+     - 10.13, 0.010
    * - s3.1
      - 22.47
      - 0.717
@@ -389,50 +393,50 @@ Each position also gets the load and beta of each phase from the branch table of
      - 14.72, 1
      - 9.75 / 14.03
      - 0.356
-     - 2
-     - 3
-     - 7.10
-   * - s3.2
-     - 26.64
-     - 0.239
-     - 26.64, 0.239
-     - 3.81, 1
-     - 12.87 / 0.00
-     - 0.352
-     - 4
-     - 6
-     - 11.66
-   * - s4.1
-     - 7.23
-     - 0.417
-     - 9.22, 0.417
-     - 11.98, 0.451
-     - 4.18 / 2.87
-     - 0.342
      - 1
-     - 2
-     - 7.33
+     - 3
+     - 11.02, 0.013
+   * - s3.2
+     - 27.74
+     - 0.239
+     - 27.74, 0.239
+     - 4.60, 1
+     - 13.30 / 0.00
+     - 0.352
+     - 5
+     - 6
+     - 12.58, 0.042
+   * - s4.1
+     - 6.88
+     - 0.568
+     - 8.53, 0.568
+     - 11.30, 0.640
+     - 4.51 / 3.20
+     - 0.343
+     - 1
+     - 1
+     - 12.58, 0.041
    * - s4.2
-     - 14.65
-     - 0.724
-     - 14.65, 0.724
-     - 9.99, 1
-     - 7.75 / 0.00
+     - 13.77
+     - 0.606
+     - 13.77, 0.606
+     - 5.00, 1
+     - 7.42 / 0.00
      - 0.337
      - 1
      - 1
-     - 9.10
+     - 11.95, 0.028
 
-Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, so the counts are the same as before and the saving is left as supply margin. The second OTA of the low-pass (s2.2) drives the all-pass's large input branches and needs 13.7 of the 14.1 us even with three units. The settling model is a hand model of slewing and one pole, each position alone. The chain bench below checks it with the whole cascade.
+Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, and the saving is left as supply margin. Against the allocation of the hand model alone (the same order with the band-pass E-damped), the chain model chooses F damping for the band-pass and moves a core from the band-pass's V1 (s4.1) to the low-pass's output (s2.2), which now has four, so the cell of four cores ``hoybq_ota_x4`` joins those of one, two, three and six.
 
 Settling of the chain
 ---------------------
 
 In phase 1 the positions do not settle alone. K and L are unswitched, and G, I and C take the moving output of the stage before into the next virtual ground, so the hold, the second integrators and section 4 settle as one chain, each waiting for the one before as far as its coupling asks. ``benches/chain.py`` runs that chain at transistor level: the hold and all eight positions with their position OTAs (schematic), the capacitors of ``design/capacitors.toml`` as ideal capacitors, MOS switches (NMOS alone where both nodes stay near VCM, transmission gates where a node swings, 0.1 um of NMOS width per pF with a 1 um floor), and both clock phases from a CLK of 45 % duty with 0.2 us gaps, so that phase 1 lasts 13.66 us. An ideal full-period hold of a full-level sine (0.354 V peak) drives the hold's OTA, and 5 pF hangs on OUT. The run starts from the periodic steady state of the same network with VCVS amplifiers and ideal switches, handed over as .ic after 300 periods, so every switched capacitor takes its whole output voltage against its reset level from the first period on, as in use. A step from rest would hide that charge.
 
-Each position's error is its output at the end of phase 1 less its output at the end of a run in which that one phase 1 lasts ten times longer, over ten periods that cover half a cycle of the sine. The table gives the largest error over those periods, in % of the position's largest step. The frequency is the one of the largest step of any position in the band (1976 Hz, at s2.1). The runs use Gear integration at reltol 1e-5 and maxstep 50 ns. At the worst case they agree with reltol 1e-6 and maxstep 20 ns within 0.0004 % of every step, and stretching phase 1 twenty times instead of ten moves the settled values by 0.02 uV. Each run takes about 4 minutes on two cores (``benches/chain.py --corner slow_cold --bias B``, and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B``, runs of 24 December 2026 on the allocation above).
+Each position's error is its output at the end of phase 1 less its output at the end of a run in which that one phase 1 lasts ten times longer, over ten periods that cover half a cycle of the sine. The table gives the largest error over those periods, in % of the position's largest step. The frequency is the one of the largest step of any position in the band (1976 Hz, at s2.1). The runs use Gear integration at reltol 1e-5 and maxstep 50 ns. At the worst case they agree with reltol 1e-6 and maxstep 20 ns within 0.0004 % of every step, and stretching phase 1 twenty times instead of ten moves the settled values by 0.02 uV. Each run takes about 4 minutes on two cores (``benches/chain.py --corner slow_cold --bias B``, and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B``, runs of 24 December 2026). The first table is the allocation of the hand model alone, before the chain model set the cores (``tests/cases/chain_bench_capacitors.toml`` keeps it).
 
-.. list-table:: Phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak
+.. list-table:: Before: phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak, hand model's cores
    :header-rows: 1
 
    * - position
@@ -496,6 +500,216 @@ Each position's error is its output at the end of phase 1 less its output at the
      - 0.028
      - 0.157
 
-With the nominal bias every position settles to 0.03 % or better at both conditions. With the bias tree at its least current (0.817 of nominal, the ff/wcs/85 °C crossing of the bias cell) the all-pass's output s3.2 (six cores) and the band-pass's output s4.2 (one core) miss the 0.1 % that the allocation settles each position to, with 0.176 and 0.157 %, at the crossing. These two end the phase-1 chain, where s3.2 waits for s2.2 through the all-pass's I (I/B = 1) and s4.2 for s3.2. The 18 % less current costs a factor of six in error, because the slewing part of the phase grows and leaves less time for the linear tail. Both are listed as the miss chain_settling_crossing. The chain model of the allocation, the settling accuracy that the error budget's 0.03 dB share asks for, and the core counts that follow from them are not built yet, so the counts above are still the hand model's.
+With the nominal bias every position settled to 0.03 % or better at both conditions. With the bias tree at its least current (0.817 of nominal, the ff/wcs/85 °C crossing of the bias cell) the all-pass's output s3.2 (six cores) and the band-pass's output s4.2 (one core) missed 0.1 % with 0.176 and 0.157 % at the crossing. These two end the phase-1 chain, where s3.2 waits for s2.2 through the all-pass's I (I/B = 1) and s4.2 for s3.2. The 18 % less current costs a factor of six in error, because the slewing part of the phase grows and leaves less time for the linear tail.
 
-The VCVS start is a steady sine to 0.004 % of the step, but the transistor network's own steady state differs from it by up to 1.2 % of the step (at s1.1, whose step is only 79 mV), and that difference decays slowly. The normal and the stretched runs share the same history, so it moves the measured error by about 1 % of itself. The bench measures phase 1 only. Phase 2, in which V1 charges A and each output charges the next section's J, is the longer phase and is not measured.
+The VCVS start is a steady sine to 0.004 % of the step, but the transistor network's own steady state differs from it by up to 1.2 % of the step (at s1.1, whose step is only 79 mV), and that difference decays slowly. The normal and the stretched runs share the same history, so it moves the measured error by about 1 % of itself. The bench measures phase 1 only. Phase 2, in which V1 charges A and each output charges the next section's J, is the longer phase at 45 % duty and is not measured by this bench. The tones runs below at 55 % duty, where phase 2 is the short one, read smaller errors than at 45 %.
+
+On the cores that the chain model sets (``design/capacitors.toml`` as committed), the same four runs read:
+
+.. list-table:: After: phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak, chain model's cores
+   :header-rows: 1
+
+   * - position
+     - step (mV)
+     - slow_cold
+     - slow_cold, bias 0.817
+     - ff/wcs/85 °C/3.0 V
+     - ff/wcs/85 °C/3.0 V, bias 0.817
+tt b1 d0.45 | 420: -0.08866 / 0.09893 (res 0.2828) A=-0.08993 | 830: -0.00616 / 0.13868 (res 2.598) A=-0.00373 | 1300: 0.00588 / 0.06155 (res 1.421) A=+0.00948 | 2000: 0.00881 / 0.07794 (res 1.288) A=+0.02169 | 3950: 0.01208 / -0.08255 (res 0.6591) A=+0.01721
+slow_cold b1 d0.45 | 420: -0.07312 / 0.06750 (res 0.2771) A=-0.07439 | 830: -0.00595 / 0.07852 (res 2.53) A=-0.00352 | 1300: 0.00278 / 0.03853 (res 2.039) A=+0.00638 | 2000: 0.00049 / 0.04311 (res 1.313) A=+0.01337 | 3950: 0.00994 / -0.05197 (res 0.7838) A=+0.01507
+cross b1 d0.45 | 420: -0.08842 / 0.07522 (res 0.35) A=-0.08969 | 830: -0.00716 / 0.11500 (res 2.169) A=-0.00473 | 1300: 0.00484 / 0.04239 (res 1.181) A=+0.00844 | 2000: 0.00705 / 0.08270 (res 1.103) A=+0.01993 | 3950: 0.02097 / -0.08247 (res 0.6051) A=+0.02610
+cross b0.817 d0.45 | 420: -0.09083 / 0.06976 (res 0.3531) A=-0.09210 B=-0.00241 | 830: -0.00780 / 0.06629 (res 2.168) A=-0.00537 B=-0.00064 | 1300: 0.00763 / -0.01108 (res 1.163) A=+0.01123 B=+0.00279 | 2000: 0.02165 / 0.12101 (res 1.292) A=+0.03453 B=+0.01460 | 3950: 0.05888 / -0.16880 (res 0.6888) A=+0.06401 B=+0.03791
+cross b0.817 d0.55 | 420: -0.08754 / 0.06997 (res 0.3906) A=-0.08881 | 830: -0.00727 / 0.11532 (res 1.956) A=-0.00484 | 1300: 0.00434 / 0.04347 (res 1.017) A=+0.00794 | 2000: 0.00530 / 0.07579 (res 0.9842) A=+0.01818 | 3950: 0.01763 / -0.07753 (res 0.6237) A=+0.02276
+cross b0.9 d0.45 | 3950: 0.03522 / -0.11084 (res 0.5179) A=+0.04035 B=+0.01425
+cross b0.6 d0.45 | 830: -0.00943 / -0.32304 (res 1.917) A=-0.00700 B=-0.00227 | 2000: 0.19461 / 0.39473 (res 4.362) A=+0.20749 B=+0.18756 | 3950: 0.26898 / -0.97480 (res 0.7178) A=+0.27411 B=+0.24801
+cross b0.5 d0.45 | 830: -0.00525 / -1.06433 (res 2.849) A=-0.00282 B=+0.00191 | 2000: 0.56947 / 0.61862 (res 31.42) A=+0.58235 B=+0.56242 | 3950: 0.54682 / -2.53850 (res 0.8788) A=+0.55195 B=+0.52585
+cross b0.4 d0.45 | 830: 0.03401 / -3.17473 (res 17.54) A=+0.03644 B=+0.04117 | 2000: 1.44921 / -0.64756 (res 420.6) A=+1.46209 B=+1.44216 | 3950: 1.06585 / -6.59207 (res 2.305) A=+1.07098 B=+1.04488
+tt b1 d0.55 | 2000: 0.00806 / 0.07393 (res 1.181) A=+0.02094
+slow_cold b1 d0.55 | 2000: 0.00006 / 0.04134 (res 1.299) A=+0.01294
+cross b1 d0.55 | 2000: 0.00445 / 0.07170 (res 0.9642) A=+0.01733
+
+Every position now ends phase 1 within 0.058 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.032 and 0.022 %. Each run took 71 to 85 s of CPU for its normal run of 13 periods (``benches/chain.py --corner slow_cold --bias B`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B`` on these capacitors, runs of 24 December 2026).
+
+The chain model
+~~~~~~~~~~~~~~~
+
+The allocation sets the cores with a model of the same network (``hoybq/chain_model.py``). Every capacitor of the branch table keeps its voltage from one part of the period to the next (gap, phase 1, gap, phase 2), and at each switching instant the node voltages follow from the charges that the connected capacitors bring. A switched capacitor therefore takes its whole output voltage against its reset level, and the positions are coupled exactly as the branch table couples them. Each OTA is a transconductance N · gm that saturates at N times the tail current (I · tanh(gm · v / I), the law of a pair in weak inversion), with 0.27 pF a core of its own on its output (from the six-core cell's unity-gain frequency, OTA note) and 0.1 pF a core on its inverting input. The switches are ideal, and the hold's OTA starts to follow the new input in the gap before phase 1, as in the bench. The start of each period is the periodic steady state of the same network with ideal OTAs, solved exactly for the sine, so no warm-up is needed. RK4 then runs the gap and phase 1 for half a cycle of periods at once, at the loudest frequency, with the unit's gm and tail current 18.3 % low. One evaluation takes about 30 ms.
+
+With ideal OTAs the model's network gives the response of the sections' charge equations to 1e-9 at 420, 1976 and 3950 Hz (``test_ideal_network_gives_the_response_of_the_charge_equations``). A follower into one capacitor settles with C/gm and slews at I/C (``test_linear_settling_of_a_follower_is_its_load_over_gm``, ``test_slewing_follower_moves_at_its_current_over_its_load``), and a capacitor reset in phase 2 pulls its node to the charge-sharing level at the start of phase 1 (``test_a_reset_capacitor_takes_the_whole_voltage_at_the_phase_start``). Against the chain bench, the model reads each position's time to 0.1 % of its step as follows, on the hand model's allocation at the ff/wcs/85 °C crossing. The chain bench's time is the last instant that the stretched phase 1 lies outside 0.1 % of its settled value (``settle_us`` of ``benches/chain.py``).
+
+.. list-table:: Time to 0.1 % of the step (us), chain model against the chain bench, ff/wcs/85 °C/3.0 V
+   :header-rows: 1
+
+   * - position
+     - bench, bias 0.817
+     - model, bias 0.817
+     - bench, bias 0.6
+     - model, bias 0.6
+   * - hold
+     - 11.06
+     - 11.64 (+5.2 %)
+     - 14.60
+     - 15.91 (+9.0 %)
+   * - s1.1
+     - 11.91
+     - 12.61 (+5.9 %)
+     - 15.70
+     - 17.19 (+9.5 %)
+   * - s1.2
+     - 12.66
+     - 13.40 (+5.8 %)
+     - 16.69
+     - 18.31 (+9.7 %)
+   * - s2.1
+     - 12.21
+     - 12.50 (+2.4 %)
+     - 16.14
+     - 17.03 (+5.5 %)
+   * - s2.2
+     - 12.71
+     - 12.99 (+2.2 %)
+     - 16.82
+     - 17.65 (+4.9 %)
+   * - s3.1
+     - 12.40
+     - 12.65 (+2.0 %)
+     - 16.37
+     - 17.24 (+5.3 %)
+   * - s3.2
+     - 14.42
+     - 14.75 (+2.3 %)
+     - 18.99
+     - 20.10 (+5.8 %)
+   * - s4.1
+     - 11.16
+     - 11.71 (+4.9 %)
+     - 14.73
+     - 15.91 (+8.0 %)
+   * - s4.2
+     - 14.34
+     - 14.71 (+2.6 %)
+     - 18.95
+     - 20.00 (+5.5 %)
+
+At the design point (bias 0.817) the model is 2 to 6 % slow, and ``test_settling_times_agree_with_the_chain_bench_within_10_percent`` holds every position to 10 % against the committed bench output (``tests/cases/chain_bench_crossing_bias0817.txt``). The model errs on the slow side, and more so the more the positions slew. At bias 0.6 it is 5 to 10 % slow, and at bias 0.5 (not a design point) 7 to 12 %. In phase-end error it reads 1.2 to 1.5 times the bench at bias 0.817, so a position that the model settles to 0.1 % ends near 0.07 % in the bench. We have not separated where the extra time comes from. The growth with slewing points at the tanh law, which gives up its current sooner than a pair in moderate inversion.
+
+The accuracy that the error budget needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Settling error acts like a small error in the capacitor ratios, so what matters is the gain error it leaves in the cascade against the settling share of the error budget, 0.03 dB. ``benches/tones.py`` measures it. It runs the deck of the chain bench (the hold and the four sections with their position OTAs, ideal capacitors, the MOS switches, an ideal full-period hold of IN in front and 5 pF on OUT) with one full-level tone a run (0.354 V peak), from the VCVS network's periodic steady state. It samples OUT at the end of each phase 1 and fits the tone's complex gain by least squares, together with a constant, the 2nd to 5th harmonics (as sampled) and the designed poles of every section as damped sinusoids, so the fit can begin 12 periods after the start. The record is the shortest multiple of 16 periods (64 at least) whose fit matrix has a condition number of 100 or less, 112 periods at 420 Hz, 80 at 830 Hz and 64 elsewhere, and a fit above 1000 is refused. The error is the fitted gain against K(z) of the same capacitors. A run costs 4.0 to 5.6 s of CPU a period on the schematic. Gear integration at reltol 1e-5 and maxstep 50 ns, as in the chain bench.
+
+The same deck with VCVS amplifiers and ideal switches is the second simulation of the fit. At a gain of 1e6 it reads K(z) within 0.00042 dB and 0.001° at all five tones, from its steady state and from rest alike (fit from period 12). At the chain bench's gain of 1e5 it reads up to 0.0039 dB low at 2000 Hz, which scales as 1/A and is the finite gain's own error. With the gain set to the OTA's 89.5 dB it reads +0.0013, -0.0024, -0.0036, -0.0129 and -0.0051 dB at 420, 830, 1300, 2000 and 3950 Hz, the finite-gain part of the transistor deck's error.
+
+.. list-table:: Gain error of the cascade against K(z) in dB, hand model's cores, 45 % duty (runs of 24 December 2026)
+   :header-rows: 1
+
+   * - condition
+     - 420 Hz
+     - 830 Hz
+     - 1300 Hz
+     - 2000 Hz
+     - 3950 Hz
+   * - tt
+     - -0.0887
+     - -0.0062
+     - 0.0059
+     - 0.0088
+     - 0.0121
+   * - slow_cold
+     - -0.0731
+     - -0.0060
+     - 0.0028
+     - 0.0005
+     - 0.0099
+   * - ff/wcs/85 °C/3.0 V
+     - -0.0884
+     - -0.0072
+     - 0.0048
+     - 0.0071
+     - 0.0210
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - -0.0908
+     - -0.0078
+     - 0.0076
+     - 0.0217
+     - 0.0589
+   * - same, 55 % duty
+     - -0.0875
+     - -0.0073
+     - 0.0043
+     - 0.0053
+     - 0.0176
+
+Each cell is ``benches/tones.py CONDITION --duty 0.45 --frequency F``, with ``--corner tt`` or ``--corner slow_cold``, or ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B``. At 55 % duty the three conditions at nominal bias were run at 2000 Hz only (0.0081, 0.0001 and 0.0045 dB).
+
+The -0.09 dB at 420 Hz is the same at every bias, so it is not settling. The same deck with ideal switches in place of the MOS switches (OTAs kept) reads +0.0012 dB at tt, the finite-gain figure, so it comes from the MOS switches' charge injection and clock feedthrough. Every switch of this deck opens at the same instant, without the early phases that the clock generator will give. 420 Hz is a stopband point whose bound is a maximum (-29.5 dB), so the error falls on the safe side there, and the response is steep: 0.1 % on the high-pass's A, D or K moves it by about 0.044 dB. That error belongs to the charge-injection share and is the switch cell's to meet.
+
+The settling share is the error at the bias tree's least current less the error of the same tone at nominal bias. On the hand model's cores at the crossing it is -0.0006, +0.0028 and +0.0146 dB at 830, 1300 and 2000 Hz, inside 0.03 dB, and +0.038 dB at the 3950 Hz stopband point, outside it. That run's chain bench leaves at most 0.176 % of the step at the end of phase 1 (s3.2, 0.21 % by the chain model). Lowering the bias to find where the share reaches 0.03 dB gives:
+
+.. list-table:: Settling share (dB) at the ff/wcs/85 °C/3.0 V crossing, 45 % duty, against the chain bench's worst phase-end error
+   :header-rows: 1
+
+   * - bias
+     - worst phase-end error, bench (model)
+     - 830 Hz
+     - 2000 Hz
+     - 3950 Hz
+   * - 0.9
+     - not run
+     - not run
+     - not run
+     - 0.0143
+   * - 0.817
+     - 0.176 % (0.21 %)
+     - -0.0006
+     - 0.0146
+     - 0.0379
+   * - 0.6
+     - 1.97 % (2.68 %)
+     - -0.0023
+     - 0.1876
+     - 0.2480
+   * - 0.5
+     - 6.16 % (8.42 %)
+     - 0.0019
+     - 0.5624
+     - 0.5259
+
+The share grows about in proportion to the worst phase-end error. By interpolation it reaches 0.03 dB near 0.33 % (bench) at 2000 Hz, and in proportion near 0.14 % at 3950 Hz. So the allocation settles every position to 0.1 % of its step by the chain model, which reads 1.2 to 1.5 times the bench's error, so about 0.07 % in the bench, half of what 3950 Hz allows. The estimate of 0.05 to 0.08 % from a gain-error model assumed all eight positions at the same error. In the chain most positions sit well below the worst one, so the measured threshold is looser. At 0.4 the OTAs slew through most of the phase and the fit's residual rises to 420 uV, so that run (1.45 dB at 2000 Hz) is not in the table.
+
+On the chain model's cores the settling share shrinks in the passband and stays inside 0.03 dB at 3950 Hz:
+
+.. list-table:: Gain error of the cascade against K(z) in dB, chain model's cores, ff/wcs/85 °C/3.0 V, 45 % duty
+   :header-rows: 1
+
+   * - bias
+     - 420 Hz
+     - 830 Hz
+     - 1300 Hz
+     - 2000 Hz
+     - 3950 Hz
+   * - 1
+     - -0.0834
+     - -0.0062
+     - 0.0062
+     - 0.0119
+     - 0.0186
+   * - 0.817
+     - -0.0846
+     - -0.0067
+     - 0.0068
+     - 0.0124
+     - 0.0447
+   * - settling share
+     - -0.0012
+     - -0.0005
+     - 0.0006
+     - 0.0006
+     - 0.0261
+
+(``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency 420 830 1300 2000 3950 --cshunt 1e-15``, runs of 24 December 2026.) At 830 to 2000 Hz settling adds at most 0.0006 dB, against its 0.03 dB share. The 3950 Hz stopband point keeps the largest share, 0.026 dB, because its output is 29.5 dB down and a small absolute error there is a large relative one. The whole error at 830 to 2000 Hz stays within 0.013 dB of K(z) here, finite gain and the switches included. Duty 55 % and the other corners were not run on these cores.
+
+A review found with its own all-pass deck a larger error at 0.354 V peak than at 1 V (0.016 to 0.023 dB against 0.007 dB at 2 kHz). We expected an error of fixed size from the simulator's time-step control at its default reltol of 1e-3, and the runs do not bear that out. The VCVS deck reads -0.00387 dB at both levels and both tolerances to five digits, and the all-pass section alone (position OTAs, at tt) reads -0.0020 dB at reltol 1e-5 and -0.0008 dB at 1e-3 at 0.354 V, a shift of 0.001 dB. At 1 V the cascade clips (its nodes reach 2.6 times the input level), and the all-pass alone reads +0.39 dB with a fit residual of 1 mV, because the hold's OTA then slews into the all-pass's large input capacitors. The cause of the review's difference is not found, and a clean 1 V comparison on the transistor all-pass is not made.
+
+The chain bench's deck stops with "Timestep too small" at the floating left plate of the high-pass's A (node s1_al) as phase 1 rises, at tt at 830 Hz and at slow_cold at 830, 1300 and 2000 Hz, with maxstep 50, 40 or 25 ns alike. 1 fF from every node to ground (``--cshunt 1e-15``) gets every run through and moves the tt figure at 2000 Hz by 0.00014 dB. The runs at 3950 Hz, at 55 % duty, slow_cold at 830 and 2000 Hz and the whole bias sweep carry it, tt at 830 Hz and slow_cold at 1300 Hz carry 1e12 ohm from every node instead (``--rshunt 1e12``), and the rest carry neither. The chain bench at 1976 Hz has not failed.
+

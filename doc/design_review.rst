@@ -19,7 +19,7 @@ First review
      - The kit's DRC deck limits the total MIM area of a chip to 174,800 um² (MIM.gR), and a uniform unit capacitor needs more than 600 pF for the noise row.
      - high
      - Total MIM area, dummies included, is a hard constraint of the capacitance allocation, which scales each integrator by sqrt(n_i/a_i) and picks the section order and damping types for least noise.
-     - Partly built. ``hoybq allocate`` reads MIM.gR and MIM.g from the kit's DRC values, keeps the total with dummy strips under 174,800 um² (173,048 um² for the committed allocation, the input hold's two sampling capacitors included), and refuses a search whose least area lies above it (``test_allocation_over_mim_gr_is_refused``). Cells over MIM.g are refused (``test_quantise_refuses_small_and_oversized_cells``). The noise target is not met within the area: 131.5 uVrms at fast_hot against 115 (see the capacitor design notes, miss noise_target_115uv). signoff drc on the first biquad array comes with the first biquad (step 4).
+     - Partly built. ``hoybq allocate`` reads MIM.gR and MIM.g from the kit's DRC values, keeps the total with dummy strips under 174,800 um² (173,049 um² for the committed allocation, the input hold's two sampling capacitors included), and refuses a search whose least area lies above it (``test_allocation_over_mim_gr_is_refused``). Cells over MIM.g are refused (``test_quantise_refuses_small_and_oversized_cells``). The noise target is not met within the area: 131.6 uVrms at fast_hot against 115 (see the capacitor design notes, miss noise_target_115uv). signoff drc on the first biquad array comes with the first biquad (step 4).
    * - R2
      - The eight OTA positions see different loads and feedback factors, and the four output OTAs settle in series in one phase, so one shared OTA leaves charge unsettled.
      - high
@@ -124,27 +124,27 @@ Two checks of ours at transistor level changed the plan: the cascade settles as 
      - The hold, s1.2, s2.2 and s3.2 settle as one chain in phase 1, far slower than each alone, and s2.2's phase-1 load was lumped with a capacitor that hangs on it only in phase 2.
      - high
      - Loads, beta and delivered charge of each phase from the sections' branch table; a transistor-level chain bench driven by a full-level sine from its steady state; a chain model in the allocation, with the settling accuracy from the error budget.
-     - Partly built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml`` (``test_phase_loads_by_hand``). ``benches/chain.py`` (capacitor design note, Settling of the chain) finds s3.2 and s4.2 at 0.176 and 0.157 % of their step at the ff/wcs/85 °C crossing with the least bias, the miss chain_settling_crossing. The chain model, the accuracy run of the whole cascade and the core counts from them are not built yet (settling issue, items 3 and 4).
+     - Built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml`` (``test_phase_loads_by_hand``). The chain model (``hoybq/chain_model.py``) sets the cores of the eight best choices, and reads the chain bench's time to 0.1 % within 2 to 6 % at the crossing (``test_settling_times_agree_with_the_chain_bench_within_10_percent``). On its cores the chain bench leaves at most 0.058 % at the ff/wcs/85 °C crossing with the least bias, against 0.176 % before, with the same 21 cores (capacitor design note, Settling of the chain).
    * - M2
      - An all-pass section with 9 unit OTAs cost 2.1 s of CPU a period, and 5.6 times more finger-split as Magic extracts.
      - high
      - Position OTAs with one bias leg, one device a kind, and a merge of exactly parallel devices for extracted netlists.
-     - Built. ``hoybq_ota_x2``, ``_x3``, ``_x6`` and ``hoybq.merge`` (OTA design note, Simulation cost): the extracted cell of six cores costs 1836 ms a period unmerged and 114 ms merged in the SC integrator bench. The chain bench of the whole cascade runs 13 periods in 39 to 57 s of CPU on the schematic.
+     - Built. ``hoybq_ota_x2``, ``_x3``, ``_x4``, ``_x6`` and ``hoybq.merge`` (OTA design note, Simulation cost): the extracted cell of six cores costs 1836 ms a period unmerged and 114 ms merged in the SC integrator bench. The chain bench of the whole cascade runs 13 periods in 39 to 57 s of CPU on the schematic.
    * - D1
      - A multitone of 0.25 Vrms in all peaks at 1.3 to 1.9 V at OUT and clips.
      - high
      - IN is 0.354 V peak, and the multitone level keeps every OTA output within the scaled 0.93 V.
-     - Not built yet. The chain bench uses a single full-level tone. The tones bench comes with the whole filter (step 5).
+     - Partly built. The chain bench and ``benches/tones.py`` use single full-level tones (0.354 V peak), one run each. The multitone comes with the tones bench of the whole filter (step 5).
    * - D2
      - A switched capacitor is reset every period, so its driver delivers C times the whole output voltage, not C times the step, and a check driven by steps from rest hides it.
      - high
      - Reset charge per phase from the branch table, and the chain check driven by full-level sines from their steady state.
-     - Partly built. ``charge_pc`` gives 30.9 pC at s2.2 in phase 1 against 12.9 pC by load times step (``test_switched_capacitors_take_the_whole_voltage_and_held_ones_the_step``). The chain bench starts from the periodic steady state. The accuracy from the 0.03 dB share is not built yet (settling issue, item 3).
+     - Built. ``charge_pc`` gives 30.9 pC at s2.2 in phase 1 against 12.9 pC by load times step (``test_switched_capacitors_take_the_whole_voltage_and_held_ones_the_step``), and the chain model carries every capacitor's charge from phase to phase (``test_a_reset_capacitor_takes_the_whole_voltage_at_the_phase_start``). The chain and tones benches start from the periodic steady state. The tones runs put the settling share at 0.03 dB near 0.33 % of phase-end error at 2000 Hz and 0.14 % at 3950 Hz, and the allocation settles to 0.1 % by the chain model.
    * - D3
      - The CI table did not close: the plan's linear cost gave 67 to 78 minutes, the slowest mode needs about 118 periods, and a deck bench simulated every extracted finger.
      - high
      - Fits with the designed poles as damped sinusoids, every filter bench on the merged netlist, budgets at 4 s a period.
-     - Partly built. The ota benches of two or more cores run merged in signoff, and ``.ci/run`` took 777 s on two cores with them. The filter benches come with the whole macro (step 5).
+     - Partly built. The ota benches of two or more cores run merged in signoff. ``benches/tones.py`` fits the designed poles as damped sinusoids from period 12, and its VCVS deck reads K(z) within 0.00042 dB that way from rest. The filter benches on the extracted macro come with the whole macro (step 5).
    * - D4
      - The cheap row for the quartered unit was held against the 115 uV target, which the clean design already misses.
      - medium

@@ -41,21 +41,28 @@ We chose a sizing parameter of one template over N abutted core cells beside one
      - 19 / 78
      - 107.1 × 27.8
      - 2973
-     - hold, s1.1, s4.2
+     - hold, s1.1, s4.1, s4.2
    * - hoybq_ota_x2
      - 2
      - 80 / 1 um, 16 fingers
      - 19 / 148
      - 207.7 × 27.8
      - 5765
-     - s1.2, s2.1, s4.1
+     - s1.2, s2.1
    * - hoybq_ota_x3
      - 3
      - 120 / 1 um, 24 fingers
      - 19 / 218
      - 308.2 × 27.8
      - 8556
-     - s2.2, s3.1
+     - s3.1
+   * - hoybq_ota_x4
+     - 4
+     - 160 / 1 um, 32 fingers
+     - 19 / 288
+     - 408.8 × 27.8
+     - 11348
+     - s2.2
    * - hoybq_ota_x6
      - 6
      - 240 / 1 um, 48 fingers
@@ -66,7 +73,7 @@ We chose a sizing parameter of one template over N abutted core cells beside one
 
 The areas are signoff's LVS figures (CELL.area_um2), the extracted device counts those of ``signoff extract signoff/hoybq.toml CELL``, where Magic gives every finger a device of its own.
 
-Each position OTA draws N core currents and one bias leg's, which includes the unit current that the tree sources into IBIAS. The ota bench prints the supply current (idd_ua, the operating point's current from VDD with IBIAS drawn from VDD too), and the core and leg currents follow from the cells of one and six cores. In the signoff run of 24 December 2026 on the extracted cells, the unit drew 6.539, 6.535 and 6.545 uA and six cores 31.573, 31.560 and 31.602 uA at tt, slow_cold and fast_hot, so a core takes 5.007, 5.005 and 5.011 uA and the bias leg 1.532, 1.530 and 1.534 uA. The cells of two and three cores drew 11.546 and 16.553 uA at tt, within 1 nA of 1.532 + N · 5.007. The allocation reads the fast_hot pair from ``design/ota_unit.toml``. As a hand check, ``benches/ota.py --cell CELL --corner CORNER --hand`` adds up the drain currents of the core's PMOS sources (tail and both mirror devices) and of the bias leg's PMOS devices (pdio, pleg, pcb) plus the unit current from the schematic's operating point. At tt it gives 5.007 and 1.532 uA for the unit and 30.040 and 1.532 uA for six cores, which sum to the simulated 6.539 and 31.573 uA.
+Each position OTA draws N core currents and one bias leg's, which includes the unit current that the tree sources into IBIAS. The ota bench prints the supply current (idd_ua, the operating point's current from VDD with IBIAS drawn from VDD too), and the core and leg currents follow from the cells of one and six cores. In the signoff run of 24 December 2026 on the extracted cells, the unit drew 6.539, 6.535 and 6.545 uA and six cores 31.573, 31.560 and 31.602 uA at tt, slow_cold and fast_hot, so a core takes 5.007, 5.005 and 5.011 uA and the bias leg 1.532, 1.530 and 1.534 uA. The cells of two, three and four cores drew 11.546, 16.553 and 21.559 uA at tt, within 2 nA of 1.532 + N · 5.007. The allocation reads the fast_hot pair from ``design/ota_unit.toml``. As a hand check, ``benches/ota.py --cell CELL --corner CORNER --hand`` adds up the drain currents of the core's PMOS sources (tail and both mirror devices) and of the bias leg's PMOS devices (pdio, pleg, pcb) plus the unit current from the schematic's operating point. At tt it gives 5.007 and 1.532 uA for the unit and 30.040 and 1.532 uA for six cores, which sum to the simulated 6.539 and 31.573 uA.
 
 The vbp leg keeps the unit's protection against the zero-current state, because it is the unit's leg and still hangs off IBIAS alone. ``test_bias_leaves_the_zero_state`` ramps VDD, IBIAS's source and VCM from 0 V with every node discharged, in 1 us and in 1 ms, at slow_cold on the schematic, for the unit and for six cores. 200 us after the ramp the six cores sit at vcn = 1.058 V with OUT at 1.500 V and draw 31.39 uA after the fast ramp and 31.56 uA after the slow one, and the unit 6.535 uA after both.
 
@@ -215,7 +222,7 @@ Performance
 
 The ota bench (``benches/ota.py``, ``--cell hoybq_ota_xN`` for N cores) closes a unity-feedback loop through 10^13 H with 1 F from INN to ground. The loop sets the operating point at DC and is open above a few uHz, so the gain at 0.1 Hz is the open-loop DC gain. Phase margin and unity-gain frequency come from the same loop with 10 pF on OUT. The swing is taken from 71 such operating points, with a DC shift in the loop that moves OUT while the inputs stay at VCM. It is the output range over which the open-loop gain stays at or above 60 dB, the limit of the ota_gain row. The slew rates are the 20 to 80 % slopes of a 1 V step in unity gain into 20 pF, and the lowest folding-branch current is read from 0 V probes in series with the NMOS cascodes while OUT is between 10 and 90 % of its step.
 
-The tables give the figures that the ota benches printed in ``signoff run signoff/hoybq.toml --only spec`` of 24 December 2026, on the extracted cells as Magic gives them (every finger a device). Since then the benches of two or more cores merge parallel fingers first (see Simulation cost), which moves none of these figures by more than the last digit given, except the lowest folding-branch current.
+The tables give the figures that the ota benches printed in ``signoff run signoff/hoybq.toml --only spec`` of 24 December 2026, on the extracted cells as Magic gives them (every finger a device). Since then the benches of two or more cores merge parallel fingers first (see Simulation cost), which moves none of these figures by more than the last digit given, except the lowest folding-branch current. The column of four cores comes from the signoff run that added the cell (24 December 2026), with its bench merged.
 
 .. list-table:: tt
    :header-rows: 1
@@ -224,8 +231,10 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - hoybq_ota
      - hoybq_ota_x2
      - hoybq_ota_x3
+     - hoybq_ota_x4
      - hoybq_ota_x6
    * - DC gain (dB)
+     - 90.5
      - 90.5
      - 90.5
      - 90.5
@@ -234,13 +243,16 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 368
      - 721
      - 1051
+     - 1356
      - 1899
    * - phase margin, 10 pF (deg)
      - 85.2
      - 80.8
      - 77.1
+     - 74.0
      - 69.3
    * - swing low (V)
+     - 0.377
      - 0.377
      - 0.377
      - 0.377
@@ -250,35 +262,42 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 2.945
      - 2.945
      - 2.945
+     - 2.945
    * - input noise at 1 kHz (nV/√Hz)
      - 149
      - 105
      - 86
+     - 74
      - 61
    * - input noise, 0.3 to 3.4 kHz (uVrms)
      - 7.46
      - 5.28
      - 4.31
+     - 3.74
      - 3.05
    * - slew rising, 20 pF (V/us)
      - 0.102
      - 0.203
      - 0.303
+     - 0.401
      - 0.594
    * - slew falling, 20 pF (V/us)
      - 0.102
      - 0.204
      - 0.304
+     - 0.404
      - 0.603
    * - lowest folding-branch current (uA)
      - 0.41
      - 0.83
      - 1.27
+     - 1.58
      - 2.11
    * - supply current (uA)
      - 6.54
      - 11.55
      - 16.55
+     - 21.56
      - 31.57
 
 .. list-table:: slow_cold
@@ -288,8 +307,10 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - hoybq_ota
      - hoybq_ota_x2
      - hoybq_ota_x3
+     - hoybq_ota_x4
      - hoybq_ota_x6
    * - DC gain (dB)
+     - 90.7
      - 90.7
      - 90.7
      - 90.7
@@ -298,13 +319,16 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 389
      - 762
      - 1112
+     - 1435
      - 2010
    * - phase margin, 10 pF (deg)
      - 85.2
      - 80.8
      - 77.1
+     - 74.0
      - 69.3
    * - swing low (V)
+     - 0.365
      - 0.365
      - 0.365
      - 0.365
@@ -314,35 +338,42 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 2.690
      - 2.690
      - 2.690
+     - 2.690
    * - input noise at 1 kHz (nV/√Hz)
      - 143
      - 101
      - 83
+     - 72
      - 59
    * - input noise, 0.3 to 3.4 kHz (uVrms)
      - 7.19
      - 5.08
      - 4.15
+     - 3.60
      - 2.93
    * - slew rising, 20 pF (V/us)
      - 0.102
      - 0.202
      - 0.302
+     - 0.400
      - 0.592
    * - slew falling, 20 pF (V/us)
      - 0.102
      - 0.203
      - 0.303
+     - 0.402
      - 0.601
    * - lowest folding-branch current (uA)
      - 0.44
      - 0.82
      - 1.20
+     - 1.54
      - 2.12
    * - supply current (uA)
      - 6.54
      - 11.54
      - 16.55
+     - 21.55
      - 31.56
 
 .. list-table:: fast_hot
@@ -352,8 +383,10 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - hoybq_ota
      - hoybq_ota_x2
      - hoybq_ota_x3
+     - hoybq_ota_x4
      - hoybq_ota_x6
    * - DC gain (dB)
+     - 89.5
      - 89.5
      - 89.5
      - 89.5
@@ -362,13 +395,16 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 322
      - 632
      - 922
+     - 1190
      - 1668
    * - phase margin, 10 pF (deg)
      - 85.3
      - 81.0
      - 77.2
+     - 74.1
      - 69.5
    * - swing low (V)
+     - 0.410
      - 0.410
      - 0.410
      - 0.410
@@ -378,35 +414,42 @@ The tables give the figures that the ota benches printed in ``signoff run signof
      - 3.110
      - 3.110
      - 3.110
+     - 3.110
    * - input noise at 1 kHz (nV/√Hz)
      - 164
      - 116
      - 95
+     - 82
      - 67
    * - input noise, 0.3 to 3.4 kHz (uVrms)
      - 8.24
      - 5.83
      - 4.76
+     - 4.13
      - 3.37
    * - slew rising, 20 pF (V/us)
      - 0.102
      - 0.204
      - 0.304
+     - 0.403
      - 0.596
    * - slew falling, 20 pF (V/us)
      - 0.102
      - 0.204
      - 0.304
+     - 0.404
      - 0.604
    * - lowest folding-branch current (uA)
      - 0.40
      - 0.81
      - 1.23
+     - 1.59
      - 2.12
    * - supply current (uA)
      - 6.54
      - 11.56
      - 16.57
+     - 21.58
      - 31.60
 
 Gain and swing are the same for every N to the digits given, and the swing's edges agree to 1 uV, because every finger runs at the unit's current density. The noise density falls as 1/√N (60.7 against 148.7/√6 = 60.7 nV/√Hz at tt). The slew rate grows nearly as N (0.594 V/us for six cores against 6 · 0.102 = 0.612 V/us), and the lowest folding-branch current to 2.11 uA, 85 % of six times the unit's 0.41 uA, which is still far from cutting off a cascode. The unity-gain frequency into 10 pF grows a little less than N, 1.90 MHz for six cores against 6 · 368 kHz = 2.21 MHz, because each core also brings its own output capacitance. From the schematic's operating point, gm of the six-core input device gives gm/(2π · 10 pF) = 2242 kHz, exactly 6.0 times the unit's 373.7 kHz, and the simulated 1932 kHz on the schematic implies about 1.6 pF of the cell's own on OUT (``benches/ota_margins.py --cell hoybq_ota_x6 --corner tt``).
@@ -416,7 +459,7 @@ At slow_cold (3.0 V) the swing reaches 0.37 to 2.69 V, which holds the 0.4 to 2.
 Stability at the positions' loads
 ---------------------------------
 
-The OTA has no compensation capacitor, and the load sets the dominant pole, so the phase margin is lowest into small loads and strong feedback. The loop crosses over near beta · gm / (2π C_L), so the loop sees a load of C_L / beta. For each cell, the ota bench reads the loop gain beta · A into the least and the most of these loads among the positions that use that N, over both phases (``--capacitors``, by default ``design/capacitors.toml``, whose c_load_pf and beta_phase give the load and beta of each phase from the sections' branch table, see the capacitor design note, section OTA positions). The table gives the phase margin and the crossover of beta · A, from ``benches/ota.py --cell CELL --corner CORNER --netlist build/extracted/CELL.spice --merge`` on the extracted cells (runs of 24 December 2026).
+The OTA has no compensation capacitor, and the load sets the dominant pole, so the phase margin is lowest into small loads and strong feedback. The loop crosses over near beta · gm / (2π C_L), so the loop sees a load of C_L / beta. For each cell, the ota bench reads the loop gain beta · A into the least and the most of these loads among the positions that use that N, over both phases (``--capacitors``, by default ``design/capacitors.toml``, whose c_load_pf and beta_phase give the load and beta of each phase from the sections' branch table, see the capacitor design note, section OTA positions). The table gives the phase margin and the crossover of beta · A, from ``benches/ota.py --cell CELL --corner CORNER --netlist build/extracted/CELL.spice --merge`` on the extracted cells (signoff run of 24 December 2026 on the chain model's allocation).
 
 .. list-table::
    :header-rows: 1
@@ -440,11 +483,11 @@ The OTA has no compensation capacitor, and the load sets the dominant pole, so t
    * - 1
      - most
      - s4.2 phase 1
-     - 14.64
-     - 0.724
-     - 87.6° at 183 kHz
-     - 87.6° at 193 kHz
-     - 87.6° at 160 kHz
+     - 13.77
+     - 0.606
+     - 87.9° at 163 kHz
+     - 87.9° at 172 kHz
+     - 87.9° at 143 kHz
    * - 2
      - least
      - s2.1 phase 2
@@ -466,35 +509,51 @@ The OTA has no compensation capacitor, and the load sets the dominant pole, so t
      - s3.1 phase 1
      - 7.74
      - 0.717
-     - 77.9° at 978 kHz
+     - 77.9° at 979 kHz
      - 77.9° at 1.03 MHz
-     - 78.0° at 858 kHz
+     - 78.0° at 859 kHz
    * - 3
+     - most
+     - s3.1 phase 2
+     - 14.72
+     - 1
+     - 80.7° at 734 kHz
+     - 80.7° at 776 kHz
+     - 80.8° at 644 kHz
+   * - 4
+     - least
+     - s2.2 phase 2
+     - 21.31
+     - 0.902
+     - 82.2° at 615 kHz
+     - 82.2° at 650 kHz
+     - 82.3° at 540 kHz
+   * - 4
      - most
      - s2.2 phase 1
      - 36.59
      - 0.607
-     - 87.6° at 184 kHz
-     - 87.6° at 194 kHz
-     - 87.6° at 161 kHz
+     - 86.8° at 245 kHz
+     - 86.8° at 259 kHz
+     - 86.9° at 215 kHz
    * - 6
      - least
      - s3.2 phase 2
-     - 3.81
+     - 4.60
      - 1
-     - 61.0° at 3.85 MHz
-     - 60.9° at 4.07 MHz
-     - 61.4° at 3.38 MHz
+     - 62.1° at 3.38 MHz
+     - 62.0° at 3.57 MHz
+     - 62.4° at 2.97 MHz
    * - 6
      - most
      - s3.2 phase 1
-     - 26.64
+     - 27.74
      - 0.239
-     - 87.4° at 199 kHz
-     - 87.4° at 210 kHz
-     - 87.5° at 174 kHz
+     - 87.5° at 191 kHz
+     - 87.5° at 202 kHz
+     - 87.6° at 167 kHz
 
-Every cell keeps 60.9° or more at every corner. The least is six cores at s3.2 in phase 2, where only the band-pass's L (3.81 pF) hangs on the output and B is alone on the virtual ground. The unit keeps 68° at s1.1 in phase 2, where V1 charges A (1.50 pF) with D alone in feedback.
+Every cell keeps 62.0° or more at every corner. The least is six cores at s3.2 in phase 2, where only the band-pass's L (4.60 pF) hangs on the output and B is alone on the virtual ground. The unit keeps 68° at s1.1 in phase 2, where V1 charges A (1.50 pF) with D alone in feedback.
 
 For the unit and six cores into fixed loads, ``benches/ota_margins.py --cell CELL --netlist build/extracted/CELL.spice --stability-only`` gives:
 

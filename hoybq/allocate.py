@@ -7,7 +7,7 @@ import sys
 
 import numpy
 
-from hoybq import check, cli, design, noise, quantise, specification
+from hoybq import chain_model, check, cli, design, noise, quantise, specification
 from hoybq import fleischer_laker as fl
 
 OTA_UNIT = design.ROOT / "design" / "ota_unit.toml"
@@ -23,6 +23,13 @@ INPUT_PEAK = 0.25 * math.sqrt(2)
 PIN_LOAD = 5e-12
 PHASE = 0.45
 SETTLE_ERROR = 1e-3
+GAP = 0.2e-6  # each non-overlap gap of the clock generator
+# phase-end error, in parts of the step, that the chain model settles every position to. The tones runs put
+# the settling share of 0.03 dB near 0.14 % of worst error in the bench at 3950 Hz, and the model reads
+# 1.2 to 1.5 times the bench's error.
+CHAIN_ERROR = 1e-3
+CHAIN_CHOICES = 8  # best choices by the hand model's counts that the chain model sizes
+BAND_POINTS = 3101
 SMALLEST_UNIT_FF = 20.0
 AREA_MARGIN = 0.02  # of MIM.gR, kept free for the quantisation
 OTA_CURRENT_LIMIT = 140e-6  # the plan's supply budget for every position OTA, hold included
@@ -90,6 +97,60 @@ def responses(caps_list, hz, clock_hz):
         found.append((before.copy(), first, out))
         before = before * out
     return found
+
+
+def loudest(caps_list, clock_hz):
+    """(frequency, position index) of the largest step of any position in the band for the full-level
+    input; index 0 is the hold, then V1 and Vo of each section."""
+    hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], BAND_POINTS)
+    step_of = 2 * INPUT_PEAK * numpy.sin(numpy.pi * hz / clock_hz)
+    steps = [step_of]
+    for before, first, out in responses(caps_list, hz, clock_hz):
+        steps += [numpy.abs(before * first) * step_of, numpy.abs(before * out) * step_of]
+    steps = numpy.array(steps)
+    row, column = numpy.unravel_index(numpy.argmax(steps), steps.shape)
+    return float(round(hz[column])), int(row)
+
+
+def farads(caps_list, units_ff):
+    """Every section's capacitors in F."""
+    return [{name: caps[name] * units_ff[2 * index + (0 if name in fl.GROUNDS[1] else 1)] * noise.FEMTO
+             for name in fl.BRANCHES if caps.get(name, 0) > 0} for index, caps in enumerate(caps_list)]
+
+
+def chain_settling(caps_list, units_ff, counts, clock_hz, ota):
+    """Phase-end error, step and settling time of every position from the chain model, at the loudest
+    frequency over half a cycle, with the bias tree's least current."""
+    frequency, _ = loudest(caps_list, clock_hz)
+    names = chain_model.position_names(len(caps_list))
+    model = chain_model.Chain(farads(caps_list, units_ff), dict(zip(names, counts)), ota["gm"] * ota["bias_low"],
+                              ota["tail"] * ota["bias_low"], PIN_LOAD, duty=PHASE, gap=GAP, period=1 / clock_hz)
+    periods = math.ceil(clock_hz / (2 * frequency)) + 1
+    return model.settle(frequency, INPUT_PEAK, periods, band=CHAIN_ERROR)
+
+
+def chain_counts(caps_list, units_ff, clock_hz, ota, start=None):
+    """Fewest cores a position, from start (one a position if not given), that settle the phase-1 chain to
+    CHAIN_ERROR, adding one core at a time where it lowers the worst error most, within the OTA current;
+    Unbuildable names the position that misses."""
+    names = chain_model.position_names(len(caps_list))
+    counts = list(start) if start is not None else [HOLD_UNITS] + [1] * (len(names) - 1)
+    while True:
+        found = chain_settling(caps_list, units_ff, counts, clock_hz, ota)
+        worst = max(names, key=lambda name: found[name]["error"])
+        if found[worst]["error"] <= CHAIN_ERROR:
+            return counts, found
+        if ota_current(counts, ota) + ota["core"] > OTA_CURRENT_LIMIT * (1 + 1e-9):
+            raise Unbuildable(f"the phase-1 chain does not settle within {OTA_CURRENT_LIMIT * 1e6:.0f} uA: "
+                              f"position {worst} ends phase 1 {found[worst]['error'] * 100:.3f} % of its step "
+                              f"away with {sum(counts)} cores, against {CHAIN_ERROR * 100:g} %")
+        trials = []
+        for index in range(len(names)):
+            trial = list(counts)
+            trial[index] += 1
+            errors = chain_settling(caps_list, units_ff, trial, clock_hz, ota)
+            trials.append((max(figure["error"] for figure in errors.values()), index))
+        counts[min(trials)[1]] += 1
 
 
 def integrators(caps_list, clock_hz):
@@ -277,13 +338,13 @@ def ota_noise(items, units, density_rms):
     return [noise.ota_power(item["ota"], density_rms, count) for item, count in zip(items, units)]
 
 
-def ota_units(items, settle, ota):
+def ota_units(items, settle, ota, hold_units=HOLD_UNITS):
     """Unit OTAs per integrator: at least what settles, then one more at a time where it lowers the OTA
     noise most, until the OTA share meets its budget or the OTA current reaches its limit."""
     units = list(settle)
     # the hold and every integrator take one bias leg each, whatever their core counts
     legs = (len(items) + 1) * ota["leg"]
-    limit = int((OTA_CURRENT_LIMIT - legs) / ota["core"] + 1e-9) - HOLD_UNITS
+    limit = int((OTA_CURRENT_LIMIT - legs) / ota["core"] + 1e-9) - hold_units
     while math.sqrt(sum(ota_noise(items, units, ota["noise"]))) > OTA_BUDGET and sum(units) < limit:
         powers = ota_noise(items, units, ota["noise"])
         gains = [powers[k] / (units[k] + 1) for k in range(len(items))]
@@ -326,9 +387,12 @@ def hold_design(caps_list, clock_hz, ota, mim):
             "fast": fast, "typical": typical}
 
 
-def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
+def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim, chain=False):
     """One candidate: capacitors, units and OTA counts, at the least area that meets the noise target,
-    or at the whole MIM budget with the noise that it gives where the target cannot be met."""
+    or at the whole MIM budget with the noise that it gives where the target cannot be met.
+
+    The area comes from the hand model's core counts. With chain, the chain model sets the counts that
+    settle on the final capacitors, and noise adds cores on top of them."""
     caps_list = mapped(sections, clock_hz, unit_hz, order, dampings)
     items = integrators(caps_list, clock_hz)
     hold_array = hold_design(caps_list, clock_hz, ota, mim)
@@ -355,11 +419,23 @@ def plan(sections, clock_hz, unit_hz, order, dampings, ota, mim):
         room *= (mim.chip_area_um2 * (1 - AREA_MARGIN / 2) - hold_mim) / total
     found = positions(caps_list, units_ff, clock_hz, ota)
     hold = found[0]
+    if chain:
+        settle, _ = chain_counts(caps_list, units_ff, clock_hz, ota)
+        for position, count in zip(found, settle):
+            position["settle_units"] = count
     hold.update(noise_units=1, units=max(hold["settle_units"], HOLD_UNITS))
-    counts = ota_units(items, [p["settle_units"] for p in found[1:]], ota)
+    counts = ota_units(items, [p["settle_units"] for p in found[1:]], ota, hold["units"])
     for position, count in zip(found[1:], counts):
         position["noise_units"] = count
         position["units"] = count
+    if chain:
+        # cores added for noise change the OTAs' own capacitance, so the chain is settled again from there
+        counts, settled = chain_counts(caps_list, units_ff, clock_hz, ota, [p["units"] for p in found])
+        for position, count in zip(found, counts):
+            position["units"] = count
+        for position in found:
+            figures = settled[position["name"]]
+            position.update(settle_time=figures["settle_time"], settle_error=figures["error"])
     final_counts = [p["units"] for p in found[1:]]
     fast = noise.rms(ktc_power(items, units_ff), sum(ota_noise(items, final_counts, ota["noise"])), shares)
     return {"order": order, "dampings": dampings, "caps": caps_list, "items": items, "units_ff": units_ff,
@@ -379,22 +455,46 @@ def better(candidate, best):
     return candidate["noise"] < best["noise"]
 
 
+def ranked(candidates):
+    """Candidates from the best down by better()."""
+    order = []
+    for candidate in candidates:
+        place = 0
+        while place < len(order) and not better(candidate, order[place]):
+            place += 1
+        order.insert(place, candidate)
+    return order
+
+
 def search(sections, clock_hz, unit_hz, ota, mim):
-    """Every order and damping choice."""
-    best, tried, last = None, 0, ""
+    """Every order and damping choice with the hand model's counts, then the best CHAIN_CHOICES of them
+    again with the chain model's."""
+    def named(order, dampings):
+        return ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(order, dampings))
+
+    candidates, tried, last = [], 0, ""
     for order in itertools.permutations(range(len(sections))):
         for dampings in itertools.product(fl.DAMPING, repeat=len(sections)):
             tried += 1
             try:
-                candidate = plan(sections, clock_hz, unit_hz, order, dampings, ota, mim)
+                candidates.append(plan(sections, clock_hz, unit_hz, order, dampings, ota, mim))
             except Unbuildable as error:
-                names = ", ".join(f"{sections[k]['name']} ({d})" for k, d in zip(order, dampings))
-                last = f"the last, {names}, fails at {error}"
-                continue
-            if better(candidate, best):
-                best = candidate
-    if best is None:
+                last = f"the last, {named(order, dampings)}, fails at {error}"
+    if not candidates:
         raise AllocationError(f"none of the {tried} orders and damping choices can be built; {last}")
+
+    best = None
+    for candidate in ranked(candidates)[:CHAIN_CHOICES]:
+        try:
+            chained = plan(sections, clock_hz, unit_hz, candidate["order"], candidate["dampings"], ota, mim, True)
+        except Unbuildable as error:
+            last = f"the last, {named(candidate['order'], candidate['dampings'])}, fails at {error}"
+            continue
+        if better(chained, best):
+            best = chained
+    if best is None:
+        raise AllocationError(f"none of the best {CHAIN_CHOICES} of {tried} orders and damping choices settles "
+                              f"in the chain model; {last}")
     if best["area"] > mim.chip_area_um2:
         raise AllocationError(f"the least MIM area of {tried} choices is {best['area']:.0f} um2 with dummies, "
                               f"above MIM.gR ({mim.chip_area_um2:.0f} um2 a chip)")
@@ -459,7 +559,8 @@ def text(coefficients_path, sections, best, tried, ota):
                   "charge_pc = [" + ", ".join(f"{charge * 1e12:.3f}" for charge in item["charges"]) + "]",
                   f"step_v = {item['step']:.4f}", f"units = {item['units']}",
                   f"settle_units = {item['settle_units']}", f"noise_units = {item['noise_units']}",
-                  f"settle_us = {item['settle_time'] * 1e6:.2f}"]
+                  f"settle_us = {item['settle_time'] * 1e6:.2f}",
+                  f"settle_error_pct = {item['settle_error'] * 100:.4f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -470,7 +571,7 @@ HOLD_FIELDS = ("sample_ff", "side_um", "area_um2", "ktc_uvrms", "ota_uvrms")
 SECTION_FIELDS = ("name", "type", "damping", "position", "unit_ff", *fl.NAMES)
 CELL_FIELDS = ("units", "ff", "cells", "fraction_um")
 POSITION_FIELDS = ("position", "c_leff_pf", "beta", "c_load_pf", "beta_phase", "charge_pc", "step_v", "units",
-                   "settle_units", "noise_units", "settle_us")
+                   "settle_units", "noise_units", "settle_us", "settle_error_pct")
 
 
 def read(path):

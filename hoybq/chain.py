@@ -14,7 +14,8 @@ import resource
 
 import numpy
 
-from hoybq import allocate, design, netlist, noise, spice
+from hoybq import allocate, cli, design, netlist, noise, spice
+from hoybq.chain_model import node_of, position_names
 from hoybq.fleischer_laker import BRANCHES, NAMES
 
 PERIOD = 31.25e-6
@@ -29,7 +30,6 @@ STEADY_PERIODS = 300
 WARM_PERIODS = 3
 VCVS_GAIN = 1e5
 SWINGING = ("in", "v1", "out")
-BAND_POINTS = 3101
 WORKERS = 2
 
 # hv NMOS at VCM, ss, 0 C and 3.0 V: about 4.5 kohm for 1 um at the least length. At 0.1 um a pF the
@@ -183,22 +183,38 @@ def bias_current(scale, unit):
 
 def loudest(sections):
     """(frequency, position) of the largest step of any position in the band for the full-level input."""
-    hz = numpy.linspace(noise.BAND_HZ[0], noise.BAND_HZ[1], BAND_POINTS)
-    step_of = 2 * allocate.INPUT_PEAK * numpy.sin(numpy.pi * hz / CLOCK_HZ)
     caps_list = [{name: caps.get(name, 0.0) for name in NAMES} for _, caps in sections]
-    steps = [step_of]
-    for before, first, out in allocate.responses(caps_list, hz, CLOCK_HZ):
-        steps += [numpy.abs(before * first) * step_of, numpy.abs(before * out) * step_of]
-    steps = numpy.array(steps)
-    row, column = numpy.unravel_index(numpy.argmax(steps), steps.shape)
-    return float(round(hz[column])), position_names(len(sections))[row]
+    frequency, row = allocate.loudest(caps_list, CLOCK_HZ)
+    return frequency, position_names(len(sections))[row]
+
+
+# conditions of the study benches
+def add_condition_arguments(parser):
+    parser.add_argument("--corner", help="a corner of the limits file (tt, slow_cold, fast_hot)")
+    parser.add_argument("--process", help="run at these conditions instead, with --temp and --vdd")
+    parser.add_argument("--res", help="with --process, the resistor and capacitor corner (typ, wcs, bcs)")
+    parser.add_argument("--temp", type=float, help="C, with --process")
+    parser.add_argument("--vdd", type=float, help="V, with --process")
+    parser.add_argument("--bias", type=float, default=1.0, help="unit current scale, 0.817 the bias tree's least")
+    parser.add_argument("--duty", type=float, default=DUTY, help="CLK duty, phase 1 is the short phase")
+
+
+def condition(args, prog):
+    """The corner dict from --corner, or from --process with --res, --temp and --vdd."""
+    if args.corner and args.process:
+        raise cli.UsageError(f"{prog}: give --corner or --process, not both")
+    if args.process:
+        if args.temp is None or args.vdd is None:
+            raise cli.UsageError(f"{prog}: --process needs --temp and --vdd")
+        res = args.res or "typ"
+        return {"name": f"{args.process}_{res}_{args.temp}C_{args.vdd}V", "process": args.process, "res": res,
+                "cap": res, "temp": args.temp, "vdd": args.vdd, "limits": "command line"}
+    if args.res or args.temp is not None or args.vdd is not None:
+        raise cli.UsageError(f"{prog}: --res, --temp and --vdd go with --process; a corner names its own")
+    return spice.corner(args.corner or "tt")
 
 
 # capacitors file
-def position_names(count):
-    return ["hold"] + [f"s{index}.{ground}" for index in range(1, count + 1) for ground in (1, 2)]
-
-
 def load(path):
     """Sections [(name, {capacitor: F})] in cascade order and the core count of every position."""
     table = allocate.read(path)
@@ -232,14 +248,6 @@ def switch_width(capacitance):
     """NMOS width of a switch that drives this capacitor."""
     width = max(WIDTH_FLOOR, capacitance / 1e-12 * WIDTH_PER_PF)
     return round(width / 1e-8) * 1e-8
-
-
-def node_of(section, terminal):
-    if terminal == "0":
-        return "cm"
-    if terminal == "in":
-        return "hold" if section == 1 else f"s{section - 1}_out"
-    return f"s{section}_{terminal}"
 
 
 def network(sections, switch):
@@ -462,6 +470,28 @@ def settling_errors(normal, settled, periods, names):
     return found
 
 
+def settle_time(time, voltage, start, settled, band):
+    """Time from start until voltage last lies more than band away from its settled value."""
+    time, voltage = numpy.asarray(time, dtype=float), numpy.asarray(voltage, dtype=float)
+    if not band > 0:
+        raise ChainError(f"a settling band must be positive, not {band:g}")
+    inside = time >= start
+    if not numpy.any(inside):
+        raise ChainError(f"the waveform ends at {time[-1]:.9g} s, before its phase starts at {start:.9g} s")
+    time, voltage = time[inside], voltage[inside]
+    outside = numpy.nonzero(numpy.abs(voltage - settled) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise ChainError(f"the waveform is still {abs(voltage[-1] - settled):.3g} V away at its end, "
+                         f"outside the band of {band:.3g} V")
+    # the crossing into the band, linear between the simulator's points
+    before, after = abs(voltage[last] - settled), abs(voltage[last + 1] - settled)
+    fraction = (before - band) / (before - after) if before != after else 0.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
 def departure(ends, ideal, steps):
     """Per column, the largest difference (in % of the step) between the phase ends of the transistor deck and
     those of the VCVS network that gave its start. It bounds the start-up leftover from above, because it
@@ -497,8 +527,8 @@ def steady_state(chain, folder, periods=STEADY_PERIODS, extra=0):
 def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS):
     """The normal run and one stretched run for each measured period, at most `workers` at once.
 
-    Returns the normal run's phase ends, the settled outputs of each measured period and the CPU seconds of
-    every run by its name."""
+    Returns the normal run's phase ends, the settled outputs of each measured period, each stretched phase 1
+    as (rise instant, its rows of the run) and the CPU seconds of every run by its name."""
     folder = pathlib.Path(folder)
     count = len(outputs(len(chain.sections)))
     periods = measured[-1] + 1
@@ -514,9 +544,23 @@ def measure(chain, header, otas, start, first, measured, folder, setting=ACCURAT
             raise
     normal_timing = jobs["normal"][1]
     normal = sample(read(folder / "normal" / "chain.txt", count), normal_timing.phase_ends())
-    settled = []
+    settled, phases = [], []
     for period in measured:
         timing = jobs[f"stretch_{period}"][1]
-        settled.append(sample(read(folder / f"stretch_{period}" / "chain.txt", count),
-                              [timing.phase_ends()[period]])[0])
-    return normal, numpy.array(settled), cpu
+        data = read(folder / f"stretch_{period}" / "chain.txt", count)
+        end = timing.phase_ends()[period]
+        settled.append(sample(data, [end])[0])
+        rise = timing.pulses(1)[period][0]
+        phases.append((rise, data[(data[:, 0] >= rise - 1e-6) & (data[:, 0] <= end)]))
+    return normal, numpy.array(settled), phases, cpu
+
+
+def settle_times(phases, settled, steps, tolerance):
+    """Per position, the longest time over the stretched phases to settle within tolerance times its step."""
+    steps = numpy.asarray(steps, dtype=float)
+    longest = numpy.zeros(len(steps))
+    for (rise, data), values in zip(phases, settled):
+        for column in range(len(steps)):
+            time = settle_time(data[:, 0], data[:, column + 1], rise, values[column], tolerance * steps[column])
+            longest[column] = max(longest[column], time)
+    return longest

@@ -97,6 +97,8 @@ def test_noise_grows_as_the_unit_shrinks():
 
 # the allocation's limits
 def test_allocation_over_mim_gr_is_refused(mim, monkeypatch):
+    # the chain model sizes only the best choice here, which keeps the three searches short
+    monkeypatch.setattr(allocate, "CHAIN_CHOICES", 1)
     clock, unit, sections = check.load_coefficients(COEFFICIENTS)
     ota = allocate.unit_ota()
     best, _ = allocate.search(sections, clock, unit, ota, mim)
@@ -159,3 +161,58 @@ def test_bad_coefficients_fail_in_one_line(tmp_path, capsys, text, pattern):
     assert allocate.main([str(path), "--out", str(tmp_path / "out.toml")]) == 1
     one_line(capsys.readouterr().err, r"^hoybq allocate: .*" + pattern)
     assert not (tmp_path / "out.toml").exists()
+
+
+# chain settling
+def synthetic_settling(worst_of):
+    """A stand-in for the chain model: each position's error from the counts."""
+    def settling(caps_list, units_ff, counts, clock_hz, ota):
+        names = ["hold"] + [f"s{index}.{ground}" for index in range(1, 5) for ground in (1, 2)]
+        return {name: {"error": worst_of(counts, index), "step": 0.3, "settle_time": 10e-6}
+                for index, name in enumerate(names)}
+    return settling
+
+
+@pytest.mark.parametrize("helps", [1, 2])
+def test_chain_counts_add_the_core_that_lowers_the_worst_error_most(monkeypatch, helps):
+    # position `helps` settles everything with one more core; a core at the other one only helps a little
+    other = 3 - helps
+
+    def worst_of(counts, index):
+        return 0.5e-3 if counts[helps] > 1 else (1.5e-3 if counts[other] > 1 else 2e-3)
+
+    monkeypatch.setattr(allocate, "chain_settling", synthetic_settling(worst_of))
+    counts, found = allocate.chain_counts([{}] * 4, None, 32000.0, allocate.unit_ota())
+    assert counts == [2 if index == helps else 1 for index in range(9)]
+    assert max(figure["error"] for figure in found.values()) <= allocate.CHAIN_ERROR
+
+
+def test_chain_counts_start_from_the_counts_given(monkeypatch):
+    monkeypatch.setattr(allocate, "chain_settling", synthetic_settling(lambda counts, index: 0.5e-3))
+    start = [1, 2, 3, 4, 5, 6, 1, 2, 3]
+    assert allocate.chain_counts([{}] * 4, None, 32000.0, allocate.unit_ota(), start)[0] == start
+
+
+def test_chain_that_cannot_settle_names_its_worst_position(monkeypatch):
+    def worst_of(counts, index):
+        return 3e-3 if index == 7 else 1e-3 * (index == 2)
+    monkeypatch.setattr(allocate, "chain_settling", synthetic_settling(worst_of))
+    with pytest.raises(allocate.Unbuildable,
+                       match=r"the phase-1 chain does not settle within 140 uA: position s4\.1 ends phase 1 0\.300 % "
+                             r"of its step away with \d+ cores, against 0\.\d+ %"):
+        allocate.chain_counts([{}] * 4, None, 32000.0, allocate.unit_ota())
+
+
+def test_chain_error_just_past_the_criterion_adds_a_core(monkeypatch):
+    limit = allocate.CHAIN_ERROR
+    monkeypatch.setattr(allocate, "chain_settling", synthetic_settling(
+        lambda counts, index: limit * (1.0001 if index == 4 and counts[4] == 1 else 1.0)))
+    counts, _ = allocate.chain_counts([{}] * 4, None, 32000.0, allocate.unit_ota())
+    assert counts == [1, 1, 1, 1, 2, 1, 1, 1, 1]
+
+
+def test_committed_positions_settle_in_the_chain_model():
+    table = design.load(CAPACITORS)
+    for entry in table["ota"]:
+        assert entry["settle_error_pct"] <= allocate.CHAIN_ERROR * 100, entry["position"]
+        assert entry["units"] >= entry["settle_units"] >= 1

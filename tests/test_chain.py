@@ -449,9 +449,9 @@ def test_deck_runs_a_few_periods_at_transistor_level(tmp_path):
     network_chain = chain.Chain(sections, units, Clock(), frequency, float(corner["vdd"]), ota_bench.unit_current())
     steady = 60
     state, ideal_ends, _ = chain.steady_state(network_chain, tmp_path / "steady", steady, extra=2)
-    normal, settled, cpu = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units), state,
-                                         steady, [1], tmp_path)
-    assert normal.shape == (2, 9) and settled.shape == (1, 9)
+    normal, settled, phases, cpu = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units),
+                                                 state, steady, [1], tmp_path)
+    assert normal.shape == (2, 9) and settled.shape == (1, 9) and len(phases) == 1
     assert cpu.keys() == {"normal", "stretch_1"} and all(seconds > 0 for seconds in cpu.values())
     names = chain.position_names(4)
     found = chain.settling_errors(normal, settled, [1], names)
@@ -459,4 +459,54 @@ def test_deck_runs_a_few_periods_at_transistor_level(tmp_path):
         assert found[name]["percent"] < 1.0, name
     # the transistor deck follows the VCVS network within a small part of the step
     steps = numpy.array([found[name]["step"] for name in names])
+    times = chain.settle_times(phases, settled, steps, 1e-3)
+    assert numpy.all(times > 0) and numpy.all(times < chain.STRETCH * Clock().first)
     assert numpy.all(numpy.abs(normal - ideal_ends).max(axis=0) < 0.02 * numpy.maximum(steps, 0.05))
+
+
+# settling time
+def exponential(tau=1e-6, start=2e-6, points=20001, span=30e-6):
+    time = numpy.linspace(0, span, points)
+    voltage = numpy.where(time < start, 0.0, 1 - numpy.exp(-(time - start) / tau))
+    return time, voltage
+
+
+def test_settle_time_of_an_exponential_is_tau_times_the_log_of_the_band():
+    time, voltage = exponential()
+    assert chain.settle_time(time, voltage, 2e-6, 1.0, 1e-3) == pytest.approx(1e-6 * numpy.log(1e3), rel=1e-4)
+
+
+def test_settle_time_counts_the_last_excursion_not_the_first_entry():
+    time, voltage = exponential()
+    bump = (time > 12e-6) & (time < 13e-6)
+    voltage = numpy.where(bump, 1.01, voltage)
+    assert chain.settle_time(time, voltage, 2e-6, 1.0, 1e-3) == pytest.approx(11e-6, abs=2e-8)
+
+
+def test_settle_time_is_zero_for_a_waveform_already_inside_the_band():
+    time = numpy.linspace(0, 1e-5, 11)
+    assert chain.settle_time(time, numpy.full(11, 0.5), 0.0, 0.5004, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("band, problem", [(5e-6, "still"), (0.0, "positive"), (-1e-3, "positive")])
+def test_settle_time_refuses_an_unsettled_waveform_or_a_bad_band(band, problem):
+    time, voltage = exponential(span=10e-6)
+    with pytest.raises(ChainError, match=problem):
+        chain.settle_time(time, voltage, 2e-6, 1.0, band)
+
+
+def test_settle_time_refuses_a_start_after_the_waveform():
+    time, voltage = exponential()
+    with pytest.raises(ChainError, match="before its phase starts"):
+        chain.settle_time(time, voltage, 40e-6, 1.0, 1e-3)
+
+
+@pytest.mark.parametrize("order", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_settle_times_keep_the_longest_phase_in_either_order(order):
+    phases, settled = [], []
+    for tau in order:
+        time, voltage = exponential(tau=tau, start=0.0)
+        phases.append((0.0, numpy.column_stack([time, voltage, 0.5 * voltage])))
+        settled.append([1.0, 0.5])
+    times = chain.settle_times(phases, settled, [1.0, 0.5], 1e-3)
+    assert times == pytest.approx([2e-6 * numpy.log(1e3)] * 2, rel=1e-3)

@@ -24,7 +24,7 @@ def generate(tmp_path, sizing, capsys, *cells):
 
 
 def test_committed_sizing_renders(tmp_path, capsys):
-    cells = ("hoybq_ota", "hoybq_ota_x2", "hoybq_ota_x3", "hoybq_ota_x6", "hoybq_bias")
+    cells = ("hoybq_ota", "hoybq_ota_x2", "hoybq_ota_x3", "hoybq_ota_x4", "hoybq_ota_x6", "hoybq_bias")
     status, error = generate(tmp_path, SIZING, capsys, *cells)
     assert status == 0, error
     for cell in cells:

@@ -215,9 +215,9 @@ def test_agreement_holds_at_its_limit_and_not_past_it():
 def test_allocation_gives_every_section_in_cascade_order():
     assert NAMES == ["highpass", "lowpass", "allpass", "bandpass"]
     _, caps, units_ff = SECTIONS[0]
-    assert caps["F"] == 1.0 and caps["E"] == 0.0 and units_ff == [574.993, 709.266]
-    assert farads(caps, units_ff)["B"] == pytest.approx(13.55 * 709.266e-15 * CAP_SCALE, rel=1e-9, abs=0)
-    assert farads(caps, units_ff)["D"] == pytest.approx(19.3 * 574.993e-15 * CAP_SCALE, rel=1e-9, abs=0)
+    assert caps["F"] == 1.0 and caps["E"] == 0.0 and units_ff == [574.952, 709.216]
+    assert farads(caps, units_ff)["B"] == pytest.approx(13.55 * 709.216e-15 * CAP_SCALE, rel=1e-9, abs=0)
+    assert farads(caps, units_ff)["D"] == pytest.approx(19.3 * 574.952e-15 * CAP_SCALE, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case, pattern", [
@@ -247,7 +247,7 @@ def test_every_switched_capacitor_and_no_other_gets_a_source():
     sources = [line.split()[0] for line in text.splitlines() if line.startswith("a")]
     wanted = [f"a{name}_{capacitor.lower()}n" for name, caps, _ in SECTIONS for capacitor in switched(caps)]
     assert sources == wanted
-    assert len(wanted) == 4 + 4 + 6 + 3
+    assert len(wanted) == 4 + 4 + 6 + 4
     assert all(f"{name}_{capacitor.lower()}n" not in text for name, caps, _ in SECTIONS
                for capacitor in ("B", "D", "E", "K", "L"))
 
@@ -406,4 +406,4 @@ def test_f_loop_raises_the_filter_ktc_noise():
     model, loop = filter_ktc(), filter_ktc(loop=True)
     allocated = design.load(CAPACITORS)["noise_uvrms"]["fast_hot"]["kT/C"]
     assert math.sqrt(model) * 1e6 == pytest.approx(allocated, abs=0.01)
-    assert loop / model == pytest.approx(1.0040, abs=0.0001)
+    assert loop / model == pytest.approx(1.0067, abs=0.0001)

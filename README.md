@@ -18,8 +18,8 @@ Both commands first make a virtual environment in `.venv` with the packages of `
 | part | state | where to read |
 |---|---|---|
 | coefficients of the four sections (design flow step 1) | built, 0.170 dB of mask margin and 2.86 us of delay error | doc/coefficients.rst |
-| capacitors, section order, damping types and OTA cores a position (steps 2 and 3) | built; the noise estimate of 131.5 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
-| position OTAs `hoybq_ota` (one core) and `hoybq_ota_x2`, `_x3`, `_x6` (N cores, one bias leg) | schematic, layout, LEF, symbol; DRC, LVS, extraction and the gain rows pass in signoff at the three CI corners | doc/ota.rst |
+| capacitors, section order, damping types and OTA cores a position (steps 2 and 3) | built; the noise estimate of 131.6 uVrms at fast_hot misses the 115 uV design target and meets the 150 uV row | doc/capacitors.rst |
+| position OTAs `hoybq_ota` (one core) and `hoybq_ota_x2`, `_x3`, `_x4`, `_x6` (N cores, one bias leg) | schematic, layout, LEF, symbol; DRC, LVS, extraction and the gain rows pass in signoff at the three CI corners | doc/ota.rst |
 | bias core and current tree `hoybq_bias` | schematic, layout, LEF, symbol; DRC, LVS, extraction and its rows pass in signoff at the three CI corners | doc/bias.rst |
 | input hold, VCM buffer, clock generator, switches, the four sections, the whole filter | not built yet | `signoff/pending` |
 | tolerance centring, Optuna sizing, our own layout rules, the macro's views | not built yet | `signoff/pending` |
@@ -57,7 +57,7 @@ A bench can also run outside signoff, on a netlist rendered from the current `de
 .venv/bin/python benches/bias.py --process ff --res wcs --temp 85 --vdd 3.0 --seed 3
 ```
 
-`--cell hoybq_ota_xN` runs a position OTA of N cores, with the least and the most load of the positions that the allocation gives N, and `--merge` merges exactly parallel devices first (`python -m hoybq.merge IN OUT` does the same to any netlist). `benches/chain.py --corner slow_cold --bias 0.817` runs the whole cascade's phase-1 chain at transistor level and prints each OTA position's phase-end error, in about 4 minutes on two cores. `python -m hoybq.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
+`--cell hoybq_ota_xN` runs a position OTA of N cores, with the least and the most load of the positions that the allocation gives N, and `--merge` merges exactly parallel devices first (`python -m hoybq.merge IN OUT` does the same to any netlist). `benches/chain.py --corner slow_cold --bias 0.817` runs the whole cascade's phase-1 chain at transistor level and prints each OTA position's phase-end error, in about 4 minutes on two cores. `benches/tones.py --corner tt --frequency 2000` runs the same cascade with one full-level tone and prints its gain error against K(z), about 5 minutes a tone on one core. `hoybq allocate` sets the OTA cores with a model of that chain (`hoybq/chain_model.py`). `python -m hoybq.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
 
 ## Tools
 
