@@ -23,7 +23,6 @@ INPUT_PEAK = 0.25 * math.sqrt(2)
 PIN_LOAD = 5e-12
 PHASE = 0.45
 SETTLE_ERROR = 1e-3
-GAP = 0.2e-6  # each non-overlap gap of the clock generator
 # phase-end error, in parts of the step, that the chain model settles every position to. The tones runs put
 # the settling share of 0.03 dB near 0.14 % of worst error in the bench at 3950 Hz, and the model reads
 # 1.2 to 1.5 times the bench's error.
@@ -124,7 +123,8 @@ def chain_settling(caps_list, units_ff, counts, clock_hz, ota):
     frequency, _ = loudest(caps_list, clock_hz)
     names = chain_model.position_names(len(caps_list))
     model = chain_model.Chain(farads(caps_list, units_ff), dict(zip(names, counts)), ota["gm"] * ota["bias_low"],
-                              ota["tail"] * ota["bias_low"], PIN_LOAD, duty=PHASE, gap=GAP, period=1 / clock_hz)
+                              ota["tail"] * ota["bias_low"], PIN_LOAD, duty=PHASE, gap=chain_model.GAP,
+                              period=1 / clock_hz)
     periods = math.ceil(clock_hz / (2 * frequency)) + 1
     return model.settle(frequency, INPUT_PEAK, periods, band=CHAIN_ERROR)
 

@@ -14,17 +14,17 @@ import resource
 
 import numpy
 
-from hoybq import allocate, cli, design, netlist, noise, spice
+from hoybq import allocate, chain_model, cli, design, netlist, noise, spice
 from hoybq.chain_model import node_of, position_names
 from hoybq.fleischer_laker import BRANCHES, NAMES
 
-PERIOD = 31.25e-6
+PERIOD = chain_model.PERIOD
 CLOCK_HZ = 1 / PERIOD
 EDGE = 20e-9
 BEFORE = 10e-9
-DUTY = 0.45
+DUTY = chain_model.DUTY
 DUTIES = (0.4, 0.6)
-GAP = 0.2e-6
+GAP = chain_model.GAP
 STRETCH = 10
 STEADY_PERIODS = 300
 WARM_PERIODS = 3

@@ -12,7 +12,7 @@ import numpy
 from hoybq.fleischer_laker import BRANCHES
 
 PERIOD = 31.25e-6
-GAP = 0.2e-6
+GAP = 0.2e-6  # each non-overlap gap of the clock generator
 DUTY = 0.45
 BAND = 1e-3
 # the cell's own capacitance a core, from the six-core cell's unity-gain frequency into 10 pF (doc/ota.rst)
