@@ -44,11 +44,11 @@ $(INSTALLED): requirements.txt
 # steps 1 to 3 of the design flow: coefficients (with a plot beside them), then capacitors and OTA counts
 design: $(COEFFICIENTS) $(CAPACITORS)
 
-$(COEFFICIENTS): specs/voiceband.toml hoybq/optimise.py hoybq/specification.py hoybq/design.py hoybq/cli.py | $(INSTALLED)
+$(COEFFICIENTS): specs/voiceband.toml hoybq/flow/optimise.py hoybq/flow/specification.py hoybq/design.py hoybq/cli.py | $(INSTALLED)
 	@mkdir -p build/design
 	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
 
-$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/allocate.py hoybq/chain_model.py hoybq/noise.py hoybq/quantise.py hoybq/fleischer_laker.py hoybq/check.py | $(INSTALLED)
+$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/flow/allocate.py hoybq/flow/chain_model.py hoybq/flow/noise.py hoybq/flow/quantise.py hoybq/flow/fleischer_laker.py hoybq/flow/check.py | $(INSTALLED)
 	$(PYTHON) -m hoybq check specs/voiceband.toml --coefficients $(COEFFICIENTS)
 	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --spec specs/voiceband.toml --out $@
 

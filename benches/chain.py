@@ -8,7 +8,8 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import chain, cli, design, ota_bench, spice  # noqa: E402
+from hoybq import cli, design  # noqa: E402
+from hoybq.simulation import chain, ota_bench, spice  # noqa: E402
 
 SETTINGS = {"accurate": chain.ACCURATE, "tight": chain.TIGHT}
 

@@ -7,8 +7,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import cli, design, measure, netlist, ota_bench, spice  # noqa: E402
-from hoybq.ota_bench import read_columns  # noqa: E402
+from hoybq import cli, design, netlist  # noqa: E402
+from hoybq.simulation import measure, ota_bench, spice  # noqa: E402
+from hoybq.simulation.ota_bench import read_columns  # noqa: E402
 
 CELL = "hoybq_ota"
 SIGNAL_PATH = {

@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import cli, design, merge, netlist, ota_bench, settling, spice  # noqa: E402
+from hoybq import cli, design, netlist  # noqa: E402
+from hoybq.simulation import merge, ota_bench, settling, spice  # noqa: E402
 
 PERIOD = 31.25e-6
 GAP = 0.5e-6

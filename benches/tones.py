@@ -8,7 +8,9 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import allocate, chain, cli, design, ota_bench, spice, tones  # noqa: E402
+from hoybq import cli, design  # noqa: E402
+from hoybq.flow import allocate  # noqa: E402
+from hoybq.simulation import chain, ota_bench, spice, tones  # noqa: E402
 
 PROG = "benches/tones.py"
 FREQUENCIES = (420.0, 830.0, 1300.0, 2000.0, 3950.0)

@@ -151,7 +151,7 @@ The locked row bias_current takes the worst ``error_pct`` at 0, 27 and 85 °C ov
 Spread over corners, crossings and temperature
 ----------------------------------------------
 
-The table gives the least and greatest ``error_pct`` of every output in every state, over 10 mismatch samples, on the extracted cell. It comes from ``python -m hoybq.crossings --netlist build/extracted/hoybq_bias.spice`` (seeds 1 to 10, the kit's mismatch sections), which runs the bias bench at the three CI corners and at the four crossings of ``design/crossings.toml``, each at 0, 27 and 85 °C.
+The table gives the least and greatest ``error_pct`` of every output in every state, over 10 mismatch samples, on the extracted cell. It comes from ``python -m hoybq.simulation.crossings --netlist build/extracted/hoybq_bias.spice`` (seeds 1 to 10, the kit's mismatch sections), which runs the bias bench at the three CI corners and at the four crossings of ``design/crossings.toml``, each at 0, 27 and 85 °C.
 
 .. list-table:: error_pct, least to greatest (%)
    :header-rows: 1
@@ -216,7 +216,7 @@ With every output loaded, the cell draws 9.24 uA from VDD at tt, 8.28 uA at slow
 Hand check
 ----------
 
-``python -m hoybq.bias_hand`` computes the unit current from the formulas, using only the sizing, the kit's sheet resistance of each passive corner and diode curves of single devices. The PTAT term solves I r1 (1 + eta) = VGS(n1, I) - VGS(n2, I), where eta is the body-effect slope of ``n2`` with its source at I r1. ``n2``'s source sits 65 mV above the substrate, which raises its VGS noticeably, and without eta the hand PTAT share comes out about a third high. In weak inversion the difference would be n Vt ln 8, and the loop's effective n is 1.14 here. The CTAT term is VGS(n7) at the core current over r2. Each resistor is rsh times its length over its width plus 12 nm, plus 35 ohm um / w for each head, as in the kit's model (``test_rppd_resistance_by_hand_agrees_with_the_model`` holds this to 0.5 %).
+``python -m hoybq.simulation.bias_hand`` computes the unit current from the formulas, using only the sizing, the kit's sheet resistance of each passive corner and diode curves of single devices. The PTAT term solves I r1 (1 + eta) = VGS(n1, I) - VGS(n2, I), where eta is the body-effect slope of ``n2`` with its source at I r1. ``n2``'s source sits 65 mV above the substrate, which raises its VGS noticeably, and without eta the hand PTAT share comes out about a third high. In weak inversion the difference would be n Vt ln 8, and the loop's effective n is 1.14 here. The CTAT term is VGS(n7) at the core current over r2. Each resistor is rsh times its length over its width plus 12 nm, plus 35 ohm um / w for each head, as in the kit's model (``test_rppd_resistance_by_hand_agrees_with_the_model`` holds this to 0.5 %).
 
 .. list-table:: Unit current by hand and simulated (schematic .op), in uA
    :header-rows: 1

@@ -12,7 +12,7 @@ The first amplifier integrates on D and drives V1, the second integrates on B an
 
   Den(z) = D (F + B) z² + (A C + A E - D F - 2 D B) z + (D B - A E)
 
-so that K(z) = N(z)/Den(z) and four sections in cascade give +K(z). Applied to the paper's Table 4, these two polynomials give its Table 3 final column to the printed digits (``test_table4_reproduces_the_final_column_of_table_3``). ``hoybq.fleischer_laker.nodes`` solves the two integrators' charge equations for V1 and Vo, and ``transfer`` gives N and Den from a set of capacitors, which the kz bench will use.
+so that K(z) = N(z)/Den(z) and four sections in cascade give +K(z). Applied to the paper's Table 4, these two polynomials give its Table 3 final column to the printed digits (``test_table4_reproduces_the_final_column_of_table_3``). ``hoybq.flow.fleischer_laker.nodes`` solves the two integrators' charge equations for V1 and Vo, and ``transfer`` gives N and Den from a set of capacitors, which the kz bench will use.
 
 .. list-table::
    :header-rows: 1
@@ -533,7 +533,7 @@ Every position now ends phase 1 within 0.058 % of its step at the crossing with 
 The chain model
 ~~~~~~~~~~~~~~~
 
-The allocation sets the cores with a model of the same network (``hoybq/chain_model.py``). Every capacitor of the branch table keeps its voltage from one part of the period to the next (gap, phase 1, gap, phase 2), and at each switching instant the node voltages follow from the charges that the connected capacitors bring. A switched capacitor therefore takes its whole output voltage against its reset level, and the positions are coupled exactly as the branch table couples them. Each OTA is a transconductance N · gm that saturates at N times the tail current (I · tanh(gm · v / I), the law of a pair in weak inversion), with 0.27 pF a core of its own on its output (from the six-core cell's unity-gain frequency, OTA note) and 0.1 pF a core on its inverting input. The switches are ideal, and the hold's OTA starts to follow the new input in the gap before phase 1, as in the bench. The start of each period is the periodic steady state of the same network with ideal OTAs, solved exactly for the sine, so no warm-up is needed. RK4 then runs the gap and phase 1 for half a cycle of periods at once, at the loudest frequency, with the unit's gm and tail current 18.3 % low. One evaluation takes about 30 ms.
+The allocation sets the cores with a model of the same network (``hoybq/flow/chain_model.py``). Every capacitor of the branch table keeps its voltage from one part of the period to the next (gap, phase 1, gap, phase 2), and at each switching instant the node voltages follow from the charges that the connected capacitors bring. A switched capacitor therefore takes its whole output voltage against its reset level, and the positions are coupled exactly as the branch table couples them. Each OTA is a transconductance N · gm that saturates at N times the tail current (I · tanh(gm · v / I), the law of a pair in weak inversion), with 0.27 pF a core of its own on its output (from the six-core cell's unity-gain frequency, OTA note) and 0.1 pF a core on its inverting input. The switches are ideal, and the hold's OTA starts to follow the new input in the gap before phase 1, as in the bench. The start of each period is the periodic steady state of the same network with ideal OTAs, solved exactly for the sine, so no warm-up is needed. RK4 then runs the gap and phase 1 for half a cycle of periods at once, at the loudest frequency, with the unit's gm and tail current 18.3 % low. One evaluation takes about 30 ms.
 
 With ideal OTAs the model's network gives the response of the sections' charge equations to 1e-9 at 420, 1976 and 3950 Hz (``test_ideal_network_gives_the_response_of_the_charge_equations``). A follower into one capacitor settles with C/gm and slews at I/C (``test_linear_settling_of_a_follower_is_its_load_over_gm``, ``test_slewing_follower_moves_at_its_current_over_its_load``), and a capacitor reset in phase 2 pulls its node to the charge-sharing level at the start of phase 1 (``test_a_reset_capacitor_takes_the_whole_voltage_at_the_phase_start``). Against the chain bench, the model reads each position's time to 0.1 % of its step as follows, on the hand model's allocation at the ff/wcs/85 °C crossing. The chain bench's time is the last instant that the stretched phase 1 lies outside 0.1 % of its settled value (``settle_us`` of ``benches/chain.py``).
 

@@ -54,7 +54,7 @@ First review
      - The slowest settling is at a crossing that was not a CI corner or a sizing constraint.
      - medium
      - Every crossing is a constraint of the device sizing and is run once outside CI.
-     - Partly built. ``python -m hoybq.crossings`` runs the bias bench at the four crossings of ``design/crossings.toml`` and the CI corners, at 0, 27 and 85 °C over 10 mismatch samples, on the extracted bias cell (see the bias design notes). The OTA and the whole filter follow. The hand-sized OTA was simulated at the three CI corners only.
+     - Partly built. ``python -m hoybq.simulation.crossings`` runs the bias bench at the four crossings of ``design/crossings.toml`` and the CI corners, at 0, 27 and 85 °C over 10 mismatch samples, on the extracted bias cell (see the bias design notes). The OTA and the whole filter follow. The hand-sized OTA was simulated at the three CI corners only.
    * - R9
      - Tolerance centring would find no failing sample, because capacitor mismatch alone barely moves the response.
      - medium
@@ -124,12 +124,12 @@ Two checks of ours at transistor level changed the plan: the cascade settles as 
      - The hold, s1.2, s2.2 and s3.2 settle as one chain in phase 1, far slower than each alone, and s2.2's phase-1 load was lumped with a capacitor that hangs on it only in phase 2.
      - high
      - Loads, beta and delivered charge of each phase from the sections' branch table; a transistor-level chain bench driven by a full-level sine from its steady state; a chain model in the allocation, with the settling accuracy from the error budget.
-     - Built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml`` (``test_phase_loads_by_hand``). The chain model (``hoybq/chain_model.py``) sets the cores of the eight best choices, and reads the chain bench's time to 0.1 % within 2 to 6 % at the crossing (``test_settling_times_agree_with_the_chain_bench_within_10_percent``). On its cores the chain bench leaves at most 0.058 % at the ff/wcs/85 °C crossing with the least bias, against 0.176 % before, with the same 21 cores (capacitor design note, Settling of the chain).
+     - Built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml`` (``test_phase_loads_by_hand``). The chain model (``hoybq/flow/chain_model.py``) sets the cores of the eight best choices, and reads the chain bench's time to 0.1 % within 2 to 6 % at the crossing (``test_settling_times_agree_with_the_chain_bench_within_10_percent``). On its cores the chain bench leaves at most 0.058 % at the ff/wcs/85 °C crossing with the least bias, against 0.176 % before, with the same 21 cores (capacitor design note, Settling of the chain).
    * - M2
      - An all-pass section with 9 unit OTAs cost 2.1 s of CPU a period, and 5.6 times more finger-split as Magic extracts.
      - high
      - Position OTAs with one bias leg, one device a kind, and a merge of exactly parallel devices for extracted netlists.
-     - Built. ``hoybq_ota_x2``, ``_x3``, ``_x4``, ``_x6`` and ``hoybq.merge`` (OTA design note, Simulation cost): the extracted cell of six cores costs 1836 ms a period unmerged and 114 ms merged in the SC integrator bench. The chain bench of the whole cascade runs 13 periods in 39 to 57 s of CPU on the schematic.
+     - Built. ``hoybq_ota_x2``, ``_x3``, ``_x4``, ``_x6`` and ``hoybq.simulation.merge`` (OTA design note, Simulation cost): the extracted cell of six cores costs 1836 ms a period unmerged and 114 ms merged in the SC integrator bench. The chain bench of the whole cascade runs 13 periods in 39 to 57 s of CPU on the schematic.
    * - D1
      - A multitone of 0.25 Vrms in all peaks at 1.3 to 1.9 V at OUT and clips.
      - high

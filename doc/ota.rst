@@ -737,7 +737,7 @@ Note that reltol 1e-5 with maxstep 1 us lands just above 0.01 %, while 750 ns co
 Merged parallel devices
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts every finger as a device of its own, so the extracted unit has 78 PSP instances instead of 19 and the cell of six cores 428. ``hoybq.merge`` merges exactly parallel devices back into one, as the kit's LVS does: devices of one subcircuit with the same model, gate and bulk, the same pair of drain and source nodes in either order, the same length and the same finger width become one device with the summed width and fingers. Junction areas and perimeters are summed onto the node that each sits on, so a finger drawn with drain and source swapped adds its ad to the merged as. Every extracted cell comes back with the schematic's 19 devices and finger counts, and a schematic comes back unchanged. ``benches/ota.py --merge`` and ``benches/sc_integrator.py --merge`` simulate the merged netlist, and ``python -m hoybq.merge IN OUT`` writes one. The tests check the sums, every kind of device that must not merge, and the operating-point current and off-state drain capacitance of a four-finger case merged and unmerged within 1e-6.
+Magic extracts every finger as a device of its own, so the extracted unit has 78 PSP instances instead of 19 and the cell of six cores 428. ``hoybq.simulation.merge`` merges exactly parallel devices back into one, as the kit's LVS does: devices of one subcircuit with the same model, gate and bulk, the same pair of drain and source nodes in either order, the same length and the same finger width become one device with the summed width and fingers. Junction areas and perimeters are summed onto the node that each sits on, so a finger drawn with drain and source swapped adds its ad to the merged as. Every extracted cell comes back with the schematic's 19 devices and finger counts, and a schematic comes back unchanged. ``benches/ota.py --merge`` and ``benches/sc_integrator.py --merge`` simulate the merged netlist, and ``python -m hoybq.simulation.merge IN OUT`` writes one. The tests check the sums, every kind of device that must not merge, and the operating-point current and off-state drain capacitance of a four-finger case merged and unmerged within 1e-6.
 
 The merge is exact at DC and for the junctions, but not quite for the gate. The kit's model gives every device one gate contact resistance (rgo, 35 Ω) whatever its finger count, so a merged device has more gate resistance than its fingers in parallel, and so does the schematic's, which draws each core device as one instance with ng fingers. A check of ours on a single device (not a committed test) found the drain's small-signal admittance 3.5 % higher at 100 MHz with 4 fingers merged, and 53 % higher with 48, far above the unity-gain frequencies here.
 

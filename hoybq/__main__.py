@@ -1,7 +1,7 @@
 """hoybq COMMAND ...: the design flow's steps by name."""
 import sys
 
-from hoybq import allocate, check, optimise
+from hoybq.flow import allocate, check, optimise
 
 COMMANDS = {
     "optimise": (optimise.main, "coefficients of the four sections from the specification (step 1)"),

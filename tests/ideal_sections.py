@@ -4,7 +4,7 @@ import subprocess
 
 import numpy
 
-from hoybq.fleischer_laker import BRANCHES
+from hoybq.flow.fleischer_laker import BRANCHES
 
 CLOCK = 32e3
 PERIOD = 1 / CLOCK

@@ -5,8 +5,9 @@ import numpy
 import pytest
 
 from conftest import one_line
-from hoybq import allocate, check, design, noise, quantise
-from hoybq import fleischer_laker as fl
+from hoybq import design
+from hoybq.flow import allocate, check, noise, quantise
+from hoybq.flow import fleischer_laker as fl
 
 ROOT = design.ROOT
 COEFFICIENTS = ROOT / "design" / "coefficients.toml"

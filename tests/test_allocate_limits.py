@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from hoybq import allocate, design, noise, quantise
+from hoybq import design
+from hoybq.flow import allocate, noise, quantise
 
 ROOT = design.ROOT
 PHASE = allocate.PHASE / 32000.0

@@ -5,7 +5,9 @@ import sys
 import pytest
 
 from conftest import one_line
-from hoybq import allocate, bias_bench, check, crossings, design, optimise, quantise, specification, spice
+from hoybq import design
+from hoybq.flow import allocate, check, optimise, quantise, specification
+from hoybq.simulation import bias_bench, crossings, spice
 
 ROOT = design.ROOT
 SPEC = ROOT / "specs" / "voiceband.toml"
@@ -242,10 +244,10 @@ def test_allocate_names_the_capacitor_that_cannot_be_built():
 @pytest.mark.parametrize("module", ["quantise", "noise", "fleischer_laker"])
 @pytest.mark.parametrize("arguments", [[], ["design/capacitors.toml"]], ids=["bare", "with an argument"])
 def test_a_library_module_refuses_to_run(module, arguments):
-    result = subprocess.run([sys.executable, "-m", f"hoybq.{module}", *arguments], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", f"hoybq.flow.{module}", *arguments], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 2 and result.stdout == ""
-    one_line(result.stderr, rf"^hoybq\.{module}: a library module with no command line")
+    one_line(result.stderr, rf"^hoybq\.flow\.{module}: a library module with no command line")
 
 
 # corners checked before anything runs

@@ -3,8 +3,9 @@ import re
 import pytest
 
 from conftest import needs_ngspice, one_line
-from hoybq import bias_bench, bias_hand, crossings, design, measure, netlist, spice
-from hoybq.bench import BenchError
+from hoybq import design, netlist
+from hoybq.simulation import bias_bench, bias_hand, crossings, measure, spice
+from hoybq.simulation.bench import BenchError
 
 
 def rendered():

@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from conftest import one_line
-from hoybq import bench, bias_bench, bias_hand, measure
+from hoybq.simulation import bench, bias_bench, bias_hand, measure
 
 SWEEP = bias_hand.SWEEP
 NAMES = ("v(core_diode)", "v(ctat_sense)", "v(core_wide)-v(lift)")

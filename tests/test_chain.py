@@ -4,9 +4,11 @@ import numpy
 import pytest
 
 from conftest import load_bench, needs_ngspice, one_line
-from hoybq import allocate, chain, design, ota_bench, spice
-from hoybq.chain import ChainError, Clock
-from hoybq.fleischer_laker import BRANCHES
+from hoybq import design
+from hoybq.flow import allocate
+from hoybq.simulation import chain, ota_bench, spice
+from hoybq.simulation.chain import ChainError, Clock
+from hoybq.flow.fleischer_laker import BRANCHES
 
 bench = load_bench("chain")
 

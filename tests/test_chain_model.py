@@ -4,9 +4,11 @@ import pathlib
 import numpy
 import pytest
 
-from hoybq import allocate, chain, chain_model, design
-from hoybq import fleischer_laker as fl
-from hoybq.chain_model import Amplifier, ModelError, Network, Segment
+from hoybq import design
+from hoybq.flow import allocate, chain_model
+from hoybq.simulation import chain
+from hoybq.flow import fleischer_laker as fl
+from hoybq.flow.chain_model import Amplifier, ModelError, Network, Segment
 
 CASES = pathlib.Path(__file__).parent / "cases"
 BENCH_CAPACITORS = CASES / "chain_bench_capacitors.toml"

@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from conftest import one_line
-from hoybq import check, design, specification
+from hoybq import design
+from hoybq.flow import check, specification
 
 ROOT = design.ROOT
 SPEC = ROOT / "specs" / "voiceband.toml"

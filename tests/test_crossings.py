@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import one_line
-from hoybq import crossings
+from hoybq.simulation import crossings
 
 CONDITIONS = [{"name": "tt_27C", "base": "tt", "temp": 27}, {"name": "tt_85C", "base": "tt", "temp": 85}]
 

@@ -4,8 +4,9 @@ import pytest
 import scipy.signal
 
 from conftest import needs_ngspice
-from hoybq import check, design
-from hoybq import fleischer_laker as fl
+from hoybq import design
+from hoybq.flow import check
+from hoybq.flow import fleischer_laker as fl
 from ideal_sections import (BRANCHES, CLOCK, EDGE, GAP, GROUNDS, OUTPUTS, PERIOD, SWITCH_MODEL, DeckError,
                             clock_lines, read_wrdata, run, section_lines as ideal_lines)
 

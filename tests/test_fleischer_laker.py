@@ -3,8 +3,9 @@ import tomllib
 import numpy
 import pytest
 
-from hoybq import check, design, specification
-from hoybq import fleischer_laker as fl
+from hoybq import design
+from hoybq.flow import check, specification
+from hoybq.flow import fleischer_laker as fl
 
 ROOT = design.ROOT
 FIXTURES = ROOT / "tests" / "fixtures"

@@ -4,7 +4,8 @@ import numpy
 import pytest
 import scipy.integrate
 
-from hoybq import allocate, check, design, noise, quantise
+from hoybq import design
+from hoybq.flow import allocate, check, noise, quantise
 
 COEFFICIENTS = design.ROOT / "design" / "coefficients.toml"
 CAPACITORS = design.ROOT / "design" / "capacitors.toml"

@@ -1,6 +1,6 @@
 import pytest
 
-from hoybq import fleischer_laker as fl
+from hoybq.flow import fleischer_laker as fl
 
 POLES = [1.0, -1.8, 0.9]
 

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from hoybq import measure
-from hoybq.measure import MeasureError
+from hoybq.simulation import measure
+from hoybq.simulation.measure import MeasureError
 
 
 def single_pole(dc_db=80.0, pole=10.0, second=None):

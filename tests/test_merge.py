@@ -3,8 +3,9 @@ import fractions
 import pytest
 
 from conftest import needs_ngspice, one_line
-from hoybq import merge, netlist, spice
-from hoybq.merge import MergeError
+from hoybq import netlist
+from hoybq.simulation import merge, spice
+from hoybq.simulation.merge import MergeError
 
 FINGER = "sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=1u pre_layout=0"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from hoybq import noise
+from hoybq.flow import noise
 
 
 # OTA noise at one position

@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from conftest import needs_ngspice
-from hoybq import bench, noise, settling, spice
+from hoybq.flow import noise
+from hoybq.simulation import bench, settling, spice
 
 CLOCK_HZ = 32e3
 PERIOD = 1 / CLOCK_HZ

@@ -2,8 +2,10 @@ import numpy
 import pytest
 
 from conftest import needs_ngspice, one_line
-from hoybq import allocate, design, measure, netlist, ota_bench, spice
-from hoybq.ota_bench import BenchError
+from hoybq import design, netlist
+from hoybq.flow import allocate
+from hoybq.simulation import measure, ota_bench, spice
+from hoybq.simulation.ota_bench import BenchError
 
 
 # probes in the folding branches

@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from conftest import load_bench, needs_ngspice
-from hoybq import design, measure, netlist, ota_bench, spice
+from hoybq import design, netlist
+from hoybq.simulation import measure, ota_bench, spice
 
 
 bench = load_bench("ota_margins")

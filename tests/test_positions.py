@@ -4,8 +4,9 @@ import tomllib
 import numpy
 import pytest
 
-from hoybq import allocate, design, netlist, symbol
-from hoybq import fleischer_laker as fl
+from hoybq import design, netlist, symbol
+from hoybq.flow import allocate
+from hoybq.flow import fleischer_laker as fl
 
 SIGNOFF = design.ROOT / "signoff" / "hoybq.toml"
 

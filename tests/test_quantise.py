@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from hoybq import design, quantise
+from hoybq import design
+from hoybq.flow import quantise
 
 KIT = {"cmim_caspec": "1.5m", "cmim_cpspec": "40p", "cmim_minLW": "1.14u"}
 RULES = {"Mim_a": 1.14, "Mim_g": 5625.0, "Mim_gR": 174800.0}

@@ -5,8 +5,8 @@ import numpy
 import pytest
 
 from conftest import load_bench, one_line
-from hoybq import merge, settling, spice
-from hoybq.settling import SettlingError
+from hoybq.simulation import merge, settling, spice
+from hoybq.simulation.settling import SettlingError
 
 
 bench = load_bench("sc_integrator")

@@ -5,8 +5,9 @@ import numpy
 import pytest
 
 from conftest import needs_ngspice
-from hoybq import allocate, design, noise
-from hoybq import fleischer_laker as fl
+from hoybq import design
+from hoybq.flow import allocate, noise
+from hoybq.flow import fleischer_laker as fl
 from ideal_sections import (CLOCK, EDGE, GAP, PERIOD, SWITCH_MODEL, DeckError, clock_lines, read_wrdata, run,
                             section_lines)
 

@@ -1,8 +1,8 @@
 import pytest
 
 from conftest import needs_ngspice
-from hoybq import spice
-from hoybq.spice import SimulationError
+from hoybq.simulation import spice
+from hoybq.simulation.spice import SimulationError
 
 
 def test_figures_take_names_and_numbers_only():

@@ -4,9 +4,11 @@ import numpy
 import pytest
 
 from conftest import load_bench, one_line
-from hoybq import allocate, chain, design, tones
-from hoybq.chain import ChainError, Clock
-from hoybq.tones import ToneError
+from hoybq import design
+from hoybq.flow import allocate
+from hoybq.simulation import chain, tones
+from hoybq.simulation.chain import ChainError, Clock
+from hoybq.simulation.tones import ToneError
 
 bench = load_bench("tones")
 

@@ -3,8 +3,9 @@ ramps from 0 V, and the start-up time from the zero-current state."""
 import re
 import sys
 
-from hoybq import bench, cli, design, measure, spice
-from hoybq.bench import BenchError
+from hoybq import cli, design
+from hoybq.simulation import bench, measure, spice
+from hoybq.simulation.bench import BenchError
 
 CELL = "hoybq_bias"
 SLOW_RAMP = 10e-3

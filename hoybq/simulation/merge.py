@@ -220,7 +220,7 @@ def count_devices(text):
 
 
 def main(argv=None):
-    parser = cli.Parser(prog="hoybq.merge")
+    parser = cli.Parser(prog="hoybq.simulation.merge")
     parser.add_argument("netlist")
     parser.add_argument("out")
     try:

@@ -140,4 +140,4 @@ def quantise(mim, side, units):
 
 
 if __name__ == "__main__":
-    sys.exit(cli.library("hoybq.quantise"))
+    sys.exit(cli.library("hoybq.flow.quantise"))

@@ -3,7 +3,8 @@ import concurrent.futures
 import pathlib
 import sys
 
-from hoybq import bias_bench, cli, design, measure, spice
+from hoybq import cli, design
+from hoybq.simulation import bias_bench, measure, spice
 from hoybq import netlist as hoybq_netlist
 
 CROSSINGS = design.ROOT / "design" / "crossings.toml"
@@ -64,7 +65,7 @@ def extremes(rows):
 
 
 def main(argv=None):
-    parser = cli.Parser(prog="hoybq.crossings")
+    parser = cli.Parser(prog="hoybq.simulation.crossings")
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples, seeds 1 to N; 0 for none")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--netlist", help="bias netlist, rendered from the sizing if not given")
@@ -73,7 +74,7 @@ def main(argv=None):
     try:
         args = parser.parse_args(argv)
         if args.samples < 0 or args.workers < 1:
-            raise cli.UsageError("hoybq.crossings: --samples must be 0 or more and --workers 1 or more")
+            raise cli.UsageError("hoybq.simulation.crossings: --samples must be 0 or more and --workers 1 or more")
         netlist = pathlib.Path(args.netlist).read_text() if args.netlist else hoybq_netlist.render("hoybq_bias", args.sizing)
         seeds = list(range(1, args.samples + 1)) or [None]
         jobs = [(corner, seed, netlist, args.sizing, f"{args.dir}/{corner['name']}_{seed or 'nominal'}")
@@ -83,7 +84,7 @@ def main(argv=None):
         table = extremes(rows)
     except (cli.UsageError, OSError, design.DesignError, measure.MeasureError, spice.SimulationError,
             bias_bench.BenchError) as error:
-        return cli.fail("hoybq.crossings", error)
+        return cli.fail("hoybq.simulation.crossings", error)
     print(f"{'condition':<20} {'temp':>5} {'least %':>9} {'greatest %':>11}")
     for (base, temp), (least, greatest) in table.items():
         print(f"{base:<20} {temp:>5g} {least:>9.2f} {greatest:>11.2f}")

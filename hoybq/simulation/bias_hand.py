@@ -6,7 +6,8 @@ import sys
 
 import numpy
 
-from hoybq import bench, bias_bench, cli, design, measure, spice
+from hoybq import cli, design
+from hoybq.simulation import bench, bias_bench, measure, spice
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 # rppd, as the kit's model draws it: width grows by 12 nm, and each head adds 35 ohm um / w
@@ -122,7 +123,7 @@ def hand(devices, rsh, temp, curves):
 
 
 def main(argv=None):
-    parser = cli.Parser(prog="hoybq.bias_hand")
+    parser = cli.Parser(prog="hoybq.simulation.bias_hand")
     bench.add_condition_arguments(parser)
     try:
         args = parser.parse_args(argv)
@@ -137,7 +138,7 @@ def main(argv=None):
         simulated = bias_bench.parse_prints(spice.run(deck, folder, "op"), ["i(vmib0)"])["i(vmib0)"]
     except (cli.UsageError, OSError, bench.BenchError, design.DesignError, measure.MeasureError,
             spice.SimulationError) as error:
-        return cli.fail("hoybq.bias_hand", error)
+        return cli.fail("hoybq.simulation.bias_hand", error)
     print(f"hand_n = {effective_n:.4g}")
     print(f"hand_ptat_ua = {ptat * 1e6:.6g}")
     print(f"hand_ctat_ua = {ctat * 1e6:.6g}")

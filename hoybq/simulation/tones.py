@@ -10,8 +10,10 @@ import sys
 
 import numpy
 
-from hoybq import allocate, chain, cli, noise
-from hoybq.fleischer_laker import nodes, transfer
+from hoybq import cli
+from hoybq.flow import allocate, noise
+from hoybq.simulation import chain
+from hoybq.flow.fleischer_laker import nodes, transfer
 
 # At 420 Hz, a stopband tone, the 4th and 5th harmonics land in the passband near the poles and come out 38 dB
 # above the tone's own gain. With the 2nd and 3rd alone the fit left a 10 uV ringing residual on the
@@ -208,7 +210,7 @@ def retuned(text, gain, setting):
         lines.append(line)
     for name, count in changed.items():
         if count == 0 or name != "gain" and count != 1:
-            raise ToneError(f"the VCVS deck of hoybq.chain has {count} {name} lines where this bench expects one "
+            raise ToneError(f"the VCVS deck of hoybq.simulation.chain has {count} {name} lines where this bench expects one "
                             f"or more; its layout has changed")
     return "\n".join(lines) + "\n"
 
@@ -291,4 +293,4 @@ def window(ends, indices, skip, record):
 
 
 if __name__ == "__main__":
-    sys.exit(cli.library("hoybq.tones"))
+    sys.exit(cli.library("hoybq.simulation.tones"))

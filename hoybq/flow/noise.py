@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from hoybq import cli
-from hoybq import fleischer_laker as fl
+from hoybq.flow import fleischer_laker as fl
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (300.0, 3400.0)
@@ -106,4 +106,4 @@ def rms(*powers):
 
 
 if __name__ == "__main__":
-    sys.exit(cli.library("hoybq.noise"))
+    sys.exit(cli.library("hoybq.flow.noise"))

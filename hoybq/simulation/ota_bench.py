@@ -6,9 +6,11 @@ import sys
 
 import numpy
 
-from hoybq import allocate, cli, design, measure, merge, spice
-from hoybq.bench import BenchError, read_columns
-from hoybq import bench
+from hoybq import cli, design
+from hoybq.flow import allocate
+from hoybq.simulation import measure, merge, spice
+from hoybq.simulation.bench import BenchError, read_columns
+from hoybq.simulation import bench
 from hoybq import netlist as hoybq_netlist
 
 CELL = "hoybq_ota"

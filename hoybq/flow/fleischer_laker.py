@@ -9,7 +9,8 @@ import sys
 
 import numpy
 
-from hoybq import check, cli
+from hoybq import cli
+from hoybq.flow import check
 
 NAMES = "ABCDEFGHIJKL"
 GROUNDS = {1: ("D", "C", "E", "G", "H", "L"), 2: ("B", "A", "F", "I", "J", "K")}
@@ -213,4 +214,4 @@ def peaks(sections, clock_hz, points=PEAK_POINTS):
 
 
 if __name__ == "__main__":
-    sys.exit(cli.library("hoybq.fleischer_laker"))
+    sys.exit(cli.library("hoybq.flow.fleischer_laker"))

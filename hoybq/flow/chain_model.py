@@ -9,7 +9,7 @@ import math
 
 import numpy
 
-from hoybq.fleischer_laker import BRANCHES
+from hoybq.flow.fleischer_laker import BRANCHES
 
 PERIOD = 31.25e-6
 GAP = 0.2e-6  # each non-overlap gap of the clock generator

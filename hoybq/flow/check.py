@@ -6,7 +6,8 @@ import sys
 import numpy
 import scipy.signal
 
-from hoybq import cli, design, specification
+from hoybq import cli, design
+from hoybq.flow import specification
 
 
 class CheckError(Exception):

@@ -14,9 +14,11 @@ import resource
 
 import numpy
 
-from hoybq import allocate, chain_model, cli, design, netlist, noise, spice
-from hoybq.chain_model import node_of, position_names
-from hoybq.fleischer_laker import BRANCHES, NAMES
+from hoybq import cli, design, netlist
+from hoybq.flow import allocate, chain_model, noise
+from hoybq.simulation import spice
+from hoybq.flow.chain_model import node_of, position_names
+from hoybq.flow.fleischer_laker import BRANCHES, NAMES
 
 PERIOD = chain_model.PERIOD
 CLOCK_HZ = 1 / PERIOD

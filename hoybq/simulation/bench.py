@@ -4,7 +4,8 @@ import pathlib
 
 import numpy
 
-from hoybq import cli, design, spice
+from hoybq import cli, design
+from hoybq.simulation import spice
 from hoybq import netlist as hoybq_netlist
 
 

@@ -1,0 +1,1 @@
+"""The design flow: specification, coefficients, capacitor mapping, noise and allocation."""

@@ -1,0 +1,1 @@
+"""The simulation layer: ngspice runs, netlist merging, benches and their measurements."""
