@@ -48,7 +48,7 @@ $(COEFFICIENTS): specs/voiceband.toml hoybq/flow/optimise.py hoybq/flow/specific
 	@mkdir -p build/design
 	$(PYTHON) -m hoybq optimise specs/voiceband.toml --out $@ --plot build/optimise/coefficients.png
 
-$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml hoybq/flow/allocate.py hoybq/flow/chain_model.py hoybq/flow/noise.py hoybq/flow/quantise.py hoybq/flow/fleischer_laker.py hoybq/flow/check.py | $(INSTALLED)
+$(CAPACITORS): $(COEFFICIENTS) specs/voiceband.toml design/ota_unit.toml design/clock.toml hoybq/clock.py hoybq/flow/allocate.py hoybq/flow/chain_model.py hoybq/flow/noise.py hoybq/flow/quantise.py hoybq/flow/fleischer_laker.py hoybq/flow/check.py | $(INSTALLED)
 	$(PYTHON) -m hoybq check specs/voiceband.toml --coefficients $(COEFFICIENTS)
 	$(PYTHON) -m hoybq allocate $(COEFFICIENTS) --spec specs/voiceband.toml --out $@
 

@@ -8,12 +8,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hoybq import cli, design, netlist  # noqa: E402
+from hoybq import clock, cli, design, netlist  # noqa: E402
 from hoybq.simulation import merge, ota_bench, settling, spice  # noqa: E402
 
-PERIOD = 31.25e-6
-GAP = 0.5e-6
-EDGE = 20e-9
+# the macro's period, gap and edges, with two equal phases
+TIMING = clock.load()
+PERIOD = TIMING.period
+GAP = TIMING.gap
+EDGE = TIMING.edge
 SKIP = 5
 BEFORE = 10e-9
 

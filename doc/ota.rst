@@ -653,7 +653,7 @@ N cores divide the input-referred noise power by N: 0.3 to 3.4 kHz, six cores re
 Simulation cost
 ---------------
 
-For the CI time budget, ``benches/sc_integrator.py`` runs the OTA in a damped switched-capacitor integrator (1 pF sampling, 4 pF integrating, 0.5 pF damping, transmission-gate switches, 32 kHz clock, a 0.3 V sine of 1 kHz at the input) for 20 and for 120 clock periods, and takes the CPU time per period from the difference, so the operating point and start-up are left out. Every capacitor node starts at VCM through .ic. Without it all switches are open at t = 0, and the operating point falls back to a transient one that depends on the tolerances under test and leaves an offset that takes about 100 periods to decay.
+For the CI time budget, ``benches/sc_integrator.py`` runs the OTA in a damped switched-capacitor integrator (1 pF sampling, 4 pF integrating, 0.5 pF damping, transmission-gate switches, 32 kHz clock in two equal phases, a 0.3 V sine of 1 kHz at the input) for 20 and for 120 clock periods, and takes the CPU time per period from the difference, so the operating point and start-up are left out. Every capacitor node starts at VCM through .ic. Without it all switches are open at t = 0, and the operating point falls back to a transient one that depends on the tolerances under test and leaves an offset that takes about 100 periods to decay. The figures below were taken with non-overlap gaps of 0.5 us. The bench now takes the macro's gap and edges from ``design/clock.toml`` (0.2 us and 20 ns), and its period from the specification's clock.
 
 The cost only means something at a known accuracy. The bench therefore runs the 120 periods once more at a tight reference setting (reltol 1e-6, maxstep 20 ns) and reads OUT 10 ns before the end of every integrating phase. The phase-end error is the largest difference from the reference after the first five periods. It is also given as a percentage of the step, the largest change of the reference's phase-end output from one period to the next (63.2 mV in this deck). At the bench's default setting (reltol 1e-3, which is the ngspice default, maxstep 200 ns, tstep 50 ns) the phase-end output is about 0.4 mV off, because the current that Newton leaves unconverged ends up as charge on the integrating node. The bench's accurate setting (reltol 1e-5, maxstep 750 ns, tstep 50 ns) keeps the error under 0.01 % of the step for 1.8 times the CPU time. All figures are from one core at tt. The schematic is rendered from the sizing, and the extracted netlist comes from ``signoff extract signoff/hoybq.toml hoybq_ota``.
 

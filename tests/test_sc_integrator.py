@@ -95,7 +95,7 @@ def test_error_of_a_hand_made_waveform():
     for k in range(periods):
         end = bench.phase_ends(periods)[k] + bench.BEFORE
         for t, kick in ((k * bench.PERIOD, 0.0), (end - 1e-6, 0.0), (end, 0.0), (end + 20e-9, 5e-3),
-                        (end + 200e-9, 0.0)):
+                        (end + 100e-9, 0.0)):
             time.append(t)
             reference.append(1.0 + 10e-3 * k + kick)
             late.append(1.0 + 10e-3 * k - 40e-6 + kick)

@@ -22,7 +22,7 @@ TYPICAL = {"temp_c": 27.0, "cap_scale": 1.0}
 KTC_FACTOR = math.sqrt((85.0 + 273.15) / (27.0 + 273.15) / 0.9)  # kT/C at fast_hot over tt
 INPUT_PEAK = 0.25 * math.sqrt(2)
 PIN_LOAD = 5e-12
-PHASE = 0.45
+PHASE = chain_model.DUTY
 SETTLE_ERROR = 1e-3
 # phase-end error, in parts of the step, that the chain model settles every position to. The tones runs put
 # the settling share of 0.03 dB near 0.14 % of worst error in the bench at 3950 Hz, and the model reads

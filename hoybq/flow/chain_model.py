@@ -9,11 +9,13 @@ import math
 
 import numpy
 
+from hoybq import clock
 from hoybq.flow.fleischer_laker import BRANCHES
 
-PERIOD = 31.25e-6
-GAP = 0.2e-6  # each non-overlap gap of the clock generator
-DUTY = 0.45
+TIMING = clock.load()
+PERIOD = TIMING.period
+GAP = TIMING.gap
+DUTY = TIMING.duty_least
 BAND = 1e-3
 # the cell's own capacitance a core, from the six-core cell's unity-gain frequency into 10 pF (doc/ota.rst)
 # and the input pair's gate area

@@ -22,7 +22,7 @@ from hoybq.flow.fleischer_laker import BRANCHES, NAMES
 
 PERIOD = chain_model.PERIOD
 CLOCK_HZ = 1 / PERIOD
-EDGE = 20e-9
+EDGE = chain_model.TIMING.edge
 BEFORE = 10e-9
 DUTY = chain_model.DUTY
 DUTIES = (0.4, 0.6)
