@@ -8,6 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 DEVICE_TYPES = ("nmos", "pmos")
+# the kit's PCell that draws each device type
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 RESISTOR_TYPES = ("rppd",)
 # the values of each cell's own table in the sizing, beside its devices and resistors
 SETTINGS = {"ota": ("unit_current",), "bias": ("ota_outputs",)}

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import sys
@@ -31,6 +32,27 @@ def position_cell(cores):
     if not isinstance(cores, int) or isinstance(cores, bool) or not 1 <= cores <= MOST_CORES:
         raise design.DesignError(f"a position OTA has 1 to {MOST_CORES} cores, not {cores!r}")
     return "hoybq_ota" if cores == 1 else f"hoybq_ota_x{cores}"
+
+
+# The kit's nmosHV and pmosHV PCells draw the drain and the source of a one-finger device as strips of its
+# width reaching this far from the gate, at every width and length (tests/test_diffusion.py draws both).
+DIFFUSION_LENGTH = 0.34e-6
+
+
+def diffusion(kind, width):
+    """(area in m2, perimeter in m) of the drain, and equally of the source, of a one-finger hv MOS of this
+    width, as the kit's PCell draws it. The perimeter goes round the whole strip, its gate edge included, as
+    the kit's models count it."""
+    if kind not in design.PCELLS:
+        raise design.DesignError(f"no hv MOS of type {kind!r}, known: {', '.join(design.PCELLS)}")
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width):
+        raise design.DesignError(f"the width of a {kind} must be a finite number of metres, not {width!r}")
+    pcell = design.PCELLS[kind]
+    least = design.kit_minimum(f"{pcell}_minW") * 1e-6
+    if width < least * (1 - 1e-9):
+        raise design.DesignError(f"a {kind} of w={width * 1e6:g}u is narrower than {pcell}_minW "
+                                 f"{least * 1e6:g}u, so the PCell would not draw it as given")
+    return width * DIFFUSION_LENGTH, 2 * (width + DIFFUSION_LENGTH)
 
 
 def render(cell, sizing_path=design.SIZING, template_folder=design.ROOT / "cells"):

@@ -81,7 +81,7 @@ def side_for_area(area, side):
 GRID = rule("grid")
 
 # MOS devices: type, PCell and the model that LVS expects
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
+PCELLS = design.PCELLS
 MODELS = {tech_params(f"{pcell}_model"): kind for kind, pcell in PCELLS.items()}
 MIN_WIDTH = {kind: device_size(f"{pcell}_minW") for kind, pcell in PCELLS.items()}
 MIN_LENGTH = {kind: device_size(f"{pcell}_minL") for kind, pcell in PCELLS.items()}

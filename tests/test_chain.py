@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from conftest import load_bench, needs_ngspice, one_line
-from hoybq import design
+from hoybq import design, netlist
 from hoybq.flow import allocate
 from hoybq.simulation import chain, ota_bench, spice
 from hoybq.simulation.chain import ChainError, Clock
@@ -96,10 +96,37 @@ def test_switches_by_node_kind():
     text, _ = transistor_deck(built())
     quiet = re.compile(r"^(cm|s\d_vg[12])$")
     for line in elements(text, "Xsw_"):
-        if line[-2] == "chain_nswitch":
+        cell = next(field for field in line if field.startswith("chain_"))
+        if cell == "chain_nswitch":
             assert quiet.match(line[2]), line
         else:
-            assert not quiet.match(line[2]) and line[-2] == "chain_tgate", line
+            assert not quiet.match(line[2]) and cell == "chain_tgate", line
+
+
+def parameters(line):
+    return {key: float(value) for key, value in (field.split("=") for field in line if "=" in field)}
+
+
+def test_every_switch_device_carries_the_drain_and_source_that_its_pcell_draws():
+    text, _ = transistor_deck(built())
+    switches = elements(text, "Xsw_")
+    assert switches
+    for line in switches:
+        given = parameters(line)
+        width = given["w"]
+        area, perimeter = netlist.diffusion("nmos", width)
+        assert given["ad"] == pytest.approx(area, rel=1e-3) and given["pd"] == pytest.approx(perimeter, rel=1e-3)
+        if "chain_tgate" in line:
+            area, perimeter = netlist.diffusion("pmos", chain.PMOS_RATIO * width)
+            assert given["adp"] == pytest.approx(area, rel=1e-3), line
+            assert given["pdp"] == pytest.approx(perimeter, rel=1e-3), line
+        else:
+            assert "adp" not in given, line
+    devices = [line for line in text.splitlines() if line.startswith(("Xn a ", "Xp a "))]
+    assert len(devices) == 3
+    for line in devices:
+        area, perimeter = ("{ad}", "{pd}") if line.startswith("Xn") else ("{adp}", "{pdp}")
+        assert f"ad={area} as={area} pd={perimeter} ps={perimeter}" in line, line
 
 
 def test_switch_width_follows_the_capacitor_above_its_floor():

@@ -48,13 +48,15 @@ ACCURATE = {"reltol": 1e-5, "maxstep": 50e-9}
 TIGHT = {"reltol": 1e-6, "maxstep": 20e-9}
 IDEAL = {"reltol": 1e-6, "maxstep": 500e-9}
 
+# Every switch device carries the drain and source that its PCell draws (ad, pd for the NMOS, adp, pdp for the
+# PMOS), so the decks match what extraction will give.
 SWITCH_CELLS = """* switches
-.subckt chain_nswitch a b on w=1u
-Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1
+.subckt chain_nswitch a b on w=1u ad=0 pd=0
+Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1 ad={{ad}} as={{ad}} pd={{pd}} ps={{pd}}
 .ends chain_nswitch
-.subckt chain_tgate a b on off vdd w=1u
-Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1
-Xp a off b vdd sg13_hv_pmos w={{{ratio}*w}} l={pmos_length} ng=1
+.subckt chain_tgate a b on off vdd w=1u ad=0 pd=0 adp=0 pdp=0
+Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1 ad={{ad}} as={{ad}} pd={{pd}} ps={{pd}}
+Xp a off b vdd sg13_hv_pmos w={{{ratio}*w}} l={pmos_length} ng=1 ad={{adp}} as={{adp}} pd={{pdp}} ps={{pdp}}
 .ends chain_tgate
 """
 
@@ -279,9 +281,12 @@ def network(sections, switch):
 def mos_switch(name, plate, target, terminal, phase, farads):
     """A transmission gate where the target swings with the signal, an NMOS alone where it sits at VCM."""
     width = switch_width(farads)
+    area, perimeter = netlist.diffusion("nmos", width)
+    sizes = f"w={width:.4g} ad={area:.4g} pd={perimeter:.4g}"
     if terminal in SWINGING:
-        return f"Xsw_{name} {plate} {target} p{phase} p{phase}b vdd chain_tgate w={width:.4g}"
-    return f"Xsw_{name} {plate} {target} p{phase} chain_nswitch w={width:.4g}"
+        area, perimeter = netlist.diffusion("pmos", PMOS_RATIO * width)
+        return f"Xsw_{name} {plate} {target} p{phase} p{phase}b vdd chain_tgate {sizes} adp={area:.4g} pdp={perimeter:.4g}"
+    return f"Xsw_{name} {plate} {target} p{phase} chain_nswitch {sizes}"
 
 
 def ideal_switch(name, plate, target, terminal, phase, farads):
