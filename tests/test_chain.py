@@ -1,3 +1,5 @@
+import os
+import pathlib
 import re
 
 import numpy
@@ -54,13 +56,46 @@ def sources(text):
 def test_deck_holds_every_capacitor_of_the_file():
     text, _ = transistor_deck(built())
     table = allocate.read(CAPACITORS)
-    drawn = {line[0]: float(line[3]) for line in elements(text, "C")}
+    drawn = {line[0]: float(line[3]) for line in elements(text, "C") if not line[0].startswith("Cb")}
     wanted = {f"Cs{index}_{name}": entry[name]["ff"] * 1e-15
               for index, entry in enumerate(table["section"], 1) for name in BRANCHES if name in entry}
     wanted["Cpin"] = allocate.PIN_LOAD
     assert drawn.keys() == wanted.keys()
     for name, value in wanted.items():
         assert drawn[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_every_capacitor_has_its_bottom_plate_on_the_side_away_from_the_virtual_ground():
+    text, _ = transistor_deck(built())
+    capacitors = {line[0][2:]: line for line in elements(text, "Cs")}
+    bottoms = {line[0][2:]: line for line in elements(text, "Cb")}
+    assert bottoms.keys() == capacitors.keys()
+    for name, line in capacitors.items():
+        plate, ground, value = bottoms[name][1:4]
+        assert ground == "0"
+        assert plate in line[1:3] and not re.fullmatch(r"s\d_vg[12]", plate), (line, bottoms[name])
+        assert float(value) == pytest.approx(float(line[3]) * 7.136e-18 / 1.5e-15, rel=1e-5)
+    assert bottoms["1_A"][1] == "s1_al" and bottoms["1_B"][1] == "s1_out" and bottoms["1_D"][1] == "s1_v1"
+
+
+def test_bottom_plate_goes_to_the_one_side_without_a_virtual_ground(monkeypatch):
+    assert chain.bottom_plate("A") == 0 and chain.bottom_plate("B") == 1 and chain.bottom_plate("D") == 1
+    monkeypatch.setitem(BRANCHES, "A", (("vg1", "vg2"), ("v1", "0")))
+    with pytest.raises(ChainError, match="capacitor A meets a virtual ground on 2 sides, not one"):
+        chain.bottom_plate("A")
+    monkeypatch.setitem(BRANCHES, "A", (("0", "out"), ("v1", "0")))
+    with pytest.raises(ChainError, match="capacitor A meets a virtual ground on 0 sides, not one"):
+        chain.bottom_plate("A")
+
+
+def test_bottom_plate_share_is_the_kits_metal5_over_its_mim_density():
+    root = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
+    extraction = (root / "magic" / "ihp-sg13g2-extract.tech").read_text()
+    metal5 = re.search(r"^\s*defaultareacap\s+allm5\s+metal5\s+(\S+)\s*$", extraction, re.MULTILINE)
+    density = re.search(r"^\.param cap_carea = (\S+)\s*$", (root / "ngspice" / "models" / "cornerCAP.lib").read_text(),
+                        re.MULTILINE)
+    assert metal5 and density
+    assert chain.BOTTOM_PLATE == pytest.approx(float(metal5.group(1)) * 1e-18 / float(density.group(1)), rel=1e-9)
 
 
 def test_one_switch_per_switched_plate_and_phase_of_the_right_kind():
@@ -289,7 +324,7 @@ def test_initial_conditions_cover_every_outer_node():
     outer = set()
     for line in elements(text, "C") + elements(text, "Xsw_"):
         outer.update(line[1:3])
-    outer.discard("cm")
+    outer -= {"cm", "0"}
     assert held == outer
     assert {"hold", "s1_vg1", "s1_vg2", "s1_v1", "s4_out"} <= held
     assert " uic" not in text

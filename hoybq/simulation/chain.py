@@ -42,6 +42,13 @@ NMOS_LENGTH = 0.45e-6
 PMOS_LENGTH = 0.4e-6
 PMOS_RATIO = 2
 
+# The bottom plate (Metal5) of a MIM capacitor over substrate, as a share of the capacitor: the kit's
+# extraction rule for Metal5 (defaultareacap 7.136 aF/um2 in its Magic extraction file) over the cap_cmim
+# density (cap_carea, 1.5 fF/um2). Fringe and wiring add to it in the layout. Without it a plate that floats in
+# the gaps holds only its switches' few fF, and the clock edges move it by 0.2 V a volt.
+BOTTOM_PLATE = 7.136e-18 / 1.5e-15
+GROUNDS = ("vg1", "vg2")
+
 # Gear steps damp the settling tail once they grow to a good part of the OTAs' time constant: at maxstep
 # 750 ns the phase-end error comes out at half its value. At 50 ns it lies within 0.1 uV of the tight setting.
 ACCURATE = {"reltol": 1e-5, "maxstep": 50e-9}
@@ -275,7 +282,19 @@ def network(sections, switch):
                     lines.append(switch(name, plate, node_of(index, terminal), terminal, phase, caps[capacitor]))
                 ends.append(plate)
             lines.append(f"Cs{index}_{capacitor} {ends[0]} {ends[1]} {caps[capacitor]:.6g}")
+            driven = bottom_plate(capacitor)
+            lines.append(f"Cb{index}_{capacitor} {ends[driven]} 0 {BOTTOM_PLATE * caps[capacitor]:.6g}")
     return lines
+
+
+def bottom_plate(capacitor):
+    """The side (0 left, 1 right) of the branch table that never meets a virtual ground, where the bottom plate
+    goes."""
+    plates = BRANCHES[capacitor]
+    sides = [side for side in (0, 1) if not any(plates[phase][side] in GROUNDS for phase in (0, 1))]
+    if len(sides) != 1:
+        raise ChainError(f"capacitor {capacitor} meets a virtual ground on {2 - len(sides)} sides, not one")
+    return sides[0]
 
 
 def mos_switch(name, plate, target, terminal, phase, farads):
@@ -306,12 +325,12 @@ def label(position):
 
 
 def network_nodes(lines):
-    """Every node of the capacitors and switches, VCM left out."""
+    """Every node of the capacitors and switches, VCM and ground left out."""
     found = []
     for line in lines:
         if line[:1] in "CSX":
             for node in line.split()[1:3]:
-                if node != "cm" and node not in found:
+                if node not in ("cm", "0") and node not in found:
                     found.append(node)
     return found
 
