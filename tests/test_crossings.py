@@ -39,7 +39,7 @@ def folders(runs):
 def test_bad_counts_fail_in_one_line(stubbed, capsys, arguments, pattern):
     common, runs = stubbed
     assert crossings.main(common + arguments) == 1
-    one_line(capsys.readouterr().err, r"^hoybq\.crossings: .*" + pattern)
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.crossings: .*" + pattern)
     assert folders(runs) == []
 
 

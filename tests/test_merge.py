@@ -238,11 +238,11 @@ def test_command_line_writes_the_merged_netlist(cases, tmp_path, capsys):
 
 def test_command_line_fails_in_one_line(tmp_path, capsys):
     assert merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq\.merge: .*none\.spice")
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: .*none\.spice")
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("X1 d g s b sg13_hv_nmos w=abc l=1u\n")
     assert merge.main([str(garbled), str(tmp_path / "out.spice")]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq\.merge: line 1: X1: w=abc is not a number")
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: line 1: X1: w=abc is not a number")
     assert not (tmp_path / "out.spice").exists()
 
 
