@@ -157,3 +157,43 @@ Two checks of ours at transistor level changed the plan: the cascade settles as 
      - Built. Two 4.49 pF capacitors and 6,900 um² with their dummies, inside 173,048 um² in all (``tests/test_hold.py``). signoff drc on the whole macro comes with it.
 
 Of the smaller points, the chain bench judges the real phase of 0.45 T less two gaps (13.66 us). One bias leg a position no longer averages the legs' mismatch, and the IBIAS node of six cores carries six times the sinks' gate capacitance, which the bias bench's unit-diode load does not show. Neither has a run yet.
+
+Review of the change on 24 December, fourth turn
+------------------------------------------------
+
+A layout review of the position OTAs and a check of our own of the phase-1 chain changed the plan again: the OTAs are redrawn matched and compact before a section uses them, and phase 2 is covered at both duty limits. A reviewer then read the whole plan for faults between its parts, mostly around the VCM cell, by hand calculation and with a VCM node added to a copy of the chain model. Nothing of E1 to E5 ran at transistor level, and none of the blocks that they concern is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - E1
+     - Each section's A and the all-pass's J return their plates to VCM at both phase edges with the same sign, 11.0 to 25.8 pC an edge at the full-level input. A small class-A buffer leaves VCM millivolts off at the phase end or kicks it by 0.23 to 0.52 V.
+     - high
+     - VCM becomes a node of the chain model and the VCM cell sits in the chain bench in both phases at both duties. The buffer is sized from that run for a kick of at most about 75 mV and VCM within 0.1 % of the smallest step at each phase end. VCM plates stay off NMOS-only switches until the kick is known.
+     - Not built yet. The chain and tones benches with the VCM cell in place of the ideal source come with the sections and the VCM cell (order of work, item 8).
+   * - E2
+     - What VCM keeps of each edge's charge rides on OUT, up to 0.35 dB at 830 to 2000 Hz against VSS, while a tones bench that samples OUT once a period after VCM recovers would pass.
+     - high
+     - One VCM line for every plate and non-inverting input, IN driven against the VCM pin, and the tones bench reading OUT against VCM over the whole period.
+     - Not built yet. The VCM bench and the tones bench on the real VCM come with the VCM cell, and the whole macro's tones after it.
+   * - E3
+     - Couplings onto a virtual ground act as B, D, E, K or L. 10 fF moves the cascade by 0.012 to 0.017 dB at 830 to 2000 Hz and 0.133 dB at 3950 Hz, and a capacitor bench that reads only MIM units misses them.
+     - medium
+     - INN between VCM shields over a VCM plane to the array, OUT outside it, no signal wire beside a virtual ground, and the capacitor bench adds every extracted signal-to-virtual-ground coupling into K(z) as its branch.
+     - Not built yet. The pins and shields come with the OTA redraw, the coupling in the capacitor bench with the first biquad.
+   * - E4
+     - 70 periods a tones run cannot be fitted. With the pole columns and 150 Hz tone spacing the condition number stays above 100 until 128 periods (seven mask points) or 168 (eleven tones), so the tones stages alone take 74 to 86 minutes on 2 cores.
+     - high
+     - The CI table is computed from the project's record lengths for the real tone sets and the first extracted biquad's cost, in a test that fails above 60 minutes. Per-section tones stay out of CI, and the cost per period is cut first.
+     - Partly built. ``benches/tones.py`` picks the shortest record whose fit has a condition number of 100 or less (``tones.record_for``). The forecast test comes with the first extracted biquad.
+   * - E5
+     - The hold samples IN against VCM, so VCM noise from the buffer's whole bandwidth folds into the band, 23 to 45 uVrms at fast_hot.
+     - medium
+     - A filter capacitor on the divider, the folded part counted in the VCM share, and the noise bench's VCM source stepped at about 1.5 us.
+     - Not built yet. It comes with the VCM cell's noise bench and the whole macro's noise bench.
