@@ -21,7 +21,6 @@ START = 200
 PERIODS = 6000
 SEEDS = (1, 2)
 REPEAT_PERIODS = 50
-MODEL_POINTS = 20001
 CORRELATION_LENGTH = 2 ** 14
 SPREADS = 4
 SWITCH_OHMS = 200.0
@@ -48,12 +47,7 @@ def switched(caps):
 
 # model
 def model_variance(caps, units_ff):
-    """Variance of the section's output samples by section_parts: over 0 to fs/2, the output hold
-    divided back out, both integrators at their own unit."""
-    hz = numpy.linspace(0, CLOCK / 2, MODEL_POINTS)
-    parts = noise.section_parts(caps, 1 / numpy.sinc(hz / CLOCK), hz, CLOCK)
-    return sum(noise.ktc_power(parts[ground]["ktc"], units_ff[ground - 1] * CAP_SCALE, TEMP_C)
-               for ground in (1, 2))
+    return noise.section_sample_power(caps, units_ff, CLOCK, TEMP_C, CAP_SCALE)
 
 
 def correlation(caps, units_ff):
@@ -304,6 +298,7 @@ def test_output_variance_matches_section_parts_and_not_twice_or_half(transient, 
     measured = samples.var()
     report = (f"{name}, seed {seed}: {math.sqrt(measured) * 1e6:.2f} uVrms against {math.sqrt(model) * 1e6:.2f} "
               f"uVrms, power ratio {measured / model:.3f}, limit {limit:.3f}")
+    print(report)
     assert agrees(measured / model, limit), report
     for factor in (0.5, 2.0):
         assert not agrees(measured / (factor * model), limit), report

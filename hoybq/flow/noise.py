@@ -93,6 +93,15 @@ def ktc_power(part, unit_ff, temp_c):
     return part * BOLTZMANN * kelvin(temp_c) / (unit_ff * FEMTO)
 
 
+def section_sample_power(caps, units_ff, clock_hz, temp_c, cap_scale, points=20001):
+    """V^2 of one section's kT/C in its output sampled once a period, its input held at 0: section_parts over
+    0 to half the clock with the output hold divided back out, each integrator at its own unit (fF) and every
+    capacitor scaled by cap_scale."""
+    hz = numpy.linspace(0, clock_hz / 2, points)
+    parts = section_parts(caps, 1 / numpy.sinc(hz / clock_hz), hz, clock_hz)
+    return sum(ktc_power(parts[ground]["ktc"], units_ff[ground - 1] * cap_scale, temp_c) for ground in (1, 2))
+
+
 def ota_power(part, inband_rms, units):
     """V^2 at OUT of one OTA position of `units` unit OTAs, its input noise spread flat over the band."""
     if not units >= 1:
