@@ -30,7 +30,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 INSTALLED := $(VENV)/installed
 
-.PHONY: all venv design netlists gds lef views check test signoff lock clean
+.PHONY: all venv design netlists gds lef views tables check test signoff lock clean
 
 all: design netlists gds lef
 
@@ -79,10 +79,15 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 # committed copies of the generated views, which signoff compares with the built ones
 views: all
 	cp $(COEFFICIENTS) $(CAPACITORS) design/
+	$(MAKE) --no-print-directory tables
 	cp $(NETLISTS) cells/
 	$(PYTHON) -m hoybq.symbol --cores $(CORES)
 	@mkdir -p lef
 	cp $(LEFS) lef/
+
+# tables of the design notes, from the committed design files
+tables: | $(INSTALLED)
+	$(PYTHON) -m hoybq.flow.tables --out doc/generated
 
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -75,35 +75,32 @@ The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms ove
 
 The kT/C model was compared on a single damped integrator (1 pF switched, 4 pF integrating, 0.5 pF damping) with the hand result 2 kT (Cs + Cd)/((Ci + Cd)² (1 - a²)), a = Ci/(Ci + Cd), which it matches, and with an ngspice transient of that integrator with ideal switches and a Gaussian noise source of variance kT/C in series with every switched capacitor, drawn anew at every phase boundary with a fixed seed (``tests/test_noise_transient.py``). Over 4000 periods the transient reads 54.6 and 51.6 uVrms for two seeds against the model's 54.1 uVrms, inside a ±26 % tolerance on the power that rejects a factor of 2. That transient builds in the same assumption of one independent kT/C sample per capacitor and phase, so it checks the response and the factor 2, not how the switches share their noise on a common virtual ground.
 
-The whole sections are checked the same way. One ideal-switch transient holds all four sections of ``design/capacitors.toml`` at fast_hot (85 °C, capacitors at 0.9 of their allocated values), each with its input held at 0 and a kT/C source in series with every switched capacitor. The sources are drawn with numpy from a fixed seed, hold one value through each phase and change only while every switch is open. Each output is sampled once a period, after phase 1, for 6000 periods after 200 for start-up, and its variance is compared with what ``noise.section_parts`` gives over 0 to 16 kHz with the output hold divided back out (``test_output_variance_matches_section_parts_and_not_twice_or_half`` in ``tests/test_section_noise.py``). The samples are correlated over a few tens of periods, so 6000 periods hold between 411 (high-pass) and 965 (band-pass) independent samples, and four spreads of the variance give the tolerances below. Every reading lies within 4 % of the model in power, and none would pass against twice or half of it. The file runs in about 26 s on one core.
+The whole sections are checked the same way. One ideal-switch transient holds all four sections of ``design/capacitors.toml`` at fast_hot (85 °C, capacitors at 0.9 of their allocated values), each with its input held at 0 and a kT/C source in series with every switched capacitor. The sources are drawn with numpy from a fixed seed, hold one value through each phase and change only while every switch is open. Each output is sampled once a period, after phase 1, for 6000 periods after 200 for start-up, and its variance is compared with what ``noise.section_parts`` gives over 0 to 16 kHz with the output hold divided back out (``noise.section_sample_power``, and ``test_output_variance_matches_section_parts_and_not_twice_or_half`` in ``tests/test_section_noise.py``). The samples are correlated over a few tens of periods, so 6000 periods hold between 411 (high-pass) and 1012 (band-pass) independent samples, and four spreads of the variance give the tolerances below. The first table is the model of ``design/capacitors.toml``, the second the readings of the test, which it prints (``pytest -rP tests/test_section_noise.py``, run of 24 December 2026). Every reading lies within 7.1 % of the model in power (power ratios of 0.929 to 1.062), and none would pass against twice or half of it. The file ran in 16 s on one core.
 
-.. list-table:: Output noise of each section alone, sampled once a period, fast_hot (uVrms)
+.. include:: generated/section_noise.rst
+
+.. list-table:: Output noise of each section alone in the ideal-switch transient, fast_hot (uVrms, run of 24 December 2026)
    :header-rows: 1
 
    * - section
-     - section_parts
      - transient, seed 1
      - transient, seed 2
      - tolerance on power
-   * - high-pass (F)
-     - 55.72
+   * - high-pass
      - 54.65
-     - 56.42
+     - 56.74
      - ±28 %
-   * - low-pass (F)
-     - 57.49
-     - 57.73
-     - 56.99
+   * - low-pass
+     - 55.65
+     - 55.85
      - ±22 %
-   * - all-pass (F)
-     - 90.69
-     - 92.02
-     - 91.24
+   * - all-pass
+     - 87.42
+     - 93.45
      - ±19 %
-   * - band-pass (E)
-     - 47.29
-     - 47.43
-     - 47.04
+   * - band-pass
+     - 46.34
+     - 46.28
      - ±18 %
 
 Like the model, the series sources give every switched capacitor kT·C of charge in each phase. That is not quite true of the F damping capacitor in phase 1, where F connects Vo to the second virtual ground beside B and so closes a loop through its own OTA. Its switches then see F and B in series, and the charge around that loop has a variance of kT·F·B/(F+B). This charge moves Vo by itself over B, whereas a charge injected in the model moves Vo by itself over F+B, so in the model's terms F's phase-1 charge is kT·F·(F+B)/B rather than kT·F. In the reset of phase 2, F sees only itself and kT·F holds. An ngspice noise analysis of the loop (switch resistance, F and B of the high-pass, the low-pass and the all-pass around an ideal amplifier) agrees with this within 0.1 % and reads 7.3, 12.4 and 16.2 % above the series-source value, against 1 + F/B = 7.4, 12.4 and 16.3 % (``test_f_loop_noise_at_vo_follows_the_loop_charge``). On the built filter, whose four sections are all F-damped, the loop raises the kT/C noise at OUT from 113.26 to 113.64 uVrms, 0.67 % in power (``test_f_loop_raises_the_filter_ktc_noise``), and with the other shares of ``design/capacitors.toml`` the total at fast_hot from 131.63 to 131.96 uVrms. So the per-capacitor model reads 0.25 % low. Neither the model nor the allocation includes this correction.
@@ -117,27 +114,7 @@ Result
 
 No choice meets 115 uVrms. The least noise, 131.6 uVrms at fast_hot, comes from the order high-pass (F), low-pass (F), all-pass (F), band-pass (F), with 173,049 um² of MIM including 10,164 um² of dummy strips and the input hold's 6,900 um², and 21 OTA cores in 9 positions drawing 119.0 uA. So the noise target gives by 16.6 uVrms (14 %), while the MIM area and the OTA current hold. The 150 uVrms row keeps 18.4 uV of margin on this estimate. The 384 choices and the chain model on the best eight run in about 40 s (``hoybq allocate design/coefficients.toml``).
 
-.. list-table:: Noise at OUT, 0.3 to 3.4 kHz, by source (uVrms, ``design/capacitors.toml``)
-   :header-rows: 1
-
-   * - source
-     - tt
-     - fast_hot
-   * - kT/C of the switched capacitors
-     - 98.4
-     - 113.3
-   * - OTA cores
-     - 44.6
-     - 48.7
-   * - VCM divider and buffer (plan's estimate)
-     - 30.4
-     - 35.0
-   * - input hold (its sampling capacitors and OTA)
-     - 26.4
-     - 30.0
-   * - total (RSS)
-     - 115.2
-     - 131.6
+.. include:: generated/noise.rst
 
 The plan expected 80 uVrms of kT/C noise from 225 pF with a generic two-integrator model. Here 236 pF gives 113 uVrms at fast_hot, because the high-Q sections peak their internal noise and the allocation counts every switched capacitor with its own noise response. That alone leaves 20 uVrms (RSS) of the 115 uV target for the OTA, VCM and hold shares, which take 67 uVrms together, so the target needs more MIM area than the chip rule allows.
 
@@ -146,173 +123,19 @@ The input hold
 
 The hold samples IN on one of two capacitors against VCM while the other is flipped around the hold's OTA for the whole period, so its output is valid for a whole period (ping-pong). Each held value carries the kT/C of one sampling, and the hold's OTA noise stays in its output, because the capacitors sample against VCM rather than against the OTA's input. Both reach OUT through the whole cascade, whose response is the same for every section order. The allocation sizes the two capacitors so that the two parts together meet the hold's 30 uVrms share at fast_hot, and counts them and their dummy strips in the MIM area before it sizes the sections' capacitors (``[hold]`` in ``design/capacitors.toml``).
 
-.. list-table:: Input hold (``design/capacitors.toml``)
-   :header-rows: 1
-
-   * - figure
-     - value
-   * - sampling capacitor, each of two
-     - 4488 fF, one cell of 54.645 um
-   * - MIM area with dummy strips
-     - 6900 um²
-   * - kT/C at OUT, fast_hot
-     - 26.48 uVrms
-   * - OTA (one core) at OUT, fast_hot
-     - 14.10 uVrms
-   * - total at OUT, fast_hot and tt
-     - 30.00 and 26.37 uVrms
+.. include:: generated/hold.rst
 
 The kT/C part is the sampled noise of variance kT/C a period, held, through the cascade: 2 kT/(C·fs) times the band integral of |K·sin(x)/x|², which ``test_kt_over_c_at_fast_hot_by_hand`` repeats from the file's capacitor. For a flat response the integral agrees with a quadrature of sin(x)/x squared within 1e-5. The plan's estimate was two capacitors of about 4.4 pF and 5,900 um².
 
 The tables give every capacitor in units of its integrator's unit and in fF, and its cells: whole unit cells plus at most one fractional cell of 1 to 2 units with the unit's perimeter-to-area ratio, on the 5 nm grid. Every capacitor comes within 0.01 % of its ratio. The unit of the first and the second integrator is given with each section.
 
-.. list-table:: 1. High-pass, F-type, units of 575 and 709 fF
-   :header-rows: 1
+.. include:: generated/section_1.rst
 
-   * - capacitor
-     - units
-     - fF
-     - cells
-   * - A
-     - 2.112
-     - 1498
-     - 1 + 31.790 x 16.455 um
-   * - B
-     - 13.550
-     - 9609
-     - 12 + 53.640 x 13.595 um
-   * - C
-     - 3.222
-     - 1853
-     - 2 + 34.060 x 13.680 um
-   * - D
-     - 19.300
-     - 11097
-     - 18 + 37.560 x 13.195 um
-   * - F
-     - 1
-     - 709
-     - 1
-   * - G
-     - 1
-     - 575
-     - 1
-   * - K
-     - 20.329
-     - 14416
-     - 19 + 43.150 x 14.490 um
+.. include:: generated/section_2.rst
 
-.. list-table:: 2. Low-pass, F-type, units of 3988 and 1497 fF
-   :header-rows: 1
+.. include:: generated/section_3.rst
 
-   * - capacitor
-     - units
-     - fF
-     - cells
-   * - A
-     - 3.851
-     - 5766
-     - 2 + 97.965 x 18.795 um
-   * - B
-     - 9.246
-     - 13844
-     - 8 + 56.795 x 21.830 um
-   * - C
-     - 1.721
-     - 6864
-     - 0 + 146.060 x 31.265 um
-   * - D
-     - 4.680
-     - 18664
-     - 3 + 141.560 x 31.485 um
-   * - F
-     - 1.149
-     - 1720
-     - 0 + 49.290 x 23.185 um
-   * - G
-     - 1
-     - 3988
-     - 1
-   * - K
-     - 1
-     - 1497
-     - 1
-
-.. list-table:: 3. All-pass, F-type, units of 5397 and 2794 fF
-   :header-rows: 1
-
-   * - capacitor
-     - units
-     - fF
-     - cells
-   * - A
-     - 5.271
-     - 14722
-     - 4 + 80.050 x 29.485 um
-   * - B
-     - 6.144
-     - 17162
-     - 5 + 66.790 x 31.820 um
-   * - C
-     - 1
-     - 5398
-     - 1
-   * - D
-     - 5.076
-     - 27398
-     - 4 + 81.540 x 47.385 um
-   * - F
-     - 1
-     - 2793
-     - 1
-   * - G
-     - 1
-     - 5398
-     - 1
-   * - I
-     - 6.144
-     - 17162
-     - 5 + 66.790 x 31.820 um
-   * - J
-     - 7.144
-     - 19956
-     - 6 + 66.790 x 31.820 um
-
-.. list-table:: 4. Band-pass, E-type, units of 1335 and 1584 fF
-   :header-rows: 1
-
-   * - capacitor
-     - units
-     - fF
-     - cells
-   * - A
-     - 1.900
-     - 3009
-     - 0 + 104.050 x 19.215 um
-   * - B
-     - 7.595
-     - 12029
-     - 6 + 83.370 x 20.135 um
-   * - C
-     - 1
-     - 1335
-     - 1
-   * - D
-     - 5.417
-     - 7232
-     - 4 + 65.065 x 19.310 um
-   * - E
-     - 3.736
-     - 4987
-     - 2 + 85.320 x 18.040 um
-   * - I
-     - 1
-     - 1584
-     - 1
-   * - L
-     - 2.851
-     - 3806
-     - 1 + 92.490 x 17.750 um
+.. include:: generated/section_4.rst
 
 OTA positions
 -------------
@@ -323,109 +146,7 @@ Each position also gets the load and beta of each phase from the branch table of
 
 The cores come from the chain model (section Settling of the chain). The table gives the cores that settle the chain, the cores after noise has added its own, and the chain model's settling time to 0.1 % of the step and its phase-end error at the final counts, all at the ff/wcs/85 °C crossing with the bias 18.3 % low.
 
-.. list-table:: OTA positions (``design/capacitors.toml``), sN.1 is V1 and sN.2 is Vo of the section at position N
-   :header-rows: 1
-
-   * - position
-     - C_Leff (pF)
-     - beta
-     - phase 1: C_L (pF), beta
-     - phase 2: C_L (pF), beta
-     - charge, phase 1 / 2 (pC)
-     - step (V)
-     - cores for settling
-     - cores
-     - chain model: settling (us), error (%)
-   * - hold
-     - 14.99
-     - 1
-     - 14.99, 1
-     - 14.42, 1
-     - 3.41 / 0.00
-     - 0.232
-     - 1
-     - 1
-     - 11.73, 0.035
-   * - s1.1
-     - 3.49
-     - 0.821
-     - 1.99, 0.821
-     - 1.50, 1
-     - 1.72 / 1.43
-     - 0.155
-     - 1
-     - 1
-     - 12.69, 0.058
-   * - s1.2
-     - 14.14
-     - 0.366
-     - 14.14, 0.366
-     - 7.26, 0.400
-     - 6.65 / 0.00
-     - 0.349
-     - 2
-     - 2
-     - 13.44, 0.088
-   * - s2.1
-     - 12.63
-     - 0.632
-     - 6.86, 0.632
-     - 5.76, 1
-     - 6.77 / 5.49
-     - 0.363
-     - 2
-     - 2
-     - 10.61, 0.014
-   * - s2.2
-     - 56.55
-     - 0.607
-     - 36.59, 0.607
-     - 21.31, 0.902
-     - 30.91 / 19.01
-     - 0.352
-     - 4
-     - 4
-     - 10.13, 0.010
-   * - s3.1
-     - 22.47
-     - 0.717
-     - 7.74, 0.717
-     - 14.72, 1
-     - 9.75 / 14.03
-     - 0.356
-     - 1
-     - 3
-     - 11.02, 0.013
-   * - s3.2
-     - 27.74
-     - 0.239
-     - 27.74, 0.239
-     - 4.60, 1
-     - 13.30 / 0.00
-     - 0.352
-     - 5
-     - 6
-     - 12.58, 0.042
-   * - s4.1
-     - 6.88
-     - 0.568
-     - 8.53, 0.568
-     - 11.30, 0.640
-     - 4.51 / 3.20
-     - 0.343
-     - 1
-     - 1
-     - 12.58, 0.041
-   * - s4.2
-     - 13.77
-     - 0.606
-     - 13.77, 0.606
-     - 5.00, 1
-     - 7.42 / 0.00
-     - 0.337
-     - 1
-     - 1
-     - 11.95, 0.028
+.. include:: generated/positions.rst
 
 Each position is one position OTA of N cores (OTA note, section Position OTAs), which draws N core currents and the current of one bias leg, the unit current that the tree sources into its IBIAS included. With 5.011 uA a core and 1.534 uA a bias leg at fast_hot, the highest of the three corners (``design/ota_unit.toml``, from the ota benches of the signoff run of 24 December 2026 on the extracted cells of one and six cores), the 21 cores in 9 positions draw 21 · 5.011 + 9 · 1.534 = 119.0 uA, against the 140 uA of the plan's supply budget. The first plan placed 21 whole units with a bias leg each, 21 · 6.545 = 137.4 uA at the same corner, so one bias leg a position saves 12 legs and 18.4 uA (13 %). The allocation stops adding cores when the OTA share reaches its 50 uVrms budget, and the saving is left as supply margin. Against the allocation of the hand model alone (the same order with the band-pass E-damped), the chain model chooses F damping for the band-pass and moves a core from the band-pass's V1 (s4.1) to the low-pass's output (s2.2), which now has four, so the cell of four cores ``hoybq_ota_x4`` joins those of one, two, three and six.
 

@@ -12,39 +12,7 @@ The section types keep their structure while the 13 free coefficients move: the 
 
 The optimiser judges its own result before it writes anything. Where the worst margin is below 0 dB or a delay error above the tolerance (``--iterations 1`` gives -0.26 dB and 36 us), it prints its figures, names the miss in one line and exits with 1, leaving ``--out`` unwritten. The plot is written before the coefficients, so a plot that fails leaves no fresh coefficient file either. The specification is refused at load where a number is not finite (a bound of ``nan`` would never be checked), a field is unknown (a misspelt ``min_dB`` would be dropped), or a mask or delay frequency lies at or above half the clock.
 
-.. list-table:: Coefficients, normalised to 100 Hz (``design/coefficients.toml``), with the paper's Table 2 start in parentheses
-   :header-rows: 1
-
-   * - section
-     - a
-     - b
-     - c
-     - d
-     - e
-   * - all-pass
-     - 7.977 (7.8)
-     - 421.879 (408)
-     - 1
-     - 421.879 (408)
-     - -7.977 (-7.8)
-   * - band-pass
-     - 9.738 (15)
-     - 132.762 (160)
-     - 0
-     - 0
-     - 28.930 (30)
-   * - elliptic high-pass
-     - 3.648 (3.6)
-     - 65.506 (70)
-     - 0.481 (0.7)
-     - 6.731 (10)
-     - 0
-   * - elliptic low-pass
-     - 6.180 (8.5)
-     - 388.052 (400)
-     - 0.130 (0.15)
-     - 349.908 (350)
-     - 0
+.. include:: generated/coefficients.rst
 
 Result
 ------
