@@ -125,7 +125,7 @@ The hold samples IN on one of two capacitors against VCM while the other is flip
 
 .. include:: generated/hold.rst
 
-The kT/C part is the sampled noise of variance kT/C a period, held, through the cascade: 2 kT/(C·fs) times the band integral of |K·sin(x)/x|², which ``test_kt_over_c_at_fast_hot_by_hand`` repeats from the file's capacitor. For a flat response the integral agrees with a quadrature of sin(x)/x squared within 1e-5. The plan's estimate was two capacitors of about 4.4 pF and 5,900 um².
+The kT/C part is the sampled noise of variance kT/C a period, held, through the cascade: 2 kT/(C·fs) times the band integral of the squared magnitude of K·sin(x)/x, which ``test_kt_over_c_at_fast_hot_by_hand`` repeats from the file's capacitor. For a flat response the integral agrees with a quadrature of sin(x)/x squared within 1e-5. The plan's estimate was two capacitors of about 4.4 pF and 5,900 um².
 
 The tables give every capacitor in units of its integrator's unit and in fF, and its cells: whole unit cells plus at most one fractional cell of 1 to 2 units with the unit's perimeter-to-area ratio, on the 5 nm grid. Every capacitor comes within 0.01 % of its ratio. The unit of the first and the second integrator is given with each section.
 
@@ -236,18 +236,6 @@ On the cores that the chain model sets (``design/capacitors.toml`` as committed)
      - slow_cold, bias 0.817
      - ff/wcs/85 °C/3.0 V
      - ff/wcs/85 °C/3.0 V, bias 0.817
-tt b1 d0.45 | 420: -0.08866 / 0.09893 (res 0.2828) A=-0.08993 | 830: -0.00616 / 0.13868 (res 2.598) A=-0.00373 | 1300: 0.00588 / 0.06155 (res 1.421) A=+0.00948 | 2000: 0.00881 / 0.07794 (res 1.288) A=+0.02169 | 3950: 0.01208 / -0.08255 (res 0.6591) A=+0.01721
-slow_cold b1 d0.45 | 420: -0.07312 / 0.06750 (res 0.2771) A=-0.07439 | 830: -0.00595 / 0.07852 (res 2.53) A=-0.00352 | 1300: 0.00278 / 0.03853 (res 2.039) A=+0.00638 | 2000: 0.00049 / 0.04311 (res 1.313) A=+0.01337 | 3950: 0.00994 / -0.05197 (res 0.7838) A=+0.01507
-cross b1 d0.45 | 420: -0.08842 / 0.07522 (res 0.35) A=-0.08969 | 830: -0.00716 / 0.11500 (res 2.169) A=-0.00473 | 1300: 0.00484 / 0.04239 (res 1.181) A=+0.00844 | 2000: 0.00705 / 0.08270 (res 1.103) A=+0.01993 | 3950: 0.02097 / -0.08247 (res 0.6051) A=+0.02610
-cross b0.817 d0.45 | 420: -0.09083 / 0.06976 (res 0.3531) A=-0.09210 B=-0.00241 | 830: -0.00780 / 0.06629 (res 2.168) A=-0.00537 B=-0.00064 | 1300: 0.00763 / -0.01108 (res 1.163) A=+0.01123 B=+0.00279 | 2000: 0.02165 / 0.12101 (res 1.292) A=+0.03453 B=+0.01460 | 3950: 0.05888 / -0.16880 (res 0.6888) A=+0.06401 B=+0.03791
-cross b0.817 d0.55 | 420: -0.08754 / 0.06997 (res 0.3906) A=-0.08881 | 830: -0.00727 / 0.11532 (res 1.956) A=-0.00484 | 1300: 0.00434 / 0.04347 (res 1.017) A=+0.00794 | 2000: 0.00530 / 0.07579 (res 0.9842) A=+0.01818 | 3950: 0.01763 / -0.07753 (res 0.6237) A=+0.02276
-cross b0.9 d0.45 | 3950: 0.03522 / -0.11084 (res 0.5179) A=+0.04035 B=+0.01425
-cross b0.6 d0.45 | 830: -0.00943 / -0.32304 (res 1.917) A=-0.00700 B=-0.00227 | 2000: 0.19461 / 0.39473 (res 4.362) A=+0.20749 B=+0.18756 | 3950: 0.26898 / -0.97480 (res 0.7178) A=+0.27411 B=+0.24801
-cross b0.5 d0.45 | 830: -0.00525 / -1.06433 (res 2.849) A=-0.00282 B=+0.00191 | 2000: 0.56947 / 0.61862 (res 31.42) A=+0.58235 B=+0.56242 | 3950: 0.54682 / -2.53850 (res 0.8788) A=+0.55195 B=+0.52585
-cross b0.4 d0.45 | 830: 0.03401 / -3.17473 (res 17.54) A=+0.03644 B=+0.04117 | 2000: 1.44921 / -0.64756 (res 420.6) A=+1.46209 B=+1.44216 | 3950: 1.06585 / -6.59207 (res 2.305) A=+1.07098 B=+1.04488
-tt b1 d0.55 | 2000: 0.00806 / 0.07393 (res 1.181) A=+0.02094
-slow_cold b1 d0.55 | 2000: 0.00006 / 0.04134 (res 1.299) A=+0.01294
-cross b1 d0.55 | 2000: 0.00445 / 0.07170 (res 0.9642) A=+0.01733
 
 Every position now ends phase 1 within 0.058 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.032 and 0.022 %. Each run took 71 to 85 s of CPU for its normal run of 13 periods (``benches/chain.py --corner slow_cold --bias B`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B`` on these capacitors, runs of 24 December 2026).
 

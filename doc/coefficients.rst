@@ -6,7 +6,7 @@ The filter is the cascade of four second-order sections of Cascade Synthesis of 
 Optimisation
 ------------
 
-``hoybq optimise specs/voiceband.toml`` (``bin/hoybq``, or ``python -m hoybq``) works on the analog prototype, as the paper's section 2 does. Each mask frequency f is prewarped to Omega = (2/T) tan(pi f T), where |K(j Omega)| equals |K(z)| at f exactly. A delay target is divided by dOmega/domega = 1 + (Omega T/2)² before it is compared with the analog group delay, since the bilinear transform stretches delay by that factor. The objective is the paper's: the worst amplitude margin, maximised as a min-max term, plus a weighted sum of squared delay errors (0.05 dB of margin for each squared 10 us). The margins include the held response K(z)·sin(x)/x, with x = pi f/fs, because the output pin carries a staircase. The hold's flat delay of T/2 (15.6 us) is not part of the targets.
+``hoybq optimise specs/voiceband.toml`` (``bin/hoybq``, or ``python -m hoybq``) works on the analog prototype, as the paper's section 2 does. Each mask frequency f is prewarped to Omega = (2/T) tan(pi f T), where the magnitude of K(j Omega) equals that of K(z) at f exactly. A delay target is divided by dOmega/domega = 1 + (Omega T/2)² before it is compared with the analog group delay, since the bilinear transform stretches delay by that factor. The objective is the paper's: the worst amplitude margin, maximised as a min-max term, plus a weighted sum of squared delay errors (0.05 dB of margin for each squared 10 us). The margins include the held response K(z)·sin(x)/x, with x = pi f/fs, because the output pin carries a staircase. The hold's flat delay of T/2 (15.6 us) is not part of the targets.
 
 The section types keep their structure while the 13 free coefficients move: the all-pass keeps c = 1, e = -a and d = b, the band-pass c = d = 0, and the elliptic sections e = 0. SLSQP from scipy runs from Table 2 with at most 300 iterations. It stops after 71 iterations and takes about a second. Its last digits depend on the number of BLAS threads (the seventh digit of a and b moves between one thread and two), so the ``hoybq`` package sets one thread for numpy's libraries before it loads them, and the committed file is made that way. ``make`` writes the result to ``build/design/coefficients.toml`` and ``build/optimise/coefficients.png``, and signoff compares that file with the committed one. The plot shows magnitude and delay over the voice band, the passband at a scale where the 0.17 dB margin to the mask shows, and the delay error at each target against its ±10 us bar.
 
