@@ -23,7 +23,7 @@ Position OTAs
 
 A position OTA of N cores is rendered from the unit's template with every core device (input pair, tail, folding sinks, both cascodes and the mirror) drawn with N times the unit's fingers, at the unit's finger width and length. The local bias (nref, nrefc, nleg, pdio, pleg, ncb, nlegb, pcb) is drawn once. The sinks mirror nref and the tail mirrors pdio, so the one unit current at IBIAS sets N times the unit's current in the core, at the unit's current density in every device.
 
-We chose a sizing parameter of one template over N abutted core cells beside one bias cell. Fingers times N keeps the current density exact, since every finger is the unit's finger, and leaves one device of each kind in the schematic, so a transient of a position costs what the unit's does. The input pair stays interleaved ABBA over all its fingers, which abutted cores would break into N separate pairs with their own gradients. One template and one layout generator serve every N, and ``hoybq_ota`` keeps its devices, layout and LEF exactly. The price is the cell's shape, which grows in width only (below). Abutted cores would have allowed stacking in two tiers, and the layout generator can take that on if a section's floorplan needs a squarer cell.
+We chose a sizing parameter of one template over N abutted core cells beside one bias cell. Fingers times N keeps the current density exact, since every finger is the unit's finger, and leaves one device of each kind in the schematic, so a transient of a position costs what the unit's does. The input pair stays one pair of four blocks in the order ABBA with a common centroid (section Layout), while abutted cores would break it into N separate pairs with their own gradients. One template and one layout generator serve every N, and ``hoybq_ota`` keeps its devices, layout and LEF exactly. The price is the cell's shape, which grows in width only (below). Abutted cores would have allowed stacking in two tiers, and the layout generator can take that on if a section's floorplan needs a squarer cell.
 
 .. list-table:: Position OTA cells (``make`` builds each, signoff judges each)
    :header-rows: 1
@@ -215,7 +215,7 @@ With OUT at VCM the folding sinks sit only 74 to 83 mV above their saturation vo
 Layout
 ------
 
-``layout/hoybq_ota.py`` draws every position OTA from the same sizing file and takes its wiring from the rendered netlist (``-rd cell=hoybq_ota_xN`` picks the cell). Every device is an IHP PCell (nmosHV, pmosHV). The two NMOS rows share a routing channel, and so do the two PMOS rows inside one n-well. The input pair is interleaved ABBA over all its fingers. Core devices grow in finger count, so the rows grow in width while the height stays 27.8 um. The cell sits in a closed p+ ring on VSS, and the n-well in a closed n+ ring on VDD. Ports are labelled on metal in the top cell, with INP, INN and IBIAS reaching the left edge and OUT the right edge. The LEF of each cell (``lef/``) gives these pins and the cell's size.
+``layout/hoybq_ota.py`` draws every position OTA from the same sizing file and takes its wiring from the rendered netlist (``-rd cell=hoybq_ota_xN`` picks the cell). Every device is an IHP PCell (nmosHV, pmosHV). The two NMOS rows share a routing channel, and so do the two PMOS rows inside one n-well. The input pair is drawn as four blocks side by side in the upper PMOS row, in_p, in_n, in_n and in_p from left to right (ABBA). Each block is one PCell of half its device's fingers, 4N fingers and 20N um of width for N cores, so the two halves share a centroid along the row, but their fingers are not interleaved within a block. The OTA layout issue redraws the pair. Core devices grow in finger count, so the rows grow in width while the height stays 27.8 um. The cell sits in a closed p+ ring on VSS, and the n-well in a closed n+ ring on VDD. Ports are labelled on metal in the top cell, with INP, INN and IBIAS reaching the left edge and OUT the right edge. The LEF of each cell (``lef/``) gives these pins and the cell's size.
 
 Performance
 -----------
