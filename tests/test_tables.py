@@ -6,7 +6,7 @@ import pytest
 
 from conftest import one_line
 from hoybq import design
-from hoybq.flow import allocate, noise, tables
+from hoybq.flow import allocate, check, noise, specification, tables
 
 ROOT = design.ROOT
 GENERATED = ROOT / "doc" / "generated"
@@ -81,43 +81,72 @@ def test_section_tables_follow_the_file(fresh):
             assert float(femtofarads) == pytest.approx(entry[name]["ff"], abs=0.5)
 
 
-def test_band_pass_is_f_damped_with_its_own_units(fresh):
-    text = (fresh / "section_4.rst").read_text(encoding="utf-8")
-    assert ".. list-table:: 4. Band-pass, F-type, units of 1612 and 1891 fF" in text
-    found = {row[0]: row[1:] for row in rows(text)[1:]}
-    assert "E" not in found and found["F"] == ["1.3102", "2478", "0 + 69.040 x 23.855 um"]
-    assert found["C"] == ["1", "1612", "1"]
+def test_damping_is_the_file_own(fresh):
+    for entry in allocate.read(CAPACITORS)["section"]:
+        text = (fresh / f"section_{entry['position']}.rst").read_text(encoding="utf-8")
+        other = {"E": "F", "F": "E"}[entry["damping"]]
+        names = [row[0] for row in rows(text)[1:]]
+        assert f", {entry['damping']}-type, " in text and entry["damping"] in names and other not in names
+
+
+def numbers(cell):
+    return [float(item) for item in re.findall(r"-?\d+(?:\.\d+)?", cell)]
 
 
 def test_positions_follow_the_file(fresh):
-    found = rows((fresh / "positions.rst").read_text(encoding="utf-8"))
-    assert found[1] == ["hold", "14.99", "1", "14.99, 1", "14.42, 1", "3.41 / 0.00", "0.232", "1", "1", "11.73, 0.035"]
-    assert found[5] == ["s2.2", "56.55", "0.607", "36.59, 0.607", "21.31, 0.902", "30.91 / 19.01", "0.352", "4", "4",
-                        "10.13, 0.010"]
-    assert [row[0] for row in found[1:]] == [entry["position"] for entry in allocate.read(CAPACITORS)["ota"]]
+    found = rows((fresh / "positions.rst").read_text(encoding="utf-8"))[1:]
+    positions = allocate.read(CAPACITORS)["ota"]
+    assert [row[0] for row in found] == [entry["position"] for entry in positions]
+    for row, entry in zip(found, positions):
+        read = [value for cell in row[1:] for value in numbers(cell)]
+        wanted = [entry["c_leff_pf"], entry["beta"], entry["c_load_pf"][0], entry["beta_phase"][0],
+                  entry["c_load_pf"][1], entry["beta_phase"][1], *entry["charge_pc"], entry["step_v"],
+                  entry["settle_units"], entry["units"], entry["settle_us"], entry["settle_error_pct"]]
+        assert read == pytest.approx(wanted, abs=0.0051), row[0]
 
 
 def test_noise_and_hold_follow_the_file(fresh):
-    assert rows((fresh / "noise.rst").read_text(encoding="utf-8"))[-1] == ["total (RSS)", "115.2", "131.6"]
-    hold = rows((fresh / "hold.rst").read_text(encoding="utf-8"))
-    assert hold[1] == ["sampling capacitor, each of two", "4488 fF, one cell of 54.645 um"]
-    assert hold[-1] == ["total at OUT, fast_hot and tt", "30.00 and 26.37 uVrms"]
+    table = allocate.read(CAPACITORS)
+    found = rows((fresh / "noise.rst").read_text(encoding="utf-8"))[1:]
+    assert [row[0] for row in found][-1] == "total (RSS)"
+    for row, source in zip(found, allocate.NOISE_SOURCES):
+        assert numbers(row[1] + " " + row[2]) == pytest.approx(
+            [table["noise_uvrms"]["tt"][source], table["noise_uvrms"]["fast_hot"][source]], abs=0.051)
+    hold = [numbers(row[1]) for row in rows((fresh / "hold.rst").read_text(encoding="utf-8"))[1:]]
+    wanted = [[table["hold"]["sample_ff"], table["hold"]["side_um"]], [table["hold"]["area_um2"]],
+              [table["hold"]["ktc_uvrms"]], [table["hold"]["ota_uvrms"]],
+              [table["noise_uvrms"]["fast_hot"]["hold"], table["noise_uvrms"]["tt"]["hold"]]]
+    for read, values in zip(hold, wanted):
+        assert read == pytest.approx(values, abs=0.51)
+    assert len(hold) == len(wanted)
 
 
 def test_section_noise_is_the_model_of_each_section(fresh):
-    found = rows((fresh / "section_noise.rst").read_text(encoding="utf-8"))
-    assert [row[:2] for row in found[1:]] == [["high-pass", "F"], ["low-pass", "F"], ["all-pass", "F"],
-                                              ["band-pass", "F"]]
-    _, caps, units_ff = allocate.capacitors(allocate.read(CAPACITORS))[3]
-    power = noise.section_sample_power(caps, units_ff, 32e3, 85.0, 0.9)
-    assert float(found[4][2]) == pytest.approx(math.sqrt(power) * 1e6, abs=0.005)
+    found = rows((fresh / "section_noise.rst").read_text(encoding="utf-8"))[1:]
+    table = allocate.read(CAPACITORS)
+    assert [row[1] for row in found] == [entry["damping"] for entry in table["section"]]
+    for row, (name, caps, units_ff) in zip(found, allocate.capacitors(table)):
+        assert row[0] == tables.hyphenated(name)
+        power = noise.section_sample_power(caps, units_ff, 32e3, 85.0, 0.9)
+        assert float(row[2]) == pytest.approx(math.sqrt(power) * 1e6, abs=0.005)
 
 
 def test_coefficients_give_the_start_where_it_moved(fresh):
+    found = rows((fresh / "coefficients.rst").read_text(encoding="utf-8"))[1:]
+    _, _, sections = check.load_coefficients(COEFFICIENTS)
+    starts = {section["name"]: section for section in specification.load(SPEC).sections}
+    assert [row[0].split()[-1] for row in found] == [tables.hyphenated(section["name"]) for section in sections]
+    for row, section in zip(found, sections):
+        for cell, key in zip(row[1:], "abcde"):
+            start = starts[section["name"]][key]
+            wanted = [section[key]] if section[key] == start else [section[key], start]
+            assert numbers(cell) == pytest.approx(wanted, abs=5e-4), (section["name"], key)
+
+
+def test_an_all_pass_keeps_its_fixed_coefficients_bare(fresh):
     found = rows((fresh / "coefficients.rst").read_text(encoding="utf-8"))
-    assert found[1] == ["all-pass", "7.977 (7.8)", "421.879 (408)", "1", "421.879 (408)", "-7.977 (-7.8)"]
-    assert found[2][0] == "band-pass" and found[2][3:5] == ["0", "0"]
-    assert found[3][0] == "elliptic high-pass" and found[3][5] == "0"
+    row = next(row for row in found if row[0] == "all-pass")
+    assert row[3] == "1" and "(" in row[1] and "(" in row[2]
 
 
 # formatting
