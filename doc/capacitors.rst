@@ -236,8 +236,62 @@ On the cores that the chain model sets (``design/capacitors.toml`` as committed)
      - slow_cold, bias 0.817
      - ff/wcs/85 °C/3.0 V
      - ff/wcs/85 °C/3.0 V, bias 0.817
+   * - hold
+     - 135.9
+     - 0.00065
+     - 0.0039
+     - 0.0052
+     - 0.023
+   * - s1.1
+     - 79.0
+     - 0.0011
+     - 0.0063
+     - 0.0088
+     - 0.038
+   * - s1.2
+     - 221.3
+     - 0.0016
+     - 0.0097
+     - 0.013
+     - 0.058
+   * - s2.1
+     - 360.6
+     - 0.00022
+     - 0.0014
+     - 0.0019
+     - 0.0095
+   * - s2.2
+     - 344.8
+     - 0.00022
+     - 0.0013
+     - 0.0017
+     - 0.0072
+   * - s3.1
+     - 349.0
+     - 0.00014
+     - 0.0017
+     - 0.0012
+     - 0.010
+   * - s3.2
+     - 343.9
+     - 0.00049
+     - 0.0055
+     - 0.0036
+     - 0.032
+   * - s4.1
+     - 321.2
+     - 0.00042
+     - 0.0052
+     - 0.0034
+     - 0.031
+   * - s4.2
+     - 305.8
+     - 0.00029
+     - 0.0037
+     - 0.0025
+     - 0.022
 
-Every position now ends phase 1 within 0.058 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.032 and 0.022 %. Each run took 71 to 85 s of CPU for its normal run of 13 periods (``benches/chain.py --corner slow_cold --bias B`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B`` on these capacitors, runs of 24 December 2026).
+Every position now ends phase 1 within 0.058 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.032 and 0.022 %. The step is the one at slow_cold, and the other conditions move it by at most 0.1 mV. Each run took 45 to 59 s of CPU for its normal run of 13 periods and 3.5 to 4.8 minutes on two cores (``benches/chain.py --corner slow_cold --bias B`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B`` with B of 1 and 0.817, on ``design/capacitors.toml`` and the benches of commit 0848692, runs of 24 December 2026).
 
 The chain model
 ~~~~~~~~~~~~~~~
