@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import numpy
@@ -145,6 +146,24 @@ def test_reference_is_the_product_of_the_sections():
     assert whole == pytest.approx(parts, rel=1e-12)
     # the four inverting sections give the passband's gain with its own sign
     assert 20 * math.log10(abs(whole)) == pytest.approx(8.39361, abs=1e-4)
+
+
+def test_reference_phase_of_a_small_low_pass_by_hand():
+    # A = B = D = 1 and C = E = G = 0.5. From the branch table, with V1 as it stands at the end of phase 1:
+    #   vg1: D (1 - z^-1) V1 = -(C + E (1 - z^-1)) Vo - G Vin   (C and G dump in phase 1, E unswitched)
+    #   vg2: B (1 - z^-1) Vo = A z^-1 V1                       (A samples V1 in phase 2, dumps in phase 1)
+    # At a quarter of the clock z^-1 = -j, so V1 = (j - 1) Vo and -2 Vo = -(1 + 0.5j) Vo - 0.5 Vin, which
+    # gives Vo / Vin = 0.5 / (1 - 0.5j) = 0.4 + 0.2j, a phase of +26.57 degrees.
+    caps = dict.fromkeys("ABCDEFGHIJKL", 0.0)
+    caps.update(A=1.0, B=1.0, D=1.0, C=0.5, E=0.5, G=0.5)
+    quarter = CLOCK_HZ / 4
+    hand = 0.4 + 0.2j
+    gain = tones.reference([("low-pass", caps)], quarter)
+    assert math.degrees(cmath.phase(gain)) == pytest.approx(math.degrees(math.atan2(0.2, 0.4)), abs=1e-9)
+    assert abs(gain) == pytest.approx(abs(hand), rel=1e-12, abs=0)
+
+    # two in cascade: 0.12 + 0.16j, twice the phase
+    assert tones.reference([("first", caps), ("second", caps)], quarter) == pytest.approx(hand * hand, abs=1e-12)
 
 
 def test_reference_refuses_half_the_clock():
