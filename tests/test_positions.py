@@ -69,8 +69,75 @@ def test_symbol_command_refuses_one_core(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-# loads of each phase against the drawn capacitors
-def test_phase_loads_by_hand():
+# loads of each phase
+FIRST = {"A": 1.0, "B": 2.0, "C": 0.5, "D": 2.0, "E": 0.5, "F": 1.0, "G": 1.0, "I": 0.5, "J": 1.0, "K": 0.5,
+         "L": 1.0}
+SECOND = {"A": 1.0, "B": 1.0, "C": 1.0, "D": 1.0, "E": 0.5, "F": 0.0, "G": 2.0, "I": 1.0, "J": 0.5, "K": 1.0,
+          "L": 0.5}
+# unit of each integrator in fF: the first section's two, then the second's
+UNITS_FF = [100.0, 200.0, 50.0, 100.0]
+# a fast unit, so that one core settles every position and only the loads matter
+FAST_OTA = {"tail": 10e-6, "gm": 100e-6, "bias_low": 1.0}
+
+
+def small_cascade():
+    caps_list = [dict.fromkeys(fl.NAMES, 0.0) | FIRST, dict.fromkeys(fl.NAMES, 0.0) | SECOND]
+    return {entry["name"]: entry for entry in allocate.positions(caps_list, UNITS_FF, 32000.0, FAST_OTA)}
+
+
+def loads_and_betas(position):
+    """Load (fF) and beta of phase 1, then of phase 2."""
+    return [value for figure in position["phases"] for value in (figure["load"], figure["beta"])]
+
+
+def test_phase_loads_of_a_small_cascade_by_hand():
+    # Units: D, C, E, G and L of the first section are 100 fF a unit, B, A, F, I, J and K 200 fF; the
+    # second section's are 50 and 100 fF. Load = what the output drives besides its integrating capacitor,
+    # plus that capacitor times (1 - beta). Beta = the integrating capacitor over all on the virtual ground.
+    found = small_cascade()
+    pin = allocate.PIN_LOAD / 1e-15
+
+    # hold: the first section's inputs, G, I, K, L in phase 1 and J, K, L in phase 2, at beta 1
+    assert loads_and_betas(found["hold"]) == pytest.approx([400.0, 1.0, 400.0, 1.0], rel=1e-12)
+    assert found["hold"]["c_leff"] == pytest.approx(600e-15, rel=1e-12, abs=0)
+
+    # s1.1, D = 200 fF in feedback. Phase 1: D, C, E, G, L on vg1 (500 fF), beta 0.4, nothing else on V1,
+    # load 200 * 0.6 = 120. Phase 2: D, E, L (350 fF), beta 4/7, A samples V1, load 200 + 200 * 3/7.
+    assert loads_and_betas(found["s1.1"]) == pytest.approx([120.0, 0.4, 200.0 + 600.0 / 7, 4 / 7], rel=1e-12)
+    # lumped: A and D (1 - beta) at the phase-1 beta
+    assert found["s1.1"]["c_leff"] == pytest.approx(320e-15, rel=1e-12, abs=0)
+
+    # s1.2, B = 400 fF in feedback. Phase 1: B, A, F, I, J, K on vg2 (1200 fF), beta 1/3; on Vo C and E
+    # (100), F (200) and the second section's G (100), I (100), K (100) and L (25): 625 + 400 * 2/3.
+    # Phase 2: B and K on vg2 (500 fF), beta 0.8; on Vo E (50) and the second's J (50), K, L: 225 + 400 * 0.2.
+    assert loads_and_betas(found["s1.2"]) == pytest.approx([625.0 + 800.0 / 3, 1 / 3, 305.0, 0.8], rel=1e-12)
+    # lumped: C, E, F, every input branch of the second section and B (1 - beta)
+    assert found["s1.2"]["c_leff"] == pytest.approx((100.0 + 200.0 + 375.0 + 800.0 / 3) * 1e-15, rel=1e-12, abs=0)
+
+    # s2.2, the last output, B = 100 fF. Phase 1: 450 fF on vg2, beta 2/9; C (50), E (25) and the pin.
+    # Phase 2: B and K (200 fF), beta 0.5; E and the pin.
+    assert loads_and_betas(found["s2.2"]) == pytest.approx(
+        [75.0 + pin + 700.0 / 9, 2 / 9, 25.0 + pin + 50.0, 0.5], rel=1e-12)
+    assert found["s2.2"]["c_leff"] == pytest.approx((75.0 + pin + 700.0 / 9) * 1e-15, rel=1e-12, abs=0)
+
+    # switched and held parts of s1.2: C, F and the second's G and I are reset in phase 2; E, K and L stay,
+    # and B moves by the step in phase 1
+    figures = found["s1.2"]["phases"]
+    assert [figures[0]["switched"], figures[0]["held"]] == pytest.approx([450.0, 175.0 + 400.0], rel=1e-12)
+    assert [figures[1]["switched"], figures[1]["held"]] == pytest.approx([50.0, 175.0], rel=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:last_v1_pin_load in signoff/pending")
+def test_pin_loads_the_last_output_and_not_its_v1():
+    # s2.1, D = 50 fF in feedback: D, C, E, G, L on vg1 (250 fF), beta 0.2, load 40 fF; phase 2 D, E, L
+    # (100 fF), beta 0.5, A (100) and 25. The pin hangs on OUT, so it belongs to s2.2 alone.
+    found = small_cascade()
+    assert loads_and_betas(found["s2.1"]) == pytest.approx([40.0, 0.2, 125.0, 0.5], rel=1e-12)
+    assert found["s2.1"]["c_leff"] == pytest.approx(140e-15, rel=1e-12, abs=0)
+
+
+# loads of each phase in the committed file against its own capacitors
+def test_committed_phase_loads_agree_with_their_capacitors():
     table = allocate.read(design.ROOT / "design/capacitors.toml")
     sections = {entry["name"]: entry for entry in table["section"]}
     found = {entry["position"]: entry for entry in table["ota"]}
