@@ -14,6 +14,9 @@ PROBES = {
     "integrator_model_takes_one_capacitor":
         "tests/test_allocate.py::test_ktc_model_of_a_damped_integrator_agrees_with_the_hand_calculation",
     "no_command_lists_nothing": "tests/test_optimise.py::test_command_line_dispatch",
+    "reference_conjugated": "tests/test_tones.py::test_reference_phase_of_a_small_low_pass_by_hand",
+    "phase_load_without_feedback": "tests/test_positions.py::test_phase_loads_of_a_small_cascade_by_hand",
+    "ota_noise_without_direct_term": "tests/test_noise_model.py::test_first_ota_share_by_hand",
 }
 SKIPPED = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache")
 
