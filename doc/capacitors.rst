@@ -71,7 +71,7 @@ Allocation
 
 The capacitors on one virtual ground can all be scaled by one factor without changing the transfer function. For each integrator i, the allocation computes the kT/C noise power n_i at OUT for a unit of 1 fF and its area a_i. Every switched capacitor (A, C, F, G, I, J) injects 2 kT C of charge per period into its virtual ground, which reaches OUT through that ground's charge response, the sections after it and the output's sin(x)/x, integrated over 0.3 to 3.4 kHz. The unit capacitor of integrator i is then set in proportion to sqrt(n_i/a_i), which gives the least total noise for a given area, and no unit goes below 20 fF. The estimate is made at fast_hot, 85 °C with capacitors at 0.9 of typical.
 
-The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms over the band at fast_hot, from ``design/ota_unit.toml``), spread flat over the band. At each virtual ground it is integrated like a charge on the switched capacitance there and also appears directly at its own output. N unit OTAs in parallel divide its power by N. The VCM buffer and the input hold add the plan's estimates of 35 and 30 uVrms until those cells exist.
+The OTAs' own noise is the input-referred density of the unit OTA (8.2 uVrms over the band at fast_hot, from ``design/ota_unit.toml``), spread flat over the band. At each virtual ground it is integrated like a charge on the switched capacitance there and also appears directly at its own output. N unit OTAs in parallel divide its power by N. On a small cascade the share of the first OTA agrees with a hand calculation by charge conservation (``test_first_ota_share_by_hand``). That of the second does not, because the model adds its direct part outside the section's loop, which takes Vo back to zero at DC (``test_second_ota_share_by_hand``, miss ota_noise_second_integrator). The VCM buffer and the input hold add the plan's estimates of 35 and 30 uVrms until those cells exist.
 
 The kT/C model was compared on a single damped integrator (1 pF switched, 4 pF integrating, 0.5 pF damping) with the hand result 2 kT (Cs + Cd)/((Ci + Cd)² (1 - a²)), a = Ci/(Ci + Cd), which it matches, and with an ngspice transient of that integrator with ideal switches and a Gaussian noise source of variance kT/C in series with every switched capacitor, drawn anew at every phase boundary with a fixed seed (``tests/test_noise_transient.py``). Over 4000 periods the transient reads 54.6 and 51.6 uVrms for two seeds against the model's 54.1 uVrms, inside a ±26 % tolerance on the power that rejects a factor of 2. That transient builds in the same assumption of one independent kT/C sample per capacitor and phase, so it checks the response and the factor 2, not how the switches share their noise on a common virtual ground.
 
@@ -596,7 +596,7 @@ At the design point (bias 0.817) the model is 2 to 6 % slow, and ``test_settling
 The accuracy that the error budget needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Settling error acts like a small error in the capacitor ratios, so what matters is the gain error it leaves in the cascade against the settling share of the error budget, 0.03 dB. ``benches/tones.py`` measures it. It runs the deck of the chain bench (the hold and the four sections with their position OTAs, ideal capacitors, the MOS switches, an ideal full-period hold of IN in front and 5 pF on OUT) with one full-level tone a run (0.354 V peak), from the VCVS network's periodic steady state. It samples OUT at the end of each phase 1 and fits the tone's complex gain by least squares, together with a constant, the 2nd to 5th harmonics (as sampled) and the designed poles of every section as damped sinusoids, so the fit can begin 12 periods after the start. The record is the shortest multiple of 16 periods (64 at least) whose fit matrix has a condition number of 100 or less, 112 periods at 420 Hz, 80 at 830 Hz and 64 elsewhere, and a fit above 1000 is refused. The error is the fitted gain against K(z) of the same capacitors. A run costs 4.0 to 5.6 s of CPU a period on the schematic. Gear integration at reltol 1e-5 and maxstep 50 ns, as in the chain bench.
+Settling error acts like a small error in the capacitor ratios, so what matters is the gain error it leaves in the cascade against the settling share of the error budget, 0.03 dB. ``benches/tones.py`` measures it. It runs the deck of the chain bench (the hold and the four sections with their position OTAs, ideal capacitors, the MOS switches, an ideal full-period hold of IN in front and 5 pF on OUT) with one full-level tone a run (0.354 V peak), from the VCVS network's periodic steady state. It samples OUT at the end of each phase 1 and fits the tone's complex gain by least squares, together with a constant, the 2nd to 5th harmonics (as sampled) and the designed poles of every section as damped sinusoids, so the fit can begin 12 periods after the start. The record is the shortest multiple of 16 periods (64 at least) whose fit matrix has a condition number of 100 or less, 112 periods at 420 Hz, 80 at 830 Hz and 64 elsewhere, and a fit above 1000 is refused. The error is the fitted gain against K(z) of the same capacitors, whose phase on a small low-pass at a quarter of the clock is checked by hand (``test_reference_phase_of_a_small_low_pass_by_hand``). A run costs 4.0 to 5.6 s of CPU a period on the schematic. Gear integration at reltol 1e-5 and maxstep 50 ns, as in the chain bench.
 
 The same deck with VCVS amplifiers and ideal switches is the second simulation of the fit. At a gain of 1e6 it reads K(z) within 0.00042 dB and 0.001° at all five tones, from its steady state and from rest alike (fit from period 12). At the chain bench's gain of 1e5 it reads up to 0.0039 dB low at 2000 Hz, which scales as 1/A and is the finite gain's own error. With the gain set to the OTA's 89.5 dB it reads +0.0013, -0.0024, -0.0036, -0.0129 and -0.0051 dB at 420, 830, 1300, 2000 and 3950 Hz, the finite-gain part of the transistor deck's error.
 
