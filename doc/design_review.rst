@@ -124,7 +124,7 @@ Two checks of ours at transistor level changed the plan: the cascade settles as 
      - The hold, s1.2, s2.2 and s3.2 settle as one chain in phase 1, far slower than each alone, and s2.2's phase-1 load was lumped with a capacitor that hangs on it only in phase 2.
      - high
      - Loads, beta and delivered charge of each phase from the sections' branch table; a transistor-level chain bench driven by a full-level sine from its steady state; a chain model in the allocation, with the settling accuracy from the error budget.
-     - Built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml``. ``test_phase_loads_of_a_small_cascade_by_hand`` holds the loads and betas of each phase and C_Leff that the allocation's code gives for a small cascade of round capacitors to a hand calculation from the branch table, and ``test_committed_phase_loads_agree_with_their_capacitors`` checks the committed file against its own capacitors. The last section's V1 is given the 5 pF of OUT as well (miss last_v1_pin_load). The chain model (``hoybq/flow/chain_model.py``) sets the cores of the eight best choices, and reads the chain bench's time to 0.1 % within 2 to 6 % at the crossing (``test_settling_times_agree_with_the_chain_bench_within_10_percent``). On its cores the chain bench leaves at most 0.058 % at the ff/wcs/85 °C crossing with the least bias, against 0.176 % before, with the same 21 cores (capacitor design note, Settling of the chain).
+     - Built. ``c_load_pf``, ``beta_phase`` and ``charge_pc`` in ``design/capacitors.toml``. ``test_phase_loads_of_a_small_cascade_by_hand`` holds the loads and betas of each phase and C_Leff that the allocation's code gives for a small cascade of round capacitors to a hand calculation from the branch table, and ``test_committed_phase_loads_agree_with_their_capacitors`` checks the committed file against its own capacitors. The pin's 5 pF loads the last section's output alone, not its V1 (``test_pin_loads_the_last_output_and_not_its_v1``). The chain model (``hoybq/flow/chain_model.py``) sets the cores of the eight best choices, and reads the chain bench's time to 0.1 % within 2 to 6 % at the crossing (``test_settling_times_agree_with_the_chain_bench_within_10_percent``). On its cores the chain bench leaves at most 0.058 % at the ff/wcs/85 °C crossing with the least bias, against 0.176 % before, with the same 21 cores (capacitor design note, Settling of the chain).
    * - M2
      - An all-pass section with 9 unit OTAs cost 2.1 s of CPU a period, and 5.6 times more finger-split as Magic extracts.
      - high

@@ -127,7 +127,6 @@ def test_phase_loads_of_a_small_cascade_by_hand():
     assert [figures[1]["switched"], figures[1]["held"]] == pytest.approx([50.0, 175.0], rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:last_v1_pin_load in signoff/pending")
 def test_pin_loads_the_last_output_and_not_its_v1():
     # s2.1, D = 50 fF in feedback: D, C, E, G, L on vg1 (250 fF), beta 0.2, load 40 fF; phase 2 D, E, L
     # (100 fF), beta 0.5, A (100) and 25. The pin hangs on OUT, so it belongs to s2.2 alone.

@@ -326,7 +326,7 @@ def positions(caps_list, units_ff, clock_hz, ota):
         for ground, beta, load, node in ((1, beta1, load1, before * v1), (2, beta2, load2, before * vo)):
             step = float((numpy.abs(node) * step_of).max())
             units, time = settle_units(step, beta, load * noise.FEMTO, ota, phase)
-            figures = phase_figures(caps, (unit1, unit2), ground, after, after_units, pin)
+            figures = phase_figures(caps, (unit1, unit2), ground, after, after_units, pin if ground == 2 else 0.0)
             found.append({"name": f"s{index + 1}.{ground}", "section": index, "ground": ground, "beta": beta,
                           "c_leff": load * noise.FEMTO, "step": step, "phases": figures,
                           "charges": phase_charges(figures, node, clock_hz, hz),
