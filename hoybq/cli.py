@@ -29,3 +29,7 @@ def library(prog):
     """The entry of a module that has no command line of its own."""
     print(f"{prog}: a library module with no command line; bin/hoybq runs the design flow", file=sys.stderr)
     return 2
+
+
+if __name__ == "__main__":
+    sys.exit(library("hoybq.cli"))

@@ -1,8 +1,9 @@
 """The clock's period from the specification, and its duty limits, non-overlap gap and edges from the
 clock design file."""
 import dataclasses
+import sys
 
-from hoybq import design
+from hoybq import cli, design
 from hoybq.flow import specification
 
 SPEC = design.ROOT / "specs" / "voiceband.toml"
@@ -47,3 +48,7 @@ def load(spec=SPEC, path=CLOCK):
         if timing.phase(duty) <= edge:
             raise design.DesignError(f"{where}: a gap of {gap * 1e6:g} us leaves no phase at duty {duty:g}")
     return timing
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.clock"))

@@ -2,7 +2,10 @@ import json
 import math
 import os
 import pathlib
+import sys
 import tomllib
+
+from hoybq import cli
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
@@ -182,3 +185,7 @@ def resistor(entry, here):
     if bends > most:
         raise DesignError(f"{here}: b = {bends} is above the kit's {kind}_maxB of {most}")
     return {"type": kind, "w": width, "l": length, "b": bends}
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.design"))

@@ -6,10 +6,11 @@ is a transconductance that saturates at its tail current, with its own capacitan
 """
 import dataclasses
 import math
+import sys
 
 import numpy
 
-from hoybq import clock
+from hoybq import cli, clock
 from hoybq.flow.fleischer_laker import BRANCHES
 
 TIMING = clock.load()
@@ -314,3 +315,7 @@ class Chain:
         return {amp.position: {"error": float(error[column]), "step": float(steps[column]),
                                "settle_time": float(late[column])}
                 for column, amp in enumerate(self.amps)}
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.flow.chain_model"))

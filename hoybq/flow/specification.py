@@ -1,7 +1,8 @@
 """The filter specification: clock, amplitude mask, delay targets and the sections with their starting K(p)."""
 import dataclasses
+import sys
 
-from hoybq import design
+from hoybq import cli, design
 
 SECTION_TYPES = ("allpass", "bandpass", "elliptic")
 COEFFICIENTS = ("a", "b", "c", "d", "e")
@@ -98,3 +99,7 @@ def _entries(table, key, where):
     if not isinstance(entries, list) or not entries:
         raise design.DesignError(f"{where}: missing [[{key}]] entries")
     return entries
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.flow.specification"))

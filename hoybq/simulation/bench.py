@@ -3,6 +3,7 @@ import os
 import pathlib
 
 import numpy
+import sys
 
 from hoybq import cli, design
 from hoybq.simulation import spice
@@ -82,3 +83,7 @@ def conditions(args, cell, bench):
     netlist = pathlib.Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
     vdd = spice.number(signoff_setting("SIGNOFF_VDD"), "signoff", "SIGNOFF_VDD")
     return header, netlist, vdd, signoff_setting("SIGNOFF_DIR")
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.bench"))

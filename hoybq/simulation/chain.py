@@ -13,6 +13,7 @@ import pathlib
 import resource
 
 import numpy
+import sys
 
 from hoybq import cli, design, netlist
 from hoybq.flow import allocate, chain_model, noise
@@ -566,3 +567,7 @@ def settle_times(phases, settled, steps, tolerance):
             time = settle_time(data[:, 0], data[:, column + 1], rise, values[column], tolerance * steps[column])
             longest[column] = max(longest[column], time)
     return longest
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.chain"))

@@ -1,7 +1,10 @@
 """Figures taken from simulated waveforms and sweeps."""
 import math
+import sys
 
 import numpy
+
+from hoybq import cli
 
 
 TURN_BACK = 0.1
@@ -184,3 +187,7 @@ def last_rise(time, values, level):
     if k == len(values):
         raise MeasureError(f"waveform ends at {values[-1]:.4g}, below {level:.4g}")
     return _crossing(time[k - 1], values[k - 1], time[k], values[k], level)
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.measure"))

@@ -1,5 +1,9 @@
 """Phase-end samples of a switched-capacitor transient and their error against a reference run."""
+import sys
+
 import numpy
+
+from hoybq import cli
 
 
 class SettlingError(Exception):
@@ -55,3 +59,7 @@ def phase_end_error(samples, reference, skip):
     if step == 0:
         raise SettlingError("the reference never moves from one phase end to the next")
     return error, step
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.settling"))

@@ -4,8 +4,9 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
-from hoybq import design
+from hoybq import cli, design
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -152,3 +153,7 @@ def figures(output):
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.spice"))
