@@ -80,7 +80,7 @@ build/lef/%.lef: build/gds/%.gds layout/*.py build/cells/%.spice
 views: all
 	cp $(COEFFICIENTS) $(CAPACITORS) design/
 	cp $(NETLISTS) cells/
-	$(PYTHON) -m hoybq.symbol --cores $(CORES)
+	$(PYTHON) -m hoybq.symbol --cores $(CORES) --out cells/symbols/hoybq_bias.sym
 	@mkdir -p lef
 	cp $(LEFS) lef/
 

@@ -42,15 +42,17 @@ def report(values):
 def main(argv=None):
     parser = cli.Parser(prog="benches/chain.py")
     chain.add_condition_arguments(parser)
-    parser.add_argument("--gap", type=float, default=chain.GAP * 1e6, help="non-overlap gap in us")
-    parser.add_argument("--frequency", type=float, help="Hz; the loudest frequency of the allocation if not given")
+    parser.add_argument("--gap", type=cli.finite, default=chain.GAP * 1e6, help="non-overlap gap in us")
+    parser.add_argument("--frequency", type=cli.finite, help="Hz; the loudest frequency of the allocation if not given")
     parser.add_argument("--periods", type=int, help="periods to measure; half a cycle and one if not given")
-    parser.add_argument("--capacitors", default="design/capacitors.toml")
-    parser.add_argument("--sizing", default=design.SIZING)
-    parser.add_argument("--setting", choices=sorted(SETTINGS), default="accurate")
-    parser.add_argument("--reltol", type=float, help="in place of the setting's")
-    parser.add_argument("--maxstep", type=float, help="s, in place of the setting's")
-    parser.add_argument("--band", type=float, default=0.1, help="settling band in %% of the step for settle_us")
+    parser.add_argument("--capacitors", default="design/capacitors.toml",
+                        help="allocation that gives the capacitors and the cores of every position")
+    parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the position OTAs from")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="accurate",
+                        help="reltol and maxstep of the transistor runs (default accurate)")
+    parser.add_argument("--reltol", type=cli.finite, help="in place of the setting's")
+    parser.add_argument("--maxstep", type=cli.finite, help="s, in place of the setting's")
+    parser.add_argument("--band", type=cli.finite, default=0.1, help="settling band in %% of the step for settle_us")
     parser.add_argument("--dir", help="run folder of this worker")
     try:
         args = parser.parse_args(argv)

@@ -157,14 +157,15 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist of that cell, rendered from design/sizing.toml if not given")
     parser.add_argument("--stability-only", action="store_true",
                         help="skip the operating point, which needs the device names of the schematic")
-    parser.add_argument("--dir", default="build/bench/ota_margins")
+    parser.add_argument("--dir", default="build/bench/ota_margins",
+                        help="run folder, one subfolder a cell and corner (default build/bench/ota_margins)")
     try:
         args = parser.parse_args(argv)
         names = args.corner or list(spice.corners())
         table = {name: spice.corner(name) for name in names}
         ota_bench.position_cell(args.cell)
         if args.netlist:
-            cell = pathlib.Path(args.netlist).read_text()
+            cell = design.text(args.netlist)
         else:
             cell = netlist.render(args.cell, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
         results = {name: run_corner(table[name], cell, pathlib.Path(args.dir) / args.cell / name,

@@ -140,7 +140,7 @@ def ota_text(path, cell):
     """The OTA netlist from a file, or rendered from design/sizing.toml."""
     if path is None:
         return netlist.render(cell, design.ROOT / "design" / "sizing.toml", design.ROOT / "cells")
-    text = pathlib.Path(path).read_text()
+    text = design.text(path)
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
         raise BenchError(f"{path} defines no .subckt {cell}, give its cell with --cell")
     return text
@@ -195,7 +195,7 @@ def report(setting, counts, devices, cost, errors, step, compare):
 
 def main(argv=None):
     parser = cli.Parser(prog="benches/sc_integrator.py")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="corner of the limits file (default tt)")
     parser.add_argument("--cell", default="hoybq_ota", help="position OTA cell, hoybq_ota or hoybq_ota_xN")
     parser.add_argument("--netlist", help="OTA netlist, for example an extracted one; "
                                           "rendered from design/sizing.toml if not given")
@@ -203,12 +203,16 @@ def main(argv=None):
                                                              "for the reference run too")
     parser.add_argument("--compare-merge", action="store_true",
                         help="run the OTA netlist unmerged and merged, against one reference")
-    parser.add_argument("--setting", choices=sorted(SETTINGS), default="default")
-    parser.add_argument("--reltol", type=float)
-    parser.add_argument("--maxstep", type=float, help="s")
-    parser.add_argument("--tstep", type=float, help="s")
-    parser.add_argument("--periods", type=int, nargs=2, default=(20, 120))
-    parser.add_argument("--dir", default="build/bench/sc_integrator")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="default",
+                        help="reltol, maxstep and tstep of the runs under test")
+    parser.add_argument("--reltol", type=cli.finite, help="in place of the setting's")
+    parser.add_argument("--maxstep", type=cli.finite, help="s, in place of the setting's")
+    parser.add_argument("--tstep", type=cli.finite, help="s, in place of the setting's")
+    parser.add_argument("--periods", type=int, nargs=2, default=(20, 120),
+                        help="periods of a short and a long run, which give the CPU time a period; the "
+                             "long one gives the phase-end error (default 20 120)")
+    parser.add_argument("--dir", default="build/bench/sc_integrator",
+                        help="run folder (default build/bench/sc_integrator)")
     try:
         args = parser.parse_args(argv)
         short, long = sorted(args.periods)

@@ -92,20 +92,21 @@ def figures(frequency, record, tag, sections, poles, level):
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
     chain.add_condition_arguments(parser)
-    parser.add_argument("--frequency", type=float, nargs="+", default=list(FREQUENCIES), help="Hz, one or more")
-    parser.add_argument("--level", type=float, default=allocate.INPUT_PEAK, help="V peak of the tone at IN")
+    parser.add_argument("--frequency", type=cli.finite, nargs="+", default=list(FREQUENCIES), help="Hz, one or more")
+    parser.add_argument("--level", type=cli.finite, default=allocate.INPUT_PEAK, help="V peak of the tone at IN")
     parser.add_argument("--ideal", action="store_true", help="the VCVS deck with ideal switches instead")
-    parser.add_argument("--vcvs-gain", type=float, default=chain.VCVS_GAIN, help="gain of the VCVS amplifiers")
+    parser.add_argument("--vcvs-gain", type=cli.finite, default=chain.VCVS_GAIN, help="gain of the VCVS amplifiers")
     parser.add_argument("--periods", type=int, help="periods fitted after the skipped ones; by default the "
                         "shortest well-conditioned record of each tone")
     parser.add_argument("--skip", type=int, default=tones.SKIP, help="periods left out of the fit at the start")
     parser.add_argument("--sections", type=int, nargs="+", help="cascade positions to run alone, all if not given")
-    parser.add_argument("--capacitors", default="design/capacitors.toml")
-    parser.add_argument("--sizing", default=design.SIZING)
-    parser.add_argument("--reltol", type=float, help="in place of the deck's own")
-    parser.add_argument("--maxstep", type=float, help="s, in place of the deck's own")
-    parser.add_argument("--rshunt", type=float, help="ohm from every node of the transistor deck to ground")
-    parser.add_argument("--cshunt", type=float, help="F from every node of the transistor deck to ground")
+    parser.add_argument("--capacitors", default="design/capacitors.toml",
+                        help="allocation that gives the capacitors and the cores of every position")
+    parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the position OTAs from")
+    parser.add_argument("--reltol", type=cli.finite, help="in place of the deck's own")
+    parser.add_argument("--maxstep", type=cli.finite, help="s, in place of the deck's own")
+    parser.add_argument("--rshunt", type=cli.finite, help="ohm from every node of the transistor deck to ground")
+    parser.add_argument("--cshunt", type=cli.finite, help="F from every node of the transistor deck to ground")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one a tone")
     parser.add_argument("--dir", help="run folder of this worker")
     parser.add_argument("--refit", action="store_true",
@@ -150,6 +151,8 @@ def main(argv=None):
                                     gain=args.vcvs_gain, ideal_setting=setting if args.ideal else chain.IDEAL,
                                     shunts=shunts)
             where = folder / f"{label(frequency)}hz"
+            if args.refit:
+                tones.earlier_run(where, args.ideal)
             if args.ideal:
                 jobs[frequency] = (ideal_tone, bench, args.skip, records[frequency], where, args.refit)
             else:

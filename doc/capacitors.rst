@@ -1,7 +1,7 @@
 Capacitors
 ==========
 
-Each of the four sections is a Fleischer-Laker biquad (Fleischer and Laker, A family of active switched capacitor biquad building blocks, 1979), with its capacitors named A to L as in the reference paper's Table 4 (Cascade Synthesis of Switched-Capacitor Filters with Optimization, section 5). ``hoybq allocate design/coefficients.toml`` turns the optimised coefficients into capacitor values in units, picks the section order and the damping type of every section, sizes the unit capacitor of every integrator, splits every capacitor into unit cells, and counts the unit OTAs at every position. It writes ``design/capacitors.toml``, and ``make`` runs it after the optimiser. It first checks the coefficients against the specification (``--spec``, by default ``specs/voiceband.toml``) as ``hoybq check`` does, and refuses coefficients that miss the mask or the delays or have other section types. It prints the MIM area, the noise at fast_hot and tt and the OTA current, each beside its limit or target and marked met or missed. Where no order and damping choice can be built, it names the last choice tried and the section and capacitor that came out negative.
+Each of the four sections is a Fleischer-Laker biquad (Fleischer and Laker, A family of active switched capacitor biquad building blocks, 1979), with its capacitors named A to L as in the reference paper's Table 4 (Cascade Synthesis of Switched-Capacitor Filters with Optimization, section 5). ``hoybq allocate design/coefficients.toml`` turns the optimised coefficients into capacitor values in units, picks the section order and the damping type of every section, sizes the unit capacitor of every integrator, splits every capacitor into unit cells, and counts the unit OTAs at every position. It writes ``build/design/capacitors.toml`` unless ``--out`` names another file, and ``make`` runs it after the optimiser. It first checks the coefficients against the specification (``--spec``, by default ``specs/voiceband.toml``) as ``hoybq check`` does, and refuses coefficients that miss the mask or the delays or have other section types. It prints the MIM area, the noise at fast_hot and tt and the OTA current, each beside its limit or target and marked met or missed. Where no order and damping choice can be built, it names the last choice tried and the section and capacitor that came out negative.
 
 The biquad
 ----------

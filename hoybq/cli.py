@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 
@@ -11,6 +12,18 @@ class Parser(argparse.ArgumentParser):
 
     def error(self, message):
         raise UsageError(f"{self.prog}: {message}")
+
+
+def finite(text):
+    """The type of every float option. nan and inf are refused here, at the option, because a comparison with
+    nan is never true and would slip past every later check."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number, not {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite number, not {text!r}")
+    return value
 
 
 def fail(prog, error, status=1):

@@ -9,6 +9,9 @@ from hoybq import cli
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
+# the design flow's own outputs, relative to where it runs; make views alone writes the committed copies
+BUILT_COEFFICIENTS = "build/design/coefficients.toml"
+BUILT_CAPACITORS = "build/design/capacitors.toml"
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 DEVICE_TYPES = ("nmos", "pmos")
 RESISTOR_TYPES = ("rppd",)
@@ -34,25 +37,40 @@ def load(path):
     if not path.is_file():
         raise DesignError(f"{path}: no such design file")
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+        table = tomllib.loads(text(path))
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from error
     finite(table, shown(path))
     return table
 
 
-def finite(value, where, name=""):
+def text(path):
+    """A text file's contents, refused in one line where they are not UTF-8."""
+    path = pathlib.Path(path)
+    data = path.read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise DesignError(f"{path}: line {line}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+
+
+def finite(value, where, name="", position=None):
     """Refuse nan and inf anywhere in a design table, because a comparison with nan is never true and a
     bound of nan would never be checked."""
     if isinstance(value, dict):
         for key, item in value.items():
             finite(item, where, f"{name}.{key}" if name else key)
     elif isinstance(value, list):
-        for index, item in enumerate(value):
-            finite(item, where, f"{name}[{index + 1}]")
+        for index, item in enumerate(value, 1):
+            # an entry of an array of tables is named as the readers name it, [[mask]] 1 for the first
+            if isinstance(item, dict):
+                finite(item, f"{where} [[{name}]] {index}")
+            else:
+                finite(item, where, name, index)
     elif isinstance(value, float) and not math.isfinite(value):
-        raise DesignError(f"{where}: field {name} is {value}, not a finite number")
+        field = f"value {position} of field {name}" if position else f"field {name}"
+        raise DesignError(f"{where}: {field} is {value}, not a finite number")
 
 
 def only(table, known, where):

@@ -81,10 +81,12 @@ def render(cell, sizing_path=design.SIZING, template_folder=design.ROOT / "cells
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq.netlist")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
-    parser.add_argument("--sizing", default="design/sizing.toml")
-    parser.add_argument("--templates", default="cells")
-    parser.add_argument("--out", default="cells")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS),
+                        help=f"cells to render, hoybq_ota_xN among them (default {' '.join(sorted(CELLS))})")
+    parser.add_argument("--sizing", default="design/sizing.toml", help="device sizes (default design/sizing.toml)")
+    parser.add_argument("--templates", default="cells", help="folder of the jinja2 templates (default cells)")
+    parser.add_argument("--out", default="build/cells",
+                        help="folder to write CELL.spice into (default build/cells; make views copies to cells)")
     try:
         args = parser.parse_args(argv)
         texts = {cell: render(cell, args.sizing, args.templates) for cell in args.cells}

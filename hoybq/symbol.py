@@ -64,8 +64,10 @@ def position_symbol(unit_text, cores):
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq.symbol")
-    parser.add_argument("--sizing", default=design.SIZING)
-    parser.add_argument("--out", default="cells/symbols/hoybq_bias.sym")
+    parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the netlists from")
+    parser.add_argument("--out", default="build/symbols/hoybq_bias.sym",
+                        help="bias cell symbol to write (default build/symbols/hoybq_bias.sym; make views "
+                             "writes cells/symbols)")
     parser.add_argument("--cores", type=int, nargs="*", default=[],
                         help="write a symbol beside --out for the position OTA of each of these core counts")
     try:
@@ -81,6 +83,7 @@ def main(argv=None):
                 cell, text = position_symbol(unit_text, cores)
                 subckt_ports(netlist.render(cell, args.sizing), cell)
                 texts[pathlib.Path(args.out).parent / f"{cell}.sym"] = text
+        pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         for path, text in texts.items():
             path.write_text(text)
     except (cli.UsageError, design.DesignError, OSError) as error:

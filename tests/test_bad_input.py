@@ -46,12 +46,12 @@ def spec_fails(tmp_path, capsys, text, pattern):
 
 # numbers that are not finite
 @pytest.mark.parametrize("old, new, pattern", [
-    ("hz = 420.0\nmax_db = -29.5", "hz = 420.0\nmax_db = nan", r"\S*spec\.toml: field mask\[1\]\.max_db is nan, not a finite number$"),
-    ("min_db = 6.45", "min_db = -inf", r"\S*spec\.toml: field mask\[2\]\.min_db is -inf, not a finite number$"),
+    ("hz = 420.0\nmax_db = -29.5", "hz = 420.0\nmax_db = nan", r"\S*spec\.toml \[\[mask\]\] 1: field max_db is nan, not a finite number$"),
+    ("min_db = 6.45", "min_db = -inf", r"\S*spec\.toml \[\[mask\]\] 2: field min_db is -inf, not a finite number$"),
     ("clock_hz = 32000.0", "clock_hz = inf", r"\S*spec\.toml: field clock_hz is inf, not a finite number$"),
     ("delay_tolerance_us = 10.0", "delay_tolerance_us = inf", r"\S*spec\.toml: field delay_tolerance_us is inf"),
-    ("us = 685.0", "us = nan", r"\S*spec\.toml: field delay\[3\]\.us is nan"),
-    ("b = 160.0", "b = +inf", r"\S*spec\.toml: field section\[2\]\.b is inf"),
+    ("us = 685.0", "us = nan", r"\S*spec\.toml \[\[delay\]\] 3: field us is nan"),
+    ("b = 160.0", "b = +inf", r"\S*spec\.toml \[\[section\]\] 2: field b is inf"),
 ], ids=["nan bound", "minus inf bound", "inf clock", "inf tolerance", "nan delay", "inf coefficient"])
 def test_a_specification_with_a_number_that_is_not_finite_is_refused(tmp_path, capsys, old, new, pattern):
     spec_fails(tmp_path, capsys, changed(SPEC, old, new), pattern)
@@ -61,13 +61,39 @@ def test_coefficients_and_capacitors_with_a_number_that_is_not_finite_are_refuse
     coefficients = written(tmp_path, "coefficients.toml", changed(COEFFICIENTS, "unit_hz = 100.0", "unit_hz = nan"))
     check_fails(capsys, SPEC, coefficients, r"\S*coefficients\.toml: field unit_hz is nan, not a finite number$")
     coefficients.write_text(re.sub(r"(?m)^a = \S+", "a = inf", COEFFICIENTS.read_text(), count=1))
-    check_fails(capsys, SPEC, coefficients, r"\S*coefficients\.toml: field section\[1\]\.a is inf")
+    check_fails(capsys, SPEC, coefficients, r"\S*coefficients\.toml \[\[section\]\] 1: field a is inf")
     capacitors = written(tmp_path, "capacitors.toml", re.sub(r"\bff = [\d.]+", "ff = nan", CAPACITORS.read_text(), count=1))
-    with pytest.raises(design.DesignError, match=r"capacitors\.toml: field section\[1\]\.A\.ff is nan"):
+    with pytest.raises(design.DesignError, match=r"capacitors\.toml \[\[section\]\] 1: field A\.ff is nan"):
         allocate.read(capacitors)
     capacitors.write_text(re.sub(r"unit_ff = \[[\d.]+", "unit_ff = [inf", CAPACITORS.read_text(), count=1))
-    with pytest.raises(design.DesignError, match=r"field section\[1\]\.unit_ff\[1\] is inf"):
+    with pytest.raises(design.DesignError, match=r"capacitors\.toml \[\[section\]\] 1: value 1 of field unit_ff is inf, not a finite number$"):
         allocate.read(capacitors)
+
+
+# files that are not UTF-8
+def latin1(tmp_path, name, source):
+    """A copy of source with a Latin-1 comment at its end, and the number of that line."""
+    path = tmp_path / name
+    path.write_bytes(source.read_bytes() + "# r\u00e9sum\u00e9\n".encode("latin-1"))
+    return path, source.read_text().count("\n") + 1
+
+
+def test_a_design_file_that_is_not_utf8_is_refused(tmp_path, capsys):
+    spec, line = latin1(tmp_path, "spec.toml", SPEC)
+    check_fails(capsys, spec, COEFFICIENTS, rf"\S*spec\.toml: line {line}: byte 0xe9 is not UTF-8 text$")
+    coefficients, line = latin1(tmp_path, "coefficients.toml", COEFFICIENTS)
+    check_fails(capsys, SPEC, coefficients, rf"\S*coefficients\.toml: line {line}: byte 0xe9 is not UTF-8 text$")
+    capacitors, line = latin1(tmp_path, "capacitors.toml", CAPACITORS)
+    with pytest.raises(design.DesignError, match=rf"capacitors\.toml: line {line}: byte 0xe9 is not UTF-8 text$"):
+        allocate.read(capacitors)
+
+
+def test_a_bench_netlist_that_is_not_utf8_is_refused(tmp_path, capsys):
+    netlist, line = latin1(tmp_path, "bias.spice", ROOT / "cells" / "hoybq_bias.spice")
+    folder = tmp_path / "run"
+    assert bias_bench.main(["--corner", "tt", "--netlist", str(netlist), "--dir", str(folder)]) == 1
+    one_line(capsys.readouterr().err, rf"^bias bench failed: \S*bias\.spice: line {line}: byte 0xe9 is not UTF-8 text$")
+    assert not folder.exists()
 
 
 def test_nan_in_the_unit_ota_and_the_sizing_is_refused(tmp_path):
@@ -101,6 +127,17 @@ def test_require_positive_refuses_infinity():
     with pytest.raises(design.DesignError, match=r"here: field 'x' must be a finite number, not nan"):
         design.require_positive({"x": float("nan")}, "x", "here")
     assert design.require_positive({"x": 1e300}, "x", "here") == 1e300
+
+
+# one name for an entry of an array of tables, counted from 1
+@pytest.mark.parametrize("entry, hz, field", [(1, "420.0", "max_db"), (2, "830.0", "min_db")], ids=["first", "second"])
+def test_a_mask_entry_has_one_name_in_every_message(tmp_path, capsys, entry, hz, field):
+    old = re.search(rf"hz = {hz}\n{field} = \S+", SPEC.read_text()).group()
+    name = rf"\S*spec\.toml \[\[mask\]\] {entry}: "
+    check_fails(capsys, written(tmp_path, "spec.toml", changed(SPEC, old, f"hz = {hz}\n{field} = nan")), COEFFICIENTS,
+                name + rf"field {field} is nan, not a finite number$")
+    check_fails(capsys, written(tmp_path, "spec.toml", changed(SPEC, old, old + "\nmax_dB = 1.0")), COEFFICIENTS,
+                name + r"unknown field 'max_dB'")
 
 
 # fields that no reader takes
@@ -276,7 +313,7 @@ def test_crossing_temperatures_at_the_models_limits_read(tmp_path):
 
 @pytest.mark.parametrize("arguments, pattern", [
     (["--corner", "tt", "--temp", "-300"], r"temp = -300 C lies outside the models' -40 to 125 C$"),
-    (["--corner", "tt", "--temp", "nan"], r"temp must be a finite number, not 'nan'$"),
+    (["--corner", "tt", "--temp", "nan"], r"argument --temp: must be a finite number, not 'nan'$"),
     (["--process", "tt", "--temp", "27", "--vdd", "0"], r"vdd must be positive, not 0$"),
     (["--process", "nokit", "--temp", "27", "--vdd", "3.3"], r"process must be one of"),
 ], ids=["below absolute zero", "nan", "no supply", "unknown process"])

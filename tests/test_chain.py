@@ -429,6 +429,8 @@ def test_measured_periods_cover_half_a_cycle():
     (["--duty", "0.65"], "duty must lie in 0.4 to 0.6, not 0.65"),
     (["--bias", "0"], "bias must be positive, not 0"),
     (["--bias", "-0.8"], "bias must be positive, not -0.8"),
+    (["--bias", "inf"], "argument --bias: must be a finite number, not 'inf'$"),
+    (["--gap", "nan"], "argument --gap: must be a finite number, not 'nan'$"),
     (["--gap", "7.1"], "leaves no phase 1"),
     (["--frequency", "20000"], "frequency must lie between"),
     (["--corner", "tt", "--process", "ff"], "not both"),

@@ -242,7 +242,34 @@ def test_command_line_fails_in_one_line(tmp_path, capsys):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("X1 d g s b sg13_hv_nmos w=abc l=1u\n")
     assert merge.main([str(garbled), str(tmp_path / "out.spice")]) == 1
-    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: line 1: X1: w=abc is not a number")
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: \S*garbled\.spice: line 1: X1: w=abc is not a number$")
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("text", ["R1 a b 1k\nC1 b 0 1p\n", "", "* comments only\n"],
+                         ids=["resistors only", "empty", "comments only"])
+def test_a_netlist_without_a_mos_device_is_refused(tmp_path, capsys, text):
+    netlist = tmp_path / "plain.spice"
+    netlist.write_text(text)
+    assert merge.main([str(netlist), str(tmp_path / "out.spice")]) == 1
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: \S*plain\.spice: no MOS device \(sg13_hv_nmos, "
+                                      r"sg13_hv_pmos, sg13_lv_nmos, sg13_lv_pmos\) to merge$")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_one_mos_device_is_enough(tmp_path, capsys):
+    netlist = tmp_path / "one.spice"
+    netlist.write_text(f"R1 a b 1k\nX1 fl INP tail VDD {FINGER}\n")
+    assert merge.main([str(netlist), str(tmp_path / "out.spice")]) == 0
+    assert capsys.readouterr().out == "devices_before = 1\ndevices_after = 1\n"
+    assert (tmp_path / "out.spice").read_text() == netlist.read_text()
+
+
+def test_a_netlist_that_is_not_utf8_is_refused(tmp_path, capsys):
+    netlist = tmp_path / "latin1.spice"
+    netlist.write_bytes(f"X1 fl INP tail VDD {FINGER}\n* r\u00e9sistance\n".encode("latin-1"))
+    assert merge.main([str(netlist), str(tmp_path / "out.spice")]) == 1
+    one_line(capsys.readouterr().err, r"^hoybq\.simulation\.merge: \S*latin1\.spice: line 2: byte 0xe9 is not UTF-8 text$")
     assert not (tmp_path / "out.spice").exists()
 
 

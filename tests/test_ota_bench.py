@@ -209,7 +209,7 @@ CASES = design.ROOT / "tests" / "cases"
      r"corner 'bad_vdd': vdd must be a number, not '3.3V'"),
     (["--corner", "bad_process", "--limits", str(CASES / "limits_bad_corners.toml")],
      r"corner 'bad_process': process must be one of tt, ss, ff, sf, fs, not 'nokit'"),
-    (["--process", "ff", "--temp", "85", "--vdd", "3.3V"], r"vdd must be a number, not '3.3V'"),
+    (["--process", "ff", "--temp", "85", "--vdd", "3.3V"], r"argument --vdd: must be a number, not '3.3V'$"),
     (["--process", "ff", "--temp", "85"], r"--process needs --temp and --vdd"),
     (["--corner", "tt", "--process", "ff"], r"give --corner or --process, not both"),
     (["--nosuch"], r"unrecognized arguments: --nosuch"),

@@ -246,6 +246,10 @@ def test_all_pass_alone_stays_in_its_swing_at_one_volt():
     (["--process", "ff", "--temp", "85"], "needs --temp and --vdd"),
     (["--level", "0"], "--level must be positive"),
     (["--bias", "-1"], "bias must be positive"),
+    (["--bias", "inf"], "argument --bias: must be a finite number, not 'inf'$"),
+    (["--level", "inf"], "argument --level: must be a finite number, not 'inf'$"),
+    (["--cshunt", "inf"], "argument --cshunt: must be a finite number, not 'inf'$"),
+    (["--rshunt=-inf"], "argument --rshunt: must be a finite number, not '-inf'$"),
     (["--duty", "0.3"], "duty must lie"),
     (["--sections", "5"], "--sections must name"),
     (["--periods", "18", "--frequency", "2000"], "18 samples cannot fit 19 parameters"),
@@ -260,6 +264,15 @@ def test_all_pass_alone_stays_in_its_swing_at_one_volt():
 def test_bad_input_fails_in_one_line_before_any_run(arguments, problem, tmp_path, capsys):
     assert bench.main([*arguments, "--dir", str(tmp_path)]) == 1
     one_line(capsys.readouterr().err, problem)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("deck, data", [(["--ideal"], "steady.txt"), ([], "deck/chain.txt")],
+                         ids=["ideal", "transistor"])
+def test_refit_without_an_earlier_run_says_so(deck, data, tmp_path, capsys):
+    assert bench.main([*deck, "--refit", "--frequency", "2000", "--dir", str(tmp_path)]) == 1
+    one_line(capsys.readouterr().err, rf"^benches/tones\.py: --refit: no earlier run in \S*2000hz \({data}"
+                                      rf" is missing\), so run once without --refit$")
     assert not any(tmp_path.iterdir())
 
 

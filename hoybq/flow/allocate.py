@@ -635,15 +635,19 @@ def checked(spec_path, coefficients_path):
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq allocate")
-    parser.add_argument("coefficients", nargs="?", default="design/coefficients.toml")
-    parser.add_argument("--spec", default="specs/voiceband.toml")
-    parser.add_argument("--out", default="design/capacitors.toml")
+    parser.add_argument("coefficients", nargs="?", default=design.BUILT_COEFFICIENTS,
+                        help=f"coefficients to map (default {design.BUILT_COEFFICIENTS}, from hoybq optimise)")
+    parser.add_argument("--spec", default="specs/voiceband.toml",
+                        help="specification that the coefficients must meet (default specs/voiceband.toml)")
+    parser.add_argument("--out", default=design.BUILT_CAPACITORS,
+                        help=f"allocation to write (default {design.BUILT_CAPACITORS})")
     try:
         args = parser.parse_args(argv)
         clock, unit, sections = checked(args.spec, args.coefficients)
         ota = unit_ota()
         mim = quantise.kit_mim()
         best, tried = search(sections, clock, unit, ota, mim)
+        pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         pathlib.Path(args.out).write_text(text(args.coefficients, sections, best, tried, ota))
     except (cli.UsageError, design.DesignError, AllocationError, quantise.QuantiseError, noise.NoiseError,
             OSError) as error:

@@ -106,8 +106,10 @@ def misses(spec, sampled, staircase, delay):
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq check")
-    parser.add_argument("spec", nargs="?", default="specs/voiceband.toml")
-    parser.add_argument("--coefficients", default="design/coefficients.toml")
+    parser.add_argument("spec", nargs="?", default="specs/voiceband.toml",
+                        help="specification (default specs/voiceband.toml)")
+    parser.add_argument("--coefficients", default=design.BUILT_COEFFICIENTS,
+                        help=f"coefficients to judge (default {design.BUILT_COEFFICIENTS}, from hoybq optimise)")
     try:
         args = parser.parse_args(argv)
         spec = specification.load(args.spec)

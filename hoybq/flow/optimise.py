@@ -12,6 +12,7 @@ from hoybq import cli, design
 from hoybq.flow import specification
 
 ITERATIONS = 300
+PLOT = "build/optimise/coefficients.png"
 DELAY_WEIGHT = 0.05  # dB of margin traded for one squared tolerance of delay error
 FREE = {"allpass": ("a", "b"), "bandpass": ("a", "b", "e"), "elliptic": ("a", "b", "c", "d")}
 
@@ -198,10 +199,12 @@ def plot(spec, sections, path):
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq optimise")
-    parser.add_argument("spec")
-    parser.add_argument("--out", default="design/coefficients.toml")
-    parser.add_argument("--plot", default="build/optimise/coefficients.png")
-    parser.add_argument("--iterations", type=int, default=ITERATIONS)
+    parser.add_argument("spec", help="specification, for example specs/voiceband.toml")
+    parser.add_argument("--out", default=design.BUILT_COEFFICIENTS,
+                        help=f"coefficients to write (default {design.BUILT_COEFFICIENTS})")
+    parser.add_argument("--plot", default=PLOT, help=f"response plot to write (default {PLOT})")
+    parser.add_argument("--iterations", type=int, default=ITERATIONS,
+                        help=f"most SLSQP iterations (default {ITERATIONS})")
     try:
         args = parser.parse_args(argv)
         if args.iterations < 1:
@@ -222,6 +225,7 @@ def main(argv=None):
                                 f"error {delay:.3f} us against {spec.delay_tolerance_us:g} us), so "
                                 f"{args.out} is not written")
         plot(spec, sections, args.plot)
+        pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         pathlib.Path(args.out).write_text(coefficients_text(args.spec, spec, sections, args.iterations))
     except (cli.UsageError, design.DesignError, OptimiseError, OSError) as error:
         return cli.fail("hoybq optimise", error)

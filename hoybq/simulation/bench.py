@@ -34,14 +34,14 @@ def read_columns(path, count):
 def add_condition_arguments(parser):
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--process", help="run outside signoff at these conditions, with --temp and --vdd")
-    parser.add_argument("--temp", help="with --corner, replaces the corner's temperature")
-    parser.add_argument("--vdd", help="with --corner, replaces the corner's supply")
+    parser.add_argument("--temp", type=cli.finite, help="with --corner, replaces the corner's temperature")
+    parser.add_argument("--vdd", type=cli.finite, help="with --corner, replaces the corner's supply")
     parser.add_argument("--res", help="with --process, the resistor corner (typ, wcs, bcs)")
     parser.add_argument("--seed", type=int, help="draw this mismatch sample (1 or more)")
-    parser.add_argument("--limits", default=spice.LIMITS)
+    parser.add_argument("--limits", default=spice.LIMITS, help="limits file whose corners --corner names")
     parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the netlist from")
     parser.add_argument("--netlist", help="a netlist to simulate in place of one rendered from the sizing")
-    parser.add_argument("--dir", default=None)
+    parser.add_argument("--dir", help="run folder of this worker; build/bench/BENCH/CORNER if not given")
 
 
 def signoff_setting(name):
@@ -59,7 +59,7 @@ def conditions(args, cell, bench):
         if args.process:
             if args.temp is None or args.vdd is None:
                 raise cli.UsageError(f"{prog}: --process needs --temp and --vdd")
-            corner = {"name": f"{args.process}_{args.res or 'typ'}_{args.temp}C_{args.vdd}V",
+            corner = {"name": f"{args.process}_{args.res or 'typ'}_{args.temp:g}C_{args.vdd:g}V",
                       "process": args.process, "res": args.res or "typ", "cap": args.res or "typ",
                       "temp": args.temp, "vdd": args.vdd, "limits": "command line"}
         else:
@@ -69,18 +69,18 @@ def conditions(args, cell, bench):
             for field in ("temp", "vdd"):
                 if getattr(args, field) is not None:
                     corner[field] = getattr(args, field)
-                    corner["name"] += f"_{field}{getattr(args, field)}"
+                    corner["name"] += f"_{field}{getattr(args, field):g}"
         if args.seed is not None:
             corner["name"] += f"_seed{args.seed}"
         header = spice.corner_header(corner, args.seed)
         vdd = spice.number(corner["vdd"], "corner", "vdd")
         if args.netlist:
-            netlist = pathlib.Path(args.netlist).read_text()
+            netlist = design.text(args.netlist)
         else:
             netlist = hoybq_netlist.render(cell, args.sizing)
         return header, netlist, vdd, args.dir or f"build/bench/{bench}/{corner['name']}"
-    header = pathlib.Path(signoff_setting("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(signoff_setting("SIGNOFF_NETLIST")).read_text()
+    header = design.text(signoff_setting("SIGNOFF_HEADER"))
+    netlist = design.text(signoff_setting("SIGNOFF_NETLIST"))
     vdd = spice.number(signoff_setting("SIGNOFF_VDD"), "signoff", "SIGNOFF_VDD")
     return header, netlist, vdd, signoff_setting("SIGNOFF_DIR")
 

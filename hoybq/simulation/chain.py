@@ -196,10 +196,10 @@ def add_condition_arguments(parser):
     parser.add_argument("--corner", help="a corner of the limits file (tt, slow_cold, fast_hot)")
     parser.add_argument("--process", help="run at these conditions instead, with --temp and --vdd")
     parser.add_argument("--res", help="with --process, the resistor and capacitor corner (typ, wcs, bcs)")
-    parser.add_argument("--temp", type=float, help="C, with --process")
-    parser.add_argument("--vdd", type=float, help="V, with --process")
-    parser.add_argument("--bias", type=float, default=1.0, help="unit current scale, 0.817 the bias tree's least")
-    parser.add_argument("--duty", type=float, default=DUTY, help="CLK duty, phase 1 is the short phase")
+    parser.add_argument("--temp", type=cli.finite, help="C, with --process")
+    parser.add_argument("--vdd", type=cli.finite, help="V, with --process")
+    parser.add_argument("--bias", type=cli.finite, default=1.0, help="unit current scale, 0.817 the bias tree's least")
+    parser.add_argument("--duty", type=cli.finite, default=DUTY, help="CLK duty, phase 1 is the short phase")
 
 
 def condition(args, prog):

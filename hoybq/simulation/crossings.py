@@ -1,6 +1,5 @@
 """The bias bench at the CI corners and the crossings, over temperature and mismatch samples."""
 import concurrent.futures
-import pathlib
 import sys
 
 from hoybq import cli, design
@@ -67,15 +66,16 @@ def extremes(rows):
 def main(argv=None):
     parser = cli.Parser(prog="hoybq.simulation.crossings")
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples, seeds 1 to N; 0 for none")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     parser.add_argument("--netlist", help="bias netlist, rendered from the sizing if not given")
-    parser.add_argument("--sizing", default=design.SIZING)
-    parser.add_argument("--dir", default="build/bench/crossings")
+    parser.add_argument("--sizing", default=design.SIZING, help="sizing to render the netlist from")
+    parser.add_argument("--dir", default="build/bench/crossings",
+                        help="run folder, one subfolder a run (default build/bench/crossings)")
     try:
         args = parser.parse_args(argv)
         if args.samples < 0 or args.workers < 1:
             raise cli.UsageError("hoybq.simulation.crossings: --samples must be 0 or more and --workers 1 or more")
-        netlist = pathlib.Path(args.netlist).read_text() if args.netlist else hoybq_netlist.render("hoybq_bias", args.sizing)
+        netlist = design.text(args.netlist) if args.netlist else hoybq_netlist.render("hoybq_bias", args.sizing)
         seeds = list(range(1, args.samples + 1)) or [None]
         jobs = [(corner, seed, netlist, args.sizing, f"{args.dir}/{corner['name']}_{seed or 'nominal'}")
                 for corner in conditions() for seed in seeds]

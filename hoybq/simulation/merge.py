@@ -4,7 +4,7 @@ import fractions
 import re
 import sys
 
-from hoybq import cli
+from hoybq import cli, design
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
@@ -221,16 +221,20 @@ def count_devices(text):
 
 def main(argv=None):
     parser = cli.Parser(prog="hoybq.simulation.merge")
-    parser.add_argument("netlist")
-    parser.add_argument("out")
+    parser.add_argument("netlist", help="SPICE netlist to read")
+    parser.add_argument("out", help="merged netlist to write")
     try:
         args = parser.parse_args(argv)
-        with open(args.netlist) as file:
-            text = file.read()
-        merged = merge(text)
+        text = design.text(args.netlist)
+        try:
+            merged = merge(text)
+        except MergeError as error:
+            raise MergeError(f"{args.netlist}: {error}") from None
+        if count_devices(text) == 0:
+            raise MergeError(f"{args.netlist}: no MOS device ({', '.join(MODELS)}) to merge")
         with open(args.out, "w") as file:
             file.write(merged)
-    except (cli.UsageError, MergeError, OSError) as error:
+    except (cli.UsageError, MergeError, design.DesignError, OSError) as error:
         return cli.fail(parser.prog, error)
     print(f"devices_before = {count_devices(text)}")
     print(f"devices_after = {count_devices(merged)}")

@@ -69,13 +69,13 @@ def position_loads(cores, path=CAPACITORS):
     feedback factor and the most the lower."""
     where = design.shown(path)
     table = allocate.read(path)
-    found = [entry for entry in table.get("ota", []) if entry.get("units") == cores]
+    found = [(index, entry) for index, entry in enumerate(table.get("ota", []), 1) if entry.get("units") == cores]
     if not found:
         counts = sorted({entry.get("units") for entry in table.get("ota", [])})
         raise BenchError(f"{where}: no OTA position has {cores} units (the positions have {counts})")
     phases = []
-    for entry in found:
-        here = f"{where} [[ota]] {entry.get('position')}"
+    for index, entry in found:
+        here = f"{where} [[ota]] {index} ({entry.get('position')})"
         loads = _pair(entry, "c_load_pf", here)
         betas = _pair(entry, "beta_phase", here)
         for phase, (load, beta) in enumerate(zip(loads, betas), 1):

@@ -257,11 +257,24 @@ def phase_ends(path, columns, instants, column):
     return chain.sample(chain.read(path, columns), instants)[:, column]
 
 
+def earlier_run(folder, ideal):
+    """The data file of an earlier run in folder, which --refit reads in place of a run."""
+    data = "steady.txt" if ideal else "deck/chain.txt"
+    path = pathlib.Path(folder) / data
+    if not path.is_file():
+        raise ToneError(f"--refit: no earlier run in {folder} ({data} is missing), so run once without --refit")
+    return path
+
+
 def ideal_run(bench, periods, folder, refit=False):
     """OUT's phase-1 ends of the VCVS deck from rest over `periods` periods and their sample indices. With
     refit, the data of an earlier run in folder is read instead, and the CPU seconds are None."""
     text, names, timing = bench.ideal_deck(periods, 0)
-    cpu = None if refit else chain.timed_run(text, folder, "steady")[1]
+    if refit:
+        cpu = None
+        earlier_run(folder, ideal=True)
+    else:
+        cpu = chain.timed_run(text, folder, "steady")[1]
     ends = phase_ends(pathlib.Path(folder) / "steady.txt", len(names), timing.phase_ends(),
                       names.index(f"s{len(bench.sections)}_out"))
     return ends, numpy.arange(periods), cpu
@@ -273,6 +286,7 @@ def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE,
     folder = pathlib.Path(folder)
     if refit:
         timing, steady_cpu, cpu = chain.schedule(bench.clock, periods), None, None
+        earlier_run(folder, ideal=False)
     else:
         state, _, steady_cpu = chain.steady_state(bench, folder / "steady")
         text, timing = bench.deck(header, otas, state, chain.STEADY_PERIODS, periods, setting=setting)

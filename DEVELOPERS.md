@@ -14,7 +14,7 @@ Simulations run one ngspice thread each, in a folder of their own, with fixed se
 
 ## Design data and views
 
-The design flow starts from `specs/voiceband.toml`. `bin/hoybq optimise specs/voiceband.toml` writes the section coefficients to `design/coefficients.toml`, and `bin/hoybq check` judges them with scipy.signal alone, never with the optimiser's own formulas. `bin/hoybq allocate` maps them onto Fleischer-Laker capacitors, picks the section order and damping types, sizes every integrator's unit capacitor under the chip's MIM area and counts the unit OTAs at every position, in `design/capacitors.toml`. `make` runs both steps into `build/design/`, and `make views` copies the results.
+The design flow starts from `specs/voiceband.toml`. `bin/hoybq optimise specs/voiceband.toml` writes the section coefficients to `build/design/coefficients.toml`, and `bin/hoybq check` judges them with scipy.signal alone, never with the optimiser's own formulas. `bin/hoybq allocate` maps them onto Fleischer-Laker capacitors, picks the section order and damping types, sizes every integrator's unit capacitor under the chip's MIM area and counts the unit OTAs at every position, in `build/design/capacitors.toml`. `make` runs the same steps, and only `make views` copies the results over the committed files in `design/`.
 
 Sizes live in `design/sizing.toml`. Netlists are rendered from the jinja2 templates in `cells/` by `hoybq.netlist`, which refuses a sizing entry that is missing, unused or of the wrong type. Layouts are drawn by the KLayout scripts in `layout/` from the rendered netlist in `build/cells/`, so the two views cannot disagree on a device. Each cell's script holds only its floorplan, and the kit's layers and rules (`layout/sg13g2.py`, read from the kit's own technology file) and the row, channel and ring machinery (`layout/rows.py`) are shared. Poly resistors (rppd) are drawn by `layout/resistors.py` in a bank below the NMOS rows, inside the substrate ring, and each is given exactly the w, l and b of its netlist line, because the kit's PCell and ngspice model read l as the length of one straight part. Never edit a generated file; its first line names its generator.
 

@@ -36,7 +36,7 @@ bin/hoybq check specs/voiceband.toml --coefficients build/design/coefficients.to
 bin/hoybq allocate build/design/coefficients.toml --out build/design/capacitors.toml
 ```
 
-`hoybq optimise` fits the coefficients, `hoybq check` judges them with scipy.signal alone, and `hoybq allocate` maps them onto capacitors and OTA counts. Every figure that they print has its limit or target beside it and says met or missed. A step whose result misses the specification exits with 1 and writes nothing, and `make` stops there.
+`hoybq optimise` fits the coefficients, `hoybq check` judges them with scipy.signal alone, and `hoybq allocate` maps them onto capacitors and OTA counts. The paths above are the defaults, so each step reads what the one before wrote, and the committed copies in `design/` change only through `make views`. Every figure that they print has its limit or target beside it and says met or missed. A step whose result misses the specification exits with 1 and writes nothing, and `make` stops there.
 
 ## Where results land
 
