@@ -81,7 +81,7 @@ views: all
 	cp $(COEFFICIENTS) $(CAPACITORS) design/
 	$(MAKE) --no-print-directory tables
 	cp $(NETLISTS) cells/
-	$(PYTHON) -m hoybq.symbol --cores $(CORES)
+	$(PYTHON) -m hoybq.symbol --cores $(CORES) --out cells/symbols/hoybq_bias.sym
 	@mkdir -p lef
 	cp $(LEFS) lef/
 
