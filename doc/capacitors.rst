@@ -296,7 +296,11 @@ Every position now ends phase 1 within 0.058 % of its step at the crossing with 
 The chain model
 ~~~~~~~~~~~~~~~
 
-The allocation sets the cores with a model of the same network (``hoybq/flow/chain_model.py``). Every capacitor of the branch table keeps its voltage from one part of the period to the next (gap, phase 1, gap, phase 2), and at each switching instant the node voltages follow from the charges that the connected capacitors bring. A switched capacitor therefore takes its whole output voltage against its reset level, and the positions are coupled exactly as the branch table couples them. Each OTA is a transconductance N · gm that saturates at N times the tail current (I · tanh(gm · v / I), the law of a pair in weak inversion), with 0.27 pF a core of its own on its output (from the six-core cell's unity-gain frequency, OTA note) and 0.1 pF a core on its inverting input. The switches are ideal, and the hold's OTA starts to follow the new input in the gap before phase 1, as in the bench. The start of each period is the periodic steady state of the same network with ideal OTAs, solved exactly for the sine, so no warm-up is needed. RK4 then runs the gap and phase 1 for half a cycle of periods at once, at the loudest frequency, with the unit's gm and tail current 18.3 % low. One evaluation takes about 30 ms.
+The allocation sets the cores with a model of the same network (``hoybq/flow/chain_model.py``). Every capacitor of the branch table keeps its voltage from one part of the period to the next (gap, phase 1, gap, phase 2), and at each switching instant the node voltages follow from the charges that the connected capacitors bring. A switched capacitor therefore takes its whole output voltage against its reset level, and the positions are coupled exactly as the branch table couples them. Each OTA is a transconductance N · gm that saturates at N times the tail current (I · tanh(gm · v / I), the law of a pair in weak inversion), with a capacitance of the cell's own on its output and on its inverting input (below). The switches are ideal, and the hold's OTA starts to follow the new input in the gap before phase 1, as in the bench. The start of each period is the periodic steady state of the same network with ideal OTAs, solved exactly for the sine, so no warm-up is needed. RK4 then runs the gap and phase 1 for half a cycle of periods at once, at the loudest frequency, with the unit's gm and tail current 18.3 % low. One evaluation takes about 30 ms.
+
+The cell's own capacitance on OUT is an effective figure, not the capacitance that an AC probe reads there. ``benches/ota_capacitance.py`` reads both on the extracted cell at the allocation's crossing (ff, wcs, 85 °C, 3.0 V, bias 0.817): the unity-gain frequency into 10 pF of every position cell, and the capacitance at INN and at OUT with the other node held at AC ground. OUT reads 0.027 pF for one core and 0.10 pF for six (0.0099 pF for one core on the schematic at tt). But a cell of N cores reaches less than N times the unit's unity-gain frequency (1.40 MHz for six cores against 6 · 267 kHz = 1.60 MHz), because the folding and mirror nodes of the larger cell add poles near the loop's crossover. The model has no such poles, so it takes the slower crossover as extra capacitance on OUT: with the unit's gm set by its own frequency, the cell of N cores gets C a core such that N gm / (2π (10 pF + N C)) gives the cell's frequency. That is 0 for one core, 0.086 pF for two, 0.14 pF for three, 0.18 pF for four and 0.24 pF for six, against the single 0.27 pF a core that the model took from the six-core cell before. A count without a cell of its own takes the next larger cell's figure. The inverting input carries 0.073 pF a core, the largest that the probe read over the cells. ``design/ota_unit.toml`` holds the frequencies and the input capacitance with their runs (repeated on the extracted cells of signoff's run on commit 0071ab5 for one, two and six cores, to the digits given), and the allocation refuses a frequency above N times the unit's or outside its plausible range. ``test_every_ota_carries_its_cells_own_capacitance_on_its_output_and_inverting_input`` checks that each OTA of the network carries its cell's figure on both nodes, and it fails on the probe that drops the output term, which the settling-time comparison below does not catch (the times move by 1 to 2 %). ``test_own_capacitance_of_each_cell_by_hand`` checks the conversion on round figures.
+
+With the per-cell figures the eight best choices need the same cores as before, once the allocation takes away again every core whose loss still leaves the chain settled. The greedy adding step alone spent two more cores (23 in all) and changed the low-pass to E damping, because where two positions share the worst error a core at either one alone lowers it little.
 
 With ideal OTAs the model's network gives the response of the sections' charge equations to 1e-9 at 420, 1976 and 3950 Hz (``test_ideal_network_gives_the_response_of_the_charge_equations``). A follower into one capacitor settles with C/gm and slews at I/C (``test_linear_settling_of_a_follower_is_its_load_over_gm``, ``test_slewing_follower_moves_at_its_current_over_its_load``), and a capacitor reset in phase 2 pulls its node to the charge-sharing level at the start of phase 1 (``test_a_reset_capacitor_takes_the_whole_voltage_at_the_phase_start``). Against the chain bench, the model reads each position's time to 0.1 % of its step as follows, on the hand model's allocation at the ff/wcs/85 °C crossing. The chain bench's time is the last instant that the stretched phase 1 lies outside 0.1 % of its settled value (``settle_us`` of ``benches/chain.py``).
 
@@ -310,51 +314,51 @@ With ideal OTAs the model's network gives the response of the sections' charge e
      - model, bias 0.6
    * - hold
      - 11.06
-     - 11.64 (+5.2 %)
+     - 11.45 (+3.5 %)
      - 14.60
-     - 15.91 (+9.0 %)
+     - 15.63 (+7.1 %)
    * - s1.1
      - 11.91
-     - 12.61 (+5.9 %)
+     - 12.36 (+3.8 %)
      - 15.70
-     - 17.19 (+9.5 %)
+     - 16.88 (+7.5 %)
    * - s1.2
      - 12.66
-     - 13.40 (+5.8 %)
+     - 13.16 (+3.9 %)
      - 16.69
-     - 18.31 (+9.7 %)
+     - 17.96 (+7.6 %)
    * - s2.1
      - 12.21
-     - 12.50 (+2.4 %)
+     - 12.39 (+1.5 %)
      - 16.14
-     - 17.03 (+5.5 %)
+     - 16.88 (+4.6 %)
    * - s2.2
      - 12.71
-     - 12.99 (+2.2 %)
+     - 12.90 (+1.5 %)
      - 16.82
-     - 17.65 (+4.9 %)
+     - 17.52 (+4.2 %)
    * - s3.1
      - 12.40
-     - 12.65 (+2.0 %)
+     - 12.57 (+1.4 %)
      - 16.37
-     - 17.24 (+5.3 %)
+     - 17.12 (+4.6 %)
    * - s3.2
      - 14.42
-     - 14.75 (+2.3 %)
+     - 14.64 (+1.5 %)
      - 18.99
-     - 20.10 (+5.8 %)
+     - 19.93 (+4.9 %)
    * - s4.1
      - 11.16
-     - 11.71 (+4.9 %)
+     - 11.51 (+3.1 %)
      - 14.73
-     - 15.91 (+8.0 %)
+     - 15.67 (+6.4 %)
    * - s4.2
      - 14.34
-     - 14.71 (+2.6 %)
+     - 14.58 (+1.7 %)
      - 18.95
-     - 20.00 (+5.5 %)
+     - 19.85 (+4.7 %)
 
-At the design point (bias 0.817) the model is 2 to 6 % slow, and ``test_settling_times_agree_with_the_chain_bench_within_10_percent`` holds every position to 10 % against the committed bench output (``tests/cases/chain_bench_crossing_bias0817.txt``). The model errs on the slow side, and more so the more the positions slew. At bias 0.6 it is 5 to 10 % slow, and at bias 0.5 (not a design point) 7 to 12 %. In phase-end error it reads 1.2 to 1.5 times the bench at bias 0.817, so a position that the model settles to 0.1 % ends near 0.07 % in the bench. We have not separated where the extra time comes from. The growth with slewing points at the tanh law, which gives up its current sooner than a pair in moderate inversion.
+At the design point (bias 0.817) the model is 1.4 to 3.9 % slow, and ``test_settling_times_agree_with_the_chain_bench_within_10_percent`` holds every position to 10 % against the committed bench output (``tests/cases/chain_bench_crossing_bias0817.txt``). The model errs on the slow side, and more so the more the positions slew. At bias 0.6 it is 4.2 to 7.6 % slow. In phase-end error it reads 1.1 to 1.3 times the bench at bias 0.817, so a position that the model settles to 0.1 % ends near 0.08 % in the bench. With the former 0.27 pF a core on every cell it was 2 to 6 % slow at bias 0.817, 5 to 10 % at bias 0.6 and 7 to 12 % at bias 0.5, and read 1.2 to 1.5 times the bench's error. The model columns are ``Chain.settle`` on the same capacitors at the bench's frequency and periods, as that test runs it. We have not separated where the extra time comes from. The growth with slewing points at the tanh law, which gives up its current sooner than a pair in moderate inversion.
 
 The accuracy that the error budget needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

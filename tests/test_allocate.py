@@ -217,3 +217,50 @@ def test_committed_positions_settle_in_the_chain_model():
     for entry in table["ota"]:
         assert entry["settle_error_pct"] <= allocate.CHAIN_ERROR * 100, entry["position"]
         assert entry["units"] >= entry["settle_units"] >= 1
+
+
+# taking cores away again
+def pruning(monkeypatch, worst_of, counts, floor=None):
+    """pruned() over a stand-in chain model whose every position reads worst_of(counts)."""
+    def settling(caps_list, units_ff, trial, clock_hz, ota):
+        return {f"p{index}": {"error": worst_of(trial)} for index in range(len(trial))}
+    monkeypatch.setattr(allocate, "chain_settling", settling)
+    floor = floor or [1] * len(counts)
+    found = settling(None, None, counts, None, None)
+    return allocate.pruned(None, None, None, None, list(counts), found, floor)
+
+
+def test_pruning_takes_away_the_cores_that_the_chain_does_not_need(monkeypatch):
+    # only position 2 needs its second core; positions 0 and 1 got one on the way
+    def worst_of(counts):
+        return 0.5e-3 if counts[2] > 1 else 2e-3
+    counts, found = pruning(monkeypatch, worst_of, [2, 2, 2, 1])
+    assert counts == [1, 1, 2, 1]
+    assert found["p0"]["error"] == 0.5e-3
+
+
+@pytest.mark.parametrize("kept", [0, 1])
+def test_pruning_takes_first_the_core_whose_loss_leaves_the_least_error(monkeypatch, kept):
+    # either core alone can go; the one whose loss costs less goes, whichever comes first
+    def worst_of(counts):
+        if counts[kept] == 1 and counts[1 - kept] == 1:
+            return 1.0
+        return 0.9e-3 if counts[kept] == 1 else 0.6e-3
+    counts, _ = pruning(monkeypatch, worst_of, [2, 2])
+    assert counts == [2 if index == kept else 1 for index in range(2)]
+
+
+def test_pruning_takes_the_earliest_core_of_equal_losses(monkeypatch):
+    def worst_of(counts):
+        return 0.6e-3 if sum(counts) >= 3 else 1.0
+    assert pruning(monkeypatch, worst_of, [2, 2])[0] == [1, 2]
+
+
+def test_pruning_keeps_a_core_whose_loss_leaves_the_chain_just_past_its_error(monkeypatch):
+    limit = allocate.CHAIN_ERROR
+    assert pruning(monkeypatch, lambda counts: limit * (1.0001 if counts[0] == 1 else 0.5), [2, 1])[0] == [2, 1]
+    assert pruning(monkeypatch, lambda counts: limit * (1.0 if counts[0] == 1 else 0.5), [2, 1])[0] == [1, 1]
+
+
+def test_pruning_never_goes_below_the_floor(monkeypatch):
+    assert pruning(monkeypatch, lambda counts: 0.1e-3, [2, 3, 1], floor=[2, 1, 1])[0] == [2, 1, 1]

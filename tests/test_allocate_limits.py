@@ -3,10 +3,12 @@ import re
 
 import pytest
 
+from conftest import one_line
 from hoybq import design
 from hoybq.flow import allocate, noise, quantise
 
 ROOT = design.ROOT
+COEFFICIENTS = ROOT / "design" / "coefficients.toml"
 PHASE = allocate.PHASE / 32000.0
 FLOOR = allocate.SMALLEST_UNIT_FF
 
@@ -190,3 +192,75 @@ def test_bad_unit_ota_file_is_refused(tmp_path, change, pattern):
         assert path.read_text() != text
     with pytest.raises(design.DesignError, match=pattern):
         allocate.unit_ota(path)
+
+
+# plausible ranges of the unit OTA file
+FIELDS = [(section, field) for section in ("settling", "noise", "supply") for field in allocate.UNIT_RANGES[section]]
+
+
+def with_value(tmp_path, field, value):
+    text = allocate.OTA_UNIT.read_text()
+    changed = re.sub(rf"(?m)^{field} = \S+$", f"{field} = {value!r}", text)
+    assert changed != text
+    path = tmp_path / "ota_unit.toml"
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("section, field", FIELDS, ids=[field for _, field in FIELDS])
+def test_unit_ota_figure_at_each_end_of_its_range_reads_and_just_past_it_is_refused(tmp_path, section, field):
+    least, most, _ = allocate.UNIT_RANGES[section][field]
+    for value in (least, most):
+        allocate.unit_ota(with_value(tmp_path, field, value))
+    for value in (least * (1 - 1e-6), most * (1 + 1e-6)):
+        with pytest.raises(design.DesignError, match=rf"ota_unit\.toml \[{section}\]: {field} = \S+ is outside its "
+                                                     rf"range of {least:g} to {most:g}"):
+            allocate.unit_ota(with_value(tmp_path, field, value))
+
+
+@pytest.mark.parametrize("field, value", [("bias_low", 8.17), ("gm", 20.2), ("core_current", 5.011e-3)])
+def test_a_slipped_exponent_is_named_in_one_line(tmp_path, capsys, monkeypatch, field, value):
+    monkeypatch.setattr(allocate, "OTA_UNIT", with_value(tmp_path, field, value))
+    out = tmp_path / "capacitors.toml"
+    assert allocate.main([str(COEFFICIENTS), "--out", str(out)]) == 1
+    one_line(capsys.readouterr().err, rf"^hoybq allocate: \S*ota_unit\.toml \[\w+\]: {field} = {value:g} is outside "
+                                      rf"its range")
+    assert not out.exists()
+
+
+# the cells' own capacitance from their unity-gain frequencies
+def cells(frequencies, farads=0.07e-12):
+    return {"ugf_10pf_hz": {str(cores): value for cores, value in frequencies.items()}, "input_capacitance": farads}
+
+
+def test_own_capacitance_of_each_cell_by_hand():
+    # 2 gm into 10 pF + 2 C at 0.9 of twice the unit's frequency: 10 pF / 0.9 = 10 pF + 2 C, C = 0.5556 pF
+    own = allocate.own_capacitance(cells({1: 300e3, 2: 540e3, 4: 1200e3}), "here")
+    assert own.output[1] == 0.0
+    assert own.output[2] == pytest.approx(10e-12 * (1 / 0.9 - 1) / 2, rel=1e-12)
+    assert own.output[2] == pytest.approx(0.5556e-12, rel=1e-4)
+    assert own.output[4] == 0.0
+    assert own.input == 0.07e-12
+
+
+def test_committed_cells_give_a_figure_that_rises_with_the_cores():
+    own = allocate.unit_ota()["own"]
+    figures = [own.output[cores] for cores in sorted(own.output)]
+    assert figures == sorted(figures) and 0.2e-12 < figures[-1] < 0.27e-12
+
+
+@pytest.mark.parametrize("table, problem", [
+    (cells({1: 300e3, 2: 610e3}), r"ugf_10pf_hz of 2 cores \(610000 Hz\) is above 2 times the unit's"),
+    (cells({2: 540e3}), "ugf_10pf_hz has no cell of 1 core"),
+    (cells({1: 300e3, "two": 540e3}), "keyed by core count, not 'two'"),
+    (cells({1: 300e3, 0: 540e3}), "keyed by core count, not '0'"),
+    (cells({1: "300 kHz"}), "ugf_10pf_hz of 1 core must be a number"),
+    (cells({1: 149e3}), r"ugf_10pf_hz of 1 core = 149000 is outside its range of 150000 to 600000 Hz"),
+    (cells({1: 300e3, 6: 3.61e6}), r"ugf_10pf_hz of 6 cores = 3\.61e\+06 is outside its range of 900000 to 3\.6e\+06"),
+    (cells({1: 300e3}, 0.31e-12), "input_capacitance = 3.1e-13 is outside its range"),
+    ({"input_capacitance": 0.07e-12}, "missing field 'ugf_10pf_hz'"),
+], ids=["faster than n units", "no unit", "named key", "zero key", "string", "slow unit", "fast six", "big input",
+        "missing"])
+def test_bad_cell_table_is_refused(table, problem):
+    with pytest.raises(design.DesignError, match=problem):
+        allocate.own_capacitance(table, "here")

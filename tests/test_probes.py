@@ -17,6 +17,8 @@ PROBES = {
     "reference_conjugated": "tests/test_tones.py::test_reference_phase_of_a_small_low_pass_by_hand",
     "phase_load_without_feedback": "tests/test_positions.py::test_phase_loads_of_a_small_cascade_by_hand",
     "ota_noise_without_direct_term": "tests/test_noise_model.py::test_first_ota_share_by_hand",
+    "own_output_capacitance_dropped": "tests/test_chain_model.py::"
+                                      "test_every_ota_carries_its_cells_own_capacitance_on_its_output_and_inverting_input",
 }
 SKIPPED = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache")
 

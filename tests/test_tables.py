@@ -20,6 +20,9 @@ def generate(out, capacitors=CAPACITORS, coefficients=COEFFICIENTS, spec=SPEC):
                         "--spec", str(spec)])
 
 
+# the hold's settling error, the first of the file, whatever the allocation gives
+FIRST_ERROR = re.search(r"settle_error_pct = \S+", CAPACITORS.read_text()).group()
+
 def written(tmp_path, name, text):
     path = tmp_path / name
     path.write_text(text)
@@ -218,7 +221,7 @@ def test_a_garbled_design_file_is_named(capsys, tmp_path, source):
      r"\[\[ota\]\] 1: c_load_pf must be at least 0, not \[14.993, -0.001\]$"),
     ("charge_pc = [3.412, 0.000]", "charge_pc = [3.412]", r"\[\[ota\]\] 1: charge_pc must be two numbers, one for each phase"),
     ("settle_units = 1\n", "settle_units = 0\n", r"\[\[ota\]\] 1: field 'settle_units' must be at least 1, not 0$"),
-    ("settle_error_pct = 0.0350", "settle_error_pct = -0.0001", r"\[\[ota\]\] 1: field 'settle_error_pct' is negative$"),
+    (FIRST_ERROR, "settle_error_pct = -0.0001", r"\[\[ota\]\] 1: field 'settle_error_pct' is negative$"),
     ("step_v = 0.2317\n", "", r"\[\[ota\]\] 1: missing field 'step_v'$"),
 ], ids=["damping G", "damping without its capacitor", "out of order", "negative cells", "one-sided fraction",
         "no cell", "no total", "no hold OTA", "beta past 1", "phase beta past 1", "negative load", "one charge",
@@ -237,7 +240,7 @@ def test_no_position_is_refused(capsys, tmp_path):
 def test_limits_themselves_pass(tmp_path):
     text = changed(CAPACITORS, "beta_phase = [1.0000, 1.0000]", "beta_phase = [1.0000, 1e-9]")
     text = text.replace("c_load_pf = [14.993, 14.418]", "c_load_pf = [14.993, 0.0]")
-    text = text.replace("settle_error_pct = 0.0350", "settle_error_pct = 0.0")
+    text = text.replace(FIRST_ERROR, "settle_error_pct = 0.0", 1)
     assert generate(tmp_path / "out", capacitors=written(tmp_path, "capacitors.toml", text)) == 0
 
 

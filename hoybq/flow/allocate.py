@@ -45,25 +45,82 @@ class Unbuildable(AllocationError):
     """One order and damping choice that cannot be built, and why."""
 
 
-UNIT_FIELDS = {"settling": ("tail_current", "gm", "bias_low"), "noise": ("inband_rms", "inband_rms_tt"),
-               "supply": ("core_current", "bias_leg_current")}
+# Plausible range of every figure of the unit OTA file, (least, most, unit), both ends allowed. They hold the
+# unit's sizing (2 uA tail, 0.5 uA unit current) and its bench figures over the corners and the crossing with
+# room to spare, and refuse a figure whose exponent slipped by one or more. The unity-gain frequency is a
+# core's, so the cell of N cores may read N times as much.
+UNIT_RANGES = {
+    "settling": {"tail_current": (1e-6, 4e-6, "A"), "gm": (10e-6, 40e-6, "S"), "bias_low": (0.5, 1.0, "")},
+    "noise": {"inband_rms": (3e-6, 25e-6, "V"), "inband_rms_tt": (3e-6, 25e-6, "V")},
+    "supply": {"core_current": (2.5e-6, 10e-6, "A"), "bias_leg_current": (0.75e-6, 3e-6, "A")},
+    "cells": {"ugf_10pf_hz": (150e3, 600e3, "Hz"), "input_capacitance": (0.02e-12, 0.3e-12, "F")},
+}
+UGF_LOAD = 10e-12
 
 
-def unit_ota(path=OTA_UNIT):
+def counted(cores):
+    return f"{cores} core" if cores == 1 else f"{cores} cores"
+
+
+def in_range(value, section, field, where, cores=None):
+    """A figure of the unit OTA file, refused outside its range (times cores for a cell of that many)."""
+    least, most, unit = UNIT_RANGES[section][field]
+    name = field
+    if cores is not None:
+        least, most, name = least * cores, most * cores, f"{field} of {counted(cores)}"
+    if not least <= value <= most:
+        raise design.DesignError(f"{where}: {name} = {value:g} is outside its range of {least:g} to {most:g} "
+                                 f"{unit}".rstrip())
+    return value
+
+
+def own_capacitance(table, where):
+    """The position cells' own capacitance from their unity-gain frequencies into UGF_LOAD.
+
+    We take gm of N cores as N times the unit's gm, and the unit's gm as its own unity-gain frequency into
+    UGF_LOAD gives it, as the settling figures do. A cell's figure a core is then the capacitance that N gm
+    into UGF_LOAD + N C needs to give the cell's frequency. It stands for the cell's non-dominant poles, which
+    slow a cell of more cores more, and far exceeds the physical capacitance on OUT."""
+    design.require(table, "ugf_10pf_hz", dict, where)
+    frequencies = {}
+    for key, value in table["ugf_10pf_hz"].items():
+        if not key.isdigit() or int(key) < 1:
+            raise design.DesignError(f"{where}: ugf_10pf_hz is keyed by core count, not {key!r}")
+        cores = int(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise design.DesignError(f"{where}: ugf_10pf_hz of {counted(cores)} must be a number, not {value!r}")
+        frequencies[cores] = in_range(float(value), "cells", "ugf_10pf_hz", where, cores)
+    if 1 not in frequencies:
+        raise design.DesignError(f"{where}: ugf_10pf_hz has no cell of 1 core, which sets gm")
+    output = {}
+    for cores, frequency in sorted(frequencies.items()):
+        if frequency > cores * frequencies[1] * (1 + 1e-12):
+            raise design.DesignError(f"{where}: ugf_10pf_hz of {cores} cores ({frequency:g} Hz) is above {cores} "
+                                     f"times the unit's ({frequencies[1]:g} Hz), which needs a negative own "
+                                     f"capacitance")
+        output[cores] = max(UGF_LOAD * (cores * frequencies[1] / frequency - 1) / cores, 0.0)
+    capacitance = design.require_positive(table, "input_capacitance", where)
+    return chain_model.Own(output, in_range(capacitance, "cells", "input_capacitance", where))
+
+
+def unit_ota(path=None):
+    """The unit OTA's figures, each refused outside its plausible range, and the cells' own capacitance."""
+    path = OTA_UNIT if path is None else path
     table = design.load(path)
     where = design.shown(path)
-    design.only(table, tuple(UNIT_FIELDS), where)
-    for name, fields in UNIT_FIELDS.items():
-        design.only(table.get(name), fields, f"{where} [{name}]")
-    return {
-        "tail": design.require_positive(table.get("settling"), "tail_current", f"{where} [settling]"),
-        "gm": design.require_positive(table.get("settling"), "gm", f"{where} [settling]"),
-        "bias_low": design.require_positive(table.get("settling"), "bias_low", f"{where} [settling]"),
-        "noise": design.require_positive(table.get("noise"), "inband_rms", f"{where} [noise]"),
-        "noise_tt": design.require_positive(table.get("noise"), "inband_rms_tt", f"{where} [noise]"),
-        "core": design.require_positive(table.get("supply"), "core_current", f"{where} [supply]"),
-        "leg": design.require_positive(table.get("supply"), "bias_leg_current", f"{where} [supply]"),
-    }
+    design.only(table, tuple(UNIT_RANGES), where)
+    for name, fields in UNIT_RANGES.items():
+        design.only(table.get(name), tuple(fields), f"{where} [{name}]")
+    figures = {}
+    for section in ("settling", "noise", "supply"):
+        for field in UNIT_RANGES[section]:
+            here = f"{where} [{section}]"
+            figures[field] = in_range(design.require_positive(table.get(section), field, here), section, field,
+                                      here)
+    return {"tail": figures["tail_current"], "gm": figures["gm"], "bias_low": figures["bias_low"],
+            "noise": figures["inband_rms"], "noise_tt": figures["inband_rms_tt"],
+            "core": figures["core_current"], "leg": figures["bias_leg_current"],
+            "own": own_capacitance(table.get("cells"), f"{where} [cells]")}
 
 
 def ota_current(units, ota):
@@ -123,24 +180,30 @@ def chain_settling(caps_list, units_ff, counts, clock_hz, ota):
     frequency over half a cycle, with the bias tree's least current."""
     frequency, _ = loudest(caps_list, clock_hz)
     names = chain_model.position_names(len(caps_list))
-    model = chain_model.Chain(farads(caps_list, units_ff), dict(zip(names, counts)), ota["gm"] * ota["bias_low"],
-                              ota["tail"] * ota["bias_low"], PIN_LOAD, duty=PHASE, gap=chain_model.GAP,
-                              period=1 / clock_hz)
     periods = math.ceil(clock_hz / (2 * frequency)) + 1
-    return model.settle(frequency, INPUT_PEAK, periods, band=CHAIN_ERROR)
+    # a model that cannot run is no verdict on this choice, so it stops the allocation
+    try:
+        model = chain_model.Chain(farads(caps_list, units_ff), dict(zip(names, counts)),
+                                  ota["gm"] * ota["bias_low"], ota["tail"] * ota["bias_low"], PIN_LOAD, ota["own"],
+                                  duty=PHASE, gap=chain_model.GAP, period=1 / clock_hz)
+        return model.settle(frequency, INPUT_PEAK, periods, band=CHAIN_ERROR)
+    except chain_model.ModelError as error:
+        raise AllocationError(f"chain model with cores {counts}: {error}") from None
 
 
 def chain_counts(caps_list, units_ff, clock_hz, ota, start=None):
     """Fewest cores a position, from start (one a position if not given), that settle the phase-1 chain to
     CHAIN_ERROR, adding one core at a time where it lowers the worst error most, within the OTA current;
-    Unbuildable names the position that misses."""
+    Unbuildable names the position that misses. Cores added then are taken away again while the chain
+    still settles, see pruned()."""
     names = chain_model.position_names(len(caps_list))
-    counts = list(start) if start is not None else [HOLD_UNITS] + [1] * (len(names) - 1)
+    floor = list(start) if start is not None else [HOLD_UNITS] + [1] * (len(names) - 1)
+    counts = list(floor)
     while True:
         found = chain_settling(caps_list, units_ff, counts, clock_hz, ota)
         worst = max(names, key=lambda name: found[name]["error"])
         if found[worst]["error"] <= CHAIN_ERROR:
-            return counts, found
+            return pruned(caps_list, units_ff, clock_hz, ota, counts, found, floor)
         if ota_current(counts, ota) + ota["core"] > OTA_CURRENT_LIMIT * (1 + 1e-9):
             raise Unbuildable(f"the phase-1 chain does not settle within {OTA_CURRENT_LIMIT * 1e6:.0f} uA: "
                               f"position {worst} ends phase 1 {found[worst]['error'] * 100:.3f} % of its step "
@@ -152,6 +215,28 @@ def chain_counts(caps_list, units_ff, clock_hz, ota, start=None):
             errors = chain_settling(caps_list, units_ff, trial, clock_hz, ota)
             trials.append((max(figure["error"] for figure in errors.values()), index))
         counts[min(trials)[1]] += 1
+
+
+def pruned(caps_list, units_ff, clock_hz, ota, counts, found, floor):
+    """Settled counts with every core above floor taken away, one at a time, where the chain still settles
+    to CHAIN_ERROR without it; of several, the one that leaves the least worst error, then the earliest.
+
+    Where two positions share the worst error, a core at either one alone lowers it little, so the adding
+    step spends cores on positions that do not need them before it reaches the two that do."""
+    while True:
+        trials = []
+        for index, count in enumerate(counts):
+            if count <= floor[index]:
+                continue
+            trial = list(counts)
+            trial[index] -= 1
+            errors = chain_settling(caps_list, units_ff, trial, clock_hz, ota)
+            worst = max(figure["error"] for figure in errors.values())
+            if worst <= CHAIN_ERROR:
+                trials.append((worst, index, trial, errors))
+        if not trials:
+            return counts, found
+        _, _, counts, found = min(trials, key=lambda item: item[:2])
 
 
 def integrators(caps_list, clock_hz):
@@ -643,8 +728,8 @@ def main(argv=None):
                         help=f"allocation to write (default {design.BUILT_CAPACITORS})")
     try:
         args = parser.parse_args(argv)
-        clock, unit, sections = checked(args.spec, args.coefficients)
         ota = unit_ota()
+        clock, unit, sections = checked(args.spec, args.coefficients)
         mim = quantise.kit_mim()
         best, tried = search(sections, clock, unit, ota, mim)
         pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -18,16 +18,48 @@ PERIOD = TIMING.period
 GAP = TIMING.gap
 DUTY = TIMING.duty_least
 BAND = 1e-3
-# the cell's own capacitance a core, from the six-core cell's unity-gain frequency into 10 pF (doc/ota.rst)
-# and the input pair's gate area
-OUT_PER_CORE = 0.27e-12
-IN_PER_CORE = 0.1e-12
 STEP_RATE = 0.5  # RK4 steps per fastest time constant of the linearised network
 LEAST_STEPS = 200
+# The allocation's own runs take at most 684 steps a segment. A gm or a capacitance off by a factor of
+# ten or more would take thousands and run for hours, so such a run is stopped instead.
+MOST_STEPS = 5000
 
 
 class ModelError(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Own:
+    """The position cells' own capacitance a core: on the output by the cell's core count (F a core), and on
+    the inverting input one figure for every cell.
+
+    A count without a cell of its own takes the figure of the next larger cell, and a count above the
+    largest cell the line through the two largest, because the figure a core rises with the count."""
+    output: dict
+    input: float
+
+    def __post_init__(self):
+        if not self.output:
+            raise ModelError("no cell gives an own capacitance on the output")
+        for cores, farads in self.output.items():
+            if isinstance(cores, bool) or not isinstance(cores, int) or cores < 1:
+                raise ModelError(f"own capacitance for {cores!r} cores: a core count is a whole number from 1")
+            if not (math.isfinite(farads) and farads >= 0):
+                raise ModelError(f"own capacitance of the cell of {cores} cores is {farads!r} F a core")
+        if not (math.isfinite(self.input) and self.input > 0):
+            raise ModelError(f"own capacitance on the inverting input is {self.input!r} F a core")
+
+    def output_per_core(self, cores):
+        counts = sorted(self.output)
+        larger = [count for count in counts if count >= cores]
+        if larger:
+            return self.output[larger[0]]
+        if len(counts) == 1:
+            return self.output[counts[-1]]
+        below, top = counts[-2:]
+        slope = (self.output[top] - self.output[below]) / (top - below)
+        return self.output[top] + slope * (cores - top)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,7 +100,17 @@ def amplifiers(count, cores, gm, current):
     return found
 
 
-def cascade_capacitors(sections, amps, pin_load):
+def own_capacitors(amps, own):
+    """(farads, nodes) of every OTA's own capacitance on its output and its inverting input."""
+    found = []
+    for amp in amps:
+        found.append((amp.cores * own.output_per_core(amp.cores), (amp.output, "cm")))
+        if amp.inverting != amp.output:
+            found.append((amp.cores * own.input, (amp.inverting, "cm")))
+    return found
+
+
+def cascade_capacitors(sections, amps, pin_load, own):
     """(farads, plates' nodes in phase 1, in phase 2) of every capacitor of the sections (farads by name, in
     cascade order), the pin's load and the OTAs' own capacitance."""
     found = []
@@ -82,12 +124,8 @@ def cascade_capacitors(sections, amps, pin_load):
                 found.append((farads, ends[0], ends[1]))
     if not found:
         raise ModelError("the sections hold no capacitors")
-    own = [(pin_load, (f"s{len(sections)}_out", "cm"))]
-    for amp in amps:
-        own.append((amp.cores * OUT_PER_CORE, (amp.output, "cm")))
-        if amp.inverting != amp.output:
-            own.append((amp.cores * IN_PER_CORE, (amp.inverting, "cm")))
-    return found + [(farads, ends, ends) for farads, ends in own]
+    fixed = [(pin_load, (f"s{len(sections)}_out", "cm"))] + own_capacitors(amps, own)
+    return found + [(farads, ends, ends) for farads, ends in fixed]
 
 
 class Network:
@@ -138,6 +176,7 @@ class Segment:
 
     def __init__(self, network, phase):
         self.network = network
+        self.name = "the gap" if phase == "gap" else f"phase {phase}"
         self.free, self.fixed, self.connected = network.segment(phase)
         weighted = self.free * network.size[:, None]
         self.matrix = self.free.T @ weighted
@@ -146,7 +185,11 @@ class Segment:
         self.active = nodes
         # a node with nothing connected keeps its voltage; give it a unit capacitance to itself
         self.matrix[~nodes, ~nodes] = 1.0
-        self.inverse = numpy.linalg.inv(self.matrix)
+        try:
+            self.inverse = numpy.linalg.inv(self.matrix)
+        except numpy.linalg.LinAlgError:
+            raise ModelError(f"{self.name}: a node has no capacitance to a fixed node, so its voltage is "
+                             f"undefined") from None
         index = network.free.index
         self.out = numpy.array([index(amp.output) for amp in network.amps])
         self.minus = numpy.array([index(amp.inverting) for amp in network.amps])
@@ -172,11 +215,24 @@ class Segment:
         return numpy.where(self.connected, across, previous)
 
     def rate(self):
-        """Fastest rate (1/s) of the linearised network, which sets the RK4 step."""
+        """Fastest rate (1/s) of the linearised network, which sets the RK4 step, and the position that
+        leads its mode."""
         gain = numpy.zeros((len(self.out), len(self.out)))
         for row, minus in enumerate(self.minus):
             gain[row] = -self.gm[row] * self.inverse[minus, self.out]
-        return float(numpy.abs(numpy.linalg.eigvals(gain)).max())
+        values, vectors = numpy.linalg.eig(gain)
+        fastest = int(numpy.argmax(numpy.abs(values)))
+        leader = self.network.amps[int(numpy.argmax(numpy.abs(vectors[:, fastest])))].position
+        return float(numpy.abs(values[fastest])), leader
+
+    def steps(self, duration):
+        """RK4 steps for a run of this duration, refused past MOST_STEPS."""
+        rate, leader = self.rate()
+        count = max(LEAST_STEPS, math.ceil(duration * rate / STEP_RATE))
+        if count > MOST_STEPS:
+            raise ModelError(f"{self.name} needs {count} RK4 steps, above the limit of {MOST_STEPS}: its fastest "
+                             f"mode, led by position {leader}, has a time constant of {1e9 / rate:.3g} ns")
+        return count
 
     def settled(self, charges, fixed):
         """Node voltages once every OTA has brought its inverting input to its non-inverting one."""
@@ -194,7 +250,7 @@ class Segment:
 
         Only the OTA outputs take charge, so the state is the charge each OTA has delivered, and the
         inverting inputs follow from it through one small matrix."""
-        steps = max(LEAST_STEPS, math.ceil(duration * self.rate() / STEP_RATE))
+        steps = self.steps(duration)
         step = duration / steps
         base = self.voltages(charges, fixed)
         reach = self.inverse[numpy.ix_(self.minus, self.out)].T
@@ -227,7 +283,7 @@ class Segment:
 class Chain:
     """The cascade's capacitors and OTAs over one clock period: gap, phase 1, gap, phase 2."""
 
-    def __init__(self, sections, cores, gm, current, pin_load, duty=DUTY, gap=GAP, period=PERIOD):
+    def __init__(self, sections, cores, gm, current, pin_load, own, duty=DUTY, gap=GAP, period=PERIOD):
         if not 0 < duty < 1:
             raise ModelError(f"duty must lie between 0 and 1, not {duty:g}")
         self.first = duty * period - 2 * gap
@@ -239,7 +295,7 @@ class Chain:
                 raise ModelError(f"{name} must be positive, not {value!r}")
         self.period, self.gap, self.count = period, gap, len(sections)
         self.amps = amplifiers(self.count, cores, gm, current)
-        self.network = Network(cascade_capacitors(sections, self.amps, pin_load), self.amps)
+        self.network = Network(cascade_capacitors(sections, self.amps, pin_load, own), self.amps)
         self.segments = {phase: Segment(self.network, phase) for phase in ("gap", 1, 2)}
         self.outputs = [self.network.free.index(amp.output) for amp in self.amps]
 
