@@ -59,10 +59,10 @@ def ideal_tone(bench, skip, record, folder, refit):
 
 
 def transistor_tone(bench, header, otas, skip, record, folder, setting, refit):
-    ends, indices, steady_cpu, cpu = tones.transistor_run(bench, header, otas, skip + record, folder, setting,
-                                                          refit)
+    ends, indices, steady_cpu, cpu, points = tones.transistor_run(bench, header, otas, skip + record, folder,
+                                                                  setting, refit)
     return {"steady": tones.window(ends, indices, skip, record), "cpu": cpu, "steady_cpu": steady_cpu,
-            "periods": skip + record}
+            "periods": skip + record, "points": points}
 
 
 def run_all(jobs, workers):
@@ -182,6 +182,9 @@ def main(argv=None):
                 rest[frequency], shown = figures(frequency, result["rest"], "rest", sections, poles, args.level)
                 lines += shown
             lines.append((f"periods_{label(frequency)}", f"{records[frequency]}"))
+            if not args.ideal:
+                lines += [(f"points_period_{label(frequency)}", f"{result['points'][0]:.1f}"),
+                          (f"points_edges_period_{label(frequency)}", f"{result['points'][1]:.1f}")]
             if args.refit:
                 continue
             lines.append((f"cpu_s_{label(frequency)}", f"{result['cpu']:.1f}"))

@@ -457,6 +457,46 @@ def test_reader_fails_on_missing_short_or_garbled_data(tmp_path):
         chain.read(path, 2)
 
 
+
+# time points of a run
+def edge_probes(timing, periods, extra=()):
+    """Per period: its start, and at each phase edge its instant, both ends of the edge just inside and just
+    outside; 12 points at the edges and 21 in all."""
+    half, tiny = timing.clock.edge / 2, 1e-12
+    points = []
+    for index in range(periods):
+        points.append(timing.starts[index])
+        for instant in timing.pulses(1)[index] + timing.pulses(2)[index]:
+            points += [instant - half - tiny, instant - half + tiny, instant, instant + half - tiny,
+                       instant + half + tiny]
+    points += list(extra)
+    return numpy.sort(numpy.array(points + [timing.end(periods - 1)]))
+
+
+def test_time_points_count_the_edges_of_every_whole_period():
+    timing = chain.schedule(Clock(), 2)
+    assert chain.time_points(edge_probes(timing, 2), timing) == (21.0, 12.0)
+    edge = timing.pulses(2)[1][0]
+    assert chain.time_points(edge_probes(timing, 2, [edge + 1e-9]), timing) == (21.5, 12.5)
+    middle = timing.pulses(1)[0][0] + 1e-6
+    assert chain.time_points(edge_probes(timing, 2, [middle]), timing) == (21.5, 12.0)
+
+
+def test_time_points_leave_out_a_period_that_the_run_does_not_finish():
+    timing = chain.schedule(Clock(), 3)
+    time = edge_probes(timing, 2)
+    assert chain.time_points(time, timing) == (21.0, 12.0)
+    with pytest.raises(ChainError, match="no whole period"):
+        chain.time_points(time[time < timing.end(0)], timing)
+
+
+@pytest.mark.parametrize("time, problem", [([], "cannot be counted"), ([0.0, numpy.nan, 1e-3], "cannot be counted"),
+                                           ([0.0, 2e-6, 1e-6], "back")])
+def test_time_points_refuse_a_missing_or_garbled_run(time, problem):
+    with pytest.raises(ChainError, match=problem):
+        chain.time_points(time, chain.schedule(Clock(), 1))
+
+
 # frequency and periods
 def test_default_frequency_is_the_largest_step_of_any_position():
     sections, _ = chain.load(CAPACITORS)

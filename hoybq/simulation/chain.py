@@ -470,6 +470,32 @@ def sample(data, instants):
     return numpy.array([numpy.interp(instants, time, data[:, column]) for column in range(1, data.shape[1])]).T
 
 
+def time_points(time, timing):
+    """Time points of the simulator a whole period, and those within the clock's edges (each of the four phase
+    edges, its half-swing instant plus and minus half the edge), averaged over every whole period of the run."""
+    time = numpy.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not numpy.all(numpy.isfinite(time)):
+        raise ChainError(f"a run of {time.size} time points cannot be counted")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ChainError("time goes back")
+    half = timing.clock.edge / 2
+    edges = [first + second for first, second in zip(timing.pulses(1), timing.pulses(2))]
+    whole, at_edges = [], []
+    for index, start in enumerate(timing.starts):
+        end = timing.end(index)
+        if start < time[0] or end > time[-1]:
+            continue
+        inside = (time >= start) & (time < end)
+        near = numpy.zeros(len(time), dtype=bool)
+        for instant in edges[index]:
+            near |= (time >= instant - half) & (time <= instant + half)
+        whole.append(int(inside.sum()))
+        at_edges.append(int((inside & near).sum()))
+    if not whole:
+        raise ChainError(f"the run from {time[0]:.9g} to {time[-1]:.9g} s holds no whole period")
+    return float(numpy.mean(whole)), float(numpy.mean(at_edges))
+
+
 # measurement
 def settling_errors(normal, settled, periods, names):
     """Per position: the largest phase-end error over the measured periods and the largest step.

@@ -281,8 +281,9 @@ def ideal_run(bench, periods, folder, refit=False):
 
 
 def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE, refit=False):
-    """OUT's phase-1 ends of the transistor deck from the VCVS steady state, their sample indices and the CPU
-    seconds of the steady-state run and of the deck (None with refit, which reads an earlier run's data)."""
+    """OUT's phase-1 ends of the transistor deck from the VCVS steady state, their sample indices, the CPU
+    seconds of the steady-state run and of the deck (None with refit, which reads an earlier run's data), and
+    the deck's time points a period, all and within the clock edges (chain.time_points)."""
     folder = pathlib.Path(folder)
     if refit:
         timing, steady_cpu, cpu = chain.schedule(bench.clock, periods), None, None
@@ -292,9 +293,10 @@ def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE,
         text, timing = bench.deck(header, otas, state, chain.STEADY_PERIODS, periods, setting=setting)
         _, cpu = chain.timed_run(text, folder / "deck", "chain")
     count = len(bench.sections)
-    ends = phase_ends(folder / "deck" / "chain.txt", len(chain.outputs(count)), timing.phase_ends(),
-                      output_column(count))
-    return ends, chain.STEADY_PERIODS + numpy.arange(periods), steady_cpu, cpu
+    data = chain.read(folder / "deck" / "chain.txt", len(chain.outputs(count)))
+    ends = chain.sample(data, timing.phase_ends())[:, output_column(count)]
+    points = chain.time_points(data[:, 0], timing)
+    return ends, chain.STEADY_PERIODS + numpy.arange(periods), steady_cpu, cpu, points
 
 
 def window(ends, indices, skip, record):
