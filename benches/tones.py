@@ -184,7 +184,8 @@ def main(argv=None):
             lines.append((f"periods_{label(frequency)}", f"{records[frequency]}"))
             if not args.ideal:
                 lines += [(f"points_period_{label(frequency)}", f"{result['points'][0]:.1f}"),
-                          (f"points_edges_period_{label(frequency)}", f"{result['points'][1]:.1f}")]
+                          (f"points_edges_period_{label(frequency)}", f"{result['points'][1]:.1f}"),
+                          (f"points_settling_period_{label(frequency)}", f"{result['points'][2]:.1f}")]
             if args.refit:
                 continue
             lines.append((f"cpu_s_{label(frequency)}", f"{result['cpu']:.1f}"))

@@ -457,7 +457,6 @@ def test_reader_fails_on_missing_short_or_garbled_data(tmp_path):
         chain.read(path, 2)
 
 
-
 # time points of a run
 def edge_probes(timing, periods, extra=()):
     """Per period: its start, and at each phase edge its instant, both ends of the edge just inside and just
@@ -488,6 +487,22 @@ def test_time_points_leave_out_a_period_that_the_run_does_not_finish():
     assert chain.time_points(time, timing) == (21.0, 12.0)
     with pytest.raises(ChainError, match="no whole period"):
         chain.time_points(time[time < timing.end(0)], timing)
+
+
+def test_time_points_past_the_edges_count_to_the_window_end():
+    timing = chain.schedule(Clock(), 2)
+    assert chain.time_points(edge_probes(timing, 2), timing, 1e-9) == (21.0, 16.0)
+    window_end = timing.pulses(1)[0][0] + timing.clock.edge / 2 + 1e-6
+    inside = edge_probes(timing, 2, [window_end - 1e-9])
+    outside = edge_probes(timing, 2, [window_end + 1e-9])
+    assert chain.time_points(inside, timing, 1e-6)[1] - chain.time_points(outside, timing, 1e-6)[1] == 0.5
+
+
+@pytest.mark.parametrize("after", [-1e-9, Clock().first, numpy.nan])
+def test_time_points_refuse_a_window_outside_phase_1(after):
+    timing = chain.schedule(Clock(), 2)
+    with pytest.raises(ChainError, match="window"):
+        chain.time_points(edge_probes(timing, 2), timing, after)
 
 
 @pytest.mark.parametrize("time, problem", [([], "cannot be counted"), ([0.0, numpy.nan, 1e-3], "cannot be counted"),

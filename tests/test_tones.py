@@ -295,6 +295,32 @@ def test_refit_without_an_earlier_run_says_so(deck, data, tmp_path, capsys):
     assert not any(tmp_path.iterdir())
 
 
+def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path):
+    periods = tones.SKIP + tones.RECORD
+    timing = chain.schedule(Clock(), periods)
+    half, tiny = timing.clock.edge / 2, 1e-12
+    time = []
+    for index, end in enumerate(timing.phase_ends()):
+        time += [timing.starts[index] + 50e-9, end]
+        for instant in timing.pulses(1)[index] + timing.pulses(2)[index]:
+            time += [instant + offset for offset in (-half - tiny, -half + tiny, 0.0, half - tiny, half + tiny)]
+    time = numpy.sort([moment for moment in time if moment <= timing.pulses(1)[-1][1] + timing.clock.edge])
+    out = 1.65 + 0.3 * numpy.sin(2 * numpy.pi * 2000.0 * time)
+    columns = len(chain.outputs(4))
+    rows = [" time " + " ".join(f"v(n{column})" for column in range(columns))]
+    rows += [f" {moment:.15e} " + " ".join(f"{value:.15e}" for value in [1.65] * (columns - 1) + [level])
+             for moment, level in zip(time, out)]
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    (folder / "chain.txt").write_text("\n".join(rows) + "\n")
+
+    ends, _, steady_cpu, cpu, points = tones.transistor_run(tone_chain(), None, None, periods, tmp_path, refit=True)
+    # p2's rise lies 0.4 us after p1's fall, so its first probe falls in the window past that fall
+    assert points == (22.0, 12.0, 17.0)
+    assert steady_cpu is None and cpu is None
+    assert ends == pytest.approx(1.65 + 0.3 * numpy.sin(2 * numpy.pi * 2000.0 * numpy.array(timing.phase_ends())))
+
+
 def test_record_just_past_the_condition_limit_fails():
     sections, _ = chain.load(CAPACITORS)
     poles = tones.designed_poles(sections)

@@ -470,14 +470,18 @@ def sample(data, instants):
     return numpy.array([numpy.interp(instants, time, data[:, column]) for column in range(1, data.shape[1])]).T
 
 
-def time_points(time, timing):
+def time_points(time, timing, after=0.0):
     """Time points of the simulator a whole period, and those within the clock's edges (each of the four phase
-    edges, its half-swing instant plus and minus half the edge), averaged over every whole period of the run."""
+    edges, its half-swing instant plus and minus half the edge, and `after` seconds past its end), averaged over
+    every whole period of the run."""
     time = numpy.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or not numpy.all(numpy.isfinite(time)):
         raise ChainError(f"a run of {time.size} time points cannot be counted")
     if numpy.any(numpy.diff(time) < 0):
         raise ChainError("time goes back")
+    if not 0 <= after < timing.clock.first:
+        raise ChainError(f"a window of {after * 1e6:g} us past each edge must lie from 0 to the "
+                         f"{timing.clock.first * 1e6:g} us of phase 1")
     half = timing.clock.edge / 2
     edges = [first + second for first, second in zip(timing.pulses(1), timing.pulses(2))]
     whole, at_edges = [], []
@@ -488,7 +492,7 @@ def time_points(time, timing):
         inside = (time >= start) & (time < end)
         near = numpy.zeros(len(time), dtype=bool)
         for instant in edges[index]:
-            near |= (time >= instant - half) & (time <= instant + half)
+            near |= (time >= instant - half) & (time <= instant + half + after)
         whole.append(int(inside.sum()))
         at_edges.append(int((inside & near).sum()))
     if not whole:

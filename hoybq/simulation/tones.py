@@ -28,6 +28,8 @@ RECORD = 64
 RECORD_STEP = 16
 RECORD_MOST = 256
 WELL_CONDITIONED = 100.0
+# window past each clock edge in which the time points are counted as the switching's own
+SETTLING_POINTS = 1e-6
 
 
 class ToneError(Exception):
@@ -283,7 +285,7 @@ def ideal_run(bench, periods, folder, refit=False):
 def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE, refit=False):
     """OUT's phase-1 ends of the transistor deck from the VCVS steady state, their sample indices, the CPU
     seconds of the steady-state run and of the deck (None with refit, which reads an earlier run's data), and
-    the deck's time points a period, all and within the clock edges (chain.time_points)."""
+    the deck's time points a period, all, within the clock edges and up to SETTLING_POINTS past them."""
     folder = pathlib.Path(folder)
     if refit:
         timing, steady_cpu, cpu = chain.schedule(bench.clock, periods), None, None
@@ -295,7 +297,7 @@ def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE,
     count = len(bench.sections)
     data = chain.read(folder / "deck" / "chain.txt", len(chain.outputs(count)))
     ends = chain.sample(data, timing.phase_ends())[:, output_column(count)]
-    points = chain.time_points(data[:, 0], timing)
+    points = (*chain.time_points(data[:, 0], timing), chain.time_points(data[:, 0], timing, SETTLING_POINTS)[1])
     return ends, chain.STEADY_PERIODS + numpy.arange(periods), steady_cpu, cpu, points
 
 
