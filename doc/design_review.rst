@@ -197,3 +197,43 @@ A layout review of the position OTAs and a check of our own of the phase-1 chain
      - medium
      - A filter capacitor on the divider, the folded part counted in the VCM share, and the noise bench's VCM source stepped at about 1.5 us.
      - Not built yet. It comes with the VCM cell's noise bench and the whole macro's noise bench.
+
+Third review: the landing of the position OTAs and the chain's settling
+-----------------------------------------------------------------------
+
+The landing of the position OTAs and of the cascade's settling was checked side by side with decks of the reviewer's own, written without the project's code, and by a new user's first hour with the repository. Every figure that the review re-derived held (the phase-1 chain at s1.2, K(z) of the four sections, the MIM area, the cores and the 119.0 uA). The table keeps the defects that it found and what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - F1
+     - The capacitor and coefficient notes were not valid reStructuredText: the chain bench's table had raw tones output for rows, ``|K(z)|`` read as a substitution, and the Table 4 style tables still showed an E-damped band-pass and capacitors up to 5 fF off the file. The OTA note said that the input pair was interleaved over all its fingers, where the layout draws four blocks ABBA.
+     - medium
+     - The tables of capacitors, positions and noise are generated from the design files by ``python -m hoybq.flow.tables`` (``make tables``) into ``doc/generated/``, which the notes include. The chain bench's table has its rows back from four runs on the committed capacitors, and the OTA note says what is drawn.
+     - Built. ``test_note_parses_without_a_warning`` parses every file under ``doc/`` with docutils and fails on any warning, ``test_a_broken_file_is_named_with_its_line`` shows that it finds one, and ``test_committed_tables_equal_the_design_files`` regenerates the tables and compares them.
+   * - F2
+     - Bad inputs passed or hung: the merge wrote a netlist with no MOS device, a file that was not UTF-8 ended in a traceback, ``--refit`` with no earlier run said that ngspice wrote no data, and ``hoybq check`` named one mask entry two ways.
+     - medium
+     - Each fails in one line that names the file or option and the problem. Every float option refuses nan and inf, and the design files are read as UTF-8 with a one-line error.
+     - Built. ``test_a_netlist_without_a_mos_device_is_refused``, ``test_a_netlist_that_is_not_utf8_is_refused``, ``test_a_design_file_that_is_not_utf8_is_refused``, ``test_a_bench_netlist_that_is_not_utf8_is_refused``, ``test_refit_without_an_earlier_run_says_so``, ``test_a_mask_entry_has_one_name_in_every_message`` and the non-finite option cases of ``tests/test_bad_input.py``.
+   * - F3
+     - Four tests passed with the code that they guard broken: the settling comparison with the cores' own output capacitance dropped, the tones reference with K(z) conjugated, the phase loads with ``feedback·(1−β)`` dropped, and the noise model with the OTA's direct term dropped.
+     - high
+     - The chain model takes each position cell's own capacitance from its unity-gain frequency into 10 pF on the extracted cell (capacitor design note, The chain model), and each guarded term has a hand calculation on a small case. Each probe is a patch under ``tests/cases/probes/`` that ``tests/test_probes.py`` applies to a copy.
+     - Built. ``test_every_ota_carries_its_cells_own_capacitance_on_its_output_and_inverting_input``, ``test_reference_phase_of_a_small_low_pass_by_hand``, ``test_phase_loads_of_a_small_cascade_by_hand`` and ``test_first_ota_share_by_hand`` each fail on their probe (``test_the_test_fails_on_its_probe``). The hand calculation of the second OTA's share found a fault of the noise model, listed as ``miss:ota_noise_second_integrator``.
+   * - F6
+     - The README gave no run times or core counts, said that ``make`` builds every view while the symbols come only from ``make views`` (which overwrites committed files), left out ``build/bench/``, presented the chain and tones benches as signoff benches, and ``hoybq optimise`` and ``hoybq allocate`` without ``--out`` overwrote the committed design files.
+     - low
+     - The README gives the stage times of a fresh clone on two cores, says what ``make views`` overwrites, lists ``build/bench/`` and says that the chain and tones benches are study benches on the schematic cascade. Every command writes under ``build/`` by default, and every option has a help line.
+     - Built. ``test_every_option_has_a_help_line`` and ``test_help_describes_every_argument`` over every command line.
+   * - F7
+     - ``hoybq/`` held the design flow's steps and the simulation layer in one folder of 25 modules, and the clock period was a constant in two places.
+     - low
+     - The design flow's steps are in ``hoybq.flow`` and the ngspice runner, benches' code and measurements in ``hoybq.simulation``, moved in one commit that changes no behaviour. The clock period comes from the specification's ``clock_hz``, and the duty limits, gap and edges from ``design/clock.toml``, which the clock generator's issue will set.
+     - Built. The whole test suite passes on the split with its imports changed, apart from three tests of the crossings and merge commands, whose expected messages begin with the module's name. Their three lines now expect the new names, in a commit of their own after the split.
