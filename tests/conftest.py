@@ -38,6 +38,19 @@ def one_line(text, pattern):
     assert re.search(pattern, lines[0]), lines[0]
 
 
+# design files with one edit, for bad-input cases
+def written(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def changed(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text, old
+    return text.replace(old, new, count)
+
+
 def load_bench(name):
     """A script under benches/ as a module, for its functions."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import one_line
+from conftest import changed, one_line, written
 from hoybq import design
 from hoybq.flow import allocate, check, optimise, quantise, specification
 from hoybq.simulation import bias_bench, crossings, spice
@@ -15,18 +15,6 @@ COEFFICIENTS = ROOT / "design" / "coefficients.toml"
 CAPACITORS = ROOT / "design" / "capacitors.toml"
 OTA_UNIT = ROOT / "design" / "ota_unit.toml"
 CROSSINGS = ROOT / "design" / "crossings.toml"
-
-
-def written(tmp_path, name, text):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
-def changed(path, old, new, count=1):
-    text = path.read_text()
-    assert old in text, old
-    return text.replace(old, new, count)
 
 
 def check_fails(capsys, spec, coefficients, pattern):

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import one_line
+from conftest import changed, one_line, written
 from hoybq import design
 from hoybq.flow import allocate, check, noise, specification, tables
 
@@ -22,17 +22,6 @@ def generate(out, capacitors=CAPACITORS, coefficients=COEFFICIENTS, spec=SPEC):
 
 # the hold's settling error, the first of the file, whatever the allocation gives
 FIRST_ERROR = re.search(r"settle_error_pct = \S+", CAPACITORS.read_text()).group()
-
-def written(tmp_path, name, text):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
-def changed(path, old, new, count=1):
-    text = path.read_text()
-    assert old in text, old
-    return text.replace(old, new, count)
 
 
 def rows(text):
