@@ -1,8 +1,10 @@
 import math
+import re
 
 import pytest
 
 from hoybq import design, netlist
+from hoybq.simulation import spice
 from test_layout import ROOT, klayout
 
 
@@ -47,3 +49,22 @@ def test_width_below_the_kit_minimum_is_refused(kind):
 def test_garbled_device_is_refused(kind, width, problem):
     with pytest.raises(design.DesignError, match=problem):
         netlist.diffusion(kind, width)
+
+
+# The kit's model cards fill in a zero area from z1 themselves, so a deck that gives none already has these
+# junctions; the explicit figures must equal that default, or schematic and extracted runs would differ.
+@pytest.mark.parametrize("kind, width", [("nmos", 1e-6), ("nmos", 4.37e-6), ("pmos", 2e-6), ("pmos", 8.74e-6)])
+def test_the_models_own_default_for_a_zero_area_is_the_same_strip(kind, width):
+    text = (spice.pdk_root() / spice.MODELS / "sg13g2_moshv_mod.lib").read_text()
+    card = re.search(rf"^\.subckt sg13_hv_{kind} d g s b\n((?:\+[^\n]*\n)+)(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert card, kind
+    defaults = dict(re.findall(r"(\w+)=(\S+)", card.group(1)))
+    one_finger = re.search(r"\.if \(floor\(floor\(ng/2\+0\.501\)\*2\+0\.001\) != ng\)\n(.*?)\.else", card.group(2),
+                           re.DOTALL)
+    assert defaults["as"] == defaults["ad"] == "0" and one_finger
+    formulas = dict(re.findall(r"\+ (ad|pd)='([^']+)'", one_finger.group(1)))
+    values = {name: float(defaults[name]) for name in ("wmin", "z1", "z2")}
+    values.update(w=width, ng=1, max=max)
+    area, perimeter = netlist.diffusion(kind, width)
+    assert eval(formulas["ad"], {}, values) == pytest.approx(area, rel=1e-12)
+    assert eval(formulas["pd"], {}, values) == pytest.approx(perimeter, rel=1e-12)

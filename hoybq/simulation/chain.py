@@ -57,7 +57,8 @@ TIGHT = {"reltol": 1e-6, "maxstep": 20e-9}
 IDEAL = {"reltol": 1e-6, "maxstep": 500e-9}
 
 # Every switch device carries the drain and source that its PCell draws (ad, pd for the NMOS, adp, pdp for the
-# PMOS), so the decks match what extraction will give.
+# PMOS), so the decks match what extraction will give. The kit's model cards fill in the same figures for a
+# one-finger device given none, so these lines do not change the decks' junctions.
 SWITCH_CELLS = """* switches
 .subckt chain_nswitch a b on w=1u ad=0 pd=0
 Xn a on b 0 sg13_hv_nmos w={{w}} l={nmos_length} ng=1 ad={{ad}} as={{ad}} pd={{pd}} ps={{pd}}
