@@ -220,10 +220,9 @@ def retuned(text, gain, setting):
 def shunted(text, shunts):
     """The transistor deck with ngspice's rshunt or cshunt on its options line.
 
-    At tt and slow_cold the plates of section 1's A float in the gaps, held only by the switches' junctions,
-    and ngspice stops with a timestep too small at s1_al as phase 1 rises (slow_cold at 1300 Hz in the first
-    period), at every maxstep from 25 to 50 ns, and 1e12 ohm of rshunt does not always help. 1 fF from every
-    node to ground let every cascade run at reltol 1e-5 through and moved the error at 2 kHz by 0.0002 dB.
+    No run needs one since the decks carry the capacitors' bottom plates. Without them the plates of section 1's
+    A float in the gaps on the switches' junctions alone, and ngspice stopped at s1_al as phase 1 rose (tt at
+    830 Hz, slow_cold at 830 to 2000 Hz). The options stay for finding such a node in a new deck.
     """
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.startswith(".options ")]
