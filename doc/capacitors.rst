@@ -363,7 +363,7 @@ At the design point (bias 0.817) the model is 1.4 to 3.9 % slow, and ``test_sett
 The accuracy that the error budget needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Settling error acts like a small error in the capacitor ratios, so what matters is the gain error it leaves in the cascade against the settling share of the error budget, 0.03 dB. ``benches/tones.py`` measures it. It runs the deck of the chain bench (the hold and the four sections with their position OTAs, ideal capacitors, the MOS switches, an ideal full-period hold of IN in front and 5 pF on OUT) with one full-level tone a run (0.354 V peak), from the VCVS network's periodic steady state. It samples OUT at the end of each phase 1 and fits the tone's complex gain by least squares, together with a constant, the 2nd to 5th harmonics (as sampled) and the designed poles of every section as damped sinusoids, so the fit can begin 12 periods after the start. The record is the shortest multiple of 16 periods (64 at least) whose fit matrix has a condition number of 100 or less, 112 periods at 420 Hz, 80 at 830 Hz and 64 elsewhere, and a fit above 1000 is refused. The error is the fitted gain against K(z) of the same capacitors, whose phase on a small low-pass at a quarter of the clock is checked by hand (``test_reference_phase_of_a_small_low_pass_by_hand``). A run costs 4.0 to 5.6 s of CPU a period on the schematic. Gear integration at reltol 1e-5 and maxstep 50 ns, as in the chain bench.
+Settling error acts like a small error in the capacitor ratios, so what matters is the gain error it leaves in the cascade against the settling share of the error budget, 0.03 dB. ``benches/tones.py`` measures it. It runs the deck of the chain bench (the hold and the four sections with their position OTAs, ideal capacitors, the MOS switches, an ideal full-period hold of IN in front and 5 pF on OUT) with one full-level tone a run (0.354 V peak), from the VCVS network's periodic steady state. It samples OUT at the end of each phase 1 and fits the tone's complex gain by least squares, together with a constant, the 2nd to 5th harmonics (as sampled) and the designed poles of every section as damped sinusoids, so the fit can begin 12 periods after the start. The record is the shortest multiple of 16 periods (64 at least) whose fit matrix has a condition number of 100 or less, 112 periods at 420 Hz, 80 at 830 Hz and 64 elsewhere, and a fit above 1000 is refused. The error is the fitted gain against K(z) of the same capacitors, whose phase on a small low-pass at a quarter of the clock is checked by hand (``test_reference_phase_of_a_small_low_pass_by_hand``). A run costs 4.2 to 7.0 s of CPU a period on the schematic (Convergence and cost of the decks). Gear integration at reltol 1e-5 and maxstep 50 ns, as in the chain bench.
 
 The same deck with VCVS amplifiers and ideal switches is the second simulation of the fit. At a gain of 1e6 it reads K(z) within 0.00042 dB and 0.001° at all five tones, from its steady state and from rest alike (fit from period 12). At the chain bench's gain of 1e5 it reads up to 0.0039 dB low at 2000 Hz, which scales as 1/A and is the finite gain's own error. With the gain set to the OTA's 89.5 dB it reads +0.0013, -0.0024, -0.0036, -0.0129 and -0.0051 dB at 420, 830, 1300, 2000 and 3950 Hz, the finite-gain part of the transistor deck's error.
 
@@ -478,5 +478,324 @@ On the chain model's cores the settling share shrinks in the passband and stays 
 
 A review found with its own all-pass deck a larger error at 0.354 V peak than at 1 V (0.016 to 0.023 dB against 0.007 dB at 2 kHz). We expected an error of fixed size from the simulator's time-step control at its default reltol of 1e-3, and the runs do not bear that out. The VCVS deck reads -0.00387 dB at both levels and both tolerances to five digits, and the all-pass section alone (position OTAs, at tt) reads -0.0020 dB at reltol 1e-5 and -0.0008 dB at 1e-3 at 0.354 V, a shift of 0.001 dB. At 1 V the cascade clips (its nodes reach 2.6 times the input level), and the all-pass alone reads +0.39 dB with a fit residual of 1 mV, because the hold's OTA then slews into the all-pass's large input capacitors. The cause of the review's difference is not found, and a clean 1 V comparison on the transistor all-pass is not made.
 
-The chain bench's deck stops with "Timestep too small" at the floating left plate of the high-pass's A (node s1_al) as phase 1 rises, at tt at 830 Hz and at slow_cold at 830, 1300 and 2000 Hz, with maxstep 50, 40 or 25 ns alike. 1 fF from every node to ground (``--cshunt 1e-15``) gets every run through and moves the tt figure at 2000 Hz by 0.00014 dB. The runs at 3950 Hz, at 55 % duty, slow_cold at 830 and 2000 Hz and the whole bias sweep carry it, tt at 830 Hz and slow_cold at 1300 Hz carry 1e12 ohm from every node instead (``--rshunt 1e12``), and the rest carry neither. The chain bench at 1976 Hz has not failed.
+Convergence and cost of the decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+A capacitor switched on both sides (A, C, F, G, I and J of the branch table) leaves both of its plates floating in every gap, and all that holds them there is the capacitance that they carry to ground. In the chain and tones decks that is the switches' junctions and the capacitor's bottom plate. Every switch carries the drain and source areas that the kit's PCell draws (``netlist.diffusion``, against drawn devices in ``test_drain_and_source_are_the_pcells_own``). The kit's model cards compute exactly these figures for a one-finger device given none (``test_the_models_own_default_for_a_zero_area_is_the_same_strip``), so the earlier decks had the same junctions, and giving the areas changes no run. What the earlier decks lacked was the bottom plate. The Metal5 plate of a MIM capacitor sees the substrate with 7.136 aF/um² (the kit's extraction rule) against the capacitor's 1.5 fF/um², 0.48 % of its value, and the decks place it on the side of each capacitor that never meets a virtual ground (``test_every_capacitor_has_its_bottom_plate_on_the_side_away_from_the_virtual_ground``). That is 7.1 fF on s1_al, the left plate of the high-pass's A. Fringe and wiring will add to it in the layout.
+
+With the bottom plates every tones run below completes without a shunt, among them tt at 830 Hz and slow_cold at 830 to 2000 Hz, where the deck used to stop with "Timestep too small" at s1_al as phase 1 rises. To check that the bottom plates are what got them through, we ran three tones at 45 % duty with the ``Cb`` lines left out of ``chain.network`` and nothing else changed (commit 6d84129). tt at 830 Hz stops again, with "Timestep too small" at s1_al 0.19 us into period 86, as phase 1 rises. tt at 2000 Hz and slow_cold at 1300 Hz complete, and read 0.0167 and 0.0040 dB against 0.0114 and 0.0026 dB with the bottom plates, so the bottom plates also move the gain error by up to 0.005 dB.
+
+.. list-table:: Tones bench on the committed cores without a shunt (runs of 24 December 2026)
+   :header-rows: 1
+
+   * - condition
+     - duty
+     - tone (Hz)
+     - gain error (dB)
+     - CPU a period (s)
+     - points a period
+     - within the edges
+     - within 1 us past them
+     - completes
+   * - tt
+     - 45 %
+     - 420
+     - -0.07882
+     - 4.16
+     - 1027
+     - 158
+     - 432
+     - yes
+   * - tt
+     - 45 %
+     - 830
+     - -0.00553
+     - 5.60
+     - 1220
+     - 255
+     - 621
+     - yes
+   * - tt
+     - 45 %
+     - 1300
+     - 0.00625
+     - 5.35
+     - 1210
+     - 249
+     - 608
+     - yes
+   * - tt
+     - 45 %
+     - 2000
+     - 0.01135
+     - 5.45
+     - 1235
+     - 260
+     - 623
+     - yes
+   * - tt
+     - 45 %
+     - 3950
+     - 0.01407
+     - 4.58
+     - 1082
+     - 172
+     - 470
+     - yes
+   * - tt
+     - 55 %
+     - 420
+     - -0.07876
+     - 4.65
+     - 1026
+     - 158
+     - 431
+     - yes
+   * - tt
+     - 55 %
+     - 830
+     - -0.00552
+     - 5.80
+     - 1220
+     - 255
+     - 621
+     - yes
+   * - tt
+     - 55 %
+     - 1300
+     - 0.00622
+     - 6.20
+     - 1210
+     - 249
+     - 608
+     - yes
+   * - tt
+     - 55 %
+     - 2000
+     - 0.01144
+     - 6.27
+     - 1235
+     - 260
+     - 624
+     - yes
+   * - tt
+     - 55 %
+     - 3950
+     - 0.01219
+     - 5.05
+     - 1082
+     - 172
+     - 471
+     - yes
+   * - slow_cold
+     - 45 %
+     - 420
+     - -0.06389
+     - 4.76
+     - 1015
+     - 145
+     - 419
+     - yes
+   * - slow_cold
+     - 45 %
+     - 830
+     - -0.00568
+     - 6.55
+     - 1215
+     - 246
+     - 615
+     - yes
+   * - slow_cold
+     - 45 %
+     - 1300
+     - 0.00255
+     - 6.54
+     - 1204
+     - 240
+     - 602
+     - yes
+   * - slow_cold
+     - 45 %
+     - 2000
+     - 0.00206
+     - 6.98
+     - 1229
+     - 251
+     - 616
+     - yes
+   * - slow_cold
+     - 45 %
+     - 3950
+     - 0.01209
+     - 5.77
+     - 1070
+     - 160
+     - 458
+     - yes
+   * - slow_cold
+     - 55 %
+     - 420
+     - -0.06375
+     - 4.98
+     - 1016
+     - 146
+     - 420
+     - yes
+   * - slow_cold
+     - 55 %
+     - 830
+     - -0.00567
+     - 6.70
+     - 1215
+     - 246
+     - 615
+     - yes
+   * - slow_cold
+     - 55 %
+     - 1300
+     - 0.00253
+     - 6.22
+     - 1204
+     - 240
+     - 602
+     - yes
+   * - slow_cold
+     - 55 %
+     - 2000
+     - 0.00209
+     - 6.28
+     - 1228
+     - 250
+     - 616
+     - yes
+   * - slow_cold
+     - 55 %
+     - 3950
+     - 0.01093
+     - 5.62
+     - 1070
+     - 160
+     - 458
+     - yes
+   * - fast_hot
+     - 45 %
+     - 420
+     - -0.08354
+     - 4.93
+     - 1032
+     - 166
+     - 437
+     - yes
+   * - fast_hot
+     - 45 %
+     - 830
+     - -0.00615
+     - 6.81
+     - 1214
+     - 255
+     - 616
+     - yes
+   * - fast_hot
+     - 45 %
+     - 1300
+     - 0.00711
+     - 6.58
+     - 1205
+     - 249
+     - 605
+     - yes
+   * - fast_hot
+     - 45 %
+     - 2000
+     - 0.01512
+     - 6.07
+     - 1226
+     - 261
+     - 619
+     - yes
+   * - fast_hot
+     - 45 %
+     - 3950
+     - 0.01845
+     - 4.99
+     - 1085
+     - 178
+     - 474
+     - yes
+   * - fast_hot
+     - 55 %
+     - 420
+     - -0.08334
+     - 4.49
+     - 1032
+     - 166
+     - 437
+     - yes
+   * - fast_hot
+     - 55 %
+     - 830
+     - -0.00608
+     - 6.00
+     - 1214
+     - 255
+     - 616
+     - yes
+   * - fast_hot
+     - 55 %
+     - 1300
+     - 0.00701
+     - 6.15
+     - 1206
+     - 249
+     - 605
+     - yes
+   * - fast_hot
+     - 55 %
+     - 2000
+     - 0.01536
+     - 6.06
+     - 1225
+     - 260
+     - 618
+     - yes
+   * - fast_hot
+     - 55 %
+     - 3950
+     - 0.01241
+     - 4.86
+     - 1085
+     - 178
+     - 475
+     - yes
+
+Each row is ``benches/tones.py --corner C --duty D --frequency F --dir build/runs/NAME``, one tone a run in a folder of its own, on the decks of commit 60cad0c (the same, apart from one comment line, up to e499563). The points past the edges were counted afterwards by ``--refit`` on the same data, for the rows run before that count was added. The runs went four at a time beside other work on an 8-core machine, and the CPU figures carry that: the two duties of one tone take the same time points to within 1.2 a period, yet differ by up to 16 % in CPU. At 420 Hz the error reads -0.064 to -0.084 dB, smaller than the -0.073 to -0.091 dB of the hand model's cores without bottom plates. The two sets of runs differ in cores and in the deck, so the two causes are not separated. Duty moves the error by at most 0.0003 dB up to 2000 Hz and by 0.006 dB at 3950 Hz (fast_hot).
+
+The chain bench completes on the same decks without a shunt at slow_cold and at the ff/wcs/85 °C/3.0 V crossing with the bias at 0.817, at 45 and 55 % duty (``benches/chain.py --corner slow_cold --duty D`` and ``benches/chain.py --process ff --res wcs --temp 85 --vdd 3.0 --bias 0.817 --duty D``, each with a ``--dir`` of its own, commit 60cad0c). Each run is 11 decks, the normal run and ten stretched ones, of 40 to 126 s of CPU each and 730 to 850 s in all. The worst phase-end error is at s1.2 in every run: 0.0017 and 0.00012 % at slow_cold, and 0.060 and 0.0100 % at the crossing, at 45 and 55 % duty. The 0.060 % compares with the 0.058 % of the same run without bottom plates (Settling of the chain). This bench measures phase 1 only.
+
+The simulator's time points gather at the clock edges. Each of the four edges a period takes 20 ns, yet 145 to 261 of the 1015 to 1235 points a period fall within them, and 419 to 624 fall within the edges and the first microsecond after each, where the switches' charge and the OTAs' first response settle. A longer maxstep removes points from the quiet middle of each phase, where they are cheap. At tt, 2000 Hz and 45 % duty:
+
+.. list-table:: Maxstep against cost at tt, 2000 Hz, 45 % duty
+   :header-rows: 1
+
+   * - maxstep
+     - CPU a period (s)
+     - gain error (dB)
+     - points a period
+     - within the edges
+     - within 1 us past them
+   * - 50 ns
+     - 5.45
+     - 0.01135
+     - 1235
+     - 260
+     - 623
+   * - 1.5 us
+     - 4.41
+     - 0.01125
+     - 789
+     - 245
+     - 607
+
+(``benches/tones.py --corner tt --duty 0.45 --frequency 2000``, with and without ``--maxstep 1.5e-6``, run side by side, commit 60cad0c.) A maxstep 30 times longer cuts the points by 36 % but the CPU by only 19 %, and moves the gain by 0.0001 dB. So maxstep buys little, because the cost lies in the points at the edges, which the step control sets whatever the maxstep. The decks keep maxstep at 50 ns, the setting that the chain bench's phase-end errors were checked at against reltol 1e-6 and maxstep 20 ns (Settling of the chain).
+
+Not run on these decks: the tones bench at the ff/wcs/85 °C/3.0 V crossing at 55 % duty, the ideal-switch deck with the OTAs kept, the chain bench at tt and fast_hot, trapezoidal integration, and any deck of the extracted cells. The diagnostic without bottom plates ran at three tones only.
