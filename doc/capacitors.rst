@@ -449,19 +449,19 @@ On the chain model's cores the settling share shrinks in the passband and stays 
 .. list-table:: Gain error of the cascade against K(z) in dB, chain model's cores, ff/wcs/85 °C/3.0 V, 45 % duty
    :header-rows: 1
 
-   * - bias
+   * - bias, deck
      - 420 Hz
      - 830 Hz
      - 1300 Hz
      - 2000 Hz
      - 3950 Hz
-   * - 1
+   * - 1, 1 fF shunt
      - -0.0834
      - -0.0062
      - 0.0062
      - 0.0119
      - 0.0186
-   * - 0.817
+   * - 0.817, 1 fF shunt
      - -0.0846
      - -0.0067
      - 0.0068
@@ -473,8 +473,26 @@ On the chain model's cores the settling share shrinks in the passband and stays 
      - 0.0006
      - 0.0006
      - 0.0261
+   * - 1, bottom plates
+     - -0.0777
+     - -0.0067
+     - 0.0046
+     - 0.0072
+     - 0.0188
+   * - 0.817, bottom plates
+     - -0.0788
+     - -0.0072
+     - 0.0052
+     - 0.0077
+     - 0.0458
+   * - settling share
+     - -0.0011
+     - -0.0005
+     - 0.0006
+     - 0.0005
+     - 0.0270
 
-(``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency 420 830 1300 2000 3950 --cshunt 1e-15``, runs of 24 December 2026.) At 830 to 2000 Hz settling adds at most 0.0006 dB, against its 0.03 dB share. The 3950 Hz stopband point keeps the largest share, 0.026 dB, because its output is 29.5 dB down and a small absolute error there is a large relative one. The whole error at 830 to 2000 Hz stays within 0.013 dB of K(z) here, finite gain and the switches included. Duty 55 % and the other corners were not run on these cores.
+The first three rows are the decks without bottom plates, with 1 fF from every node to ground (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency 420 830 1300 2000 3950 --cshunt 1e-15``, runs of 24 December 2026). The last three are the decks with bottom plates and no shunt, one tone a run (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency F --dir build/runs/NAME`` on commit f9fce6c and e499563, whose decks differ from those of 60cad0c in one comment line). At 830 to 2000 Hz settling adds at most 0.0006 dB in both, against its 0.03 dB share. The 3950 Hz stopband point keeps the largest share, 0.026 to 0.027 dB, because its output is 29.5 dB down and a small absolute error there is a large relative one. The whole error at 830 to 2000 Hz stays within 0.013 dB of K(z) here, finite gain and the switches included. The two decks read up to 0.006 dB apart (at 420 Hz), about what the bottom plates alone move at tt (Convergence and cost of the decks). Duty 55 % was not run at the crossing, and the other corners only at nominal bias.
 
 A review found with its own all-pass deck a larger error at 0.354 V peak than at 1 V (0.016 to 0.023 dB against 0.007 dB at 2 kHz). We expected an error of fixed size from the simulator's time-step control at its default reltol of 1e-3, and the runs do not bear that out. The VCVS deck reads -0.00387 dB at both levels and both tolerances to five digits, and the all-pass section alone (position OTAs, at tt) reads -0.0020 dB at reltol 1e-5 and -0.0008 dB at 1e-3 at 0.354 V, a shift of 0.001 dB. At 1 V the cascade clips (its nodes reach 2.6 times the input level), and the all-pass alone reads +0.39 dB with a fit residual of 1 mV, because the hold's OTA then slews into the all-pass's large input capacitors. The cause of the review's difference is not found, and a clean 1 V comparison on the transistor all-pass is not made.
 
@@ -483,7 +501,7 @@ Convergence and cost of the decks
 
 A capacitor switched on both sides (A, C, F, G, I and J of the branch table) leaves both of its plates floating in every gap, and all that holds them there is the capacitance that they carry to ground. In the chain and tones decks that is the switches' junctions and the capacitor's bottom plate. Every switch carries the drain and source areas that the kit's PCell draws (``netlist.diffusion``, against drawn devices in ``test_drain_and_source_are_the_pcells_own``). The kit's model cards compute exactly these figures for a one-finger device given none (``test_the_models_own_default_for_a_zero_area_is_the_same_strip``), so the earlier decks had the same junctions, and giving the areas changes no run. What the earlier decks lacked was the bottom plate. The Metal5 plate of a MIM capacitor sees the substrate with 7.136 aF/um² (the kit's extraction rule) against the capacitor's 1.5 fF/um², 0.48 % of its value, and the decks place it on the side of each capacitor that never meets a virtual ground (``test_every_capacitor_has_its_bottom_plate_on_the_side_away_from_the_virtual_ground``). That is 7.1 fF on s1_al, the left plate of the high-pass's A. Fringe and wiring will add to it in the layout.
 
-With the bottom plates every tones run below completes without a shunt, among them tt at 830 Hz and slow_cold at 830 to 2000 Hz, where the deck used to stop with "Timestep too small" at s1_al as phase 1 rises. To check that the bottom plates are what got them through, we ran three tones at 45 % duty with the ``Cb`` lines left out of ``chain.network`` and nothing else changed (commit 6d84129). tt at 830 Hz stops again, with "Timestep too small" at s1_al 0.19 us into period 86, as phase 1 rises. tt at 2000 Hz and slow_cold at 1300 Hz complete, and read 0.0167 and 0.0040 dB against 0.0114 and 0.0026 dB with the bottom plates, so the bottom plates also move the gain error by up to 0.005 dB.
+With the bottom plates every tones run below completes without a shunt, as do the ten at the ff/wcs/85 °C/3.0 V crossing in the previous table, among them tt at 830 Hz and slow_cold at 830 to 2000 Hz, where the deck used to stop with "Timestep too small" at s1_al as phase 1 rises. To check that the bottom plates are what got them through, we ran three tones at 45 % duty with the ``Cb`` lines left out of ``chain.network`` and nothing else changed (commit 6d84129). tt at 830 Hz stops again, with "Timestep too small" at s1_al 0.19 us into period 86, as phase 1 rises. tt at 2000 Hz and slow_cold at 1300 Hz complete, and read 0.0167 and 0.0040 dB against 0.0114 and 0.0026 dB with the bottom plates, so the bottom plates also move the gain error by up to 0.005 dB.
 
 .. list-table:: Tones bench on the committed cores without a shunt (runs of 24 December 2026)
    :header-rows: 1
