@@ -501,7 +501,7 @@ Convergence and cost of the decks
 
 A capacitor switched on both sides (A, C, F, G, I and J of the branch table) leaves both of its plates floating in every gap, and all that holds them there is the capacitance that they carry to ground. In the chain and tones decks that is the switches' junctions and the capacitor's bottom plate. Every switch carries the drain and source areas that the kit's PCell draws (``netlist.diffusion``, against drawn devices in ``test_drain_and_source_are_the_pcells_own``). The kit's model cards compute exactly these figures for a one-finger device given none (``test_the_models_own_default_for_a_zero_area_is_the_same_strip``), so the earlier decks had the same junctions, and giving the areas changes no run. What the earlier decks lacked was the bottom plate. The Metal5 plate of a MIM capacitor sees the substrate with 7.136 aF/um² (the kit's extraction rule) against the capacitor's 1.5 fF/um², 0.48 % of its value, and the decks place it on the side of each capacitor that never meets a virtual ground (``test_every_capacitor_has_its_bottom_plate_on_the_side_away_from_the_virtual_ground``). That is 7.1 fF on s1_al, the left plate of the high-pass's A. Fringe and wiring will add to it in the layout.
 
-With the bottom plates every tones run below completes without a shunt, as do the ten at the ff/wcs/85 °C/3.0 V crossing in the previous table, among them tt at 830 Hz and slow_cold at 830 to 2000 Hz, where the deck used to stop with "Timestep too small" at s1_al as phase 1 rises. To check that the bottom plates are what got them through, we ran three tones at 45 % duty with the ``Cb`` lines left out of ``chain.network`` and nothing else changed (commit 6d84129). tt at 830 Hz stops again, with "Timestep too small" at s1_al 0.19 us into period 86, as phase 1 rises. tt at 2000 Hz and slow_cold at 1300 Hz complete, and read 0.0167 and 0.0040 dB against 0.0114 and 0.0026 dB with the bottom plates, so the bottom plates also move the gain error by up to 0.005 dB.
+With the bottom plates every tones run below completes without a shunt, and so do the ten at the ff/wcs/85 °C/3.0 V crossing in the previous table. Among them are tt at 830 Hz and slow_cold at 830 to 2000 Hz, where the deck used to stop with "Timestep too small" at s1_al as phase 1 rises. To check that the bottom plates are what got them through, we ran three tones at 45 % duty with the ``Cb`` lines left out of ``chain.network`` and nothing else changed (commit 6d84129). tt at 830 Hz stops again, with "Timestep too small" at s1_al 0.19 us into period 86, as phase 1 rises. tt at 2000 Hz and slow_cold at 1300 Hz complete, and read 0.0167 and 0.0040 dB against 0.0114 and 0.0026 dB with the bottom plates, so the bottom plates also move the gain error by up to 0.005 dB.
 
 .. list-table:: Tones bench on the committed cores without a shunt (runs of 24 December 2026)
    :header-rows: 1
