@@ -9,7 +9,9 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from hoybq import cli, design  # noqa: E402
-from hoybq.simulation import chain, ota_bench, spice  # noqa: E402
+from hoybq.flow import chain_model  # noqa: E402
+from hoybq.simulation import chain, measure, ota_bench, spice  # noqa: E402
+from hoybq.simulation.bench import BenchError  # noqa: E402
 
 SETTINGS = {"accurate": chain.ACCURATE, "tight": chain.TIGHT}
 
@@ -39,6 +41,21 @@ def report(values):
         print(f"{name} = {value}")
 
 
+def excursion_lines(past, found):
+    """One line for every excursion past the swing, with the phase-end error of its position and phase
+    against the accuracy that the allocation settles every position to."""
+    limit = 100 * chain_model.BAND
+    lines = [("excursions", f"{len(past)}")]
+    for number, (name, phase, side, value, edge) in enumerate(past, 1):
+        error = found[phase][name]
+        verdict = "within" if error["percent"] <= limit else "past"
+        lines.append((f"excursion_{number}",
+                      f"{chain.label(name)} phase {phase} {side} {value:.4g} V past {edge:.4g} V, phase-end error "
+                      f"{error['error'] * 1e6:.4g} uV ({error['percent']:.4g} % of the step, {verdict} "
+                      f"{limit:g} %)"))
+    return lines
+
+
 def main(argv=None):
     parser = cli.Parser(prog="benches/chain.py")
     chain.add_condition_arguments(parser)
@@ -51,11 +68,15 @@ def main(argv=None):
     parser.add_argument("--reltol", type=float, help="in place of the setting's")
     parser.add_argument("--maxstep", type=float, help="s, in place of the setting's")
     parser.add_argument("--band", type=float, default=0.1, help="settling band in %% of the step for settle_us")
+    parser.add_argument("--workers", type=int, default=chain.WORKERS,
+                        help="ngspice runs at once, each in a folder of its own")
     parser.add_argument("--dir", help="run folder of this worker")
     try:
         args = parser.parse_args(argv)
         if not args.band > 0:
             raise chain.ChainError(f"--band must be positive, not {args.band:g}")
+        if args.workers < 1:
+            raise chain.ChainError(f"--workers must be at least 1, not {args.workers}")
         clock = chain.Clock(duty=args.duty, gap=args.gap * 1e-6)
         current = chain.bias_current(args.bias, ota_bench.unit_current(args.sizing))
         sections, units = chain.load(args.capacitors)
@@ -67,38 +88,55 @@ def main(argv=None):
         measured = measured_periods(args.periods, frequency)
         otas = chain.cells(units, args.sizing)
         bench = chain.Chain(sections, units, clock, frequency, vdd, current)
-        folder = pathlib.Path(args.dir or f"build/bench/chain/{corner['name']}_bias{args.bias:g}")
+        folder = pathlib.Path(args.dir or f"build/bench/chain/{corner['name']}_bias{args.bias:g}_duty{args.duty:g}")
         setting = chosen_setting(args)
 
+        low, high = chain.swing(header, vdd, current, folder / "swing", args.sizing)
         state, ideal, steady_cpu = chain.steady_state(bench, folder / "steady", extra=measured[-1] + 1)
-        normal, settled, phases, cpu = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder,
-                                             setting)
+        runs = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder, setting,
+                             args.workers)
         names = [name for name, _, _ in chain.outputs(len(sections))]
-        found = chain.settling_errors(normal, settled, measured, names)
-        steps = [found[name]["step"] for name in names]
-        startup = chain.departure(normal, ideal, steps)
-        times = chain.settle_times(phases, settled, steps, args.band / 100)
-    except (cli.UsageError, chain.ChainError, design.DesignError, spice.SimulationError, OSError) as error:
+        found = {1: chain.settling_errors(runs.ends[1], runs.settled[1], measured, names)}
+        steps = {name: found[1][name]["step"] for name in names}
+        found[2] = chain.phase_errors(runs.ends[2], runs.settled[2], measured, names, steps)
+        largest = [steps[name] for name in names]
+        times = {phase: chain.settle_times(runs.phases[phase], runs.settled[phase], largest, args.band / 100)
+                 for phase in (1, 2)}
+        startup = chain.departure(runs.ends[1], ideal, largest)
+        reached = chain.extremes(runs.data, runs.timing, measured)
+        past = chain.excursions(reached, names, low, high)
+    except (cli.UsageError, chain.ChainError, design.DesignError, spice.SimulationError, BenchError,
+            measure.MeasureError, OSError) as error:
         return cli.fail("benches/chain.py", error)
 
-    worst = max(names, key=lambda name: found[name]["percent"])
     start = int(numpy.argmax(startup))
-    lines = [("corner", corner["name"]), ("bias", f"{args.bias:g}"), ("frequency_hz", f"{frequency:g}"),
-             ("loudest_position", chain.label(position)), ("phase1_us", f"{clock.first * 1e6:.4g}"),
-             ("band_pct", f"{args.band:g}"), ("reltol", f"{setting['reltol']:g}"), ("maxstep_ns", f"{setting['maxstep'] * 1e9:g}"),
-             ("periods_measured", f"{len(measured)}")]
-    for name in names:
+    lines = [("corner", corner["name"]), ("bias", f"{args.bias:g}"), ("duty", f"{args.duty:g}"),
+             ("frequency_hz", f"{frequency:g}"), ("loudest_position", chain.label(position)),
+             ("phase1_us", f"{clock.first * 1e6:.4g}"), ("phase2_us", f"{clock.second * 1e6:.4g}"),
+             ("band_pct", f"{args.band:g}"), ("reltol", f"{setting['reltol']:g}"),
+             ("maxstep_ns", f"{setting['maxstep'] * 1e9:g}"), ("periods_measured", f"{len(measured)}"),
+             ("swing_low_v", f"{low:.4g}"), ("swing_high_v", f"{high:.4g}")]
+    for column, name in enumerate(names):
         tag = chain.label(name)
-        lines += [(f"step_mv_{tag}", f"{found[name]['step'] * 1e3:.4g}"),
-                  (f"error_uv_{tag}", f"{found[name]['error'] * 1e6:.4g}"),
-                  (f"error_pct_{tag}", f"{found[name]['percent']:.4g}"),
-                  (f"error_period_{tag}", f"{found[name]['period']}"),
-                  (f"settle_us_{tag}", f"{times[names.index(name)] * 1e6:.4g}")]
-    lines += [("worst_error_pct", f"{found[worst]['percent']:.4g}"), ("worst_position", chain.label(worst)),
-              ("start_departure_pct", f"{startup[start]:.3g}"),
+        lines.append((f"step_mv_{tag}", f"{steps[name] * 1e3:.4g}"))
+        for phase in (1, 2):
+            error = found[phase][name]
+            lows, highs = reached[phase]
+            lines += [(f"phase{phase}_error_uv_{tag}", f"{error['error'] * 1e6:.4g}"),
+                      (f"phase{phase}_error_pct_{tag}", f"{error['percent']:.4g}"),
+                      (f"phase{phase}_error_period_{tag}", f"{error['period']}"),
+                      (f"phase{phase}_settle_us_{tag}", f"{times[phase][column] * 1e6:.4g}"),
+                      (f"phase{phase}_low_v_{tag}", f"{lows[column]:.4g}"),
+                      (f"phase{phase}_high_v_{tag}", f"{highs[column]:.4g}")]
+    for phase in (1, 2):
+        worst = max(names, key=lambda name: found[phase][name]["percent"])
+        lines += [(f"phase{phase}_worst_error_pct", f"{found[phase][worst]['percent']:.4g}"),
+                  (f"phase{phase}_worst_position", chain.label(worst))]
+    lines += excursion_lines(past, found)
+    lines += [("start_departure_pct", f"{startup[start]:.3g}"),
               ("start_departure_position", chain.label(names[start])),
               ("cpu_s_steady", f"{steady_cpu:.1f}")]
-    lines += [(f"cpu_s_{run}", f"{seconds:.1f}") for run, seconds in cpu.items()]
+    lines += [(f"cpu_s_{run}", f"{seconds:.1f}") for run, seconds in runs.cpu.items()]
     report(lines)
     return 0
 

@@ -7,6 +7,7 @@ from conftest import load_bench, needs_ngspice, one_line
 from hoybq import design
 from hoybq.flow import allocate
 from hoybq.simulation import chain, ota_bench, spice
+from hoybq.simulation.bench import BenchError
 from hoybq.simulation.chain import ChainError, Clock
 from hoybq.flow.fleischer_laker import BRANCHES
 
@@ -451,19 +452,32 @@ def test_deck_runs_a_few_periods_at_transistor_level(tmp_path):
     network_chain = chain.Chain(sections, units, Clock(), frequency, float(corner["vdd"]), ota_bench.unit_current())
     steady = 60
     state, ideal_ends, _ = chain.steady_state(network_chain, tmp_path / "steady", steady, extra=2)
-    normal, settled, phases, cpu = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units),
-                                                 state, steady, [1], tmp_path)
-    assert normal.shape == (2, 9) and settled.shape == (1, 9) and len(phases) == 1
-    assert cpu.keys() == {"normal", "stretch_1"} and all(seconds > 0 for seconds in cpu.values())
+    runs = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units), state, steady, [1],
+                         tmp_path)
+    assert runs.ends[1].shape == runs.ends[2].shape == (2, 9)
+    assert runs.settled[1].shape == runs.settled[2].shape == (1, 9)
+    assert len(runs.phases[1]) == len(runs.phases[2]) == 1
+    assert runs.cpu.keys() == {"normal", "stretch1_1", "stretch2_1"} and all(seconds > 0 for seconds in runs.cpu.values())
     names = chain.position_names(4)
-    found = chain.settling_errors(normal, settled, [1], names)
+    found = chain.settling_errors(runs.ends[1], runs.settled[1], [1], names)
+    steps = {name: found[name]["step"] for name in names}
+    held = chain.phase_errors(runs.ends[2], runs.settled[2], [1], names, steps)
     for name in names:
         assert found[name]["percent"] < 1.0, name
+        assert held[name]["percent"] < 1.0, name
     # the transistor deck follows the VCVS network within a small part of the step
-    steps = numpy.array([found[name]["step"] for name in names])
-    times = chain.settle_times(phases, settled, steps, 1e-3)
-    assert numpy.all(times > 0) and numpy.all(times < chain.STRETCH * Clock().first)
-    assert numpy.all(numpy.abs(normal - ideal_ends).max(axis=0) < 0.02 * numpy.maximum(steps, 0.05))
+    steps = numpy.array([steps[name] for name in names])
+    for phase, width in ((1, Clock().first), (2, Clock().second)):
+        times = chain.settle_times(runs.phases[phase], runs.settled[phase], steps, 1e-3)
+        assert numpy.all(times >= 0) and numpy.all(times < chain.STRETCH * width), phase
+    assert numpy.all(numpy.abs(runs.ends[1] - ideal_ends).max(axis=0)
+                     < 0.02 * numpy.maximum(steps, 0.05))
+    # phase 2 starts where phase 1 ended, and every output stays between the rails
+    reached = chain.extremes(runs.data, runs.timing, [1])
+    for phase in (1, 2):
+        lows, highs = reached[phase]
+        assert numpy.all(lows > 0) and numpy.all(highs < VDD) and numpy.all(lows <= runs.ends[phase][1])
+        assert numpy.all(highs >= runs.ends[phase][1])
 
 
 # settling time
@@ -512,3 +526,229 @@ def test_settle_times_keep_the_longest_phase_in_either_order(order):
         settled.append([1.0, 0.5])
     times = chain.settle_times(phases, settled, [1.0, 0.5], 1e-3)
     assert times == pytest.approx([2e-6 * numpy.log(1e3)] * 2, rel=1e-3)
+
+
+# phase 2
+def test_phase_2_of_one_period_is_stretched_and_the_run_stops_at_its_end():
+    network_chain = built()
+    normal_timing = chain.schedule(network_chain.clock, 5)
+    text, timing = network_chain.deck(HEADER, [], flat_state(network_chain), 300, 4, 3, phase=2)
+    assert timing.widths == normal_timing.widths[:4]
+    assert timing.seconds[3] == pytest.approx(chain.STRETCH * network_chain.clock.second)
+    assert timing.seconds[:3] == normal_timing.seconds[:3]
+    assert timing.pulses(1) == normal_timing.pulses(1)[:4]
+    rise, fall = timing.pulses(2)[3]
+    assert rise == pytest.approx(normal_timing.pulses(2)[3][0], abs=1e-15)
+    assert fall - rise == pytest.approx(chain.STRETCH * network_chain.clock.second, abs=1e-15)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    end = timing.phase_ends(2)[3]
+    assert end < stop < end + 2 * chain.EDGE + chain.BEFORE
+    assert "phase 2 of period 3 stretched" in text.splitlines()[0]
+
+
+def test_normal_run_through_phase_2_stops_after_its_last_phase_2():
+    network_chain = built()
+    text, timing = network_chain.deck(HEADER, [], flat_state(network_chain), 300, 4, phase=2)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert timing.pulses(2)[-1][1] < stop < timing.end(3)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.45, 0.55, 0.6])
+def test_phase_2_has_its_width_and_the_phases_tile_the_period(duty):
+    clock = Clock(duty=duty)
+    text, timing = transistor_deck(built(clock=clock))
+    time, waves = waveforms(text)
+    edges = crossings(time, waves["Vp2"], VDD / 2)
+    widths = edges[1::2] - edges[0::2]
+    assert widths == pytest.approx(numpy.full(len(widths), (1 - duty) * chain.PERIOD - 2 * clock.gap), abs=1e-12)
+    first, second = timing.windows(1), timing.windows(2)
+    for index, ((start, middle), (middle_again, end)) in enumerate(zip(first, second)):
+        assert start == timing.starts[index] and middle == middle_again
+        assert end == pytest.approx(start + chain.PERIOD, abs=1e-15)
+        assert start < timing.pulses(1)[index][0] < timing.pulses(1)[index][1] < middle
+        assert middle < timing.pulses(2)[index][0] < timing.pulses(2)[index][1] < end
+
+
+@pytest.mark.parametrize("phase", [0, 3, "2"])
+def test_a_phase_other_than_1_or_2_is_refused(phase):
+    with pytest.raises(ChainError, match="phase"):
+        chain.schedule(Clock(), 4, 2, phase=phase)
+    with pytest.raises(ChainError, match="no phase"):
+        chain.schedule(Clock(), 4).pulses(phase)
+    with pytest.raises(ChainError, match="no phase"):
+        chain.schedule(Clock(), 4).windows(phase)
+
+
+def kicked_waveform(timing, targets, kicks, tau):
+    """One output that settles to targets[k] in phase 1 of period k, and in phase 2 jumps by kicks[k] at the
+    rise and settles back to where phase 1 left it; and the phase-1 ends."""
+    time, values, held, ends = [0.0], [0.0], 0.0, []
+    for index, target in enumerate(targets):
+        rise, fall = timing.pulses(1)[index]
+        moving = numpy.linspace(rise, fall, 4001)
+        wave = target + (held - target) * numpy.exp(-(moving - rise) / tau)
+        time += moving.tolist()
+        values += wave.tolist()
+        held = wave[-1]
+        ends.append(held)
+        rise, fall = timing.pulses(2)[index]
+        moving = numpy.linspace(rise, fall, 4001)
+        time += moving.tolist()
+        values += (held + kicks[index] * numpy.exp(-(moving - rise) / tau)).tolist()
+        held = values[-1]
+    time.append(timing.end(len(targets) - 1))
+    values.append(held)
+    return numpy.column_stack([time, values]), ends
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_phase_2_error_of_synthetic_kicked_waveforms(duty):
+    clock, tau, periods = Clock(duty=duty), 1.5e-6, 6
+    targets = 0.05 * numpy.arange(periods) ** 2
+    kicks = numpy.array([0.1, -0.2, 0.3, -0.4, 0.2, 0.1])
+    measured = [2, 3, 4, 5]
+    normal_timing = chain.schedule(clock, periods)
+    data, ends = kicked_waveform(normal_timing, targets, kicks, tau)
+    normal = chain.sample(data, normal_timing.phase_ends(2))
+    settled, phases = [], []
+    for period in measured:
+        timing = chain.schedule(clock, periods, period, chain.STRETCH, phase=2)
+        rows, _ = kicked_waveform(timing, targets[:period + 1], kicks, tau)
+        end = timing.phase_ends(2)[period]
+        settled.append(chain.sample(rows, [end])[0])
+        phases.append((timing.pulses(2)[period][0], rows[rows[:, 0] <= end]))
+    found = chain.phase_errors(normal, numpy.array(settled), measured, ["s1.2"], {"s1.2": 0.25})["s1.2"]
+
+    # the kick left at the phase end is kick times exp(-t / tau), t from the phase's start
+    rise, _ = normal_timing.pulses(2)[0]
+    left = numpy.exp(-(normal_timing.phase_ends(2)[0] - rise) / tau)
+    assert found["period"] == 3
+    assert found["error"] == pytest.approx(-0.4 * left, rel=1e-3)
+    assert found["percent"] == pytest.approx(100 * 0.4 * left / 0.25, rel=1e-3)
+    times = chain.settle_times(phases, settled, [0.25], 1e-3)
+    assert times[0] == pytest.approx(tau * numpy.log(0.4 / 0.25e-3), rel=1e-3)
+
+    # a kick up sets the highest value of phase 2 and a kick down its lowest; phase 1 starts from phase 2
+    reached = chain.extremes(data, normal_timing, measured)
+    assert reached[2][1][0] == pytest.approx(max(ends[2] + 0.3, ends[4] + 0.2, ends[5] + 0.1), abs=1e-12)
+    assert reached[2][0][0] == pytest.approx(ends[3] - 0.4, abs=1e-12)
+    assert reached[1][0][0] == pytest.approx(ends[1] + kicks[1] * numpy.exp(-clock.second / tau), abs=1e-12)
+    assert reached[1][1][0] == pytest.approx(ends[5], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_phase_2_error_is_picked_in_either_order(order, sign):
+    errors = numpy.array([sign * 3e-6, 1e-6, -0.5e-6, 0.0])
+    if order == "last":
+        errors = errors[::-1]
+    settled = numpy.full(4, 1.65)
+    normal = numpy.concatenate([[1.6], settled + errors])
+    found = chain.phase_errors(normal[:, None], settled[:, None], [1, 2, 3, 4], ["s2.1"], {"s2.1": 0.3})["s2.1"]
+    assert found["error"] == pytest.approx(sign * 3e-6)
+    assert found["period"] == (1 if order == "first" else 4)
+    assert found["percent"] == pytest.approx(100 * 3e-6 / 0.3)
+
+
+@pytest.mark.parametrize("steps, periods, settled_rows, problem", [
+    ({}, [1, 2], 2, "s2.1 has no positive step"),
+    ({"s2.1": 0.0}, [1, 2], 2, "s2.1 has no positive step"),
+    ({"s2.1": 0.3}, [1, 2], 1, "1 stretched runs for 2 measured periods"),
+    ({"s2.1": 0.3}, [2, 3], 2, "period 3 lies past the 3 phase ends"),
+])
+def test_phase_errors_refuse_missing_or_short_input(steps, periods, settled_rows, problem):
+    normal = numpy.full((3, 1), 1.65)
+    with pytest.raises(ChainError, match=problem):
+        chain.phase_errors(normal, normal[:settled_rows], periods, ["s2.1"], steps)
+
+
+def stepped_run(timing, levels):
+    """Two columns that hold levels[k] (phase 1) and levels[k] + 1 (phase 2) in each window of period k, at a
+    point in every window and at every window's edges."""
+    rows = []
+    for index, level in enumerate(levels):
+        for phase, offset in ((1, 0.0), (2, 1.0)):
+            start, end = timing.windows(phase)[index]
+            for instant in numpy.linspace(start, end, 5)[:-1]:
+                rows.append([instant, level + offset, -(level + offset)])
+    rows.append([timing.end(len(levels) - 1), 99.0, 99.0])
+    return numpy.array(rows)
+
+
+def test_extremes_keep_each_phase_to_its_own_window():
+    timing = chain.schedule(Clock(), 4)
+    data = stepped_run(timing, [0.5, 1.0, 0.7, 0.2])
+    reached = chain.extremes(data, timing, [1, 2])
+    assert reached[1][0] == pytest.approx([0.7, -1.0]) and reached[1][1] == pytest.approx([1.0, -0.7])
+    assert reached[2][0] == pytest.approx([1.7, -2.0]) and reached[2][1] == pytest.approx([2.0, -1.7])
+    # the point on the edge between two windows belongs to the window that starts there
+    edge = timing.windows(2)[2][0]
+    data = numpy.vstack([data, [edge, 50.0, 50.0]])
+    data = data[numpy.argsort(data[:, 0], kind="stable")]
+    assert chain.extremes(data, timing, [1])[1][1][0] == pytest.approx(1.0)
+    assert chain.extremes(data, timing, [2])[2][1][0] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.9), (0.9, 0.2)])
+def test_extremes_pick_the_lowest_and_highest_in_either_order(order):
+    timing = chain.schedule(Clock(), 3)
+    data = stepped_run(timing, [0.5, *order])
+    reached = chain.extremes(data, timing, [1, 2])
+    assert reached[1][0][0] == pytest.approx(0.2) and reached[1][1][0] == pytest.approx(0.9)
+    assert reached[2][0][1] == pytest.approx(-1.9) and reached[2][1][1] == pytest.approx(-1.2)
+
+
+def test_extremes_refuse_a_short_run_an_empty_window_or_a_period_outside():
+    timing = chain.schedule(Clock(), 4)
+    data = stepped_run(timing, [0.5, 1.0, 0.7, 0.2])
+    fall = timing.pulses(2)[3][1]
+    with pytest.raises(ChainError, match="before phase 2 of period 3 ends"):
+        chain.extremes(data[data[:, 0] < fall - 1e-9], timing, [3])
+    chain.extremes(numpy.vstack([data[data[:, 0] < fall], [fall, 0.2, -0.2]]), timing, [3])
+    start, end = timing.windows(1)[2]
+    with pytest.raises(ChainError, match="no point in phase 1 of period 2"):
+        chain.extremes(data[(data[:, 0] < start) | (data[:, 0] >= end)], timing, [2])
+    with pytest.raises(ChainError, match="period 4 lies outside"):
+        chain.extremes(data, timing, [4])
+
+
+@pytest.mark.parametrize("low, high, past", [
+    (0.4, 2.6, []),
+    (0.4 + 1e-6, 2.6, [("s3.2", 1, "low", 0.4, 0.4 + 1e-6)]),
+    (0.4, 2.6 - 1e-6, [("s3.2", 2, "high", 2.6, 2.6 - 1e-6)]),
+    (0.5, 2.0, [("hold", 2, "high", 2.1, 2.0), ("s3.2", 1, "low", 0.4, 0.5), ("s3.2", 2, "high", 2.6, 2.0)]),
+])
+def test_excursions_are_flagged_just_past_either_edge(low, high, past):
+    reached = {1: (numpy.array([1.0, 0.4]), numpy.array([1.5, 1.9])),
+               2: (numpy.array([1.2, 1.0]), numpy.array([2.1, 2.6]))}
+    assert chain.excursions(reached, ["hold", "s3.2"], low, high) == past
+
+
+def test_an_empty_swing_is_refused():
+    reached = {1: (numpy.array([1.0]), numpy.array([1.5]))}
+    with pytest.raises(ChainError, match="empty"):
+        chain.excursions(reached, ["hold"], 2.6, 0.4)
+
+
+def test_swing_sweep_runs_at_the_chain_current():
+    text = ota_bench.swing_deck(HEADER, "* cell", VDD, current=0.817 * ota_bench.unit_current())
+    assert f"Ib vdd ib {0.817 * ota_bench.unit_current()}" in text.splitlines()
+    text = ota_bench.swing_deck(HEADER, "* cell", VDD)
+    assert f"Ib vdd ib {ota_bench.unit_current()}" in text.splitlines()
+
+
+def test_swing_without_its_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: "v(out) = 1.65\nvdb(out) = 9O\n")
+    with pytest.raises(BenchError, match="swing sweep"):
+        chain.swing(HEADER, VDD, 0.5e-6, tmp_path)
+
+
+def test_excursion_lines_give_the_error_of_their_phase():
+    found = {1: {"s3.2": {"error": 5e-6, "percent": 0.0015}},
+             2: {"s3.2": {"error": -0.4e-6, "percent": 0.00012}, "hold": {"error": 400e-6, "percent": 0.1001}}}
+    lines = dict(bench.excursion_lines([("s3.2", 2, "high", 2.853, 2.62), ("hold", 2, "low", 0.39, 0.41)], found))
+    assert lines["excursions"] == "2"
+    assert lines["excursion_1"] == ("s3_2 phase 2 high 2.853 V past 2.62 V, phase-end error -0.4 uV "
+                                    "(0.00012 % of the step, within 0.1 %)")
+    assert lines["excursion_2"].endswith("(0.1001 % of the step, past 0.1 %)")
+    assert dict(bench.excursion_lines([], found)) == {"excursions": "0"}

@@ -16,7 +16,7 @@ import numpy
 
 from hoybq import cli, design, netlist
 from hoybq.flow import allocate, chain_model, noise
-from hoybq.simulation import spice
+from hoybq.simulation import measure as measurements, ota_bench, spice
 from hoybq.flow.chain_model import node_of, position_names
 from hoybq.flow.fleischer_laker import BRANCHES, NAMES
 
@@ -93,42 +93,62 @@ class Clock:
 
 @dataclasses.dataclass(frozen=True)
 class Schedule:
-    """Start and phase-1 width of every period of a deck; one period may have its phase 1 stretched."""
+    """Start and phase widths of every period of a deck; one phase of one period may be stretched."""
     clock: Clock
     starts: tuple
     widths: tuple
+    seconds: tuple
 
     def pulses(self, phase):
         """(rise, fall) half-swing instants of a phase in each period."""
         gap = self.clock.gap
         found = []
-        for index, (start, width) in enumerate(zip(self.starts, self.widths)):
+        for start, width, second in zip(self.starts, self.widths, self.seconds):
             if phase == 1:
                 found.append((start + gap, start + gap + width))
+            elif phase == 2:
+                found.append((start + width + 3 * gap, start + width + 3 * gap + second))
             else:
-                found.append((start + width + 3 * gap, self.end(index) - gap))
+                raise ChainError(f"no phase {phase!r}; a period has phases 1 and 2")
         return found
 
     def end(self, index):
-        return self.starts[index] + self.clock.period + self.widths[index] - self.clock.first
+        clock = self.clock
+        return self.starts[index] + clock.period + (self.widths[index] - clock.first) + \
+            (self.seconds[index] - clock.second)
 
-    def phase_ends(self):
-        """Instants just before phase 1 of each period starts to fall."""
-        return [fall - self.clock.edge / 2 - BEFORE for _, fall in self.pulses(1)]
+    def phase_ends(self, phase=1):
+        """Instants just before the phase of each period starts to fall."""
+        return [fall - self.clock.edge / 2 - BEFORE for _, fall in self.pulses(phase)]
+
+    def windows(self, phase):
+        """(from, to) of a phase in each period, from the CLK edge that opens the gap before it to the edge
+        that closes the gap after it, so the two windows tile the period."""
+        middle = [start + width + 2 * self.clock.gap for start, width in zip(self.starts, self.widths)]
+        if phase == 1:
+            return list(zip(self.starts, middle))
+        if phase == 2:
+            return [(here, self.end(index)) for index, here in enumerate(middle)]
+        raise ChainError(f"no phase {phase!r}; a period has phases 1 and 2")
 
 
-def schedule(clock, periods, stretched=None, factor=STRETCH):
+def schedule(clock, periods, stretched=None, factor=STRETCH, phase=1):
     if periods < 1:
         raise ChainError(f"a deck needs at least one period, not {periods}")
     if stretched is not None and not 0 <= stretched < periods:
         raise ChainError(f"period {stretched} to stretch lies outside the {periods} periods of the deck")
-    starts, widths, time = [], [], 0.0
+    if phase not in (1, 2):
+        raise ChainError(f"no phase {phase!r} to stretch; a period has phases 1 and 2")
+    starts, widths, seconds, time = [], [], [], 0.0
     for index in range(periods):
-        width = clock.first * (factor if index == stretched else 1)
+        longer = factor if index == stretched else 1
+        width = clock.first * (longer if phase == 1 else 1)
+        second = clock.second * (longer if phase == 2 else 1)
         starts.append(time)
         widths.append(width)
-        time += clock.period + width - clock.first
-    return Schedule(clock, tuple(starts), tuple(widths))
+        seconds.append(second)
+        time += clock.period + (width - clock.first) + (second - clock.second)
+    return Schedule(clock, tuple(starts), tuple(widths), tuple(seconds))
 
 
 def pwl(points):
@@ -358,11 +378,11 @@ class Chain:
                 ".endc", ".end"]
         return "\n".join(deck) + "\n", nodes, timing
 
-    def deck(self, header, otas, start, first, periods, stretched=None, setting=ACCURATE):
+    def deck(self, header, otas, start, first, periods, stretched=None, setting=ACCURATE, phase=1):
         """The transistor deck of `periods` periods from the state `start` ({node: V}), its first period
-        holding input sample `first`. With stretched, phase 1 of that period lasts STRETCH times longer and
-        the run stops at its end."""
-        timing = schedule(self.clock, periods, stretched, STRETCH)
+        holding input sample `first`. The run stops at the end of the given phase of its last period. With
+        stretched, that phase of that period lasts STRETCH times longer and the run stops at its end."""
+        timing = schedule(self.clock, periods, stretched, STRETCH, phase)
         lines = network(self.sections, mos_switch)
         if missing := [node for node in network_nodes(lines) if node not in start]:
             raise ChainError(f"the steady state holds no voltage for node {missing[0]}")
@@ -374,10 +394,10 @@ class Chain:
             amplifiers.append(f"X{name} {inputs[0]} {inputs[1]} {out} ib_{name} vdd 0 {cell}")
             bias.append(f"I{name} vdd ib_{name} {self.current:.6g}")
         if stretched is None:
-            title, stop = "", timing.pulses(1)[-1][1] + self.clock.edge
+            title, stop = "", timing.pulses(phase)[-1][1] + self.clock.edge
         else:
-            title, stop = f", phase 1 of period {stretched} stretched {STRETCH} times", \
-                timing.pulses(1)[stretched][1] + self.clock.edge
+            title, stop = f", phase {phase} of period {stretched} stretched {STRETCH} times", \
+                timing.pulses(phase)[stretched][1] + self.clock.edge
         ic = [f"v({node})={start[node]:.9g}" for node in network_nodes(lines)]
         deck = [f"* hoybq chain at transistor level, {self.frequency:g} Hz{title}", header.rstrip("\n"), "",
                 *otas, switch_cells(),
@@ -454,22 +474,81 @@ def settling_errors(normal, settled, periods, names):
     normal[m] - settled[m] and its step settled[m] - normal[m - 1].
     """
     normal = numpy.asarray(normal, dtype=float)
-    found = {}
+    steps = {}
     for column, name in enumerate(names):
-        errors, steps = [], []
+        moves = []
         for period, values in zip(periods, settled):
             if period < 1:
                 raise ChainError(f"period {period} has no period before it for its step")
-            errors.append(normal[period, column] - values[column])
-            steps.append(values[column] - normal[period - 1, column])
-        errors, steps = numpy.array(errors), numpy.array(steps)
-        step = float(numpy.max(numpy.abs(steps)))
-        if step == 0:
+            moves.append(values[column] - normal[period - 1, column])
+        steps[name] = float(numpy.max(numpy.abs(moves)))
+        if steps[name] == 0:
             raise ChainError(f"position {name} never steps in periods {periods[0]} to {periods[-1]}")
+    return phase_errors(normal, settled, periods, names, steps)
+
+
+def phase_errors(normal, settled, periods, names, steps):
+    """Per position: the largest phase-end error over the measured periods, its period, and the error in %
+    of the position's step (steps, V by name).
+
+    normal holds the phase ends of the normal run (one row a period, one column a position) and settled,
+    for each measured period m, the outputs at the end of the same phase stretched. The error of period m
+    is normal[m] - settled[m]. Phase 2 takes the step of phase 1, because the outputs only hold in phase 2.
+    """
+    normal = numpy.asarray(normal, dtype=float)
+    settled = numpy.asarray(settled, dtype=float)
+    if len(settled) != len(periods):
+        raise ChainError(f"{len(settled)} stretched runs for {len(periods)} measured periods")
+    if periods[-1] >= len(normal):
+        raise ChainError(f"period {periods[-1]} lies past the {len(normal)} phase ends of the normal run")
+    found = {}
+    for column, name in enumerate(names):
+        step = steps.get(name)
+        if step is None or not step > 0:
+            raise ChainError(f"position {name} has no positive step, but {step!r}")
+        errors = numpy.array([normal[period, column] - values[column] for period, values in zip(periods, settled)])
         worst = int(numpy.argmax(numpy.abs(errors)))
-        found[name] = {"error": float(errors[worst]), "period": periods[worst], "step": step,
+        found[name] = {"error": float(errors[worst]), "period": periods[worst], "step": float(step),
                        "percent": 100 * abs(float(errors[worst])) / step}
     return found
+
+
+def extremes(data, timing, periods):
+    """{phase: (lows, highs)}, the lowest and highest value of every column of a run over the measured
+    periods, each phase with the gaps on both sides of it (Schedule.windows)."""
+    time = data[:, 0]
+    found = {}
+    for phase in (1, 2):
+        windows, falls = timing.windows(phase), timing.pulses(phase)
+        rows = numpy.zeros(len(time), dtype=bool)
+        for period in periods:
+            if not 0 <= period < len(windows):
+                raise ChainError(f"period {period} lies outside the {len(windows)} periods of the run")
+            if time[-1] < falls[period][1]:
+                raise ChainError(f"the run ends at {time[-1]:.9g} s, before phase {phase} of period {period} "
+                                 f"ends at {falls[period][1]:.9g} s")
+            inside = (time >= windows[period][0]) & (time < windows[period][1])
+            if not numpy.any(inside):
+                raise ChainError(f"the run holds no point in phase {phase} of period {period}")
+            rows |= inside
+        found[phase] = (data[rows, 1:].min(axis=0), data[rows, 1:].max(axis=0))
+    return found
+
+
+def excursions(found, names, low, high):
+    """Every position and phase whose output leaves the OTA's swing (low, high), in the order of the
+    positions, as (position, phase, "low" or "high", the extreme voltage, the swing's edge)."""
+    if not low < high:
+        raise ChainError(f"a swing from {low:.4g} to {high:.4g} V is empty")
+    past = []
+    for column, name in enumerate(names):
+        for phase in sorted(found):
+            lows, highs = found[phase]
+            if lows[column] < low:
+                past.append((name, phase, "low", float(lows[column]), low))
+            if highs[column] > high:
+                past.append((name, phase, "high", float(highs[column]), high))
+    return past
 
 
 def settle_time(time, voltage, start, settled, band):
@@ -526,17 +605,30 @@ def steady_state(chain, folder, periods=STEADY_PERIODS, extra=0):
     return state, ends, cpu
 
 
-def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS):
-    """The normal run and one stretched run for each measured period, at most `workers` at once.
+@dataclasses.dataclass
+class Runs:
+    """The normal run (its data and timing), and per phase the phase ends of the normal run, the settled
+    outputs of each measured period, each stretched phase as (rise instant, its rows of the run), and the
+    CPU seconds of every run by its name."""
+    data: numpy.ndarray
+    timing: Schedule
+    ends: dict
+    settled: dict
+    phases: dict
+    cpu: dict
 
-    Returns the normal run's phase ends, the settled outputs of each measured period, each stretched phase 1
-    as (rise instant, its rows of the run) and the CPU seconds of every run by its name."""
+
+def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS):
+    """The normal run through phase 2 of the last measured period, and a run for each measured period and
+    phase with that phase stretched, at most `workers` at once."""
     folder = pathlib.Path(folder)
     count = len(outputs(len(chain.sections)))
     periods = measured[-1] + 1
-    jobs = {"normal": chain.deck(header, otas, start, first, periods, setting=setting)}
-    for period in measured:
-        jobs[f"stretch_{period}"] = chain.deck(header, otas, start, first, period + 1, period, setting)
+    jobs = {"normal": chain.deck(header, otas, start, first, periods, setting=setting, phase=2)}
+    for phase in (1, 2):
+        for period in measured:
+            jobs[f"stretch{phase}_{period}"] = chain.deck(header, otas, start, first, period + 1, period, setting,
+                                                          phase)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(timed_run, text, folder / name, "chain") for name, (text, _) in jobs.items()}
         try:
@@ -544,17 +636,30 @@ def measure(chain, header, otas, start, first, measured, folder, setting=ACCURAT
         except Exception:
             pool.shutdown(cancel_futures=True)
             raise
-    normal_timing = jobs["normal"][1]
-    normal = sample(read(folder / "normal" / "chain.txt", count), normal_timing.phase_ends())
-    settled, phases = [], []
-    for period in measured:
-        timing = jobs[f"stretch_{period}"][1]
-        data = read(folder / f"stretch_{period}" / "chain.txt", count)
-        end = timing.phase_ends()[period]
-        settled.append(sample(data, [end])[0])
-        rise = timing.pulses(1)[period][0]
-        phases.append((rise, data[(data[:, 0] >= rise - 1e-6) & (data[:, 0] <= end)]))
-    return normal, numpy.array(settled), phases, cpu
+
+    timing = jobs["normal"][1]
+    data = read(folder / "normal" / "chain.txt", count)
+    runs = Runs(data, timing, {}, {}, {}, cpu)
+    for phase in (1, 2):
+        runs.ends[phase] = sample(data, timing.phase_ends(phase))
+        settled, phases = [], []
+        for period in measured:
+            stretched = jobs[f"stretch{phase}_{period}"][1]
+            rows = read(folder / f"stretch{phase}_{period}" / "chain.txt", count)
+            end = stretched.phase_ends(phase)[period]
+            settled.append(sample(rows, [end])[0])
+            rise = stretched.pulses(phase)[period][0]
+            phases.append((rise, rows[(rows[:, 0] >= rise - 1e-6) & (rows[:, 0] <= end)]))
+        runs.settled[phase], runs.phases[phase] = numpy.array(settled), phases
+    return runs
+
+
+def swing(header, vdd, current, folder, sizing=design.SIZING):
+    """(low, high) edges of the output range over which the unit OTA keeps 60 dB of open-loop gain at this
+    corner and unit current, by the ota bench's sweep. Every position OTA has the unit's swing."""
+    text = ota_bench.swing_deck(header, netlist.render(ota_bench.CELL, sizing), vdd, sizing, current=current)
+    levels, gains = ota_bench.parse_swing(spice.run(text, folder, "swing"))
+    return measurements.swing(levels, gains, vdd / 2, ota_bench.SWING_FLOOR_DB)
 
 
 def settle_times(phases, settled, steps, tolerance):

@@ -137,10 +137,11 @@ def probe_branches(netlist, cell=CELL):
     return "\n".join(out) + "\n"
 
 
-def loop_deck(title, header, netlist, vdd, control, sizing=design.SIZING, cell=CELL, load=GAIN_LOAD):
+def loop_deck(title, header, netlist, vdd, control, sizing=design.SIZING, cell=CELL, load=GAIN_LOAD, current=None):
     # a load of 0 leaves OUT with the cell's own capacitance and that of the extraction only
     load_line = f"Cl out 0 {load}" if load > 0 else "* no load on OUT beyond the cell's own"
-    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=unit_current(sizing), load_line=load_line, cell=cell)
+    ibias = unit_current(sizing) if current is None else current
+    body = LOOP.format(vdd=vdd, vcm=vdd / 2, ibias=ibias, load_line=load_line, cell=cell)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"]
     return f"* {cell} {title}\n{header}\n{netlist}\n{body}" + "\n".join(lines) + "\n.end\n"
 
@@ -163,12 +164,13 @@ def parse_supply(output):
     return current
 
 
-def swing_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
+def swing_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL, current=None):
+    """The swing sweep, at the sizing's unit current or at `current` into IBIAS."""
     control = []
     for shift in numpy.linspace(-(vdd / 2 - 0.05), vdd / 2 - 0.05, SWING_POINTS):
         control += [f"alter vshift dc={shift:.6f}", "op", "print v(out)", "ac lin 1 0.1 0.1",
                     "print vdb(out)", "destroy all"]
-    return loop_deck("swing", header, netlist, vdd, control, sizing, cell)
+    return loop_deck("swing", header, netlist, vdd, control, sizing, cell, current=current)
 
 
 def slew_deck(header, netlist, vdd, sizing=design.SIZING, cell=CELL):
