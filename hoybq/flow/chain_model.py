@@ -314,3 +314,62 @@ class Chain:
         return {amp.position: {"error": float(error[column]), "step": float(steps[column]),
                                "settle_time": float(late[column])}
                 for column, amp in enumerate(self.amps)}
+
+    def settle_second(self, frequency, peak, periods, band=BAND, stretch=1.0, first=1):
+        """Phase-2 end error, settling time and range of every position in each of `periods` periods.
+
+        Phase 1 runs as in settle, then the gap and phase 2 with their own connections from where phase 1
+        ended. Returns per position the largest phase-2 end error over the periods in parts of its largest
+        phase-1 step (the outputs only hold in phase 2), that step (V), the longest time from the rise of phase
+        2 to stay within band times the step, and the lowest and highest output (V, around a zero VCM) over
+        phase 2. With stretch, phase 2 runs that many times longer."""
+        if periods < 1:
+            raise ModelError(f"at least one period, not {periods}")
+        if not stretch >= 1:
+            raise ModelError(f"stretch must be 1 or more, not {stretch:g}")
+        indices = numpy.arange(first, first + periods)
+        start = self.steady(frequency, peak, indices)
+        stair = peak * numpy.sin(2 * numpy.pi * frequency * self.period * indices)
+        previous = peak * numpy.sin(2 * numpy.pi * frequency * self.period * (indices - 1))
+        fixed = numpy.column_stack([numpy.zeros(periods), stair])
+
+        # gap and phase 1
+        gap, one, two = self.segments["gap"], self.segments[1], self.segments[2]
+        before = gap.voltages(gap.charges(start), numpy.column_stack([numpy.zeros(periods), previous]))
+        nodes, _, _, _ = gap.run(gap.charges(start), fixed, self.gap)
+        voltages = gap.capacitor_voltages(start, nodes, fixed)
+        charges = one.charges(voltages)
+        final = one.settled(charges, fixed)
+        end, _, _, _ = one.run(charges, fixed, self.first)
+        voltages = one.capacitor_voltages(voltages, end, fixed)
+
+        # gap and phase 2
+        nodes, _, _, _ = gap.run(gap.charges(voltages), fixed, self.gap)
+        voltages = gap.capacitor_voltages(voltages, nodes, fixed)
+        charges = two.charges(voltages)
+        held = two.settled(charges, fixed)
+        end, charges, times, trace = two.run(charges, fixed, self.second, record=True)
+        if stretch > 1:
+            _, _, more_times, more = two.run(charges, fixed, (stretch - 1) * self.second, record=True)
+            times = numpy.concatenate([times, self.second + more_times[1:]])
+            trace = numpy.concatenate([trace, more[1:]])
+
+        outputs = self.outputs
+        steps = numpy.abs(final[:, outputs] - before[:, outputs]).max(axis=0)
+        if numpy.any(steps == 0):
+            silent = self.amps[int(numpy.argmin(steps))].position
+            raise ModelError(f"position {silent} never steps")
+        error = numpy.abs(end[:, outputs] - held[:, outputs]).max(axis=0) / steps
+        within = times <= self.second
+        late = numpy.zeros(len(outputs))
+        for column, node in enumerate(outputs):
+            away = numpy.abs(trace[:, :, node] - held[None, :, node]) > band * steps[column]
+            for period in range(periods):
+                outside = numpy.nonzero(away[:, period])[0]
+                if len(outside):
+                    late[column] = max(late[column], times[min(outside[-1] + 1, len(times) - 1)])
+        return {amp.position: {"error": float(error[column]), "step": float(steps[column]),
+                               "settle_time": float(late[column]),
+                               "low": float(trace[within][:, :, node].min()),
+                               "high": float(trace[within][:, :, node].max())}
+                for column, (amp, node) in enumerate(zip(self.amps, outputs))}
