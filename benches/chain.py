@@ -41,18 +41,22 @@ def report(values):
         print(f"{name} = {value}")
 
 
-def excursion_lines(past, found):
-    """One line for every excursion past the swing, with the phase-end error of its position and phase
-    against the accuracy that the allocation settles every position to."""
+def excursion_lines(past, found, instants):
+    """One line for every excursion past the swing, with how far past, where it peaks ((period, seconds from
+    the rise of its phase) in instants), and the phase-end error of its position and phase against the
+    accuracy that the allocation settles every position to."""
+    if len(instants) != len(past):
+        raise chain.ChainError(f"{len(instants)} instants for {len(past)} excursions")
     limit = 100 * chain_model.BAND
     lines = [("excursions", f"{len(past)}")]
-    for number, (name, phase, side, value, edge) in enumerate(past, 1):
+    for number, ((name, phase, side, value, edge), (period, seconds)) in enumerate(zip(past, instants), 1):
         error = found[phase][name]
         verdict = "within" if error["percent"] <= limit else "past"
         lines.append((f"excursion_{number}",
-                      f"{chain.label(name)} phase {phase} {side} {value:.4g} V past {edge:.4g} V, phase-end error "
-                      f"{error['error'] * 1e6:.4g} uV ({error['percent']:.4g} % of the step, {verdict} "
-                      f"{limit:g} %)"))
+                      f"{chain.label(name)} phase {phase} {side} {value:.4g} V past {edge:.4g} V by "
+                      f"{abs(value - edge) * 1e3:.4g} mV at {seconds * 1e6:.3g} us from the rise of phase {phase} "
+                      f"in period {period}, phase-end error {error['error'] * 1e6:.4g} uV "
+                      f"({error['percent']:.4g} % of the step, {verdict} {limit:g} %)"))
     return lines
 
 
@@ -71,6 +75,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=chain.WORKERS,
                         help="ngspice runs at once, each in a folder of its own")
     parser.add_argument("--dir", help="run folder of this worker")
+    parser.add_argument("--reread", action="store_true",
+                        help="read the runs made earlier in --dir from the same decks instead of running ngspice")
     try:
         args = parser.parse_args(argv)
         if not args.band > 0:
@@ -91,10 +97,11 @@ def main(argv=None):
         folder = pathlib.Path(args.dir or f"build/bench/chain/{corner['name']}_bias{args.bias:g}_duty{args.duty:g}")
         setting = chosen_setting(args)
 
-        low, high = chain.swing(header, vdd, current, folder / "swing", args.sizing)
-        state, ideal, steady_cpu = chain.steady_state(bench, folder / "steady", extra=measured[-1] + 1)
+        low, high = chain.swing(header, vdd, current, folder / "swing", args.sizing, args.reread)
+        state, ideal, steady_cpu = chain.steady_state(bench, folder / "steady", extra=measured[-1] + 1,
+                                                      reuse=args.reread)
         runs = chain.measure(bench, header, otas, state, chain.STEADY_PERIODS, measured, folder, setting,
-                             args.workers)
+                             args.workers, args.reread)
         names = [name for name, _, _ in chain.outputs(len(sections))]
         found = {1: chain.settling_errors(runs.ends[1], runs.settled[1], measured, names)}
         steps = {name: found[1][name]["step"] for name in names}
@@ -105,6 +112,8 @@ def main(argv=None):
         startup = chain.departure(runs.ends[1], ideal, largest)
         reached = chain.extremes(runs.data, runs.timing, measured)
         past = chain.excursions(reached, names, low, high)
+        instants = [chain.reached_at(runs.data, runs.timing, measured, phase, names.index(name), side)
+                    for name, phase, side, _, _ in past]
     except (cli.UsageError, chain.ChainError, design.DesignError, spice.SimulationError, BenchError,
             measure.MeasureError, OSError) as error:
         return cli.fail("benches/chain.py", error)
@@ -132,11 +141,14 @@ def main(argv=None):
         worst = max(names, key=lambda name: found[phase][name]["percent"])
         lines += [(f"phase{phase}_worst_error_pct", f"{found[phase][worst]['percent']:.4g}"),
                   (f"phase{phase}_worst_position", chain.label(worst))]
-    lines += excursion_lines(past, found)
+    lines += excursion_lines(past, found, instants)
     lines += [("start_departure_pct", f"{startup[start]:.3g}"),
-              ("start_departure_position", chain.label(names[start])),
-              ("cpu_s_steady", f"{steady_cpu:.1f}")]
-    lines += [(f"cpu_s_{run}", f"{seconds:.1f}") for run, seconds in runs.cpu.items()]
+              ("start_departure_position", chain.label(names[start]))]
+    if args.reread:
+        lines.append(("runs", f"read again from {folder}"))
+    else:
+        lines.append(("cpu_s_steady", f"{steady_cpu:.1f}"))
+        lines += [(f"cpu_s_{run}", f"{seconds:.1f}") for run, seconds in runs.cpu.items()]
     report(lines)
     return 0
 

@@ -534,6 +534,14 @@ def test_deck_runs_a_few_periods_at_transistor_level(tmp_path):
         assert numpy.all(times >= 0) and numpy.all(times < chain.STRETCH * width), phase
     assert numpy.all(numpy.abs(runs.ends[1] - ideal_ends).max(axis=0)
                      < 0.02 * numpy.maximum(steps, 0.05))
+    # the same runs read again give the same figures and no CPU seconds
+    again = chain.measure(network_chain, spice.corner_header(corner), chain.cells(units), state, steady, [1],
+                          tmp_path, reuse=True)
+    assert again.cpu == {} and numpy.array_equal(again.data, runs.data)
+    assert all(numpy.array_equal(again.settled[phase], runs.settled[phase]) for phase in (1, 2))
+    with pytest.raises(spice.SimulationError, match="deck differs"):
+        chain.measure(network_chain, spice.corner_header(corner), chain.cells(units), state, steady, [1],
+                      tmp_path, setting=chain.TIGHT, reuse=True)
     # phase 2 starts where phase 1 ended, and every output stays between the rails
     reached = chain.extremes(runs.data, runs.timing, [1])
     for phase in (1, 2):
@@ -808,9 +816,61 @@ def test_swing_without_its_sweep_fails(tmp_path, monkeypatch):
 def test_excursion_lines_give_the_error_of_their_phase():
     found = {1: {"s3.2": {"error": 5e-6, "percent": 0.0015}},
              2: {"s3.2": {"error": -0.4e-6, "percent": 0.00012}, "hold": {"error": 400e-6, "percent": 0.1001}}}
-    lines = dict(bench.excursion_lines([("s3.2", 2, "high", 2.853, 2.62), ("hold", 2, "low", 0.39, 0.41)], found))
+    past = [("s3.2", 2, "high", 2.853, 2.62), ("hold", 2, "low", 0.39, 0.41)]
+    lines = dict(bench.excursion_lines(past, found, [(6, 27e-9), (4, -0.1e-6)]))
     assert lines["excursions"] == "2"
-    assert lines["excursion_1"] == ("s3_2 phase 2 high 2.853 V past 2.62 V, phase-end error -0.4 uV "
-                                    "(0.00012 % of the step, within 0.1 %)")
+    assert lines["excursion_1"] == ("s3_2 phase 2 high 2.853 V past 2.62 V by 233 mV at 0.027 us from the rise "
+                                    "of phase 2 in period 6, phase-end error -0.4 uV (0.00012 % of the step, "
+                                    "within 0.1 %)")
+    assert " by 20 mV at -0.1 us from the rise of phase 2 in period 4," in lines["excursion_2"]
     assert lines["excursion_2"].endswith("(0.1001 % of the step, past 0.1 %)")
-    assert dict(bench.excursion_lines([], found)) == {"excursions": "0"}
+    assert dict(bench.excursion_lines([], found, [])) == {"excursions": "0"}
+    with pytest.raises(ChainError, match="1 instants for 2 excursions"):
+        bench.excursion_lines(past, found, [(6, 27e-9)])
+
+
+def spiked_run(timing, spikes):
+    """One column at 1.0 with a spike of spikes[k] = (value, seconds from the rise of phase 2) in period k, and
+    a second column that stays at 1.0."""
+    rows = [[0.0, 1.0, 1.0]]
+    for index, (value, offset) in enumerate(spikes):
+        rise = timing.pulses(2)[index][0]
+        for instant, level in ((rise + offset - 1e-9, 1.0), (rise + offset, value), (rise + offset + 1e-9, 1.0)):
+            rows.append([instant, level, 1.0])
+    rows.append([timing.end(len(spikes) - 1), 1.0, 1.0])
+    return numpy.array(rows)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_instant_of_an_excursion_is_that_of_its_extreme_in_either_order(order):
+    timing = chain.schedule(Clock(), 3)
+    spikes = [(1.0, 1e-6), (2.9, 30e-9), (2.7, 2e-6)]
+    if order == "last":
+        spikes = [spikes[0], spikes[2], spikes[1]]
+    data = spiked_run(timing, spikes)
+    assert chain.reached_at(data, timing, [1, 2], 2, 0, "high") == \
+        pytest.approx((1 if order == "first" else 2, 30e-9), abs=1e-12)
+    lows = spiked_run(timing, [(1.0, 1e-6), (0.3, 5e-6), (0.1, -0.1e-6)])
+    assert chain.reached_at(lows, timing, [1, 2], 2, 0, "low") == pytest.approx((2, -0.1e-6), abs=1e-12)
+
+
+def test_instant_refuses_a_bad_side_column_or_period():
+    timing = chain.schedule(Clock(), 3)
+    data = spiked_run(timing, [(1.0, 1e-6)] * 3)
+    with pytest.raises(ChainError, match="no side 'top'"):
+        chain.reached_at(data, timing, [1], 2, 0, "top")
+    with pytest.raises(ChainError, match="no column 2"):
+        chain.reached_at(data, timing, [1], 2, 2, "low")
+    with pytest.raises(ChainError, match="period 3 lies outside"):
+        chain.reached_at(data, timing, [1, 3], 2, 0, "low")
+    with pytest.raises(ChainError, match="no point in phase 2 of period 1"):
+        start, end = timing.windows(2)[1]
+        chain.reached_at(data[(data[:, 0] < start) | (data[:, 0] >= end)], timing, [1], 2, 0, "high")
+    with pytest.raises(ChainError, match="no measured period"):
+        chain.reached_at(data, timing, [], 2, 0, "high")
+
+
+def test_reread_without_an_earlier_run_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(design.ROOT)
+    assert bench.main(["--reread", "--dir", str(tmp_path)]) == 1
+    one_line(capsys.readouterr().err, "no earlier run swing to read")

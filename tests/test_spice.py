@@ -45,3 +45,27 @@ def test_a_good_deck_gives_its_figures(tmp_path):
     deck = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     output = spice.run(deck, tmp_path)
     assert "v(b) = 1" in output.replace("1.000000e+00", "1")
+
+
+# earlier runs
+def saved_run(folder, deck, output):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / "deck.out").write_text(output)
+
+
+def test_earlier_run_of_the_same_deck_gives_its_output(tmp_path):
+    saved_run(tmp_path, "* title\n.end\n", "gain = 80.5\n")
+    assert spice.earlier_run("* title\n.end\n", tmp_path) == "gain = 80.5\n"
+
+
+@pytest.mark.parametrize("deck, output, problem", [
+    ("* title\n.end\n", None, "no earlier run deck"),
+    ("* title\nR1 a 0 1k\n.end\n", "gain = 80.5\n", "deck differs"),
+    ("* title\n.end\n", "Warning: stuck\ndoAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+])
+def test_earlier_run_that_is_missing_other_or_failed_is_refused(tmp_path, deck, output, problem):
+    if output is not None:
+        saved_run(tmp_path, "* title\n.end\n", output)
+    with pytest.raises(SimulationError, match=problem):
+        spice.earlier_run(deck, tmp_path)

@@ -559,6 +559,33 @@ def extremes(data, timing, periods):
     return found
 
 
+def reached_at(data, timing, periods, phase, column, side):
+    """(period, seconds from the rise of the phase) at which one column of a run reaches its lowest ("low")
+    or highest ("high") value over the phase's windows of the measured periods; the gap before the rise
+    gives a negative time."""
+    if side not in ("low", "high"):
+        raise ChainError(f"no side {side!r}; an extreme is low or high")
+    if not 0 <= column < data.shape[1] - 1:
+        raise ChainError(f"the run has no column {column}")
+    time = data[:, 0]
+    windows, pulses = timing.windows(phase), timing.pulses(phase)
+    best = None
+    for period in periods:
+        if not 0 <= period < len(windows):
+            raise ChainError(f"period {period} lies outside the {len(windows)} periods of the run")
+        inside = numpy.nonzero((time >= windows[period][0]) & (time < windows[period][1]))[0]
+        if not len(inside):
+            raise ChainError(f"the run holds no point in phase {phase} of period {period}")
+        values = data[inside, column + 1]
+        row = inside[numpy.argmin(values) if side == "low" else numpy.argmax(values)]
+        value = data[row, column + 1]
+        if best is None or (value < best[0] if side == "low" else value > best[0]):
+            best = (value, period, float(time[row] - pulses[period][0]))
+    if best is None:
+        raise ChainError("no measured period to search")
+    return best[1], best[2]
+
+
 def excursions(found, names, low, high):
     """Every position and phase whose output leaves the OTA's swing (low, high), in the order of the
     positions, as (position, phase, "low" or "high", the extreme voltage, the swing's edge)."""
@@ -608,20 +635,22 @@ def departure(ends, ideal, steps):
 
 
 # runs
-def timed_run(text, folder, name):
+def timed_run(text, folder, name, reuse=False):
     """ngspice's output and its CPU seconds; run in a worker process of its own, so that the children's
-    usage is this run's alone."""
+    usage is this run's alone. With reuse, the output of the earlier run of this deck and no CPU seconds."""
+    if reuse:
+        return spice.earlier_run(text, folder, name), None
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = spice.run(text, folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def steady_state(chain, folder, periods=STEADY_PERIODS, extra=0):
+def steady_state(chain, folder, periods=STEADY_PERIODS, extra=0, reuse=False):
     """Node voltages at the start of period `periods` of the VCVS network, the outputs' phase ends of the
     `extra` periods that follow, and the run's CPU seconds."""
     text, nodes, timing = chain.ideal_deck(periods + extra + 1, periods - 1)
-    _, cpu = timed_run(text, folder, "steady")
+    _, cpu = timed_run(text, folder, "steady", reuse)
     data = read(pathlib.Path(folder) / "steady.txt", len(nodes))
     state = dict(zip(nodes, sample(data, [timing.starts[periods]])[0]))
     columns = [nodes.index(out) for _, out, _ in outputs(len(chain.sections))]
@@ -642,9 +671,10 @@ class Runs:
     cpu: dict
 
 
-def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS):
+def measure(chain, header, otas, start, first, measured, folder, setting=ACCURATE, workers=WORKERS, reuse=False):
     """The normal run through phase 2 of the last measured period, and a run for each measured period and
-    phase with that phase stretched, at most `workers` at once."""
+    phase with that phase stretched, at most `workers` at once. With reuse, the runs made earlier in folder
+    from the same decks are read instead, and no CPU seconds are given."""
     folder = pathlib.Path(folder)
     count = len(outputs(len(chain.sections)))
     periods = measured[-1] + 1
@@ -653,13 +683,19 @@ def measure(chain, header, otas, start, first, measured, folder, setting=ACCURAT
         for period in measured:
             jobs[f"stretch{phase}_{period}"] = chain.deck(header, otas, start, first, period + 1, period, setting,
                                                           phase)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(timed_run, text, folder / name, "chain") for name, (text, _) in jobs.items()}
-        try:
-            cpu = {name: future.result()[1] for name, future in futures.items()}
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
+    if reuse:
+        for name, (text, _) in jobs.items():
+            timed_run(text, folder / name, "chain", reuse)
+        cpu = {}
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = {name: pool.submit(timed_run, text, folder / name, "chain")
+                       for name, (text, _) in jobs.items()}
+            try:
+                cpu = {name: future.result()[1] for name, future in futures.items()}
+            except Exception:
+                pool.shutdown(cancel_futures=True)
+                raise
 
     timing = jobs["normal"][1]
     data = read(folder / "normal" / "chain.txt", count)
@@ -678,11 +714,12 @@ def measure(chain, header, otas, start, first, measured, folder, setting=ACCURAT
     return runs
 
 
-def swing(header, vdd, current, folder, sizing=design.SIZING):
+def swing(header, vdd, current, folder, sizing=design.SIZING, reuse=False):
     """(low, high) edges of the output range over which the unit OTA keeps 60 dB of open-loop gain at this
     corner and unit current, by the ota bench's sweep. Every position OTA has the unit's swing."""
     text = ota_bench.swing_deck(header, netlist.render(ota_bench.CELL, sizing), vdd, sizing, current=current)
-    levels, gains = ota_bench.parse_swing(spice.run(text, folder, "swing"))
+    output = spice.earlier_run(text, folder, "swing") if reuse else spice.run(text, folder, "swing")
+    levels, gains = ota_bench.parse_swing(output)
     return measurements.swing(levels, gains, vdd / 2, ota_bench.SWING_FLOOR_DB)
 
 

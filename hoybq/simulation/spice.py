@@ -132,12 +132,29 @@ def run(deck, folder, name="deck"):
     (folder / f"{name}.out").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}\n{tail(output)}")
+    return complete(output, path)
+
+
+def complete(output, path):
+    """ngspice's output, or SimulationError on the first line that reports a failed run."""
     for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered \
                 or "timestep too small" in lowered or "failed" in lowered and "meas" in lowered:
             raise SimulationError(f"{path}: {line.strip()}")
     return output
+
+
+def earlier_run(deck, folder, name="deck"):
+    """The output of a run that run() made earlier in folder from exactly this deck, checked as run() checks
+    it."""
+    folder = pathlib.Path(folder)
+    path, saved = folder / f"{name}.sp", folder / f"{name}.out"
+    if not path.is_file() or not saved.is_file():
+        raise SimulationError(f"{folder}: no earlier run {name} to read")
+    if path.read_text() != deck:
+        raise SimulationError(f"{path}: the earlier run's deck differs from the one this bench writes")
+    return complete(saved.read_text(), path)
 
 
 def tail(text, lines=15):
