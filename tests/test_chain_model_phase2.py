@@ -7,11 +7,15 @@ from hoybq.flow.chain_model import ModelError
 from hoybq.simulation import chain
 
 CAPACITORS = design.ROOT / "design" / "capacitors.toml"
+CASES = design.ROOT / "tests" / "cases"
+BENCH_CAPACITORS = CASES / "chain_bench_phase2_capacitors.toml"
 FIRST = chain.STEADY_PERIODS + chain.WARM_PERIODS
+# below this the bench's settling time is the switches' own edge and kick, which the model leaves out
+SHORT = 2e-6
 
 
-def model(scale=0.817, duty=0.45, cores=None, speed=1.0):
-    sections, units = chain.load(CAPACITORS)
+def model(scale=0.817, duty=0.45, cores=None, speed=1.0, capacitors=CAPACITORS):
+    sections, units = chain.load(capacitors)
     ota = allocate.unit_ota()
     return chain_model.Chain([caps for _, caps in sections], cores or units, ota["gm"] * scale * speed,
                              ota["tail"] * scale * speed, allocate.PIN_LOAD, duty=duty)
@@ -62,3 +66,61 @@ def test_bad_phase_2_run_is_refused(arguments, keywords, problem):
 def test_silent_position_is_refused():
     with pytest.raises(ModelError, match="never steps"):
         model().settle_second(1976.0, 0.0, 2, first=FIRST)
+
+
+# against the chain bench
+def read_bench(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("#"):
+            name, value = (field.strip() for field in line.split("=", 1))
+            found[name] = value
+    return found
+
+
+def agreement(bench, found):
+    """Positions whose phase-2 settling time misses the bench's by more than 10 % (2 us or more) or by more
+    than 0.3 us (shorter)."""
+    missed = []
+    for name, figures in found.items():
+        measured = float(bench[f"phase2_settle_us_{chain.label(name)}"]) * 1e-6
+        modelled = figures["settle_time"]
+        if measured >= SHORT and abs(modelled - measured) > 0.1 * measured:
+            missed.append(name)
+        if measured < SHORT and abs(modelled - measured) > 0.3e-6:
+            missed.append(name)
+    return missed
+
+
+@pytest.mark.parametrize("duty, case", [(0.45, "chain_bench_phase2_crossing_bias0817_duty045.txt"),
+                                        (0.55, "chain_bench_phase2_crossing_bias0817_duty055.txt")])
+def test_phase_2_settling_times_agree_with_the_chain_bench(duty, case):
+    bench = read_bench(CASES / case)
+    assert bench["corner"] == "ff_wcs_85.0C_3.0V" and float(bench["bias"]) == 0.817
+    assert float(bench["duty"]) == duty and float(bench["band_pct"]) == 0.1
+    found = model(scale=0.817, duty=duty, capacitors=BENCH_CAPACITORS).settle_second(
+        float(bench["frequency_hz"]), allocate.INPUT_PEAK, int(bench["periods_measured"]), band=1e-3, stretch=3,
+        first=FIRST)
+    assert agreement(bench, found) == []
+    # both put the largest phase-2 error at s1.2, the model up to twice the bench's
+    worst = max(found, key=lambda name: found[name]["error"])
+    assert worst == "s1.2" and bench["phase2_worst_position"] == "s1_2"
+    assert 1 <= 100 * found[worst]["error"] / float(bench["phase2_error_pct_s1_2"]) <= 2
+
+
+def test_agreement_flags_a_time_just_past_either_limit():
+    bench = {"phase2_settle_us_s1_2": "8.0", "phase2_settle_us_s1_1": "0.7"}
+    within = {"s1.2": {"settle_time": 8.79e-6}, "s1.1": {"settle_time": 0.99e-6}}
+    assert agreement(bench, within) == []
+    past = {"s1.2": {"settle_time": 7.19e-6}, "s1.1": {"settle_time": 0.39e-6}}
+    assert agreement(bench, past) == ["s1.2", "s1.1"]
+
+
+def test_phase_2_figures_would_miss_the_bench_with_phase_1_connections(monkeypatch):
+    # phase 2 run with the connections of phase 1 is far from the bench
+    bench = read_bench(CASES / "chain_bench_phase2_crossing_bias0817_duty045.txt")
+    chain_at = model(scale=0.817, capacitors=BENCH_CAPACITORS)
+    monkeypatch.setitem(chain_at.segments, 2, chain_at.segments[1])
+    found = chain_at.settle_second(float(bench["frequency_hz"]), allocate.INPUT_PEAK,
+                                   int(bench["periods_measured"]), band=1e-3, stretch=3, first=FIRST)
+    assert agreement(bench, found) != []
