@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 
@@ -11,6 +12,18 @@ class Parser(argparse.ArgumentParser):
 
     def error(self, message):
         raise UsageError(f"{self.prog}: {message}")
+
+
+def finite(text):
+    """The type of every float option. nan and inf are refused here, at the option, because a comparison with
+    nan is never true and would slip past every later check."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number, not {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite number, not {text!r}")
+    return value
 
 
 def fail(prog, error, status=1):
@@ -29,3 +42,7 @@ def library(prog):
     """The entry of a module that has no command line of its own."""
     print(f"{prog}: a library module with no command line; bin/hoybq runs the design flow", file=sys.stderr)
     return 2
+
+
+if __name__ == "__main__":
+    sys.exit(library("hoybq.cli"))

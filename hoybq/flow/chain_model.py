@@ -6,10 +6,11 @@ is a transconductance that saturates at its tail current, with its own capacitan
 """
 import dataclasses
 import math
+import sys
 
 import numpy
 
-from hoybq import clock
+from hoybq import cli, clock
 from hoybq.flow.fleischer_laker import BRANCHES
 
 TIMING = clock.load()
@@ -373,3 +374,7 @@ class Chain:
                                "low": float(trace[within][:, :, node].min()),
                                "high": float(trace[within][:, :, node].max())}
                 for column, (amp, node) in enumerate(zip(self.amps, outputs))}
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.flow.chain_model"))

@@ -13,6 +13,7 @@ import pathlib
 import resource
 
 import numpy
+import sys
 
 from hoybq import cli, design, netlist
 from hoybq.flow import allocate, chain_model, noise
@@ -224,10 +225,10 @@ def add_condition_arguments(parser):
     parser.add_argument("--corner", help="a corner of the limits file (tt, slow_cold, fast_hot)")
     parser.add_argument("--process", help="run at these conditions instead, with --temp and --vdd")
     parser.add_argument("--res", help="with --process, the resistor and capacitor corner (typ, wcs, bcs)")
-    parser.add_argument("--temp", type=float, help="C, with --process")
-    parser.add_argument("--vdd", type=float, help="V, with --process")
-    parser.add_argument("--bias", type=float, default=1.0, help="unit current scale, 0.817 the bias tree's least")
-    parser.add_argument("--duty", type=float, default=DUTY, help="CLK duty, phase 1 is the short phase")
+    parser.add_argument("--temp", type=cli.finite, help="C, with --process")
+    parser.add_argument("--vdd", type=cli.finite, help="V, with --process")
+    parser.add_argument("--bias", type=cli.finite, default=1.0, help="unit current scale, 0.817 the bias tree's least")
+    parser.add_argument("--duty", type=cli.finite, default=DUTY, help="CLK duty, phase 1 is the short phase")
 
 
 def condition(args, prog):
@@ -732,3 +733,7 @@ def settle_times(phases, settled, steps, tolerance):
             time = settle_time(data[:, 0], data[:, column + 1], rise, values[column], tolerance * steps[column])
             longest[column] = max(longest[column], time)
     return longest
+
+
+if __name__ == "__main__":
+    sys.exit(cli.library("hoybq.simulation.chain"))
