@@ -18,7 +18,7 @@ def model(scale=0.817, duty=0.45, cores=None, speed=1.0, capacitors=CAPACITORS):
     sections, units = chain.load(capacitors)
     ota = allocate.unit_ota()
     return chain_model.Chain([caps for _, caps in sections], cores or units, ota["gm"] * scale * speed,
-                             ota["tail"] * scale * speed, allocate.PIN_LOAD, duty=duty)
+                             ota["tail"] * scale * speed, allocate.PIN_LOAD, ota["own"], duty=duty)
 
 
 def test_phase_2_takes_the_step_of_phase_1():
