@@ -92,17 +92,32 @@ def agreement(bench, found):
     return missed
 
 
-@pytest.mark.parametrize("duty, case", [(0.45, "chain_bench_phase2_crossing_bias0817_duty045.txt"),
-                                        (0.55, "chain_bench_phase2_crossing_bias0817_duty055.txt")])
-def test_phase_2_settling_times_agree_with_the_chain_bench(duty, case):
+def bench_and_model(case, bias, duty):
     bench = read_bench(CASES / case)
-    assert bench["corner"] == "ff_wcs_85.0C_3.0V" and float(bench["bias"]) == 0.817
+    assert bench["corner"] == "ff_wcs_85.0C_3.0V" and float(bench["bias"]) == bias
     assert float(bench["duty"]) == duty and float(bench["band_pct"]) == 0.1
-    found = model(scale=0.817, duty=duty, capacitors=BENCH_CAPACITORS).settle_second(
+    found = model(scale=bias, duty=duty, capacitors=BENCH_CAPACITORS).settle_second(
         float(bench["frequency_hz"]), allocate.INPUT_PEAK, int(bench["periods_measured"]), band=1e-3, stretch=3,
         first=FIRST)
+    return bench, found
+
+
+@pytest.mark.parametrize("bias, duty, case", [
+    (0.817, 0.45, "chain_bench_phase2_crossing_bias0817_duty045.txt"),
+    (0.817, 0.55, "chain_bench_phase2_crossing_bias0817_duty055.txt"),
+    (1.0, 0.45, "chain_bench_phase2_crossing_bias1_duty045.txt"),
+    (1.0, 0.55, "chain_bench_phase2_crossing_bias1_duty055.txt"),
+])
+def test_phase_2_settling_times_agree_with_the_chain_bench(bias, duty, case):
+    bench, found = bench_and_model(case, bias, duty)
     assert agreement(bench, found) == []
-    # both put the largest phase-2 error at s1.2, the model up to twice the bench's
+
+
+@pytest.mark.parametrize("duty, case", [(0.45, "chain_bench_phase2_crossing_bias0817_duty045.txt"),
+                                        (0.55, "chain_bench_phase2_crossing_bias0817_duty055.txt")])
+def test_largest_phase_2_error_is_at_s1_2_in_both(duty, case):
+    # at nominal bias the bench's phase-2 ends lie within 0.7 uV, too close to its floor to rank
+    bench, found = bench_and_model(case, 0.817, duty)
     worst = max(found, key=lambda name: found[name]["error"])
     assert worst == "s1.2" and bench["phase2_worst_position"] == "s1_2"
     assert 1 <= 100 * found[worst]["error"] / float(bench["phase2_error_pct_s1_2"]) <= 2
