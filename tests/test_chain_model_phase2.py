@@ -1,6 +1,7 @@
 import numpy
 import pytest
 
+from conftest import load_bench, one_line
 from hoybq import design
 from hoybq.flow import allocate, chain_model
 from hoybq.flow.chain_model import ModelError
@@ -139,3 +140,69 @@ def test_phase_2_figures_would_miss_the_bench_with_phase_1_connections(monkeypat
     found = chain_at.settle_second(float(bench["frequency_hz"]), allocate.INPUT_PEAK,
                                    int(bench["periods_measured"]), band=1e-3, stretch=3, first=FIRST)
     assert agreement(bench, found) != []
+
+
+# phase-2 ranges over the band
+class Canned:
+    """A chain whose phase-2 ranges are given by frequency."""
+    period = chain_model.PERIOD
+
+    def __init__(self, ranges):
+        self.ranges = ranges
+        self.asked = []
+
+    def settle_second(self, frequency, peak, periods):
+        self.asked.append((frequency, periods))
+        return {name: {"low": low, "high": high} for name, (low, high) in self.ranges[frequency].items()}
+
+
+def test_extremes_pick_the_lowest_and_highest_frequency_in_either_order():
+    canned = Canned({500.0: {"s1.2": (-1.2, 0.9), "s3.2": (-0.5, 1.3)},
+                     900.0: {"s1.2": (-1.4, 1.1), "s3.2": (-0.6, 1.2)}})
+    found = chain_model.phase_2_extremes(canned, [500.0, 900.0], 0.354)
+    assert found == {"s1.2": {"low": (-1.4, 900.0), "high": (1.1, 900.0)},
+                     "s3.2": {"low": (-0.6, 900.0), "high": (1.3, 500.0)}}
+    assert chain_model.phase_2_extremes(canned, [900.0, 500.0], 0.354) == found
+
+
+def test_extremes_run_a_whole_cycle_and_one_period_more():
+    canned = Canned({1000.0: {"hold": (-0.1, 0.1)}})
+    chain_model.phase_2_extremes(canned, [1000.0], 0.354)
+    assert canned.asked == [(1000.0, 33)]
+
+
+def test_extremes_without_a_frequency_are_refused():
+    with pytest.raises(ModelError, match="no frequency"):
+        chain_model.phase_2_extremes(Canned({}), [], 0.354)
+
+
+def test_extremes_of_the_model_reach_past_the_ranges_at_the_loudest_frequency():
+    at_loudest = model().settle_second(1976.0, allocate.INPUT_PEAK, 34)
+    found = chain_model.phase_2_extremes(model(), [900.0, 1976.0], allocate.INPUT_PEAK)
+    assert found["s1.2"]["low"][1] == 900.0 and found["s1.2"]["low"][0] < at_loudest["s1.2"]["low"] - 0.5
+
+
+ranges = load_bench("chain_ranges")
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["--step", "0"], "give no frequencies$"),
+    (["--start", "3400", "--stop", "300"], "give no frequencies$"),
+    (["--stop", "20000"], "frequency must lie between"),
+    (["--bias", "0"], "--bias must be positive"),
+    (["--vdd", "nan"], "argument --vdd: must be a finite number"),
+    (["--capacitors", "missing.toml"], "missing.toml"),
+])
+def test_bad_range_scan_fails_in_one_line(arguments, problem, capsys, monkeypatch):
+    monkeypatch.chdir(design.ROOT)
+    assert ranges.main(arguments) == 1
+    one_line(capsys.readouterr().err, problem)
+
+
+def test_range_scan_prints_both_sides_of_every_position_around_half_vdd(capsys, monkeypatch):
+    monkeypatch.chdir(design.ROOT)
+    assert ranges.main(["--start", "900", "--stop", "900", "--vdd", "3.0"]) == 0
+    lines = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    found = model().settle_second(900.0, allocate.INPUT_PEAK, 37)
+    assert lines["phase2_low_v_s1_2"] == f"{1.5 + found['s1.2']['low']:.4g} at 900 Hz"
+    assert len([name for name in lines if name.startswith("phase2_")]) == 18

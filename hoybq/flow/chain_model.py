@@ -432,5 +432,22 @@ class Chain:
                 for column, (amp, node) in enumerate(zip(self.amps, outputs))}
 
 
+def phase_2_extremes(chain, frequencies, peak):
+    """Per position, the lowest and highest output (V around VCM) over phase 2 at any of the frequencies, each
+    as (volts, Hz). Every frequency runs a whole cycle of its sine and one period more, so both signs are in."""
+    if len(frequencies) == 0:
+        raise ModelError("no frequency to scan")
+    found = {}
+    for frequency in frequencies:
+        periods = math.ceil(1 / (frequency * chain.period)) + 1
+        for name, figures in chain.settle_second(frequency, peak, periods).items():
+            low, high = found.setdefault(name, {"low": (math.inf, None), "high": (-math.inf, None)}).values()
+            if figures["low"] < low[0]:
+                found[name]["low"] = (figures["low"], frequency)
+            if figures["high"] > high[0]:
+                found[name]["high"] = (figures["high"], frequency)
+    return found
+
+
 if __name__ == "__main__":
     sys.exit(cli.library("hoybq.flow.chain_model"))
