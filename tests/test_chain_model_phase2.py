@@ -1,3 +1,5 @@
+import math
+
 import numpy
 import pytest
 
@@ -206,3 +208,16 @@ def test_range_scan_prints_both_sides_of_every_position_around_half_vdd(capsys, 
     found = model().settle_second(900.0, allocate.INPUT_PEAK, 37)
     assert lines["phase2_low_v_s1_2"] == f"{1.5 + found['s1.2']['low']:.4g} at 900 Hz"
     assert len([name for name in lines if name.startswith("phase2_")]) == 18
+
+
+# phase 1 away from the loudest frequency
+OFF_LOUDEST = pytest.mark.xfail(strict=True, reason="miss:chain_settling_band: the allocation settles the chain at the "
+                                "loudest frequency only, and at 800 to 900 Hz s1.2 and s3.2 end phase 1 past 0.1 %")
+
+
+@pytest.mark.parametrize("frequency", [1976.0, pytest.param(800.0, marks=OFF_LOUDEST),
+                                       pytest.param(900.0, marks=OFF_LOUDEST)])
+def test_every_position_ends_phase_1_within_the_band(frequency):
+    periods = math.ceil(chain.CLOCK_HZ / (2 * frequency)) + 1
+    found = model(scale=0.817, duty=0.45).settle(frequency, allocate.INPUT_PEAK, periods, first=FIRST)
+    assert max(figures["error"] for figures in found.values()) <= chain_model.BAND
