@@ -223,11 +223,11 @@ Each position's error is its output at the end of phase 1 less its output at the
 
 With the nominal bias every position settled to 0.03 % or better at both conditions. With the bias tree at its least current (0.817 of nominal, the ff/wcs/85 °C crossing of the bias cell) the all-pass's output s3.2 (six cores) and the band-pass's output s4.2 (one core) missed 0.1 % with 0.176 and 0.157 % at the crossing. These two end the phase-1 chain, where s3.2 waits for s2.2 through the all-pass's I (I/B = 1) and s4.2 for s3.2. The 18 % less current costs a factor of six in error, because the slewing part of the phase grows and leaves less time for the linear tail.
 
-The VCVS start is a steady sine to 0.004 % of the step, but the transistor network's own steady state differs from it by up to 1.2 % of the step (at s1.1, whose step is only 79 mV), and that difference decays slowly. The normal and the stretched runs share the same history, so it moves the measured error by about 1 % of itself. The bench measures phase 1 only. Phase 2, in which V1 charges A and each output charges the next section's J, is the longer phase at 45 % duty and is not measured by this bench. The tones runs below at 55 % duty, where phase 2 is the short one, read smaller errors than at 45 %.
+The VCVS start is a steady sine to 0.004 % of the step, but the transistor network's own steady state differs from it by up to 1.2 % of the step (at s1.1, whose step is only 79 mV), and that difference decays slowly. The normal and the stretched runs share the same history, so it moves the measured error by about 1 % of itself. The same bench measures phase 2 (section Phase 2 below).
 
-On the cores that the chain model sets (``design/capacitors.toml`` as committed), the same four runs read:
+On the cores that the chain model sets (``design/capacitors.toml`` as committed), with the switches' drain and source junctions and the capacitors' bottom plates in the deck, the same four runs read:
 
-.. list-table:: After: phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak, chain model's cores
+.. list-table:: After: phase-end error of each position in % of its step, chain bench, 1976 Hz at 0.354 V peak, chain model's cores, 45 % duty
    :header-rows: 1
 
    * - position
@@ -238,60 +238,60 @@ On the cores that the chain model sets (``design/capacitors.toml`` as committed)
      - ff/wcs/85 °C/3.0 V, bias 0.817
    * - hold
      - 135.9
-     - 0.00065
-     - 0.0039
-     - 0.0052
-     - 0.023
+     - 0.00068
+     - 0.0040
+     - 0.0054
+     - 0.024
    * - s1.1
      - 79.0
      - 0.0011
-     - 0.0063
-     - 0.0088
-     - 0.038
+     - 0.0066
+     - 0.0091
+     - 0.039
    * - s1.2
      - 221.3
-     - 0.0016
-     - 0.0097
-     - 0.013
-     - 0.058
-   * - s2.1
-     - 360.6
-     - 0.00022
-     - 0.0014
-     - 0.0019
-     - 0.0095
-   * - s2.2
-     - 344.8
-     - 0.00022
-     - 0.0013
      - 0.0017
-     - 0.0072
+     - 0.010
+     - 0.013
+     - 0.060
+   * - s2.1
+     - 360.5
+     - 0.00023
+     - 0.0015
+     - 0.0020
+     - 0.0099
+   * - s2.2
+     - 344.7
+     - 0.00023
+     - 0.0013
+     - 0.0018
+     - 0.0074
    * - s3.1
      - 349.0
-     - 0.00014
-     - 0.0017
-     - 0.0012
-     - 0.010
+     - 0.00015
+     - 0.0018
+     - 0.0013
+     - 0.011
    * - s3.2
      - 343.9
-     - 0.00049
-     - 0.0055
-     - 0.0036
-     - 0.032
+     - 0.00052
+     - 0.0059
+     - 0.0039
+     - 0.034
    * - s4.1
      - 321.2
-     - 0.00042
-     - 0.0052
-     - 0.0034
-     - 0.031
+     - 0.00044
+     - 0.0055
+     - 0.0036
+     - 0.033
    * - s4.2
-     - 305.8
-     - 0.00029
-     - 0.0037
-     - 0.0025
-     - 0.022
+     - 305.7
+     - 0.00032
+     - 0.0039
+     - 0.0027
+     - 0.023
 
-Every position now ends phase 1 within 0.058 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.032 and 0.022 %. The step is the one at slow_cold, and the other conditions move it by at most 0.1 mV. Each run took 45 to 59 s of CPU for its normal run of 13 periods and 3.5 to 4.8 minutes on two cores (``benches/chain.py --corner slow_cold --bias B`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B`` with B of 1 and 0.817, on ``design/capacitors.toml`` and the benches of commit 0848692, runs of 24 December 2026).
+Every position now ends phase 1 within 0.060 % of its step at the crossing with the least bias (s1.2), and within 0.013 % with nominal bias, with the same 21 cores. The fourth core at s2.2 lets s3.2 stop waiting for it, and s3.2 and s4.2 fall from 0.176 and 0.157 % to 0.034 and 0.023 %. The step is the one at slow_cold, and the other conditions move it by at most 0.1 mV. The switch junctions and the bottom plates raise the figures by about 5 % against the same runs without them (1 to 10 % against the two digits given before, 0.058 % at s1.2). Each run of the table is ``benches/chain.py --corner slow_cold --bias B --duty 0.45`` or ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45`` with B of 1 and 0.817, on ``design/capacitors.toml``, runs of 24 December 2026. The crossing with the least bias ran on the benches of commit de118ee and the other three on commit d20bdc4, whose decks are the same. ``tests/cases/chain_bench_phase2_*_duty045.txt`` holds their printed output.
 
 The chain model
 ~~~~~~~~~~~~~~~
@@ -359,6 +359,389 @@ With ideal OTAs the model's network gives the response of the sections' charge e
      - 19.85 (+4.7 %)
 
 At the design point (bias 0.817) the model is 1.4 to 3.9 % slow, and ``test_settling_times_agree_with_the_chain_bench_within_10_percent`` holds every position to 10 % against the committed bench output (``tests/cases/chain_bench_crossing_bias0817.txt``). The model errs on the slow side, and more so the more the positions slew. At bias 0.6 it is 4.2 to 7.6 % slow. In phase-end error it reads 1.1 to 1.3 times the bench at bias 0.817, so a position that the model settles to 0.1 % ends near 0.08 % in the bench. With the former 0.27 pF a core on every cell it was 2 to 6 % slow at bias 0.817, 5 to 10 % at bias 0.6 and 7 to 12 % at bias 0.5, and read 1.2 to 1.5 times the bench's error. The model columns are ``Chain.settle`` on the same capacitors at the bench's frequency and periods, as that test runs it. We have not separated where the extra time comes from. The growth with slewing points at the tanh law, which gives up its current sooner than a pair in moderate inversion.
+
+Phase 2
+~~~~~~~
+
+In phase 2 the integrators hold. A and J, which end phase 1 with no voltage across them, connect to V1 and to the section's input, so every output jumps at the rise of phase 2 and its OTA brings it back before A and the next section's J are sampled at the end of the phase. Phase 2 lasts 16.79 us at 45 % duty and 13.66 us at 55 %, where phase 1 becomes the long phase. The chain bench measures phase 2 as it measures phase 1. The error is the output at the end of phase 2 in the normal run less the output at the end of a run in which that one phase 2 lasts ten times longer, and it is given against the position's phase-1 step, because the outputs do not step in phase 2. The time to 0.1 % of the step is counted from the rise of phase 2. The bench also reads each output's lowest and highest value over each phase, the gaps on both sides included, and lists every one past the swing over which the unit OTA keeps 60 dB of open-loop gain at the bench's corner and bias.
+
+.. list-table:: Phase-2 end error (uV), 45 % / 55 % duty, chain bench, 1976 Hz at 0.354 V peak
+   :header-rows: 1
+
+   * - position
+     - step (mV)
+     - slow_cold
+     - slow_cold, bias 0.817
+     - ff/wcs/85 °C/3.0 V
+     - ff/wcs/85 °C/3.0 V, bias 0.817
+   * - hold
+     - 135.9
+     - 0.00048 / 0.015
+     - 0.0092 / 0.17
+     - 0.0098 / 0.16
+     - 0.12 / 1.2
+   * - s1.1
+     - 79.0
+     - -0.0065 / -0.0053
+     - -0.0066 / -0.0053
+     - -0.16 / -0.13
+     - -0.16 / -0.13
+   * - s1.2
+     - 221.3
+     - -0.0094 / -0.052
+     - -0.035 / -0.51
+     - -0.21 / -0.64
+     - -0.53 / -3.8
+   * - s2.1
+     - 360.5
+     - -0.004 / -0.0033
+     - -0.004 / -0.0033
+     - -0.093 / -0.076
+     - -0.093 / -0.076
+   * - s2.2
+     - 344.7
+     - -0.0048 / 0.0042
+     - -0.0051 / 0.083
+     - -0.11 / -0.09
+     - -0.11 / 0.55
+   * - s3.1
+     - 349.0
+     - -0.0028 / -0.0023
+     - -0.0029 / -0.0023
+     - -0.064 / -0.052
+     - -0.064 / -0.052
+   * - s3.2
+     - 343.9
+     - -0.013 / -0.01
+     - -0.013 / -0.01
+     - -0.29 / -0.24
+     - -0.29 / -0.24
+   * - s4.1
+     - 321.2
+     - 0.0028 / 0.0022
+     - 0.0028 / 0.0024
+     - 0.056 / 0.046
+     - 0.056 / 0.046
+   * - s4.2
+     - 305.7
+     - -0.0092 / -0.0076
+     - -0.0095 / -0.0076
+     - -0.22 / -0.18
+     - -0.22 / -0.18
+
+Every phase-2 end lies within 3.8 uV of its settled value, at s1.2 at the crossing with the least bias and 55 % duty (0.0017 % of its 221 mV step), nearly 60 times inside the 0.1 % band. At 45 % duty no end is more than 0.6 uV away. At the crossing the errors of s1.1, s2.1, s3.1, s3.2, s4.1 and s4.2 are the same at both biases, so they are not settling. They are about 24 times those at slow_cold and may be leakage of the held nodes over the ten times longer phase 2 at 85 °C, which we have not traced. The hold, s1.2 and s2.2 are the positions that still settle at the end of phase 2 at 55 % duty, and only at the crossing with the least bias by more than 1 uV.
+
+.. list-table:: Time to 0.1 % of the step from the rise of phase 2 (us), and in parentheses the time left of phase 2 at 55 % duty (13.66 us), chain bench, 1976 Hz
+   :header-rows: 1
+
+   * - position
+     - step (mV)
+     - slow_cold
+     - slow_cold, bias 0.817
+     - ff/wcs/85 °C/3.0 V
+     - ff/wcs/85 °C/3.0 V, bias 0.817
+   * - hold
+     - 135.9
+     - 5.35 (8.31)
+     - 6.42 (7.25)
+     - 6.12 (7.54)
+     - 7.37 (6.29)
+   * - s1.1
+     - 79.0
+     - 0.56 (13.10)
+     - 0.65 (13.01)
+     - 0.65 (13.01)
+     - 0.76 (12.90)
+   * - s1.2
+     - 221.3
+     - 5.92 (7.74)
+     - 7.08 (6.58)
+     - 6.82 (6.84)
+     - 8.20 (5.46)
+   * - s2.1
+     - 360.5
+     - 1.96 (11.70)
+     - 2.33 (11.33)
+     - 2.07 (11.59)
+     - 2.48 (11.18)
+   * - s2.2
+     - 344.7
+     - 4.04 (9.62)
+     - 4.83 (8.83)
+     - 4.51 (9.15)
+     - 5.41 (8.25)
+   * - s3.1
+     - 349.0
+     - 3.37 (10.29)
+     - 4.00 (9.66)
+     - 3.60 (10.06)
+     - 4.29 (9.37)
+   * - s3.2
+     - 343.9
+     - 2.28 (11.38)
+     - 2.74 (10.92)
+     - 2.59 (11.07)
+     - 3.12 (10.54)
+   * - s4.1
+     - 321.2
+     - 3.55 (10.11)
+     - 4.23 (9.43)
+     - 4.13 (9.53)
+     - 4.95 (8.71)
+   * - s4.2
+     - 305.7
+     - 0.01 (13.65)
+     - 0.09 (13.57)
+     - 0.14 (13.52)
+     - 0.25 (13.41)
+
+At 45 % duty every time equals the time at 55 % duty within 1 ns, because phase 1 ends settled at both. s1.2 is the slowest position in phase 2 as in phase 1, and at the crossing with the least bias it reaches 0.1 % 8.20 us after the rise of phase 2, which leaves 5.46 us of phase 2 at 55 % duty. The hold follows at 7.37 us. The phase-2 figures come from ``benches/chain.py --corner slow_cold --bias B --duty D`` and ``--process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty D``, with B of 1 and 0.817 and D of 0.45 and 0.55, on ``design/capacitors.toml``, runs of 24 December 2026 (``tests/cases/chain_bench_phase2_*.txt``). The crossing with the least bias ran on the benches of commit de118ee and the other six on commit d20bdc4, whose decks are the same. Each run on commit d20bdc4 took 1470 to 1620 s of CPU, about 10 minutes with three ngspice runs at once.
+
+The chain model covers phase 2. ``Chain.settle_second`` runs the gap and phase 2 from where phase 1 ended, with phase 2's own connections, and reads each position's end error, its time to 0.1 % and its range. Against the chain bench at the crossing, on the same capacitors, at the bench's frequency and periods:
+
+.. list-table:: Time to 0.1 % of the step from the rise of phase 2 (us), chain model against the chain bench, ff/wcs/85 °C/3.0 V, 45 % duty
+   :header-rows: 1
+
+   * - position
+     - bench, bias 0.817
+     - model, bias 0.817
+     - bench, bias 1
+     - model, bias 1
+   * - hold
+     - 7.37
+     - 7.58 (+2.9 %)
+     - 6.12
+     - 6.19 (+1.1 %)
+   * - s1.1
+     - 0.76
+     - 0.80
+     - 0.65
+     - 0.66
+   * - s1.2
+     - 8.20
+     - 8.47 (+3.3 %)
+     - 6.82
+     - 6.91 (+1.3 %)
+   * - s2.1
+     - 2.48
+     - 2.53 (+1.9 %)
+     - 2.07
+     - 2.06 (-0.2 %)
+   * - s2.2
+     - 5.41
+     - 5.47 (+1.2 %)
+     - 4.51
+     - 4.46 (-1.0 %)
+   * - s3.1
+     - 4.29
+     - 4.17 (-2.6 %)
+     - 3.60
+     - 3.41 (-5.3 %)
+   * - s3.2
+     - 3.12
+     - 3.25 (+4.4 %)
+     - 2.59
+     - 2.66 (+2.7 %)
+   * - s4.1
+     - 4.95
+     - 5.19 (+4.9 %)
+     - 4.13
+     - 4.24 (+2.7 %)
+   * - s4.2
+     - 0.25
+     - 0.00
+     - 0.14
+     - 0.00
+
+The model is within -2.6 to +4.9 % of the bench at the least bias and within -5.3 to +2.7 % at nominal bias, wherever the bench takes 2 us or more. Below that the bench's time is the switches' own edge and kick, which the model leaves out, and the two agree within 0.3 us at 1976 Hz (s4.2 at 900 Hz takes 0.43 us in the bench against none in the model). The model puts the largest phase-2 end error at s1.2 as the bench does, at 1.1 times the bench's at 45 % duty and 1.4 times at 55 %. ``test_phase_2_settling_times_agree_with_the_chain_bench`` holds every position to 10 % (0.3 us below 2 us) against the four committed runs at the crossing, and it fails when phase 2 runs with the connections of phase 1. The model's output ranges in phase 2 agree with the bench's within 0.05 V in every run at the crossing, except at s3.2, which the bench reads 0.04 to 0.11 V further out on both sides, and at s1.2 at 900 Hz, where the model goes up to 0.053 V further than the OTA near the rails.
+
+The outputs leave the swing at the rise of each phase, as the capacitors that connect then jump them, and their OTAs bring them back well before the phase ends. At 1976 Hz s3.2 falls 174 to 224 mV below the swing's low edge 26 to 29 ns after the rise of phase 2, and 34 to 80 mV below it 2.1 to 2.6 us into phase 1. At the crossing s4.1 also rises 7 to 23 mV above the high edge just after the rise of phase 1. The loudest frequency is the one of the largest steps, but not the one where the outputs reach furthest. ``benches/chain_ranges.py`` scans the band with the chain model (300 to 3400 Hz by 50 Hz, a whole cycle of periods each, bias 0.817) for each position's lowest and highest output in phase 2. s1.2 reaches 0.06 and 2.94 V at 900 Hz and s3.2 0.15 and 2.84 V at 1850 Hz, while every other position stays within 0.55 to 2.45 V (``tests/cases/chain_ranges_bias0817_duty045.txt``, on commit 6f306e7; 55 % duty gives the same within 1 mV). The chain bench ran at those two frequencies at the crossing with the least bias and both duties (``--frequency 900`` and ``--frequency 1850``, on commit d20bdc4). At 900 Hz it measures 19 periods, half a cycle, and at 1850 Hz 10 periods, so it sees s1.2 on both sides but s3.2 only on its low side, where it falls to 0.085 V. At 1850 Hz s4.1 also rises 164 mV above the high edge just after the rise of phase 1. Every excursion that the runs found:
+
+.. list-table:: Excursions past the OTA's swing, chain bench, 0.354 V peak
+   :header-rows: 1
+
+   * - condition
+     - Hz
+     - position
+     - phase
+     - side
+     - level (V)
+     - swing edge (V)
+     - past (mV)
+     - extreme from the rise
+     - phase-end error, 45 % / 55 % (uV)
+     - largest in % of the step
+   * - slow_cold
+     - 1976
+     - s3.2
+     - 1
+     - low
+     - 0.3126
+     - 0.3652
+     - 53
+     - 2.1 us
+     - 1.78 / -0.137
+     - 0.00052
+   * - slow_cold
+     - 1976
+     - s3.2
+     - 2
+     - low
+     - 0.1906
+     - 0.3652
+     - 175
+     - 28 ns
+     - -0.0125 / -0.0102
+     - 3.6e-06
+   * - slow_cold, bias 0.817
+     - 1976
+     - s3.2
+     - 1
+     - low
+     - 0.3089
+     - 0.3429
+     - 34
+     - 2.5 us
+     - -20.2 / 1.18
+     - 0.0059
+   * - slow_cold, bias 0.817
+     - 1976
+     - s3.2
+     - 2
+     - low
+     - 0.1691
+     - 0.3429
+     - 174
+     - 29 ns
+     - -0.0125 / -0.0103
+     - 3.6e-06
+   * - ff/wcs/85 °C/3.0 V
+     - 1976
+     - s3.2
+     - 1
+     - low
+     - 0.3279
+     - 0.4075
+     - 80
+     - 2.2 us
+     - -13.3 / -1.86
+     - 0.0039
+   * - ff/wcs/85 °C/3.0 V
+     - 1976
+     - s3.2
+     - 2
+     - low
+     - 0.1838
+     - 0.4075
+     - 224
+     - 26 ns
+     - -0.289 / -0.235
+     - 8.4e-05
+   * - ff/wcs/85 °C/3.0 V
+     - 1976
+     - s4.1
+     - 1
+     - high
+     - 2.659
+     - 2.636
+     - 23
+     - 20 ns
+     - 11.6 / -1.29
+     - 0.0036
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1976
+     - s3.2
+     - 1
+     - low
+     - 0.3242
+     - 0.384
+     - 60
+     - not printed
+     - -118 / 9.15
+     - 0.034
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1976
+     - s3.2
+     - 2
+     - low
+     - 0.1641
+     - 0.384
+     - 220
+     - not printed
+     - -0.289 / -0.235
+     - 8.4e-05
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1976
+     - s4.1
+     - 1
+     - high
+     - 2.665
+     - 2.658
+     - 7
+     - not printed
+     - 105 / -7.44
+     - 0.033
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 900
+     - s1.2
+     - 2
+     - low
+     - 0.1836
+     - 0.384
+     - 200
+     - 20 ns
+     - -0.341 / -1.84
+     - 0.0011
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 900
+     - s1.2
+     - 2
+     - high
+     - 2.887
+     - 2.658
+     - 229
+     - 18 ns
+     - -0.341 / -1.84
+     - 0.0011
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1850
+     - s3.2
+     - 1
+     - low
+     - 0.3152
+     - 0.384
+     - 69
+     - 2.5 us
+     - -185 / -17.1
+     - 0.054
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1850
+     - s3.2
+     - 2
+     - low
+     - 0.08529
+     - 0.384
+     - 299
+     - 26 ns
+     - -0.289 / -0.235
+     - 8.4e-05
+   * - ff/wcs/85 °C/3.0 V, bias 0.817
+     - 1850
+     - s4.1
+     - 1
+     - high
+     - 2.822
+     - 2.658
+     - 164
+     - 19 ns
+     - 160 / 14.3
+     - 0.047
+
+"Extreme from the rise" is the instant of the lowest or highest value from the rise of its phase. The two runs at the crossing with the least bias at 1976 Hz were made before the bench printed it. The phase-end error is that of the position in the phase of the excursion, in both duties.
+
+Neither phase 2 nor the excursions cost accuracy. The largest phase-2 end error of all the runs is 4.6 uV (s1.2 at 1850 Hz and 55 % duty, 0.0022 % of its step), and the position of every excursion ends that phase within 0.054 % of its step (s3.2 in phase 1 at the crossing with the least bias, 1850 Hz, 45 % duty), inside the 0.1 % band. Note that the phase-end error compares two runs with the same excursion, so it does not show an error that the excursion would leave in both, such as charge lost into a junction. The tones bench's gain error is the measure of that, and it has not been run at 900 or 1850 Hz.
+
+The runs at 900 Hz show a miss in phase 1 instead. At 45 % duty with the least bias s3.2 ends phase 1 at 0.115 % of its step and s1.2 at 0.104 %, past the 0.1 % to which the allocation settles every position. The allocation holds that band at the loudest frequency alone, where the steps are largest, but in parts of the step the error is larger where the steps are smaller (117 and 167 mV for s3.2 and s1.2 at 900 Hz, against 344 and 221 mV at 1976 Hz). The chain model reads 0.138 and 0.135 % at 900 Hz and 0.144 % at s3.2 at 800 Hz, against 0.077 % at 1976 Hz. At 55 % duty the same positions end at 0.016 and 0.018 %. The tones bench read a settling share of -0.0005 dB at 830 Hz on these cores, on the deck without switch junctions and bottom plates (section The accuracy that the error budget needs), so the miss may cost no gain, but it is outside the band. ``miss:chain_settling_band`` in the pending list gives its figures, and ``test_every_position_ends_phase_1_within_the_band`` is its failing case at 800 and 900 Hz.
 
 The accuracy that the error budget needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

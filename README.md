@@ -57,7 +57,7 @@ A bench can also run outside signoff, on a netlist rendered from the current `de
 .venv/bin/python benches/bias.py --process ff --res wcs --temp 85 --vdd 3.0 --seed 3
 ```
 
-`--cell hoybq_ota_xN` runs a position OTA of N cores, with the least and the most load of the positions that the allocation gives N, and `--merge` merges exactly parallel devices first (`python -m hoybq.simulation.merge IN OUT` does the same to any netlist). `benches/chain.py --corner slow_cold --bias 0.817 --duty 0.45` runs the whole cascade at transistor level and prints each OTA position's phase-end error and settling time in both phases and the range of its output against the OTA's swing, in about 10 minutes on two cores. `benches/tones.py --corner tt --frequency 2000` runs the same cascade with one full-level tone and prints its gain error against K(z), about 5 minutes a tone on one core. `hoybq allocate` sets the OTA cores with a model of that chain (`hoybq/flow/chain_model.py`). `python -m hoybq.simulation.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
+`--cell hoybq_ota_xN` runs a position OTA of N cores, with the least and the most load of the positions that the allocation gives N, and `--merge` merges exactly parallel devices first (`python -m hoybq.simulation.merge IN OUT` does the same to any netlist). `benches/chain.py --corner slow_cold --bias 0.817 --duty 0.45` runs the whole cascade at transistor level and prints each OTA position's phase-end error and settling time in both phases and the range of its output against the OTA's swing, in 8 to 14 minutes on two cores (920 to 1620 s of CPU at the loudest frequency). `benches/tones.py --corner tt --frequency 2000` runs the same cascade with one full-level tone and prints its gain error against K(z), about 5 minutes a tone on one core. `hoybq allocate` sets the OTA cores with a model of that chain (`hoybq/flow/chain_model.py`), and `benches/chain_ranges.py` scans the band with the same model for every position's lowest and highest output in phase 2, in about 15 seconds. `python -m hoybq.simulation.crossings` runs the bias bench at every corner and crossing over temperature and mismatch, which takes a few minutes and is not part of CI.
 
 ## Tools
 
