@@ -363,7 +363,7 @@ At the design point (bias 0.817) the model is 1.4 to 3.9 % slow, and ``test_sett
 Phase 2
 ~~~~~~~
 
-In phase 2 the integrators hold. A and J, which end phase 1 with no voltage across them, connect to V1 and to the section's input, so every output jumps at the rise of phase 2 and its OTA brings it back before A and the next section's J are sampled at the end of the phase. Phase 2 lasts 16.79 us at 45 % duty and 13.66 us at 55 %, where phase 1 becomes the long phase. The chain bench measures phase 2 as it measures phase 1. The error is the output at the end of phase 2 in the normal run less the output at the end of a run in which that one phase 2 lasts ten times longer, and it is given against the position's phase-1 step, because the outputs do not step in phase 2. The time to 0.1 % of the step is counted from the rise of phase 2. The bench also reads each output's lowest and highest value over each phase, the gaps on both sides included, and lists every one past the swing over which the unit OTA keeps 60 dB of open-loop gain at the bench's corner and bias.
+In phase 2 the integrators hold. A and J, which end phase 1 with no voltage across them, connect to V1 and to the section's input, so V1 and the output that drives each section jump at the rise of phase 2, and their OTAs bring them back before A and J are sampled at the end of the phase. Phase 2 lasts 16.79 us at 45 % duty and 13.66 us at 55 %, where phase 1 becomes the long phase. The chain bench measures phase 2 as it measures phase 1. The error is the output at the end of phase 2 in the normal run less the output at the end of a run in which that one phase 2 lasts ten times longer, and it is given against the position's phase-1 step, because the outputs do not step in phase 2. The time to 0.1 % of the step is counted from the rise of phase 2. The bench also reads each output's lowest and highest value over each phase, the gaps on both sides included, and lists every one past the swing over which the unit OTA keeps 60 dB of open-loop gain at the bench's corner and bias.
 
 .. list-table:: Phase-2 end error (uV), 45 % / 55 % duty, chain bench, 1976 Hz at 0.354 V peak
    :header-rows: 1
