@@ -227,6 +227,16 @@ The landing of the position OTAs and of the cascade's settling was checked side 
      - high
      - The chain model takes each position cell's own capacitance from its unity-gain frequency into 10 pF on the extracted cell (capacitor design note, The chain model), and each guarded term has a hand calculation on a small case. Each probe is a patch under ``tests/cases/probes/`` that ``tests/test_probes.py`` applies to a copy.
      - Built. ``test_every_ota_carries_its_cells_own_capacitance_on_its_output_and_inverting_input``, ``test_reference_phase_of_a_small_low_pass_by_hand``, ``test_phase_loads_of_a_small_cascade_by_hand`` and ``test_first_ota_share_by_hand`` each fail on their probe (``test_the_test_fails_on_its_probe``). The hand calculation of the second OTA's share found a fault of the noise model, listed as ``miss:ota_noise_second_integrator``.
+   * - F4
+     - Phase 2 was not measured. At the crossing with the bias low, s1.2 needs 12.3 us to come within 10 uV, so at 55 % duty (13.66 us) it keeps about 1.3 us, and s3.2 reaches 2.85 V at the start of phase 2, past the OTA's 2.6 V swing.
+     - high
+     - The chain bench measures both phases, the range of every output against the OTA's swing, and each excursion past it with its depth, instant and phase-end error. The chain model runs the gap and phase 2 too, and ``benches/chain_ranges.py`` scans the band with it for each position's extremes in phase 2.
+     - Built. Eight chain bench runs at 1976 Hz (slow_cold and the ff/wcs/85 °C/3.0 V crossing, bias 1 and 0.817, 45 and 55 % duty) and four at 900 and 1850 Hz, where the scan puts the outputs furthest out (capacitor design note, Phase 2). The worst phase-2 end is 4.6 uV (0.0022 % of the step), and every position that leaves the swing ends its phase within 0.054 % of its step. ``test_phase_2_settling_times_agree_with_the_chain_bench`` holds the model to the bench. At 900 Hz and 45 % duty phase 1 ends at 0.115 % at s3.2, past the 0.1 % band that the allocation holds at the loudest frequency alone, listed as ``miss:chain_settling_band`` with ``test_every_position_ends_phase_1_within_the_band`` as its failing case.
+   * - F5
+     - The tones bench stopped with "Timestep too small" at the floating plate s1_al as phase 1 rises, at the bench's own setting too, and no shunt got every run through. The switches carried no drain and source areas.
+     - high
+     - Every switch carries the areas that the kit's PCell draws, and every capacitor its bottom plate's capacitance to the substrate on the side away from the virtual grounds. The areas turned out to equal the model cards' own default for a one-finger device, so the bottom plates are what holds a floating plate in the gap.
+     - Built. The tones bench completes without a shunt at five tones, at tt, slow_cold and fast_hot, 45 and 55 % duty (30 runs), and at the crossing with both biases at 45 % duty (10 runs), and the chain bench at slow_cold and the crossing at both duties (capacitor design note, Convergence and cost of the decks). With the bottom plates left out, tt at 830 Hz stops again at s1_al. ``miss:chain_deck_timestep`` is dropped. ``test_the_models_own_default_for_a_zero_area_is_the_same_strip`` and ``test_every_capacitor_has_its_bottom_plate_on_the_side_away_from_the_virtual_ground`` hold the two, and the maxstep study is in the same section.
    * - F6
      - The README gave no run times or core counts, said that ``make`` builds every view while the symbols come only from ``make views`` (which overwrites committed files), left out ``build/bench/``, presented the chain and tones benches as signoff benches, and ``hoybq optimise`` and ``hoybq allocate`` without ``--out`` overwrote the committed design files.
      - low
