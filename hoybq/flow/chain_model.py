@@ -326,13 +326,8 @@ class Chain:
         indices = numpy.asarray(indices, dtype=float)
         return peak * numpy.imag(numpy.exp(2j * numpy.pi * frequency * self.period * indices)[:, None] * phasor)
 
-    def settle(self, frequency, peak, periods, band=BAND, stretch=1.0, first=1):
-        """Phase-end error and settling time of every position in each of `periods` periods of the sine.
-
-        Returns per position the largest error over the periods in parts of its largest step, the step (V)
-        and the longest time from the rise of phase 1 to stay within band times the step. With stretch,
-        phase 1 runs that many times longer, so a settling time past the phase can be read. The first
-        period holds input sample `first`."""
+    def opening(self, frequency, peak, periods, stretch, first):
+        """Start of each period (the steady state), the held input of each, and the one before it."""
         if periods < 1:
             raise ModelError(f"at least one period, not {periods}")
         if not stretch >= 1:
@@ -341,33 +336,56 @@ class Chain:
         start = self.steady(frequency, peak, indices)
         stair = peak * numpy.sin(2 * numpy.pi * frequency * self.period * indices)
         previous = peak * numpy.sin(2 * numpy.pi * frequency * self.period * (indices - 1))
-        fixed = numpy.column_stack([numpy.zeros(periods), stair])
+        return start, numpy.column_stack([numpy.zeros(periods), stair]), previous
 
+    def into_phase_1(self, start, fixed, previous):
+        """Outputs before the gap (with the previous input), then the capacitor voltages after the gap, the
+        charges that phase 1 starts from and the voltages it settles to."""
         gap, first = self.segments["gap"], self.segments[1]
-        before = gap.voltages(gap.charges(start), numpy.column_stack([numpy.zeros(periods), previous]))
+        held = numpy.column_stack([numpy.zeros(len(previous)), previous])
+        before = gap.voltages(gap.charges(start), held)
         nodes, _, _, _ = gap.run(gap.charges(start), fixed, self.gap)
         voltages = gap.capacitor_voltages(start, nodes, fixed)
         charges = first.charges(voltages)
-        final = first.settled(charges, fixed)
-        end, charges, times, trace = first.run(charges, fixed, self.first, record=True)
-        if stretch > 1:
-            _, _, more_times, more = first.run(charges, fixed, (stretch - 1) * self.first, record=True)
-            times = numpy.concatenate([times, self.first + more_times[1:]])
-            trace = numpy.concatenate([trace, more[1:]])
+        return before, voltages, charges, first.settled(charges, fixed)
 
+    def steps(self, final, before):
+        """Largest phase-1 step of every position's output over the periods; a position that never steps
+        has no error to scale."""
         outputs = self.outputs
         steps = numpy.abs(final[:, outputs] - before[:, outputs]).max(axis=0)
         if numpy.any(steps == 0):
             silent = self.amps[int(numpy.argmin(steps))].position
             raise ModelError(f"position {silent} never steps")
-        error = numpy.abs(end[:, outputs] - final[:, outputs]).max(axis=0) / steps
-        late = numpy.zeros(len(outputs))
-        for column, node in enumerate(outputs):
-            away = numpy.abs(trace[:, :, node] - final[None, :, node]) > band * steps[column]
-            for period in range(periods):
+        return steps
+
+    def latest(self, trace, times, settled, bands):
+        """Per output, the latest time of any period after which it stays within its band of settled."""
+        late = numpy.zeros(len(self.outputs))
+        for column, node in enumerate(self.outputs):
+            away = numpy.abs(trace[:, :, node] - settled[None, :, node]) > bands[column]
+            for period in range(trace.shape[1]):
                 outside = numpy.nonzero(away[:, period])[0]
                 if len(outside):
                     late[column] = max(late[column], times[min(outside[-1] + 1, len(times) - 1)])
+        return late
+
+    def settle(self, frequency, peak, periods, band=BAND, stretch=1.0, first=1):
+        """Phase-end error and settling time of every position in each of `periods` periods of the sine.
+
+        Returns per position the largest error over the periods in parts of its largest step, the step (V)
+        and the longest time from the rise of phase 1 to stay within band times the step. With stretch,
+        phase 1 runs that many times longer, so a settling time past the phase can be read. The first
+        period holds input sample `first`."""
+        start, fixed, previous = self.opening(frequency, peak, periods, stretch, first)
+
+        before, _, charges, final = self.into_phase_1(start, fixed, previous)
+        end, times, trace = stretched(self.segments[1], charges, fixed, self.first, stretch)
+
+        outputs = self.outputs
+        steps = self.steps(final, before)
+        error = numpy.abs(end[:, outputs] - final[:, outputs]).max(axis=0) / steps
+        late = self.latest(trace, times, final, band * steps)
         return {amp.position: {"error": float(error[column]), "step": float(steps[column]),
                                "settle_time": float(late[column])}
                 for column, amp in enumerate(self.amps)}
@@ -380,23 +398,11 @@ class Chain:
         phase-1 step (the outputs only hold in phase 2), that step (V), the longest time from the rise of phase
         2 to stay within band times the step, and the lowest and highest output (V, around a zero VCM) over
         phase 2. With stretch, phase 2 runs that many times longer."""
-        if periods < 1:
-            raise ModelError(f"at least one period, not {periods}")
-        if not stretch >= 1:
-            raise ModelError(f"stretch must be 1 or more, not {stretch:g}")
-        indices = numpy.arange(first, first + periods)
-        start = self.steady(frequency, peak, indices)
-        stair = peak * numpy.sin(2 * numpy.pi * frequency * self.period * indices)
-        previous = peak * numpy.sin(2 * numpy.pi * frequency * self.period * (indices - 1))
-        fixed = numpy.column_stack([numpy.zeros(periods), stair])
+        start, fixed, previous = self.opening(frequency, peak, periods, stretch, first)
 
         # gap and phase 1
         gap, one, two = self.segments["gap"], self.segments[1], self.segments[2]
-        before = gap.voltages(gap.charges(start), numpy.column_stack([numpy.zeros(periods), previous]))
-        nodes, _, _, _ = gap.run(gap.charges(start), fixed, self.gap)
-        voltages = gap.capacitor_voltages(start, nodes, fixed)
-        charges = one.charges(voltages)
-        final = one.settled(charges, fixed)
+        before, voltages, charges, final = self.into_phase_1(start, fixed, previous)
         end, _, _, _ = one.run(charges, fixed, self.first)
         voltages = one.capacitor_voltages(voltages, end, fixed)
 
@@ -405,31 +411,28 @@ class Chain:
         voltages = gap.capacitor_voltages(voltages, nodes, fixed)
         charges = two.charges(voltages)
         held = two.settled(charges, fixed)
-        end, charges, times, trace = two.run(charges, fixed, self.second, record=True)
-        if stretch > 1:
-            _, _, more_times, more = two.run(charges, fixed, (stretch - 1) * self.second, record=True)
-            times = numpy.concatenate([times, self.second + more_times[1:]])
-            trace = numpy.concatenate([trace, more[1:]])
+        end, times, trace = stretched(two, charges, fixed, self.second, stretch)
 
         outputs = self.outputs
-        steps = numpy.abs(final[:, outputs] - before[:, outputs]).max(axis=0)
-        if numpy.any(steps == 0):
-            silent = self.amps[int(numpy.argmin(steps))].position
-            raise ModelError(f"position {silent} never steps")
+        steps = self.steps(final, before)
         error = numpy.abs(end[:, outputs] - held[:, outputs]).max(axis=0) / steps
         within = times <= self.second
-        late = numpy.zeros(len(outputs))
-        for column, node in enumerate(outputs):
-            away = numpy.abs(trace[:, :, node] - held[None, :, node]) > band * steps[column]
-            for period in range(periods):
-                outside = numpy.nonzero(away[:, period])[0]
-                if len(outside):
-                    late[column] = max(late[column], times[min(outside[-1] + 1, len(times) - 1)])
+        late = self.latest(trace, times, held, band * steps)
         return {amp.position: {"error": float(error[column]), "step": float(steps[column]),
                                "settle_time": float(late[column]),
                                "low": float(trace[within][:, :, node].min()),
                                "high": float(trace[within][:, :, node].max())}
                 for column, (amp, node) in enumerate(zip(self.amps, outputs))}
+
+
+def stretched(segment, charges, fixed, duration, stretch):
+    """A phase run with its trace, `stretch` times its length; the end is that of the unstretched phase."""
+    end, charges, times, trace = segment.run(charges, fixed, duration, record=True)
+    if stretch > 1:
+        _, _, more_times, more = segment.run(charges, fixed, (stretch - 1) * duration, record=True)
+        times = numpy.concatenate([times, duration + more_times[1:]])
+        trace = numpy.concatenate([trace, more[1:]])
+    return end, times, trace
 
 
 def phase_2_extremes(chain, frequencies, peak):
