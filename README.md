@@ -7,11 +7,20 @@ Hoybq sizes switched-capacitor biquad cascades and their bias on IHP SG13G2. It 
 On a fresh machine, from the project's root:
 
 ```
-make          # designs the filter from specs/voiceband.toml and builds every netlist, layout and view
+make          # designs the filter from specs/voiceband.toml and builds every netlist, layout and LEF abstract into build/
 make check    # runs the tests and signoff run signoff/hoybq.toml
 ```
 
-Both commands first make a virtual environment in `.venv` with the packages of `requirements.txt`, so nothing else needs setting up. `make check` is the project's test command, and `.ci/run` calls it.
+Both commands first make a virtual environment in `.venv` with the packages of `requirements.txt`, so nothing else needs setting up. `make check` is the project's test command, and `.ci/run` calls it. It runs `make` again (nothing to do after the first), then the tests, then signoff, and prints the time of each stage. `.ci/run` on a fresh clone of commit cc177d2, held to two cores with `taskset -c 0,1`, printed these (23 minutes in all):
+
+| stage | time |
+|---|---|
+| `make`: the virtual environment | 28 s |
+| `make`: design flow, netlists, KLayout layouts and LEF | 86 s |
+| the tests (`make test`) | 455 s |
+| `signoff run signoff/hoybq.toml` | 825 s |
+
+`make` builds no xschem symbol. The symbols in `cells/symbols/` come only from `make views`, which also copies the generated design files, netlists and LEF over the committed ones in `design/`, `cells/` and `lef/` and regenerates the tables in `doc/generated/` (`make tables` does the last alone). Run it only when a changed design is to be committed, since signoff compares the committed views with a fresh build.
 
 ## What it builds today
 
@@ -48,6 +57,8 @@ bin/hoybq allocate build/design/coefficients.toml --out build/design/capacitors.
 | layouts | `build/gds/*.gds` |
 | LEF abstracts | `build/lef/*.lef` |
 | sign-off verdict, figures and logs | `build/signoff/hoybq/report.json` and the tools' logs beside it |
+| bench runs outside signoff (decks, ngspice output, printed figures) | `build/bench/BENCH/CORNER/`, or the folder given with `--dir` |
+| tables of the design notes | `doc/generated/` (committed, from `make tables`) |
 
 A bench can also run outside signoff, on a netlist rendered from the current `design/sizing.toml`:
 
@@ -67,14 +78,14 @@ The project needs ngspice 45, KLayout with the IHP PDK under `$PDK_ROOT` (its PC
 
 | folder | contents |
 |---|---|
-| `hoybq/` | the Python package (design flow, netlists, ngspice runner, measurements) |
+| `hoybq/` | the Python package: `hoybq/flow/` holds the design flow's steps (specification, optimise, check, allocate, chain model, noise), `hoybq/simulation/` the ngspice runner, benches' shared code and measurements, and the top level the netlist and symbol writers |
 | `specs/` | the filter's specification, from the reference paper's tables |
 | `design/` | design data: `coefficients.toml` and `capacitors.toml` (generated), `sizing.toml` for the device sizes, `ota_unit.toml`, `crossings.toml` |
 | `bin/` | `hoybq`, the design flow's commands (`hoybq optimise`, `hoybq check`, `hoybq allocate`) |
 | `cells/` | netlist templates, generated netlists, xschem symbols |
 | `layout/` | KLayout generators |
 | `lef/` | generated LEF abstracts |
-| `benches/` | signoff benches |
+| `benches/` | the OTA and bias benches that signoff runs (`ota.py`, `bias.py`), and study benches run by hand (`chain.py`, `tones.py`, `ota_capacitance.py`, `ota_margins.py`, `sc_integrator.py`) |
 | `signoff/` | `hoybq.toml`, the locked `hoybq.limits.toml`, `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with `cases/` (our inputs), `fixtures/` (taken from elsewhere) and `faults/` (planted faults) |
