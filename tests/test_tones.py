@@ -7,7 +7,7 @@ import pytest
 from conftest import load_bench, one_line
 from hoybq import design
 from hoybq.flow import allocate
-from hoybq.simulation import chain, tones
+from hoybq.simulation import chain, spice, tones
 from hoybq.simulation.chain import ChainError, Clock
 from hoybq.simulation.tones import ToneError
 
@@ -295,7 +295,16 @@ def test_refit_without_an_earlier_run_says_so(deck, data, tmp_path, capsys):
     assert not any(tmp_path.iterdir())
 
 
-def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path):
+DECK = "* tones deck\n.end\n"
+
+
+def earlier(folder, name, deck, output=""):
+    """The files that spice.run leaves of a run: its deck and ngspice's output."""
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.out").write_text(output)
+
+
+def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path, monkeypatch):
     periods = tones.SKIP + tones.RECORD
     timing = chain.schedule(Clock(), periods)
     half, tiny = timing.clock.edge / 2, 1e-12
@@ -313,12 +322,38 @@ def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path):
     folder = tmp_path / "deck"
     folder.mkdir()
     (folder / "chain.txt").write_text("\n".join(rows) + "\n")
+    # the earlier run of the same deck, whose steady state is taken as read
+    bench = tone_chain()
+    monkeypatch.setattr(chain, "steady_state", lambda *arguments, **keywords: (None, None, None))
+    monkeypatch.setattr(tones.ToneChain, "deck", lambda *arguments, **keywords: (DECK, timing))
+    earlier(folder, "chain", DECK)
 
-    ends, _, steady_cpu, cpu, points = tones.transistor_run(tone_chain(), None, None, periods, tmp_path, refit=True)
+    ends, _, steady_cpu, cpu, points = tones.transistor_run(bench, None, None, periods, tmp_path, refit=True)
     # p2's rise lies 0.4 us after p1's fall, so its first probe falls in the window past that fall
     assert points == (22.0, 12.0, 17.0)
     assert steady_cpu is None and cpu is None
     assert ends == pytest.approx(1.65 + 0.3 * numpy.sin(2 * numpy.pi * 2000.0 * numpy.array(timing.phase_ends())))
+
+
+def test_refit_refuses_the_data_of_a_deck_with_other_options(tmp_path):
+    text, _, _ = tone_chain(level=2 * allocate.INPUT_PEAK).ideal_deck(tones.SKIP + tones.RECORD, 0)
+    earlier(tmp_path, "steady", text)
+    (tmp_path / "steady.txt").write_text(" time\n 0 0\n")
+    with pytest.raises(spice.SimulationError, match="earlier run's deck differs"):
+        tones.ideal_run(tone_chain(), tones.SKIP + tones.RECORD, tmp_path, refit=True)
+
+
+def test_refit_refuses_an_earlier_run_that_failed(tmp_path, monkeypatch):
+    bench = tone_chain()
+    timing = chain.schedule(Clock(), tones.SKIP + tones.RECORD)
+    monkeypatch.setattr(chain, "steady_state", lambda *arguments, **keywords: (None, None, None))
+    monkeypatch.setattr(tones.ToneChain, "deck", lambda *arguments, **keywords: (DECK, timing))
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    (folder / "chain.txt").write_text(" time\n 0 0\n")
+    earlier(folder, "chain", DECK, "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        tones.transistor_run(bench, None, None, tones.SKIP + tones.RECORD, tmp_path, refit=True)
 
 
 def test_record_just_past_the_condition_limit_fails():

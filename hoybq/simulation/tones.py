@@ -269,13 +269,12 @@ def earlier_run(folder, ideal):
 
 def ideal_run(bench, periods, folder, refit=False):
     """OUT's phase-1 ends of the VCVS deck from rest over `periods` periods and their sample indices. With
-    refit, the data of an earlier run in folder is read instead, and the CPU seconds are None."""
+    refit, the data of an earlier run in folder of exactly this deck is read instead, and the CPU seconds are
+    None."""
     text, names, timing = bench.ideal_deck(periods, 0)
     if refit:
-        cpu = None
         earlier_run(folder, ideal=True)
-    else:
-        cpu = chain.timed_run(text, folder, "steady")[1]
+    cpu = chain.timed_run(text, folder, "steady", reuse=refit)[1]
     ends = phase_ends(pathlib.Path(folder) / "steady.txt", len(names), timing.phase_ends(),
                       names.index(f"s{len(bench.sections)}_out"))
     return ends, numpy.arange(periods), cpu
@@ -283,16 +282,15 @@ def ideal_run(bench, periods, folder, refit=False):
 
 def transistor_run(bench, header, otas, periods, folder, setting=chain.ACCURATE, refit=False):
     """OUT's phase-1 ends of the transistor deck from the VCVS steady state, their sample indices, the CPU
-    seconds of the steady-state run and of the deck (None with refit, which reads an earlier run's data), and
-    the deck's time points a period, all, within the clock edges and up to SETTLING_POINTS past them."""
+    seconds of the steady-state run and of the deck (None with refit, which reads the data of earlier runs of
+    exactly these decks), and the deck's time points a period, all, within the clock edges and up to
+    SETTLING_POINTS past them."""
     folder = pathlib.Path(folder)
     if refit:
-        timing, steady_cpu, cpu = chain.schedule(bench.clock, periods), None, None
         earlier_run(folder, ideal=False)
-    else:
-        state, _, steady_cpu = chain.steady_state(bench, folder / "steady")
-        text, timing = bench.deck(header, otas, state, chain.STEADY_PERIODS, periods, setting=setting)
-        _, cpu = chain.timed_run(text, folder / "deck", "chain")
+    state, _, steady_cpu = chain.steady_state(bench, folder / "steady", reuse=refit)
+    text, timing = bench.deck(header, otas, state, chain.STEADY_PERIODS, periods, setting=setting)
+    _, cpu = chain.timed_run(text, folder / "deck", "chain", reuse=refit)
     count = len(bench.sections)
     data = chain.read(folder / "deck" / "chain.txt", len(chain.outputs(count)))
     ends = chain.sample(data, timing.phase_ends())[:, output_column(count)]
