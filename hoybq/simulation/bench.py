@@ -1,13 +1,13 @@
 """What every cell bench shares: its conditions from signoff or the command line, and wrdata columns."""
 import os
 import pathlib
-
-import numpy
 import sys
 
+import numpy
+
 from hoybq import cli, design
-from hoybq.simulation import spice
 from hoybq import netlist as hoybq_netlist
+from hoybq.simulation import spice
 
 
 class BenchError(Exception):

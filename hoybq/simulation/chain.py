@@ -11,9 +11,9 @@ import dataclasses
 import math
 import pathlib
 import resource
+import sys
 
 import numpy
-import sys
 
 from hoybq import cli, design, netlist
 from hoybq.flow import allocate, chain_model, noise
