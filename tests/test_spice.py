@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from conftest import needs_ngspice
@@ -69,3 +71,27 @@ def test_earlier_run_that_is_missing_other_or_failed_is_refused(tmp_path, deck, 
         saved_run(tmp_path, "* title\n.end\n", output)
     with pytest.raises(SimulationError, match=problem):
         spice.earlier_run(deck, tmp_path)
+
+
+def test_earlier_run_refuses_a_run_that_exited_with_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *arguments, **keywords: subprocess.CompletedProcess(
+        arguments, 3, "v(b) = 1\n", ""))
+    with pytest.raises(SimulationError, match="ngspice exit 3"):
+        spice.run("* title\n.end\n", tmp_path)
+    with pytest.raises(SimulationError, match="ngspice exit 3"):
+        spice.earlier_run("* title\n.end\n", tmp_path)
+
+
+def test_a_run_cut_off_leaves_no_earlier_output_for_its_deck(tmp_path, monkeypatch):
+    saved_run(tmp_path, "* old deck\n.end\n", "gain = 80.5\n")
+
+    def cut_off(*arguments, **keywords):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", cut_off)
+    with pytest.raises(KeyboardInterrupt):
+        spice.run("* new deck\n.end\n", tmp_path)
+    with pytest.raises(SimulationError, match="no earlier run deck"):
+        spice.earlier_run("* new deck\n.end\n", tmp_path)

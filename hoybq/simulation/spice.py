@@ -124,13 +124,17 @@ def run(deck, folder, name="deck"):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    path = folder / f"{name}.sp"
+    path, saved = folder / f"{name}.sp", folder / f"{name}.out"
+    # the output of an earlier run goes before the new deck is written, so that a run cut off before it
+    # saves its own leaves no output for earlier_run() to take as this deck's
+    saved.unlink(missing_ok=True)
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(output)
+    # a failed exit is kept in the saved output, so that earlier_run() refuses it as well
+    saved.write_text(output if result.returncode == 0 else f"{output}\nerror: ngspice exit {result.returncode}\n")
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}\n{tail(output)}")
     return complete(output, path)
