@@ -1171,7 +1171,7 @@ With the bottom plates every tones run below completes without a shunt, and so d
 
 Each row is ``benches/tones.py --corner C --duty D --frequency F --dir build/runs/NAME``, one tone a run in a folder of its own, on the decks of commit 60cad0c (the same, apart from one comment line, up to e499563). The points past the edges were counted afterwards by ``--refit`` on the same data, for the rows run before that count was added. The runs went four at a time beside other work on an 8-core machine, and the CPU figures carry that: the two duties of one tone take the same time points to within 1.2 a period, yet differ by up to 16 % in CPU. At 420 Hz the error reads -0.064 to -0.084 dB, smaller than the -0.073 to -0.091 dB of the hand model's cores without bottom plates. The two sets of runs differ in cores and in the deck, so the two causes are not separated. Duty moves the error by at most 0.0003 dB up to 2000 Hz and by 0.006 dB at 3950 Hz (fast_hot).
 
-The chain bench completes on the same decks without a shunt at slow_cold and at the ff/wcs/85 °C/3.0 V crossing with the bias at 0.817, at 45 and 55 % duty (``benches/chain.py --corner slow_cold --duty D`` and ``benches/chain.py --process ff --res wcs --temp 85 --vdd 3.0 --bias 0.817 --duty D``, each with a ``--dir`` of its own, commit 60cad0c). Each run is 11 decks, the normal run and ten stretched ones, of 40 to 126 s of CPU each and 730 to 850 s in all. The worst phase-end error is at s1.2 in every run: 0.0017 and 0.00012 % at slow_cold, and 0.060 and 0.0100 % at the crossing, at 45 and 55 % duty. The 0.060 % compares with the 0.058 % of the same run without bottom plates (Settling of the chain). This bench measures phase 1 only.
+The chain bench completes on the same decks without a shunt at slow_cold and at the ff/wcs/85 °C/3.0 V crossing with the bias at 0.817, at 45 and 55 % duty (``benches/chain.py --corner slow_cold --duty D`` and ``benches/chain.py --process ff --res wcs --temp 85 --vdd 3.0 --bias 0.817 --duty D``, each with a ``--dir`` of its own, commit 60cad0c). Each run is 11 decks, the normal run and ten stretched ones, of 40 to 126 s of CPU each and 730 to 850 s in all. The worst phase-end error is at s1.2 in every run: 0.0017 and 0.00012 % at slow_cold, and 0.060 and 0.0100 % at the crossing, at 45 and 55 % duty. The 0.060 % compares with the 0.058 % of the same run without bottom plates (Settling of the chain). The bench of that commit measured phase 1 only; section Phase 2 gives the runs that measure phase 2.
 
 The simulator's time points gather at the clock edges. Each of the four edges a period takes 20 ns, yet 145 to 261 of the 1015 to 1235 points a period fall within them, and 419 to 624 fall within the edges and the first microsecond after each, where the switches' charge and the OTAs' first response settle. A longer maxstep removes points from the quiet middle of each phase, where they are cheap. At tt, 2000 Hz and 45 % duty:
 
