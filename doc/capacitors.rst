@@ -829,7 +829,7 @@ The share grows about in proportion to the worst phase-end error. By interpolati
 
 On the chain model's cores the settling share shrinks in the passband and stays inside 0.03 dB at 3950 Hz:
 
-.. list-table:: Gain error of the cascade against K(z) in dB, chain model's cores, ff/wcs/85 °C/3.0 V, 45 % duty
+.. list-table:: Gain error of the cascade against K(z) in dB, chain model's cores, ff/wcs/85 °C/3.0 V, 45 % duty where the row names no other
    :header-rows: 1
 
    * - bias, deck
@@ -868,6 +868,12 @@ On the chain model's cores the settling share shrinks in the passband and stays 
      - 0.0052
      - 0.0077
      - 0.0458
+   * - 0.817, bottom plates, 55 % duty
+     - -0.0776
+     - -0.0069
+     - 0.0043
+     - 0.0065
+     - 0.0165
    * - settling share
      - -0.0011
      - -0.0005
@@ -875,7 +881,7 @@ On the chain model's cores the settling share shrinks in the passband and stays 
      - 0.0005
      - 0.0270
 
-The first three rows are the decks without bottom plates, with 1 fF from every node to ground (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency 420 830 1300 2000 3950 --cshunt 1e-15``, runs of 24 December 2026). The last three are the decks with bottom plates and no shunt, one tone a run (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency F --dir build/runs/NAME`` on commit f9fce6c and e499563, whose decks differ from those of 60cad0c in one comment line). At 830 to 2000 Hz settling adds at most 0.0006 dB in both, against its 0.03 dB share. The 3950 Hz stopband point keeps the largest share, 0.026 to 0.027 dB, because its output is 29.5 dB down and a small absolute error there is a large relative one. The whole error at 830 to 2000 Hz stays within 0.013 dB of K(z) here, finite gain and the switches included. The two decks read up to 0.006 dB apart (at 420 Hz), about what the bottom plates alone move at tt (Convergence and cost of the decks). Duty 55 % was not run at the crossing, and the other corners only at nominal bias.
+The first three rows are the decks without bottom plates, with 1 fF from every node to ground (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency 420 830 1300 2000 3950 --cshunt 1e-15``, runs of 24 December 2026). The last three are the decks with bottom plates and no shunt, one tone a run (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias B --duty 0.45 --frequency F --dir build/runs/NAME`` on commit f9fce6c and e499563, whose decks differ from those of 60cad0c in one comment line). At 830 to 2000 Hz settling adds at most 0.0006 dB in both, against its 0.03 dB share. The 3950 Hz stopband point keeps the largest share, 0.026 to 0.027 dB, because its output is 29.5 dB down and a small absolute error there is a large relative one. The whole error at 830 to 2000 Hz stays within 0.013 dB of K(z) here, finite gain and the switches included. The two decks read up to 0.006 dB apart (at 420 Hz), about what the bottom plates alone move at tt (Convergence and cost of the decks). The row at 55 % duty is one run of all five tones on the same decks (``benches/tones.py --process ff --res wcs --temp 85 --vdd 3.0 --bias 0.817 --duty 0.55 --frequency 420 830 1300 2000 3950 --workers 4 --dir build/runs/cross_b0817_d55`` on commit 645bfb5, run of 25 December 2026, 3.9 to 5.2 s of CPU a period and 302 to 482 s a tone). It reads within 0.0013 dB of the 45 % row at 420 to 2000 Hz, and 0.029 dB less at 3950 Hz, about the settling share of the 45 % row there (0.0270 dB), as the longer phase 1 leaves the positions settled. The other corners were run at 55 % duty only at nominal bias.
 
 A review found with its own all-pass deck a larger error at 0.354 V peak than at 1 V (0.016 to 0.023 dB against 0.007 dB at 2 kHz). We expected an error of fixed size from the simulator's time-step control at its default reltol of 1e-3, and the runs do not bear that out. The VCVS deck reads -0.00387 dB at both levels and both tolerances to five digits, and the all-pass section alone (position OTAs, at tt) reads -0.0020 dB at reltol 1e-5 and -0.0008 dB at 1e-3 at 0.354 V, a shift of 0.001 dB. At 1 V the cascade clips (its nodes reach 2.6 times the input level), and the all-pass alone reads +0.39 dB with a fit residual of 1 mV, because the hold's OTA then slews into the all-pass's large input capacitors. The cause of the review's difference is not found, and a clean 1 V comparison on the transistor all-pass is not made.
 
@@ -1199,4 +1205,4 @@ The simulator's time points gather at the clock edges. Each of the four edges a 
 
 (``benches/tones.py --corner tt --duty 0.45 --frequency 2000``, with and without ``--maxstep 1.5e-6``, run side by side, commit 60cad0c.) A maxstep 30 times longer cuts the points by 36 % but the CPU by only 19 %, and moves the gain by 0.0001 dB. So maxstep buys little, because the cost lies in the points at the edges, which the step control sets whatever the maxstep. The decks keep maxstep at 50 ns, the setting that the chain bench's phase-end errors were checked at against reltol 1e-6 and maxstep 20 ns (Settling of the chain).
 
-Not run on these decks: the tones bench at the ff/wcs/85 °C/3.0 V crossing at 55 % duty, the ideal-switch deck with the OTAs kept, the chain bench at tt and fast_hot, trapezoidal integration, and any deck of the extracted cells. The diagnostic without bottom plates ran at three tones only.
+Not run on these decks: the ideal-switch deck with the OTAs kept, the chain bench at tt and fast_hot, trapezoidal integration, and any deck of the extracted cells. The diagnostic without bottom plates ran at three tones only.
