@@ -38,6 +38,13 @@ def one_line(text, pattern):
     assert re.search(pattern, lines[0]), lines[0]
 
 
+def saved_run(folder, deck, output, name="deck"):
+    """The files that spice.run leaves of a run: its deck and ngspice's output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.out").write_text(output)
+
+
 # design files with one edit, for bad-input cases
 def written(tmp_path, name, text):
     path = tmp_path / name

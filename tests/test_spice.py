@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from conftest import needs_ngspice
+from conftest import needs_ngspice, saved_run
 from hoybq.simulation import spice
 from hoybq.simulation.spice import SimulationError
 
@@ -50,12 +50,6 @@ def test_a_good_deck_gives_its_figures(tmp_path):
 
 
 # earlier runs
-def saved_run(folder, deck, output):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / "deck.out").write_text(output)
-
-
 def test_earlier_run_of_the_same_deck_gives_its_output(tmp_path):
     saved_run(tmp_path, "* title\n.end\n", "gain = 80.5\n")
     assert spice.earlier_run("* title\n.end\n", tmp_path) == "gain = 80.5\n"

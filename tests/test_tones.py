@@ -4,7 +4,7 @@ import math
 import numpy
 import pytest
 
-from conftest import load_bench, one_line
+from conftest import load_bench, one_line, saved_run
 from hoybq import design
 from hoybq.flow import allocate
 from hoybq.simulation import chain, spice, tones
@@ -298,12 +298,6 @@ def test_refit_without_an_earlier_run_says_so(deck, data, tmp_path, capsys):
 DECK = "* tones deck\n.end\n"
 
 
-def earlier(folder, name, deck, output=""):
-    """The files that spice.run leaves of a run: its deck and ngspice's output."""
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / f"{name}.out").write_text(output)
-
-
 def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path, monkeypatch):
     periods = tones.SKIP + tones.RECORD
     timing = chain.schedule(Clock(), periods)
@@ -326,7 +320,7 @@ def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path, monkeypatch):
     bench = tone_chain()
     monkeypatch.setattr(chain, "steady_state", lambda *arguments, **keywords: (None, None, None))
     monkeypatch.setattr(tones.ToneChain, "deck", lambda *arguments, **keywords: (DECK, timing))
-    earlier(folder, "chain", DECK)
+    saved_run(folder, DECK, "", "chain")
 
     ends, _, steady_cpu, cpu, points = tones.transistor_run(bench, None, None, periods, tmp_path, refit=True)
     # p2's rise lies 0.4 us after p1's fall, so its first probe falls in the window past that fall
@@ -337,7 +331,7 @@ def test_refit_counts_the_time_points_of_the_earlier_run(tmp_path, monkeypatch):
 
 def test_refit_refuses_the_data_of_a_deck_with_other_options(tmp_path):
     text, _, _ = tone_chain(level=2 * allocate.INPUT_PEAK).ideal_deck(tones.SKIP + tones.RECORD, 0)
-    earlier(tmp_path, "steady", text)
+    saved_run(tmp_path, text, "", "steady")
     (tmp_path / "steady.txt").write_text(" time\n 0 0\n")
     with pytest.raises(spice.SimulationError, match="earlier run's deck differs"):
         tones.ideal_run(tone_chain(), tones.SKIP + tones.RECORD, tmp_path, refit=True)
@@ -351,7 +345,7 @@ def test_refit_refuses_an_earlier_run_that_failed(tmp_path, monkeypatch):
     folder = tmp_path / "deck"
     folder.mkdir()
     (folder / "chain.txt").write_text(" time\n 0 0\n")
-    earlier(folder, "chain", DECK, "doAnalyses: TRAN:  Timestep too small\n")
+    saved_run(folder, DECK, "doAnalyses: TRAN:  Timestep too small\n", "chain")
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         tones.transistor_run(bench, None, None, tones.SKIP + tones.RECORD, tmp_path, refit=True)
 
