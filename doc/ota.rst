@@ -1,7 +1,7 @@
 OTA
 ===
 
-``hoybq_ota`` is the unit amplifier of the macro, a single-stage folded cascode biased from one unit current. Every OTA position of the filter uses a position OTA ``hoybq_ota_xN``, whose core is N times the unit's while its bias leg is drawn once and fed by the same single unit current. Gain, swing and noise density stay the unit's, while gm, slew and supply current scale with N. ``hoybq_ota`` is the position OTA of one core, and the cells for N = 2, 3 and 6 are the other counts that the allocation asks for (``design/capacitors.toml``).
+``hoybq_ota`` is the unit amplifier of the macro, a single-stage folded cascode biased from one unit current. Every OTA position of the filter uses a position OTA ``hoybq_ota_xN``, whose core is N times the unit's while its bias leg is drawn once and fed by the same single unit current. Gain and swing stay the unit's, while gm, slew and supply current scale with N and the input-referred noise density falls as 1/√N. ``hoybq_ota`` is the position OTA of one core, and the cells for N = 2, 3 and 6 are the other counts that the allocation asks for (``design/capacitors.toml``).
 
 Circuit
 -------
